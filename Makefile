@@ -1,0 +1,60 @@
+# sram32x8 build and checks
+
+CONFIG    := signoff/sram32x8.toml
+BENCHES   := func access diff offset trim energy testmode
+CORNERS   := tt ss ff sf fs
+PYTHON    ?= python3
+BENCH     ?= func
+CORNER    ?= tt
+CONFIGS   := $(wildcard signoff/*.toml)
+LIMITS    := $(wildcard signoff/*.limits.toml)
+RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
+
+.PHONY: all tools stim cosim sim test unit signoff pending clean
+
+# Write and read the macro at tt, print errors and access time
+all: tools cosim
+	@echo "== func at tt"
+	signoff sim $(CONFIG) func --corner tt | tee build/func.tt.log
+	@echo "== access at tt"
+	signoff sim $(CONFIG) access --corner tt | tee build/access.tt.log
+	@grep -h -E 'errors|t_access' build/func.tt.log build/access.tt.log
+
+tools:
+	@mkdir -p build
+	@for tool in ngspice signoff verilator $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+	  { echo "missing Python packages: pip install -r requirements.txt" >&2; exit 1; }
+
+stim:
+	$(PYTHON) benches/stimulus.py
+
+cosim: tools
+	sh scripts/build_cosim.sh
+
+# One bench at one corner while designing
+sim: tools cosim
+	@echo " $(BENCHES) " | grep -q " $(BENCH) " || \
+	  { echo "unknown bench '$(BENCH)'; choose from: $(BENCHES)" >&2; exit 2; }
+	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
+	  { echo "unknown corner '$(CORNER)'; choose from: $(CORNERS)" >&2; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit: tools
+	$(PYTHON) -m pytest -v tests
+
+# Every configuration whole, then the open items
+signoff: tools cosim
+	@status=0; for config in $(RUNS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

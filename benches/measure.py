@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""Figures of the macro benches, read from the waveforms that each deck writes."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+import stimulus
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no header starting with 'time'")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed sample: {error}") from error
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the {len(header)} columns of the header")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a sample is not a finite number")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: table[:, k] for k, name in enumerate(header)}
+
+
+def column(data, name):
+    try:
+        return data[name]
+    except KeyError:
+        raise MeasureError(f"no column {name}") from None
+
+
+def supply(data):
+    return float(np.median(column(data, "v(vdd)")))
+
+
+def crossings(t, v, level, rising, start=-math.inf, stop=math.inf):
+    """Interpolated times in [start, stop) at which v passes level in one direction."""
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for k in index:
+        t0, t1, v0, v1 = t[k], t[k + 1], v[k], v[k + 1]
+        time = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= time < stop:
+            times.append(time)
+    return times
+
+
+def first_crossing(t, v, level, rising, start, stop, what):
+    found = crossings(t, v, level, rising, start, stop)
+    if not found:
+        edge = "rise" if rising else "fall"
+        raise MeasureError(f"no {edge} of {what} between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return found[0]
+
+
+def value_at(t, v, time):
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"{time * 1e9:.2f} ns is outside the run")
+    return float(np.interp(time, t, v))
+
+
+def period_window(index):
+    rise = index * stimulus.PERIOD_NS * 1e-9 + stimulus.CLK_RISE_NS * 1e-9
+    return rise, rise + stimulus.PERIOD_NS * 1e-9
+
+
+def clock_edge(data, index, vdd):
+    rise, _ = period_window(index)
+    t = column(data, "time")
+    return first_crossing(t, column(data, "v(clk)"), vdd / 2, True,
+                          rise - 0.5e-9, rise + 1e-9, f"clk in period {index}")
+
+
+def read_cycles(cycles):
+    return [(k, c) for k, c in enumerate(cycles) if c.kind == "read"]
+
+
+def func_errors(data, cycles):
+    """Bit errors of the reads, plus every q that changes in a write after the first read."""
+    t = column(data, "time")
+    vdd = supply(data)
+    read_errors = 0
+    write_changes = 0
+    seen_read = False
+    for k, cycle in enumerate(cycles):
+        rise, end = period_window(k)
+        if cycle.kind == "read":
+            seen_read = True
+            sample = rise + 4.9e-9
+            for bit in range(8):
+                got = value_at(t, column(data, f"v(q{bit})"), sample) > vdd / 2
+                if got != bool((cycle.data >> bit) & 1):
+                    read_errors += 1
+        elif cycle.kind == "write" and seen_read:
+            window = (t >= rise) & (t < end)
+            for bit in range(8):
+                level = column(data, f"v(q{bit})")[window] > vdd / 2
+                if level.size and np.any(level != level[0]):
+                    write_changes += 1
+    if not seen_read:
+        raise MeasureError("the sequence has no read")
+    return {"errors": read_errors + write_changes, "read_errors": read_errors,
+            "write_changes": write_changes}
+
+
+def access_times(data, cycles):
+    """Clock edge to q at half swing for every q that toggles after the first read."""
+    t = column(data, "time")
+    vdd = supply(data)
+    reads = read_cycles(cycles)
+    if len(reads) < 2:
+        raise MeasureError("access needs at least two reads")
+    times = []
+    for (_, before), (k, cycle) in zip(reads, reads[1:]):
+        edge = clock_edge(data, k, vdd)
+        _, end = period_window(k)
+        for bit in range(8):
+            old, new = (before.data >> bit) & 1, (cycle.data >> bit) & 1
+            if old == new:
+                continue
+            q = first_crossing(t, column(data, f"v(q{bit})"), vdd / 2, bool(new),
+                               edge, end, f"q{bit} in period {k}")
+            times.append(q - edge)
+    if not times:
+        raise MeasureError("no q toggles in the reads")
+    return times
+
+
+def access_figures(data, cycles):
+    times = access_times(data, cycles)
+    figures = {"t_access_ns": max(times) * 1e9, "edges": len(times)}
+    t = column(data, "time")
+    vdd = supply(data)
+    lows = []
+    after = []
+    for k, _ in read_cycles(cycles):
+        rise, end = period_window(k)
+        sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, rise, end,
+                             f"sae in period {k}")
+        wl_fall = first_crossing(t, column(data, "v(xmem.wl15)"), vdd / 2, False, rise, end,
+                                 f"the fall of wl15 in period {k}")
+        after.append(wl_fall - sae)
+        window = (t >= rise) & (t < end)
+        for line in ("bl0_0", "blb0_0", "bl1_0", "blb1_0"):
+            lows.append(float(np.min(column(data, f"v(xmem.{line})")[window])))
+    figures["wl_fall_after_sae_ns"] = max(after) * 1e9
+    figures["v_bl_min"] = min(lows)
+    return figures
+
+
+def read_differentials(data, k, cycle, vdd):
+    """V(dl) - V(dlb) of each slice at sae's half swing in one read, signed so
+    that a correct read is positive."""
+    t = column(data, "time")
+    rise, end = period_window(k)
+    sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, rise, end,
+                         f"sae in period {k}")
+    values = []
+    for bit in range(8):
+        dl = value_at(t, column(data, f"v(xmem.xs{bit}.dl)"), sae)
+        dlb = value_at(t, column(data, f"v(xmem.xs{bit}.dlb)"), sae)
+        sign = 1.0 if (cycle.data >> bit) & 1 else -1.0
+        values.append(((cycle.data >> bit) & 1, sign * (dl - dlb)))
+    return values
+
+
+def signed_differentials(data, cycles):
+    vdd = supply(data)
+    values = []
+    for k, cycle in read_cycles(cycles):
+        values += read_differentials(data, k, cycle, vdd)
+    if not values:
+        raise MeasureError("the sequence has no read")
+    return values
+
+
+def diff_figures(data, cycles):
+    values = signed_differentials(data, cycles)
+    figures = {"dv_mv": min(v for _, v in values) * 1e3}
+    for polarity in (0, 1):
+        chosen = [v for p, v in values if p == polarity]
+        if not chosen:
+            raise MeasureError(f"no read of a {polarity}")
+        figures[f"dv{polarity}_mv"] = min(chosen) * 1e3
+    return figures
+
+
+def trim_figures(data, cycles):
+    t = column(data, "time")
+    vdd = supply(data)
+    delays = {}
+    figures = {}
+    t50 = None
+    for k, cycle in read_cycles(cycles):
+        edge = clock_edge(data, k, vdd)
+        _, end = period_window(k)
+        sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, edge, end,
+                             f"sae in period {k}")
+        if cycle.trim in delays:
+            raise MeasureError(f"code {cycle.trim} is read twice")
+        delays[cycle.trim] = sae - edge
+        worst = min(v for _, v in read_differentials(data, k, cycle, vdd))
+        figures[f"dv_code{cycle.trim}_mv"] = worst * 1e3
+        if cycle.trim == 7:
+            if cycle.word >> 1 != 15:
+                raise MeasureError("the code-7 read must select row 15")
+            wl = first_crossing(t, column(data, "v(xmem.wl15)"), vdd / 2, True, edge, end,
+                                f"wl15 in period {k}")
+            t50 = wl - edge
+    if sorted(delays) != list(range(8)):
+        raise MeasureError(f"codes read: {sorted(delays)}, not 0 to 7")
+    figures.update({f"t_sae{code}_ns": delays[code] * 1e9 for code in range(8)})
+    figures["monotonic"] = int(all(delays[c + 1] > delays[c] for c in range(7)))
+    figures["slow_ratio"] = delays[7] / delays[4]
+    figures["t50_ns"] = t50 * 1e9
+    figures["fast_margin_ps"] = (t50 - delays[0]) * 1e12
+    return figures
+
+
+def energy_figures(data, cycles):
+    """Mean energy from the vdd pin over a read cycle, the first read left out."""
+    t = column(data, "time")
+    power = column(data, "v(vdd)") * column(data, "i_vdd")
+    reads = read_cycles(cycles)[1:]
+    if not reads:
+        raise MeasureError("energy needs a read after the first")
+    energies = []
+    for k, _ in reads:
+        rise, end = period_window(k)
+        if end > t[-1]:
+            raise MeasureError(f"period {k} runs past the end of the run")
+        grid = np.linspace(rise, end, 4001)
+        energies.append(float(np.trapezoid(np.interp(grid, t, power), grid)))
+    return {"e_read_pj": sum(energies) / len(energies) * 1e12,
+            "e_read_max_pj": max(energies) * 1e12}
+
+
+# The harness pages its results from a fixed cycle (benches/testmode_harness.sv)
+REPORT_CYCLE = 104
+PAGE_CYCLES = 4
+REPORT_BITS = 11
+
+
+def testmode_page(data, page, vdd):
+    t = column(data, "time")
+    # Sample late in the page, clear of the harness's output delay
+    start = (REPORT_CYCLE + PAGE_CYCLES * (page - 1)) * stimulus.PERIOD_NS * 1e-9
+    sample = start + (PAGE_CYCLES - 1) * stimulus.PERIOD_NS * 1e-9
+    bits = lambda names: [value_at(t, column(data, f"v({n})"), sample) > vdd / 2 for n in names]
+    shown = sum(b << k for k, b in enumerate(reversed(bits(["page1", "page0"]))))
+    if shown != page:
+        raise MeasureError(f"page {shown} shown at {sample * 1e9:.0f} ns where page {page} was due")
+    names = [f"r{k}" for k in range(REPORT_BITS)]
+    return sum(int(b) << k for k, b in enumerate(bits(names)))
+
+
+def testmode_figures(data, cycles=None):
+    vdd = supply(data)
+    status = testmode_page(data, 1, vdd)
+    errors = testmode_page(data, 2, vdd)
+    stripe = testmode_page(data, 3, vdd)
+    field = lambda value, low, width: (value >> low) & ((1 << width) - 1)
+    return {
+        "done": field(status, 10, 1),
+        "none_failed": field(status, 9, 1),
+        "guard_lost": field(status, 8, 1),
+        "all_failed": field(status, 7, 1),
+        "fail_repeats": field(status, 6, 1),
+        "code": field(status, 3, 3),
+        "fail_code": field(status, 0, 3),
+        "errors_at_code": errors,
+        "stripe_errors": field(stripe, 0, 7),
+        "margin_dropped": field(stripe, 10, 1),
+    }
+
+
+BENCHES = {
+    "func": func_errors,
+    "access": access_figures,
+    "diff": diff_figures,
+    "trim": trim_figures,
+    "energy": energy_figures,
+    "testmode": testmode_figures,
+}
+
+
+def measure(bench, folder):
+    data = load(os.path.join(folder, f"{bench}.dat"))
+    cycles = stimulus.SEQUENCES[bench]() if bench in stimulus.SEQUENCES else None
+    return BENCHES[bench](data, cycles)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.bench, args.dir)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Bench sequences of the macro and their pin waveforms."""
+
+import argparse
+import os
+import sys
+
+PERIOD_NS = 10.0
+CLK_RISE_NS = 5.0
+EDGE_NS = 0.1
+SOURCE_OHMS = 500
+MAX_STEP_PS = 50
+DEFAULT_TRIM = 4
+STRIPE_ROWS_EVEN = (14, 15)
+STRIPE_ROWS_INVERSE = (12, 13)
+
+
+class Cycle:
+    """One clock period: inputs set at its start, captured at its rising edge."""
+
+    def __init__(self, kind, word=0, data=0, trim=DEFAULT_TRIM, margin=0):
+        if kind not in ("read", "write", "idle"):
+            raise ValueError(f"unknown cycle kind {kind!r}")
+        if not 0 <= word < 32 or not 0 <= data < 256 or not 0 <= trim < 8:
+            raise ValueError(f"cycle out of range: word {word}, data {data}, trim {trim}")
+        self.kind = kind
+        self.word = word
+        self.data = data
+        self.trim = trim
+        self.margin = margin
+
+    def rise_ns(self, index):
+        return index * PERIOD_NS + CLK_RISE_NS
+
+
+def checkerboard(word):
+    # Bit i of word w sits in row w[4:1], column 2i + w[0], so a physical
+    # checkerboard makes each word all zeros or all ones
+    row = word >> 1
+    return 0xFF if (row + (word & 1)) % 2 else 0x00
+
+
+def func_sequence():
+    # Write checkerboard, read each word and write its inverse, then read all
+    cycles = [Cycle("idle")]
+    cycles += [Cycle("write", w, checkerboard(w)) for w in range(32)]
+    for w in range(32):
+        cycles.append(Cycle("read", w, checkerboard(w)))
+        cycles.append(Cycle("write", w, checkerboard(w) ^ 0xFF))
+    cycles += [Cycle("read", w, checkerboard(w) ^ 0xFF) for w in range(32)]
+    return cycles
+
+
+def access_sequence():
+    # Row 15 holds 0x00 and 0xFF, so each read toggles every q
+    cycles = [Cycle("idle"), Cycle("write", 30, 0x00), Cycle("write", 31, 0xFF)]
+    cycles += [Cycle("read", 30, 0x00), Cycle("read", 31, 0xFF), Cycle("read", 30, 0x00)]
+    return cycles
+
+
+def stripe_words():
+    words = {}
+    for row in STRIPE_ROWS_EVEN:
+        words[2 * row] = 0x00
+        words[2 * row + 1] = 0xFF
+    for row in STRIPE_ROWS_INVERSE:
+        words[2 * row] = 0xFF
+        words[2 * row + 1] = 0x00
+    return words
+
+
+def diff_sequence():
+    # Column stripe in rows 12 to 15, then one read of each row
+    words = stripe_words()
+    cycles = [Cycle("idle")]
+    cycles += [Cycle("write", w, d) for w, d in sorted(words.items())]
+    for row in STRIPE_ROWS_INVERSE + STRIPE_ROWS_EVEN:
+        cycles.append(Cycle("read", 2 * row, words[2 * row]))
+    return cycles
+
+
+TRIM_ORDER = (7, 6, 5, 4, 3, 2, 1, 0)
+
+
+def trim_sequence():
+    # Row 15 as in the access bench, one read per code from code 7 down
+    cycles = [Cycle("idle"), Cycle("write", 30, 0x00), Cycle("write", 31, 0xFF)]
+    for n, code in enumerate(TRIM_ORDER):
+        word = 31 if n % 2 == 0 else 30
+        cycles.append(Cycle("read", word, 0xFF if word == 31 else 0x00, trim=code))
+    return cycles
+
+
+def energy_sequence():
+    cycles = [Cycle("idle"), Cycle("write", 10, 0x55), Cycle("write", 21, 0xAA)]
+    cycles += [Cycle("read", 21, 0xAA)]
+    cycles += [Cycle("read", w, d) for w, d in ((10, 0x55), (21, 0xAA), (10, 0x55), (21, 0xAA))]
+    cycles.append(Cycle("idle"))
+    return cycles
+
+
+SEQUENCES = {
+    "func": func_sequence,
+    "access": access_sequence,
+    "diff": diff_sequence,
+    "trim": trim_sequence,
+    "energy": energy_sequence,
+}
+
+
+def pin_levels(cycle):
+    active = cycle.kind != "idle"
+    levels = {"ce": int(active), "we": int(cycle.kind == "write"), "margin": cycle.margin}
+    levels.update({f"a{i}": (cycle.word >> i) & 1 for i in range(5)})
+    levels.update({f"d{i}": (cycle.data >> i) & 1 for i in range(8)})
+    levels.update({f"trim{i}": (cycle.trim >> i) & 1 for i in range(3)})
+    return levels
+
+
+def pwl_points(values):
+    """Corner points of a pin that takes values[k] from the start of period k."""
+    points = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            start = k * PERIOD_NS
+            points.append((start, values[k - 1]))
+            points.append((start + EDGE_NS, values[k]))
+    return points
+
+
+def clock_points(count):
+    points = [(0.0, 0)]
+    for k in range(count):
+        rise = k * PERIOD_NS + CLK_RISE_NS
+        points += [(rise, 0), (rise + EDGE_NS, 1), ((k + 1) * PERIOD_NS, 1),
+                   ((k + 1) * PERIOD_NS + EDGE_NS, 0)]
+    return points
+
+
+def source_lines(pin, points):
+    pairs = [f"{t:g}n {'{vdd}' if v else '0'}" for t, v in points]
+    lines = [f"v_{pin} src_{pin} 0 pwl("]
+    for k in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[k:k + 8]))
+    lines[-1] += ")"
+    return lines + [f"r_{pin} src_{pin} {pin} {SOURCE_OHMS}"]
+
+
+def stimulus_text(name):
+    cycles = SEQUENCES[name]()
+    pins = list(pin_levels(cycles[0]))
+    lines = [f"* Pin sources of the {name} bench",
+             "* Generated by benches/stimulus.py; edit that file and run make stim",
+             f".tran 10p {len(cycles) * PERIOD_NS:g}n 0 {MAX_STEP_PS}p"]
+    lines += source_lines("clk", clock_points(len(cycles)))
+    for pin in pins:
+        lines += source_lines(pin, pwl_points([pin_levels(c)[pin] for c in cycles]))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=os.path.join(os.path.dirname(__file__), "stim"))
+    parser.add_argument("--check", action="store_true", help="fail if a committed file differs")
+    args = parser.parse_args(argv)
+    stale = []
+    for name in SEQUENCES:
+        path = os.path.join(args.out, f"{name}.inc")
+        text = stimulus_text(name)
+        if args.check:
+            try:
+                with open(path) as handle:
+                    same = handle.read() == text
+            except FileNotFoundError:
+                same = False
+            if not same:
+                stale.append(path)
+            continue
+        os.makedirs(args.out, exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(text)
+        print(f"wrote {path}")
+    if stale:
+        print("stale stimulus: " + ", ".join(stale), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

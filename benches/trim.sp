@@ -1,0 +1,20 @@
+sram32x8 trim: one read per sense-enable code, code 7 first
+.include macro.inc
+.include stim/trim.inc
+.save v(clk) v(vdd) v(xmem.sae) v(xmem.wl15)
++ v(xmem.xs0.dl) v(xmem.xs0.dlb) v(xmem.xs1.dl) v(xmem.xs1.dlb)
++ v(xmem.xs2.dl) v(xmem.xs2.dlb) v(xmem.xs3.dl) v(xmem.xs3.dlb)
++ v(xmem.xs4.dl) v(xmem.xs4.dlb) v(xmem.xs5.dl) v(xmem.xs5.dlb)
++ v(xmem.xs6.dl) v(xmem.xs6.dlb) v(xmem.xs7.dl) v(xmem.xs7.dlb)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata trim.dat v(clk) v(vdd) v(xmem.sae) v(xmem.wl15)
++ v(xmem.xs0.dl) v(xmem.xs0.dlb) v(xmem.xs1.dl) v(xmem.xs1.dlb)
++ v(xmem.xs2.dl) v(xmem.xs2.dlb) v(xmem.xs3.dl) v(xmem.xs3.dlb)
++ v(xmem.xs4.dl) v(xmem.xs4.dlb) v(xmem.xs5.dl) v(xmem.xs5.dlb)
++ v(xmem.xs6.dl) v(xmem.xs6.dlb) v(xmem.xs7.dl) v(xmem.xs7.dlb)
+.endc
+.end

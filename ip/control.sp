@@ -1,0 +1,103 @@
+* Access control and input latches
+
+.subckt control clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 sae row0 row1 row2 row3 sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en start vdd vss
+
+* Buffer the clock
+xp_clk_b clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ twice the pull-down
+xn_clk_b clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ light load on the pin
+xp_clk_i clk_i clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ five gates on the access edge
+xn_clk_i clk_i clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five gates on the access edge
+
+* Latch inputs while clk is low
+xlatch_ce ce latch_shut vss vss vdd vdd ce_q sky130_fd_sc_hd__dlxtn_1
+xlatch_we we latch_shut vss vss vdd vdd we_q sky130_fd_sc_hd__dlxtn_1
+xlatch_a0 a0 latch_shut vss vss vdd vdd a0_q sky130_fd_sc_hd__dlxtn_1
+xlatch_a1 a1 latch_shut vss vss vdd vdd row0 sky130_fd_sc_hd__dlxtn_1
+xlatch_a2 a2 latch_shut vss vss vdd vdd row1 sky130_fd_sc_hd__dlxtn_1
+xlatch_a3 a3 latch_shut vss vss vdd vdd row2 sky130_fd_sc_hd__dlxtn_1
+xlatch_a4 a4 latch_shut vss vss vdd vdd row3 sky130_fd_sc_hd__dlxtn_1
+xlatch_d0 d0 latch_shut vss vss vdd vdd din0 sky130_fd_sc_hd__dlxtn_1
+xlatch_d1 d1 latch_shut vss vss vdd vdd din1 sky130_fd_sc_hd__dlxtn_1
+xlatch_d2 d2 latch_shut vss vss vdd vdd din2 sky130_fd_sc_hd__dlxtn_1
+xlatch_d3 d3 latch_shut vss vss vdd vdd din3 sky130_fd_sc_hd__dlxtn_1
+xlatch_d4 d4 latch_shut vss vss vdd vdd din4 sky130_fd_sc_hd__dlxtn_1
+xlatch_d5 d5 latch_shut vss vss vdd vdd din5 sky130_fd_sc_hd__dlxtn_1
+xlatch_d6 d6 latch_shut vss vss vdd vdd din6 sky130_fd_sc_hd__dlxtn_1
+xlatch_d7 d7 latch_shut vss vss vdd vdd din7 sky130_fd_sc_hd__dlxtn_1
+
+* Reopen the latches once pre_b has fallen
+* The inputs change at the falling clock edge. Keeping the latches shut until pre_b
+* is low stops a new address or data word from reaching a word line or a write
+* driver that is still on.
+xp_latch_open_1 latch_open clk_i latch_open_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ two in series, not timed
+xp_latch_open_2 latch_open_mid pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xn_latch_open_1 latch_open clk_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+xn_latch_open_2 latch_open pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_latch_shut latch_shut latch_open vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 latch gates
+xn_latch_shut latch_shut latch_open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 latch gates
+
+* Decode the access type
+xwe_q_b we_q vss vss vdd vdd we_q_b sky130_fd_sc_hd__inv_1
+xread ce_q we_q_b vss vss vdd vdd read sky130_fd_sc_hd__and2_1
+xwrite ce_q we_q vss vss vdd vdd write sky130_fd_sc_hd__and2_1
+
+* End a read's word line once sae fires
+xsensed read sae vss vss vdd vdd sensed_b sky130_fd_sc_hd__nand2_1
+
+* Drive wl_en
+xp_wl_en_b_1 wl_en_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends wl_en after sae or clk falls
+xp_wl_en_b_2 wl_en_b ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_wl_en_b_3 wl_en_b sensed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_wl_en_b_1 wl_en_b clk_i wl_en_b_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3 $ three in series, clk_i nearest the output
+xn_wl_en_b_2 wl_en_b_top sensed_b wl_en_b_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
+xn_wl_en_b_3 wl_en_b_bottom ce_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xp_wl_en wl_en wl_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 16 NAND3 inputs, paced for t50 at tt
+xn_wl_en wl_en wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ ends 16 rows
+
+* Delay wl_en to hold pre_b
+* A far-end word line needs up to 0.65 ns to fall after clk does. pre_b follows
+* wl_en_late instead of wl_en, so precharge starts only once the row is off.
+xp_wl_en_late1 wl_en_late1 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xn_wl_en_late1 wl_en_late1 wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp_wl_en_late2 wl_en_late2 wl_en_late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+xn_wl_en_late2 wl_en_late2 wl_en_late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+xp_wl_en_late3 wl_en_late3 wl_en_late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_wl_en_late3 wl_en_late3 wl_en_late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_wl_en_late wl_en_late wl_en_late3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_wl_en_late wl_en_late wl_en_late3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Release precharge with wl_en and hold it until the word lines are off
+xn_precharge_1 precharge clk_i precharge_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3 $ two in series, pre_b rises with wl_en
+xn_precharge_2 precharge_mid ce_q vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
+xn_precharge_3 precharge wl_en_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only, not timed
+xp_precharge_1 precharge wl_en_late precharge_top vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3 $ two in series, not timed
+xp_precharge_2 precharge_top clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58
+xp_precharge_3 precharge_top ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58
+xp_pre_b pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 72 precharge PMOS and 8 isolation gates
+xn_pre_b pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts precharge, not timed
+
+* Drive wen
+xp_wen_b_1 wen_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wen inverter
+xp_wen_b_2 wen_b write vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_wen_b_1 wen_b clk_i wen_b_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3 $ two in series
+xn_wen_b_2 wen_b_mid write vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xp_wen wen wen_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 write drivers and 8 amplifiers
+xn_wen wen wen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 write drivers and 8 amplifiers
+
+* Drive start
+* start is a NOR on the first clock stage, so code 0 can fire before the word
+* line's half swing
+xread_b ce_q we_q_b vss vss vdd vdd read_b sky130_fd_sc_hd__nand2_1
+xp_start_1 start_top clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.504 pd=7.3 ps=7.02 $ two in series drive the line's first mux
+xp_start_2 start read_b start_top vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.9744 pd=7.02 ps=7.3
+xn_start_1 start clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turn-off not timed
+xn_start_2 start read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Drive the column selects
+xa0_q_b a0_q vss vss vdd vdd a0_q_b sky130_fd_sc_hd__inv_2
+xsel0 a0_q vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_4
+xsel1_b a0_q vss vss vdd vdd sel1_b sky130_fd_sc_hd__inv_4
+xsel0_b a0_q_b vss vss vdd vdd sel0_b sky130_fd_sc_hd__inv_4
+xsel1 a0_q_b vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_4
+
+.ends

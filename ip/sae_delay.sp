@@ -1,0 +1,82 @@
+* Sense-enable delay line
+
+.subckt sae_delay_stage in out vdd vss
+xstarve_p sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.252 as=0.4872 pd=3.66 ps=3.94 $ length sets the step
+xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall
+xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ minimum, light stage input
+xstarve_n sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.126 as=0.2436 pd=1.98 ps=2.26 $ length sets the step
+.ends
+
+.subckt sae_delay start trim0 trim1 trim2 sae vdd vss
+
+* trim inverses
+xtrim0_inv_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xtrim0_inv_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xtrim1_inv_p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xtrim1_inv_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xtrim2_inv_p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xtrim2_inv_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+
+* Every segment has an even number of stages, so at rest both inputs of a mux
+* agree and a trim change while start is low cannot glitch sae.
+
+* 1-step segment
+xseg0_1 start seg0_1 vdd vss sae_delay_stage
+xseg0_2 seg0_1 seg0_out vdd vss sae_delay_stage
+
+* A mux loads the last stage of its segment more than a stage does, which
+* lengthens that segment alone. Mux0 and mux1 are sized so that these
+* penalties stay near 1:2:4 with mux2, which keeps the steps even.
+
+* trim0 mux, inverting
+xpass0_en_p pass0_p trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.7308 pd=5.34 ps=5.62 $ twice the input device
+xpass0_in_p mux0_out seg0_out pass0_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82 $ penalty a quarter of mux2
+xpass0_in_n mux0_out seg0_out pass0_n vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096 pd=1.86 ps=1.58 $ penalty a quarter of mux2
+xpass0_en_n pass0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.192 as=0.3712 pd=2.86 ps=3.14 $ twice the input device
+xbypass0_en_p bypass0_p trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.7308 pd=5.34 ps=5.62 $ same as pass
+xbypass0_in_p mux0_out start bypass0_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82 $ same as pass
+xbypass0_in_n mux0_out start bypass0_n vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096 pd=1.86 ps=1.58 $ same as pass
+xbypass0_en_n bypass0_n trim0_b vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.192 as=0.3712 pd=2.86 ps=3.14 $ same as pass
+
+* 2-step segment
+xseg1_1 mux0_out seg1_1 vdd vss sae_delay_stage
+xseg1_2 seg1_1 seg1_2 vdd vss sae_delay_stage
+xseg1_3 seg1_2 seg1_3 vdd vss sae_delay_stage
+xseg1_4 seg1_3 seg1_out vdd vss sae_delay_stage
+
+* trim1 mux, inverting
+xpass1_en_p pass1_p trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58 $ twice the input device
+xpass1_in_p mux1_out seg1_out pass1_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3 $ penalty half of mux2
+xpass1_in_n mux1_out seg1_out pass1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3 $ penalty half of mux2
+xpass1_en_n pass1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58 $ twice the input device
+xbypass1_en_p bypass1_p trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58 $ same as pass
+xbypass1_in_p mux1_out mux0_out bypass1_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3 $ same as pass
+xbypass1_in_n mux1_out mux0_out bypass1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3 $ same as pass
+xbypass1_en_n bypass1_n trim1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58 $ same as pass
+
+* 4-step segment
+xseg2_1 mux1_out seg2_1 vdd vss sae_delay_stage
+xseg2_2 seg2_1 seg2_2 vdd vss sae_delay_stage
+xseg2_3 seg2_2 seg2_3 vdd vss sae_delay_stage
+xseg2_4 seg2_3 seg2_4 vdd vss sae_delay_stage
+xseg2_5 seg2_4 seg2_5 vdd vss sae_delay_stage
+xseg2_6 seg2_5 seg2_6 vdd vss sae_delay_stage
+xseg2_7 seg2_6 seg2_7 vdd vss sae_delay_stage
+xseg2_8 seg2_7 seg2_out vdd vss sae_delay_stage
+
+* trim2 mux, transmission gates
+xpass2_n mux2_out trim2 seg2_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light segment load
+xpass2_p mux2_out trim2_b seg2_out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising edge
+xbypass2_n mux2_out trim2_b mux1_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as pass
+xbypass2_p mux2_out trim2 mux1_out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as pass
+
+* gate with start
+xreset_p_mux sae_b mux2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the driver
+xreset_p_start sae_b start vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the driver
+xreset_n_mux sae_b mux2_out reset_x vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82 $ stack of two, late input on top
+xreset_n_start reset_x start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1 $ stack of two
+
+* output driver
+xdriver_p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 8 amplifier tails and 30 fF wire
+xdriver_n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 amplifier tails and 30 fF wire
+.ends

@@ -1,0 +1,87 @@
+* Sense slice, two columns of 16 cells
+.include bitcell.sp
+.include precharge.sp
+.include colmux.sp
+.include writedriver.sp
+.include senseamp.sp
+
+.subckt slice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b sel0 sel0_b sel1 sel1_b wen din sae margin q flank_l flank_r bl0 blb0 bl1 blb1 vdd vss
+
+* tile column 0
+xcell0_0 bl0 blb0 wl0 vdd vss bitcell
+xcell0_1 bl0 blb0 wl1 vdd vss bitcell
+xcell0_2 bl0 blb0 wl2 vdd vss bitcell
+xcell0_3 bl0 blb0 wl3 vdd vss bitcell
+xcell0_4 bl0 blb0 wl4 vdd vss bitcell
+xcell0_5 bl0 blb0 wl5 vdd vss bitcell
+xcell0_6 bl0 blb0 wl6 vdd vss bitcell
+xcell0_7 bl0 blb0 wl7 vdd vss bitcell
+xcell0_8 bl0 blb0 wl8 vdd vss bitcell
+xcell0_9 bl0 blb0 wl9 vdd vss bitcell
+xcell0_10 bl0 blb0 wl10 vdd vss bitcell
+xcell0_11 bl0 blb0 wl11 vdd vss bitcell
+xcell0_12 bl0 blb0 wl12 vdd vss bitcell
+xcell0_13 bl0 blb0 wl13 vdd vss bitcell
+xcell0_14 bl0 blb0 wl14 vdd vss bitcell
+xcell0_15 bl0 blb0 wl15 vdd vss bitcell
+
+* tile column 1
+xcell1_0 bl1 blb1 wl0 vdd vss bitcell
+xcell1_1 bl1 blb1 wl1 vdd vss bitcell
+xcell1_2 bl1 blb1 wl2 vdd vss bitcell
+xcell1_3 bl1 blb1 wl3 vdd vss bitcell
+xcell1_4 bl1 blb1 wl4 vdd vss bitcell
+xcell1_5 bl1 blb1 wl5 vdd vss bitcell
+xcell1_6 bl1 blb1 wl6 vdd vss bitcell
+xcell1_7 bl1 blb1 wl7 vdd vss bitcell
+xcell1_8 bl1 blb1 wl8 vdd vss bitcell
+xcell1_9 bl1 blb1 wl9 vdd vss bitcell
+xcell1_10 bl1 blb1 wl10 vdd vss bitcell
+xcell1_11 bl1 blb1 wl11 vdd vss bitcell
+xcell1_12 bl1 blb1 wl12 vdd vss bitcell
+xcell1_13 bl1 blb1 wl13 vdd vss bitcell
+xcell1_14 bl1 blb1 wl14 vdd vss bitcell
+xcell1_15 bl1 blb1 wl15 vdd vss bitcell
+
+* add the periphery
+xprecharge0 bl0 blb0 pre_b vdd precharge
+xprecharge1 bl1 blb1 pre_b vdd precharge
+xcolmux bl0 blb0 bl1 blb1 sel0 sel0_b sel1 sel1_b dl dlb vdd vss colmux
+xwritedriver dl dlb din wen vdd vss writedriver
+xsenseamp dl dlb pre_b sae wen margin q vdd vss senseamp
+
+* load the bit lines
+cw_bl0 bl0 vss 4.0f $ 50 um of met1
+cw_blb0 blb0 vss 4.0f $ 50 um of met1
+cw_bl1 bl1 vss 4.0f $ 50 um of met1
+cw_blb1 blb1 vss 4.0f $ 50 um of met1
+
+* couple neighbouring lines
+cw_flank_l_bl0 flank_l bl0 1.8f $ 50 um of met1 at 1.0 um spacing
+cw_bl0_blb0 bl0 blb0 1.8f $ 50 um of met1 at 1.0 um spacing
+cw_blb0_blb1 blb0 blb1 1.8f $ 50 um of met1 at 1.0 um spacing
+cw_blb1_bl1 blb1 bl1 1.8f $ 50 um of met1 at 1.0 um spacing
+cw_bl1_flank_r bl1 flank_r 1.8f $ 50 um of met1 at 1.0 um spacing
+
+* load the word lines
+cw_wl0 wl0 vss 0.5f $ 5 um of met2
+cw_wl1 wl1 vss 0.5f $ 5 um of met2
+cw_wl2 wl2 vss 0.5f $ 5 um of met2
+cw_wl3 wl3 vss 0.5f $ 5 um of met2
+cw_wl4 wl4 vss 0.5f $ 5 um of met2
+cw_wl5 wl5 vss 0.5f $ 5 um of met2
+cw_wl6 wl6 vss 0.5f $ 5 um of met2
+cw_wl7 wl7 vss 0.5f $ 5 um of met2
+cw_wl8 wl8 vss 0.5f $ 5 um of met2
+cw_wl9 wl9 vss 0.5f $ 5 um of met2
+cw_wl10 wl10 vss 0.5f $ 5 um of met2
+cw_wl11 wl11 vss 0.5f $ 5 um of met2
+cw_wl12 wl12 vss 0.5f $ 5 um of met2
+cw_wl13 wl13 vss 0.5f $ 5 um of met2
+cw_wl14 wl14 vss 0.5f $ 5 um of met2
+cw_wl15 wl15 vss 0.5f $ 5 um of met2
+
+* load the data lines
+cw_dl dl vss 1.6f $ 20 um of met1
+cw_dlb dlb vss 1.6f $ 20 um of met1
+.ends slice

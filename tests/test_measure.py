@@ -1,0 +1,345 @@
+"""Known-answer tests of the bench measurements."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+BENCHES = os.path.join(HERE, "..", "benches")
+sys.path.insert(0, BENCHES)
+
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+VDD = 1.8
+STEP = 10e-12
+
+
+def ramp(t, start, v0, v1, edge=100e-12):
+    return v0 + (v1 - v0) * np.clip((t - start) / edge, 0.0, 1.0)
+
+
+def clock(t, cycles):
+    v = np.zeros_like(t)
+    for k in range(len(cycles)):
+        rise, end = measure.period_window(k)
+        v = np.where((t >= rise) & (t < end), ramp(t, rise, 0, VDD), v)
+        v = np.where((t >= end), ramp(t, end, VDD, 0), v) if k == len(cycles) - 1 else v
+    return v
+
+
+def q_waves(t, cycles, delay=None):
+    """Ideal q: each read sets q a fixed delay after its rising edge."""
+    delay = delay or {}
+    waves = {bit: np.zeros_like(t) for bit in range(8)}
+    level = {bit: 0 for bit in range(8)}
+    for k, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        rise, _ = measure.period_window(k)
+        for bit in range(8):
+            new = (cycle.data >> bit) & 1
+            start = rise + 50e-12 + delay.get((k, bit), 1.0e-9) - 50e-12
+            waves[bit] = np.where(t >= start, ramp(t, start, level[bit] * VDD, new * VDD),
+                                  waves[bit])
+            level[bit] = new
+    return waves
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[n] for n in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in table:
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def base(cycles):
+    t = np.arange(0, len(cycles) * stimulus.PERIOD_NS * 1e-9, STEP)
+    return t, {"time": t, "v(clk)": clock(t, cycles), "v(vdd)": np.full_like(t, VDD)}
+
+
+def with_q(columns, t, cycles, delay=None):
+    for bit, wave in q_waves(t, cycles, delay).items():
+        columns[f"v(q{bit})"] = wave
+    return columns
+
+
+# func
+
+def test_func_clean_memory_has_no_error(tmp_path):
+    cycles = stimulus.func_sequence()
+    t, columns = base(cycles)
+    write(tmp_path / "func.dat", with_q(columns, t, cycles))
+    assert measure.measure("func", tmp_path) == {"errors": 0, "read_errors": 0, "write_changes": 0}
+
+
+def test_func_counts_a_wrong_bit_and_a_change_in_a_write(tmp_path):
+    cycles = stimulus.func_sequence()
+    t, columns = base(cycles)
+    columns = with_q(columns, t, cycles)
+    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+    rise, end = measure.period_window(reads[-1])
+    flipped = columns["v(q3)"].copy()
+    window = (t >= rise + 2e-9) & (t < end)
+    flipped[window] = VDD - flipped[window]
+    columns["v(q3)"] = flipped
+    write_after_read = reads[0] + 1
+    rise, end = measure.period_window(write_after_read)
+    glitch = (t >= rise + 1e-9) & (t < rise + 2e-9)
+    columns["v(q5)"] = np.where(glitch, VDD - columns["v(q5)"], columns["v(q5)"])
+    write(tmp_path / "func.dat", columns)
+    assert measure.measure("func", tmp_path) == {"errors": 2, "read_errors": 1, "write_changes": 1}
+
+
+# access
+
+def test_access_takes_the_worst_edge_in_either_order(tmp_path):
+    cycles = stimulus.access_sequence()
+    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+    for slow in ((reads[1], 2), (reads[2], 6)):
+        t, columns = base(cycles)
+        delay = {slow: 2.0e-9}
+        write(tmp_path / "access.dat", with_extras(with_q(columns, t, cycles, delay), t, cycles))
+        figures = measure.measure("access", tmp_path)
+        assert figures["t_access_ns"] == pytest.approx(2.0 + 0.05 - 0.05, abs=0.02)
+        assert figures["edges"] == 16
+    times = measure.access_times(measure.load(tmp_path / "access.dat"), cycles)
+    assert min(times) == pytest.approx(1.0e-9, abs=20e-12)
+
+
+def test_access_fails_when_q_moves_the_wrong_way(tmp_path):
+    cycles = stimulus.access_sequence()
+    t, columns = base(cycles)
+    columns = with_extras(with_q(columns, t, cycles), t, cycles)
+    columns["v(q0)"] = VDD - columns["v(q0)"]
+    write(tmp_path / "access.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.measure("access", tmp_path)
+
+
+def with_extras(columns, t, cycles):
+    """sae 0.8 ns and wl15 fall 1.0 ns after each read's edge; bit lines dip to 1.2 V."""
+    sae = np.zeros_like(t)
+    wl = np.zeros_like(t)
+    bl = np.full_like(t, VDD)
+    for k, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        rise, end = measure.period_window(k)
+        on = (t >= rise) & (t < end)
+        sae = np.where(on, ramp(t, rise + 0.75e-9, 0, VDD), sae)
+        wl = np.where(on, ramp(t, rise + 0.3e-9, 0, VDD) - ramp(t, rise + 0.95e-9, 0, VDD), wl)
+        bl = np.where(on, ramp(t, rise + 0.3e-9, VDD, 1.2, 0.7e-9), bl)
+    columns["v(xmem.sae)"] = sae
+    columns["v(xmem.wl15)"] = wl
+    for line in ("bl0_0", "blb0_0", "bl1_0", "blb1_0"):
+        columns[f"v(xmem.{line})"] = bl
+    return columns
+
+
+def test_access_prints_word_line_cut_and_bit_line_low(tmp_path):
+    cycles = stimulus.access_sequence()
+    t, columns = base(cycles)
+    write(tmp_path / "access.dat", with_extras(with_q(columns, t, cycles), t, cycles))
+    figures = measure.measure("access", tmp_path)
+    assert figures["wl_fall_after_sae_ns"] == pytest.approx(0.2, abs=0.02)
+    assert figures["v_bl_min"] == pytest.approx(1.2, abs=0.01)
+
+
+# diff
+
+def diff_columns(cycles, margin):
+    t, columns = base(cycles)
+    columns["v(xmem.sae)"] = with_extras(dict(columns), t, cycles)["v(xmem.sae)"]
+    for bit in range(8):
+        dl = np.full_like(t, VDD)
+        dlb = np.full_like(t, VDD)
+        for k, cycle in enumerate(cycles):
+            if cycle.kind != "read":
+                continue
+            rise, end = measure.period_window(k)
+            on = (t >= rise) & (t < end)
+            falling = ramp(t, rise + 0.2e-9, VDD, VDD - 2 * margin[bit], 1.2e-9)
+            if (cycle.data >> bit) & 1:
+                dlb = np.where(on, falling, dlb)
+            else:
+                dl = np.where(on, falling, dl)
+        columns[f"v(xmem.xs{bit}.dl)"] = dl
+        columns[f"v(xmem.xs{bit}.dlb)"] = dlb
+    return columns
+
+
+def test_diff_is_signed_by_the_expected_data(tmp_path):
+    cycles = stimulus.diff_sequence()
+    margin = {bit: 0.3 + 0.01 * bit for bit in range(8)}
+    write(tmp_path / "diff.dat", diff_columns(cycles, margin))
+    figures = measure.measure("diff", tmp_path)
+    # sae at 0.8 ns is halfway down a 1.2 ns ramp of twice the margin
+    assert figures["dv_mv"] == pytest.approx(300, rel=0.01)
+    assert figures["dv0_mv"] > 0 and figures["dv1_mv"] > 0
+
+
+def test_diff_goes_negative_when_the_read_resolves_the_wrong_way(tmp_path):
+    cycles = stimulus.diff_sequence()
+    columns = diff_columns(cycles, {bit: 0.3 for bit in range(8)})
+    columns["v(xmem.xs4.dl)"], columns["v(xmem.xs4.dlb)"] = (columns["v(xmem.xs4.dlb)"],
+                                                              columns["v(xmem.xs4.dl)"])
+    write(tmp_path / "diff.dat", columns)
+    figures = measure.measure("diff", tmp_path)
+    assert figures["dv_mv"] == pytest.approx(-300, rel=0.01)
+
+
+# trim
+
+def trim_columns(cycles, delays, t50):
+    t, columns = base(cycles)
+    sae = np.zeros_like(t)
+    wl = np.zeros_like(t)
+    for k, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        rise, end = measure.period_window(k)
+        edge = rise + 50e-12
+        on = (t >= rise) & (t < end)
+        sae = np.where(on, ramp(t, edge + delays[cycle.trim] - 50e-12, 0, VDD), sae)
+        wl = np.where(on, ramp(t, edge + t50 - 50e-12, 0, VDD), wl)
+    columns["v(xmem.sae)"] = sae
+    columns["v(xmem.wl15)"] = wl
+    # dl and dlb part 0.4 V/ns from the word line's half swing
+    for bit in range(8):
+        dl = np.full_like(t, VDD)
+        dlb = np.full_like(t, VDD)
+        for k, cycle in enumerate(cycles):
+            if cycle.kind != "read":
+                continue
+            rise, end = measure.period_window(k)
+            on = (t >= rise) & (t < end)
+            falling = VDD - 0.4e9 * np.clip(t - (rise + 50e-12 + t50), 0, None)
+            if (cycle.data >> bit) & 1:
+                dlb = np.where(on, falling, dlb)
+            else:
+                dl = np.where(on, falling, dl)
+        columns[f"v(xmem.xs{bit}.dl)"] = dl
+        columns[f"v(xmem.xs{bit}.dlb)"] = dlb
+    return columns
+
+
+def test_trim_known_line(tmp_path):
+    cycles = stimulus.trim_sequence()
+    delays = {c: (0.42 + 0.09 * c) * 1e-9 for c in range(8)}
+    write(tmp_path / "trim.dat", trim_columns(cycles, delays, 0.5e-9))
+    figures = measure.measure("trim", tmp_path)
+    assert figures["monotonic"] == 1
+    assert figures["slow_ratio"] == pytest.approx(1.05 / 0.78, rel=0.01)
+    assert figures["fast_margin_ps"] == pytest.approx(80, abs=5)
+    assert figures["t_sae4_ns"] == pytest.approx(0.78, abs=0.01)
+    # code 4 fires 0.28 ns after the half swing, code 0 0.08 ns before it
+    assert figures["dv_code4_mv"] == pytest.approx(112, abs=3)
+    assert figures["dv_code0_mv"] == pytest.approx(0, abs=1)
+
+
+def test_trim_catches_swapped_codes(tmp_path):
+    cycles = stimulus.trim_sequence()
+    delays = {c: (0.42 + 0.09 * c) * 1e-9 for c in range(8)}
+    delays[2], delays[4] = delays[4], delays[2]
+    write(tmp_path / "trim.dat", trim_columns(cycles, delays, 0.3e-9))
+    figures = measure.measure("trim", tmp_path)
+    assert figures["monotonic"] == 0
+    assert figures["fast_margin_ps"] == pytest.approx(-120, abs=5)
+
+
+# energy
+
+def test_energy_of_a_known_current(tmp_path):
+    cycles = stimulus.energy_sequence()
+    t, columns = base(cycles)
+    current = np.full_like(t, 1e-3)
+    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+    rise, _ = measure.period_window(reads[2])
+    current[(t >= rise) & (t < rise + 5e-9)] = 3e-3
+    columns["i_vdd"] = current
+    write(tmp_path / "energy.dat", columns)
+    figures = measure.measure("energy", tmp_path)
+    # 18 pJ a cycle, and one cycle of four carries 18 pJ more
+    assert figures["e_read_pj"] == pytest.approx(18 + 18 / 4, rel=0.01)
+    assert figures["e_read_max_pj"] == pytest.approx(36, rel=0.01)
+
+
+# bad input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure("func", tmp_path)
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "trim",
+                             "--dir", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("text", ["", "time v(clk)\n0 0\n", "time v(clk)\n0 0\n1e-9 nan\n",
+                                  "time v(clk)\n0 0\n1e-9 x\n", "v(clk) time\n0 0\n1 1\n",
+                                  "time v(clk)\n0 0 0\n1e-9 1 1\n"])
+def test_garbled_file_fails(tmp_path, text):
+    (tmp_path / "func.dat").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.measure("func", tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    cycles = stimulus.func_sequence()
+    t, columns = base(cycles)
+    columns = with_q(columns, t, cycles)
+    del columns["v(q7)"]
+    write(tmp_path / "func.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.measure("func", tmp_path)
+
+
+def test_committed_stimulus_is_current():
+    assert stimulus.main(["--check"]) == 0
+
+
+# testmode
+
+def paged_columns(pages, shift_ns=0.0):
+    t = np.arange(0, 1170e-9, 1e-9)
+    columns = {"time": t, "v(clk)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)}
+    page_of = np.zeros_like(t, dtype=int)
+    for page in (1, 2, 3):
+        start = (measure.REPORT_CYCLE + measure.PAGE_CYCLES * (page - 1)) * 10e-9 + shift_ns * 1e-9
+        page_of[t >= start] = page
+    columns["v(page1)"] = np.where(page_of & 2, VDD, 0.0)
+    columns["v(page0)"] = np.where(page_of & 1, VDD, 0.0)
+    for bit in range(measure.REPORT_BITS):
+        value = np.zeros_like(t)
+        for page, word in pages.items():
+            value = np.where((page_of == page) & bool((word >> bit) & 1), VDD, value)
+        columns[f"v(r{bit})"] = value
+    return columns
+
+
+def test_testmode_decodes_each_field(tmp_path):
+    status = (1 << 10) | (1 << 6) | (5 << 3) | 3
+    write(tmp_path / "testmode.dat", paged_columns({1: status, 2: 0, 3: (1 << 10) | 9}))
+    figures = measure.measure("testmode", tmp_path)
+    assert figures == {"done": 1, "none_failed": 0, "guard_lost": 0, "all_failed": 0,
+                       "fail_repeats": 1, "code": 5, "fail_code": 3, "errors_at_code": 0,
+                       "stripe_errors": 9, "margin_dropped": 1}
+
+
+def test_testmode_swapped_codes_read_back_swapped(tmp_path):
+    status = (1 << 10) | (1 << 9) | (3 << 3) | 5
+    write(tmp_path / "testmode.dat", paged_columns({1: status, 2: 255, 3: 0}))
+    figures = measure.measure("testmode", tmp_path)
+    assert (figures["code"], figures["fail_code"], figures["none_failed"]) == (3, 5, 1)
+    assert figures["errors_at_code"] == 255
+
+
+def test_testmode_fails_on_a_late_page(tmp_path):
+    write(tmp_path / "testmode.dat", paged_columns({1: 0, 2: 0, 3: 0}, shift_ns=35))
+    with pytest.raises(measure.MeasureError):
+        measure.measure("testmode", tmp_path)
