@@ -81,13 +81,15 @@ def value_at(t, v, time):
     return float(np.interp(time, t, v))
 
 
-def period_window(index):
-    rise = index * stimulus.PERIOD_NS * 1e-9 + stimulus.CLK_RISE_NS * 1e-9
-    return rise, rise + stimulus.PERIOD_NS * 1e-9
+def period_window(cycles, index):
+    """Rising edge of period index and the end of the period that it starts."""
+    period = cycles.period_ns * 1e-9
+    rise = (index + 0.5) * period
+    return rise, rise + period
 
 
-def clock_edge(data, index, vdd):
-    rise, _ = period_window(index)
+def clock_edge(data, cycles, index, vdd):
+    rise, _ = period_window(cycles, index)
     t = column(data, "time")
     return first_crossing(t, column(data, "v(clk)"), vdd / 2, True,
                           rise - 0.5e-9, rise + 1e-9, f"clk in period {index}")
@@ -105,10 +107,11 @@ def func_errors(data, cycles):
     write_changes = 0
     seen_read = False
     for k, cycle in enumerate(cycles):
-        rise, end = period_window(k)
+        rise, end = period_window(cycles, k)
         if cycle.kind == "read":
             seen_read = True
-            sample = rise + 4.9e-9
+            # Sample just before clk falls
+            sample = rise + cycles.period_ns * 0.5e-9 - 0.1e-9
             for bit in range(8):
                 got = value_at(t, column(data, f"v(q{bit})"), sample) > vdd / 2
                 if got != bool((cycle.data >> bit) & 1):
@@ -134,8 +137,8 @@ def access_times(data, cycles):
         raise MeasureError("access needs at least two reads")
     times = []
     for (_, before), (k, cycle) in zip(reads, reads[1:]):
-        edge = clock_edge(data, k, vdd)
-        _, end = period_window(k)
+        edge = clock_edge(data, cycles, k, vdd)
+        _, end = period_window(cycles, k)
         for bit in range(8):
             old, new = (before.data >> bit) & 1, (cycle.data >> bit) & 1
             if old == new:
@@ -156,7 +159,7 @@ def access_figures(data, cycles):
     lows = []
     after = []
     for k, _ in read_cycles(cycles):
-        rise, end = period_window(k)
+        rise, end = period_window(cycles, k)
         sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, rise, end,
                              f"sae in period {k}")
         wl_fall = first_crossing(t, column(data, "v(xmem.wl15)"), vdd / 2, False, rise, end,
@@ -170,11 +173,12 @@ def access_figures(data, cycles):
     return figures
 
 
-def read_differentials(data, k, cycle, vdd):
+def read_differentials(data, cycles, k, vdd):
     """V(dl) - V(dlb) of each slice at sae's half swing in one read, signed so
     that a correct read is positive."""
     t = column(data, "time")
-    rise, end = period_window(k)
+    cycle = cycles[k]
+    rise, end = period_window(cycles, k)
     sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, rise, end,
                          f"sae in period {k}")
     values = []
@@ -189,8 +193,8 @@ def read_differentials(data, k, cycle, vdd):
 def signed_differentials(data, cycles):
     vdd = supply(data)
     values = []
-    for k, cycle in read_cycles(cycles):
-        values += read_differentials(data, k, cycle, vdd)
+    for k, _ in read_cycles(cycles):
+        values += read_differentials(data, cycles, k, vdd)
     if not values:
         raise MeasureError("the sequence has no read")
     return values
@@ -214,14 +218,14 @@ def trim_figures(data, cycles):
     figures = {}
     t50 = None
     for k, cycle in read_cycles(cycles):
-        edge = clock_edge(data, k, vdd)
-        _, end = period_window(k)
+        edge = clock_edge(data, cycles, k, vdd)
+        _, end = period_window(cycles, k)
         sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, edge, end,
                              f"sae in period {k}")
         if cycle.trim in delays:
             raise MeasureError(f"code {cycle.trim} is read twice")
         delays[cycle.trim] = sae - edge
-        worst = min(v for _, v in read_differentials(data, k, cycle, vdd))
+        worst = min(v for _, v in read_differentials(data, cycles, k, vdd))
         figures[f"dv_code{cycle.trim}_mv"] = worst * 1e3
         if cycle.trim == 7:
             if cycle.word >> 1 != 15:
@@ -248,7 +252,7 @@ def energy_figures(data, cycles):
         raise MeasureError("energy needs a read after the first")
     energies = []
     for k, _ in reads:
-        rise, end = period_window(k)
+        rise, end = period_window(cycles, k)
         if end > t[-1]:
             raise MeasureError(f"period {k} runs past the end of the run")
         grid = np.linspace(rise, end, 4001)
@@ -266,8 +270,9 @@ REPORT_BITS = 11
 def testmode_page(data, page, vdd):
     t = column(data, "time")
     # Sample late in the page, clear of the harness's output delay
-    start = (REPORT_CYCLE + PAGE_CYCLES * (page - 1)) * stimulus.PERIOD_NS * 1e-9
-    sample = start + (PAGE_CYCLES - 1) * stimulus.PERIOD_NS * 1e-9
+    period = stimulus.TESTMODE_PERIOD_NS * 1e-9
+    start = (REPORT_CYCLE + PAGE_CYCLES * (page - 1)) * period
+    sample = start + (PAGE_CYCLES - 1) * period
     bits = lambda names: [value_at(t, column(data, f"v({n})"), sample) > vdd / 2 for n in names]
     shown = sum(b << k for k, b in enumerate(reversed(bits(["page1", "page0"]))))
     if shown != page:

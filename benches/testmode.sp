@@ -6,8 +6,8 @@ sram32x8 testmode: controller search through d_cosim, then the stripe at code an
 .model from_pin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model harness d_cosim simulation="$ROOT/build/cosim/testmode_harness.so" delay=50p
 
-* Clock, rising 5 ns into each 10 ns period
-v_clk src_clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* Clock, rising 3.5 ns into each 7 ns period, so the search fits CI
+v_clk src_clk 0 pulse(0 {vdd} 3.5n 100p 100p 3.4n 7n)
 r_clk src_clk clk 500
 aclk [src_clk] [clk_d] from_pin
 
@@ -64,7 +64,7 @@ rr0 r0 0 1meg
 
 .save v(clk) v(vdd) v(page1) v(page0) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3)
 + v(r2) v(r1) v(r0) v(margin) v(trim2) v(trim1) v(trim0) v(ce) v(we)
-.tran 10p 1170n 0 50p
+.tran 10p 820n 0 50p
 
 .control
 set wr_singlescale

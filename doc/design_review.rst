@@ -99,7 +99,8 @@ schematic unless it says otherwise.
        30-minute aim.
      - medium
      - Every deck sets a maximum step of 50 ps and the KLU solver; CPU times are
-       in ``doc/benches.md``.
+       in ``doc/benches.md``. func still took 37 minutes of CPU at tt at 10 ns,
+       so func and testmode now run at a 7 ns period, as the plan allows.
      - ``func@ss`` CPU time. STATUS_R11
    * - R12
      - Seven sized stages put access at 2.6 to 3.1 ns at ss.
@@ -136,3 +137,8 @@ reached the predecoder at ff while a write's word line was still on.
 
 ``func`` checks ``q`` for changes only in writes after the first read, since
 ``q`` is undefined until a read has set it.
+
+``func`` and ``testmode`` run at a 7 ns period instead of 10 ns, which shortens
+both phases of the clock to 3.5 ns. The other benches keep 10 ns. At ss the
+read path needs about 2.7 ns at code 7 and the precharge phase about 2 ns, so
+the shorter period is the harder test of the two.

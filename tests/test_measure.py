@@ -25,7 +25,7 @@ def ramp(t, start, v0, v1, edge=100e-12):
 def clock(t, cycles):
     v = np.zeros_like(t)
     for k in range(len(cycles)):
-        rise, end = measure.period_window(k)
+        rise, end = measure.period_window(cycles, k)
         v = np.where((t >= rise) & (t < end), ramp(t, rise, 0, VDD), v)
         v = np.where((t >= end), ramp(t, end, VDD, 0), v) if k == len(cycles) - 1 else v
     return v
@@ -39,7 +39,7 @@ def q_waves(t, cycles, delay=None):
     for k, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
-        rise, _ = measure.period_window(k)
+        rise, _ = measure.period_window(cycles, k)
         for bit in range(8):
             new = (cycle.data >> bit) & 1
             start = rise + 50e-12 + delay.get((k, bit), 1.0e-9) - 50e-12
@@ -59,7 +59,7 @@ def write(path, columns):
 
 
 def base(cycles):
-    t = np.arange(0, len(cycles) * stimulus.PERIOD_NS * 1e-9, STEP)
+    t = np.arange(0, len(cycles) * cycles.period_ns * 1e-9, STEP)
     return t, {"time": t, "v(clk)": clock(t, cycles), "v(vdd)": np.full_like(t, VDD)}
 
 
@@ -83,13 +83,13 @@ def test_func_counts_a_wrong_bit_and_a_change_in_a_write(tmp_path):
     t, columns = base(cycles)
     columns = with_q(columns, t, cycles)
     reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
-    rise, end = measure.period_window(reads[-1])
+    rise, end = measure.period_window(cycles, reads[-1])
     flipped = columns["v(q3)"].copy()
     window = (t >= rise + 2e-9) & (t < end)
     flipped[window] = VDD - flipped[window]
     columns["v(q3)"] = flipped
     write_after_read = reads[0] + 1
-    rise, end = measure.period_window(write_after_read)
+    rise, end = measure.period_window(cycles, write_after_read)
     glitch = (t >= rise + 1e-9) & (t < rise + 2e-9)
     columns["v(q5)"] = np.where(glitch, VDD - columns["v(q5)"], columns["v(q5)"])
     write(tmp_path / "func.dat", columns)
@@ -130,7 +130,7 @@ def with_extras(columns, t, cycles):
     for k, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
-        rise, end = measure.period_window(k)
+        rise, end = measure.period_window(cycles, k)
         on = (t >= rise) & (t < end)
         sae = np.where(on, ramp(t, rise + 0.75e-9, 0, VDD), sae)
         wl = np.where(on, ramp(t, rise + 0.3e-9, 0, VDD) - ramp(t, rise + 0.95e-9, 0, VDD), wl)
@@ -162,7 +162,7 @@ def diff_columns(cycles, margin):
         for k, cycle in enumerate(cycles):
             if cycle.kind != "read":
                 continue
-            rise, end = measure.period_window(k)
+            rise, end = measure.period_window(cycles, k)
             on = (t >= rise) & (t < end)
             falling = ramp(t, rise + 0.2e-9, VDD, VDD - 2 * margin[bit], 1.2e-9)
             if (cycle.data >> bit) & 1:
@@ -203,7 +203,7 @@ def trim_columns(cycles, delays, t50):
     for k, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
-        rise, end = measure.period_window(k)
+        rise, end = measure.period_window(cycles, k)
         edge = rise + 50e-12
         on = (t >= rise) & (t < end)
         sae = np.where(on, ramp(t, edge + delays[cycle.trim] - 50e-12, 0, VDD), sae)
@@ -217,7 +217,7 @@ def trim_columns(cycles, delays, t50):
         for k, cycle in enumerate(cycles):
             if cycle.kind != "read":
                 continue
-            rise, end = measure.period_window(k)
+            rise, end = measure.period_window(cycles, k)
             on = (t >= rise) & (t < end)
             falling = VDD - 0.4e9 * np.clip(t - (rise + 50e-12 + t50), 0, None)
             if (cycle.data >> bit) & 1:
@@ -260,7 +260,7 @@ def test_energy_of_a_known_current(tmp_path):
     t, columns = base(cycles)
     current = np.full_like(t, 1e-3)
     reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
-    rise, _ = measure.period_window(reads[2])
+    rise, _ = measure.period_window(cycles, reads[2])
     current[(t >= rise) & (t < rise + 5e-9)] = 3e-3
     columns["i_vdd"] = current
     write(tmp_path / "energy.dat", columns)
@@ -306,11 +306,12 @@ def test_committed_stimulus_is_current():
 # testmode
 
 def paged_columns(pages, shift_ns=0.0):
-    t = np.arange(0, 1170e-9, 1e-9)
+    period = stimulus.TESTMODE_PERIOD_NS * 1e-9
+    t = np.arange(0, 120 * period, 1e-9)
     columns = {"time": t, "v(clk)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)}
     page_of = np.zeros_like(t, dtype=int)
     for page in (1, 2, 3):
-        start = (measure.REPORT_CYCLE + measure.PAGE_CYCLES * (page - 1)) * 10e-9 + shift_ns * 1e-9
+        start = (measure.REPORT_CYCLE + measure.PAGE_CYCLES * (page - 1)) * period + shift_ns * 1e-9
         page_of[t >= start] = page
     columns["v(page1)"] = np.where(page_of & 2, VDD, 0.0)
     columns["v(page0)"] = np.where(page_of & 1, VDD, 0.0)
