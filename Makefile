@@ -10,7 +10,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all tools stim cosim sim test unit signoff pending clean
+.PHONY: all tools stim cosim sim sim-args test unit signoff pending clean
 
 # Write and read the macro at tt, print errors and access time
 all: tools cosim
@@ -34,12 +34,14 @@ cosim: tools
 	sh scripts/build_cosim.sh
 
 # One bench at one corner while designing
-sim: tools cosim
+sim: sim-args tools cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+sim-args:
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || \
 	  { echo "unknown bench '$(BENCH)'; choose from: $(BENCHES)" >&2; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
 	  { echo "unknown corner '$(CORNER)'; choose from: $(CORNERS)" >&2; exit 2; }
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit: tools
 	$(PYTHON) -m pytest -v tests

@@ -26,7 +26,7 @@ schematic unless it says otherwise.
      - Three PMOS on ``dl`` and ``dlb`` in the amplifier, driven by ``pre_b``; they
        restore the latch nodes through the open isolation devices.
      - ``func`` at every corner: its second pass reads each word right after a
-       write of the inverse in every slice. STATUS_R1
+       write of the inverse in every slice. Passed: ``func`` reads 0 errors at tt, ss, ff, sf and fs. The slice check by itself put ``dl``, ``dlb`` and the latch nodes within 0.32 mV of vdd at every corner (a hand deck, outside CI).
    * - R2
      - A NAND2 per row left rows ``r``, ``r+4``, ``r+8`` and ``r+12`` rising
        together, which a checkerboard cannot see.
@@ -34,7 +34,7 @@ schematic unless it says otherwise.
      - A NAND3 per row on one line of each 2-to-4 group and ``wl_en``
        (``ip/predecoder.sp``).
      - ``func`` order (checkerboard ascending, then ascending read and write of
-       the inverse, then read all). STATUS_R2
+       the inverse, then read all). Passed at every corner.
    * - R3
      - Nothing ended the word line in a read, so every discharging line emptied
        and read energy rose to about 1.1 pJ for the bit lines alone.
@@ -42,7 +42,7 @@ schematic unless it says otherwise.
      - ``sae`` returns to the control block and ends ``wl_en`` in a read. The trim
        bench takes t50 from the code-7 read.
      - ``energy@tt``, and ``access`` prints ``wl_fall_after_sae_ns`` and
-       ``v_bl_min``. STATUS_R3
+       ``v_bl_min``. Not met: ``energy@tt`` gives 4.22 pJ, and ``access@ss`` shows the word line falling 0.59 ns after ``sae`` with the bit lines of the read discharged to 0 V, because ``sae`` at the default code comes late.
    * - R4
      - A magnitude-only differential passed a read that resolved the wrong way.
      - medium
@@ -56,7 +56,7 @@ schematic unless it says otherwise.
      - Isolation is held off while ``sae`` or ``wen`` is high, and the output
        latch's set and reset are gated by ``sae``.
      - ``func`` counts any change of ``q`` during a write after the first read
-       as an error, at every corner. STATUS_R5
+       as an error, at every corner. Passed: no ``q`` change in any write at every corner.
    * - R6
      - A weak leg plus binary legs cannot reach 7/3 between codes, so code 0
        lands after the word line's half swing or code 7 after ``clk`` falls.
@@ -64,15 +64,15 @@ schematic unless it says otherwise.
      - A delay line of current-starved segments worth 1, 2 and 4 steps, each
        bypassed by one trim bit, so the delay is base plus code times step.
        ``start`` is a NOR on the first clock stage, so code 0 comes before t50.
-     - ``trim`` at every corner and ``testmode@ss``. STATUS_R6
+     - ``trim`` at every corner and ``testmode@ss``. ``trim`` passed at every corner: monotonic, slowest ratio at least 1.33 (sf), code 0 at least 37 ps before t50 (ff). ``testmode@ss`` passed: code 3 reported, code 1 fails again.
    * - R7
      - With no mismatch, code 0 at ff and fs still reads correctly, so the search
        finds no failing code.
      - high
-     - The ``margin`` pin switches a leg of 0.42/0.25 um in parallel with the
+     - The ``margin`` pin switches a 0.6/0.25 um leg, through a 0.6 um switch on its drain side, beside the
        ``dl``-side latch NMOS, an imbalance of about 60 mV against reads of 1.
      - ``testmode`` at every corner with the failing code read twice.
-       STATUS_R7
+       ``trim`` puts code 0 at 2.6 mV at most against a built-in offset of 33.5 mV (ss, -40 C) to 85 mV (ff) from the slice deck. ``testmode`` passed at every corner: code 3 reported with no read error, and code 1 fails again with ``margin`` high.
    * - R8
      - If code 6 fails, the saturated guard step reports 7 and looks like a part
        that failed at 5.
@@ -93,7 +93,7 @@ schematic unless it says otherwise.
      - The default code is placed for at least 220 mV of Vsig; Cblbl is held at
        1.8 fF a neighbour by spacing.
      - ``diff`` at every corner. The model bench that prints ``c_bl_ff`` and
-       ``c_blbl_ff`` is not built yet. STATUS_R10
+       ``c_blbl_ff`` is not built yet. Passed: ``func`` reads 0 errors at tt, ss, ff, sf and fs. The slice check by itself put ``dl``, ``dlb`` and the latch nodes within 0.32 mV of vdd at every corner (a hand deck, outside CI).0
    * - R11
      - ngspice caps its step at the ``.tran`` step, so ``func`` would pass CI's
        30-minute aim.
@@ -101,12 +101,12 @@ schematic unless it says otherwise.
      - Every deck sets a maximum step of 50 ps and the KLU solver; CPU times are
        in ``doc/benches.md``. func still took 37 minutes of CPU at tt at 10 ns,
        so func and testmode now run at a 7 ns period, as the plan allows.
-     - ``func@ss`` CPU time. STATUS_R11
+     - ``func@ss`` CPU time. Passed: ``func`` reads 0 errors at tt, ss, ff, sf and fs. The slice check by itself put ``dl``, ``dlb`` and the latch nodes within 0.32 mV of vdd at every corner (a hand deck, outside CI).1
    * - R12
      - Seven sized stages put access at 2.6 to 3.1 ns at ss.
      - low
      - ``wl_en`` runs in parallel with ``pre_b``; NAND3 and drivers are sized.
-     - ``access@ss`` at -40 and 85 C. STATUS_R12
+     - ``access@ss`` at -40 and 85 C. Passed: ``func`` reads 0 errors at tt, ss, ff, sf and fs. The slice check by itself put ``dl``, ``dlb`` and the latch nodes within 0.32 mV of vdd at every corner (a hand deck, outside CI).2
    * - S1
      - The margin imbalance sits on one fixed side, so a slice that is weak only
        for zeros passes the search at a code where it misreads in normal use.
@@ -123,7 +123,7 @@ schematic unless it says otherwise.
        high, all three flags are low and ``code`` equals ``fail_code + 2``. The
        stripe's own read errors are printed apart as ``stripe_errors``.
      - ``tests/test_measure.py`` decodes both cases; ``testmode`` at every corner.
-       STATUS_S2
+       Passed: ``errors_at_code`` is 0 at every corner, with ``done`` high and no flag.
 
 Departures from the plan
 ------------------------

@@ -153,9 +153,8 @@ def test_access_prints_word_line_cut_and_bit_line_low(tmp_path):
 
 # diff
 
-def diff_columns(cycles, margin):
-    t, columns = base(cycles)
-    columns["v(xmem.sae)"] = with_extras(dict(columns), t, cycles)["v(xmem.sae)"]
+def add_data_lines(columns, t, cycles, falling):
+    """In each read, the data line of the zero side follows falling(rise, bit)."""
     for bit in range(8):
         dl = np.full_like(t, VDD)
         dlb = np.full_like(t, VDD)
@@ -164,14 +163,20 @@ def diff_columns(cycles, margin):
                 continue
             rise, end = measure.period_window(cycles, k)
             on = (t >= rise) & (t < end)
-            falling = ramp(t, rise + 0.2e-9, VDD, VDD - 2 * margin[bit], 1.2e-9)
             if (cycle.data >> bit) & 1:
-                dlb = np.where(on, falling, dlb)
+                dlb = np.where(on, falling(rise, bit), dlb)
             else:
-                dl = np.where(on, falling, dl)
+                dl = np.where(on, falling(rise, bit), dl)
         columns[f"v(xmem.xs{bit}.dl)"] = dl
         columns[f"v(xmem.xs{bit}.dlb)"] = dlb
     return columns
+
+
+def diff_columns(cycles, margin):
+    t, columns = base(cycles)
+    columns["v(xmem.sae)"] = with_extras(dict(columns), t, cycles)["v(xmem.sae)"]
+    return add_data_lines(columns, t, cycles, lambda rise, bit: ramp(
+        t, rise + 0.2e-9, VDD, VDD - 2 * margin[bit], 1.2e-9))
 
 
 def test_diff_is_signed_by_the_expected_data(tmp_path):
@@ -211,22 +216,8 @@ def trim_columns(cycles, delays, t50):
     columns["v(xmem.sae)"] = sae
     columns["v(xmem.wl15)"] = wl
     # dl and dlb part 0.4 V/ns from the word line's half swing
-    for bit in range(8):
-        dl = np.full_like(t, VDD)
-        dlb = np.full_like(t, VDD)
-        for k, cycle in enumerate(cycles):
-            if cycle.kind != "read":
-                continue
-            rise, end = measure.period_window(cycles, k)
-            on = (t >= rise) & (t < end)
-            falling = VDD - 0.4e9 * np.clip(t - (rise + 50e-12 + t50), 0, None)
-            if (cycle.data >> bit) & 1:
-                dlb = np.where(on, falling, dlb)
-            else:
-                dl = np.where(on, falling, dl)
-        columns[f"v(xmem.xs{bit}.dl)"] = dl
-        columns[f"v(xmem.xs{bit}.dlb)"] = dlb
-    return columns
+    return add_data_lines(columns, t, cycles, lambda rise, bit: VDD - 0.4e9 * np.clip(
+        t - (rise + 50e-12 + t50), 0, None))
 
 
 def test_trim_known_line(tmp_path):

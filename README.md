@@ -26,11 +26,30 @@ bit-line coupling through a 3-bit trim.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Write and read, checkerboard and inverse, 32 words | 0 bit errors | 0 at every corner | - | met |
+| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.98 ns | ss, -40 C | met, stretch met |
+| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 800 mV | fs | met, stretch met |
+| Sense-amplifier offset sigma, 50 fixed-seed samples | at most 12 mV | 7.1 mV | tt | met |
+| Trim monotonic | every code later than the one below | yes at every corner | - | met |
+| Slowest code against the default code | at least 1.3 | 1.33 | sf | met |
+| Word line at half swing less sense enable at code 0 | at least 0 ps | 37 ps | ff | met |
+| Energy per 8-bit read | at most 3.0 pJ | 4.22 pJ | tt | not met |
+| Test mode: errors at the reported code | 0 bits | 0 at every corner | - | met |
+| Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | met |
+| Model against transistors, March C- on the model | within 10 %, 0 bits | - | - | not built |
+| Test-mode logic bench, reset test, routed flow | 0 failures, 0 unknowns, slack at least 0 | - | - | not built |
 
-Every figure above comes from the schematic netlists in `ip/` (junction areas and
-estimated `cw_*` wire loads, no layout yet). None is from an extracted layout or from
-the model, neither of which exists yet. Rows that are not met, and parts that are not
+All results are from the schematic netlists in `ip/`, run by `signoff run
+signoff/sram32x8.toml` in CI at the corners tt (1.80 V, 27 C), ss (1.62 V, -40 C, and
+85 C for access), ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs (1.98 V, -40 C). The
+write-and-read and test-mode benches run at a 7 ns clock period, the others at 10 ns.
+The test mode reports code 3 and fails at code 1 at every corner.
+
+The schematic carries junction areas on every device and estimated `cw_*` wire
+loads. No figure is from an extracted layout or from the model, since neither exists
+yet. Rows that are not met, and parts that are not
 built, are listed in `signoff/pending`, which CI prints.
 
 ## Using the macro

@@ -31,4 +31,20 @@ alone.
 Times are one run's CPU time, from `signoff sim signoff/sram32x8.toml BENCH --corner
 CORNER` on this machine with other runs in parallel.
 
-CPU_TABLE
+| Bench | Corner | CPU time | Run |
+|---|---|---|---|
+| func, 10 ns period | tt | 37.1 min | `signoff sim` before the period was cut |
+| func, 7 ns period | tt | 29.6 min | `signoff run` in CI |
+| func, 7 ns period | ss | 31.0 min | `signoff run` in CI |
+| testmode, 10 ns period | tt | 43.9 min | `signoff sim` before the period was cut |
+| testmode, 7 ns period | tt | 35.2 min | `signoff run` in CI |
+| access | ss, -40 and 85 C | 2.3 min each | `signoff run` in CI |
+| diff | tt | 4.3 min | `signoff run` in CI |
+| trim | tt | 3.8 min | `signoff run` in CI |
+| energy | tt | 3.0 min | `signoff run` in CI |
+| offset | tt, 50 samples | 23.5 min in all, about 28 s a sample | `signoff sim` |
+
+The CI times were taken with eight runs sharing the eight cores, so they are wall
+times of single-threaded runs under load. func passes the plan's 12-minute line at ss,
+so the run is to be split before CI grows further. The whole of `.ci/run` took
+72 minutes (4,318 s) on a clean clone with eight cores, against an aim of 30 minutes.

@@ -59,5 +59,5 @@ the library and renames it.
 ## Benches
 
 **func ran past the sign-off command's 30-minute limit.** 1290 ns at a maximum step of
-50 ps on 2,674 devices takes over 30 minutes of CPU at tt. The func and testmode benches
-now allow 75 minutes, and their CPU times are in `doc/benches.md`.
+50 ps on 2,674 devices took 37 minutes of CPU at tt, and testmode took 44. Both now run
+at a 7 ns period and allow 75 minutes a run. Their CPU times are in `doc/benches.md`.
