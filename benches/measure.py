@@ -95,6 +95,13 @@ def clock_edge(data, cycles, index, vdd):
                           rise - 0.5e-9, rise + 1e-9, f"clk in period {index}")
 
 
+def sae_rise(data, cycles, k, vdd, start=None):
+    """Time of sae's half-swing rise in period k, searched from start."""
+    rise, end = period_window(cycles, k)
+    return first_crossing(column(data, "time"), column(data, "v(xmem.sae)"), vdd / 2, True,
+                          rise if start is None else start, end, f"sae in period {k}")
+
+
 def read_cycles(cycles):
     return [(k, c) for k, c in enumerate(cycles) if c.kind == "read"]
 
@@ -160,8 +167,7 @@ def access_figures(data, cycles):
     after = []
     for k, _ in read_cycles(cycles):
         rise, end = period_window(cycles, k)
-        sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, rise, end,
-                             f"sae in period {k}")
+        sae = sae_rise(data, cycles, k, vdd)
         wl_fall = first_crossing(t, column(data, "v(xmem.wl15)"), vdd / 2, False, rise, end,
                                  f"the fall of wl15 in period {k}")
         after.append(wl_fall - sae)
@@ -178,9 +184,7 @@ def read_differentials(data, cycles, k, vdd):
     that a correct read is positive."""
     t = column(data, "time")
     cycle = cycles[k]
-    rise, end = period_window(cycles, k)
-    sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, rise, end,
-                         f"sae in period {k}")
+    sae = sae_rise(data, cycles, k, vdd)
     values = []
     for bit in range(8):
         dl = value_at(t, column(data, f"v(xmem.xs{bit}.dl)"), sae)
@@ -220,8 +224,7 @@ def trim_figures(data, cycles):
     for k, cycle in read_cycles(cycles):
         edge = clock_edge(data, cycles, k, vdd)
         _, end = period_window(cycles, k)
-        sae = first_crossing(t, column(data, "v(xmem.sae)"), vdd / 2, True, edge, end,
-                             f"sae in period {k}")
+        sae = sae_rise(data, cycles, k, vdd, start=edge)
         if cycle.trim in delays:
             raise MeasureError(f"code {cycle.trim} is read twice")
         delays[cycle.trim] = sae - edge

@@ -7,6 +7,7 @@ import sys
 
 PERIOD_NS = 10.0
 FUNC_PERIOD_NS = 7.0
+# The testmode deck's own clock source must keep this period
 TESTMODE_PERIOD_NS = 7.0
 EDGE_NS = 0.1
 SOURCE_OHMS = 500
@@ -29,7 +30,6 @@ class Cycle:
         self.data = data
         self.trim = trim
         self.margin = margin
-
 
 
 class Sequence(list):
