@@ -88,8 +88,8 @@ xn_wen wen wen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * start is a NOR on the first clock stage, so code 0 can fire before the word
 * line's half swing
 xread_b ce_q we_q_b vss vss vdd vdd read_b sky130_fd_sc_hd__nand2_1
-xp_start_1 start_top clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.504 pd=7.3 ps=7.02 $ two in series drive the line's first mux
-xp_start_2 start read_b start_top vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.9744 pd=7.02 ps=7.3
+xp_start_1 start_top clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.9744 pd=7.02 ps=7.3 $ two in series drive the line's first mux
+xp_start_2 start read_b start_top vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.504 pd=7.3 ps=7.02
 xn_start_1 start clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turn-off not timed
 xn_start_2 start read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

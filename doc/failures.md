@@ -17,7 +17,7 @@ the 4-step one, with no separate head, for a 0.32 ns base at tt.
 
 **Slow-code ratio close to its limit.** With a starving length of 0.25 um, code 7 came
 at 1.32 times code 4 from the clock edge at tt. The starving devices are now 0.35 um
-long, which gave 1.37.
+long, which gave at least 1.33 at every corner.
 
 ## Control and decode
 
