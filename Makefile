@@ -35,7 +35,7 @@ cosim: tools
 
 # One bench at one corner while designing
 sim: sim-args tools cosim
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(if $(filter offset,$(BENCH)),signoff/slice.toml,$(CONFIG)) $(BENCH) --corner $(CORNER)
 
 sim-args:
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || \
