@@ -9,5 +9,7 @@ set wr_vecnames
 run
 let i_vdd = -i(vdd)
 wrdata energy.dat v(clk) v(vdd) i_vdd
+rusage
+rusage tranpoints
 .endc
 .end

@@ -15,9 +15,9 @@ SOURCE_OHMS = 500
 # convergence runs against a 10 ps maximum step (doc/benches.md)
 STEP_CONTROL = {
     "func": (200, 1),
-    "access": (200, 1),
-    "diff": (200, 1),
-    "trim": (200, 1),
+    "access": (200, 0.2),
+    "diff": (200, 0.2),
+    "trim": (200, 0.2),
     "energy": (200, 1),
 }
 DEFAULT_TRIM = 4

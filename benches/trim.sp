@@ -16,5 +16,7 @@ wrdata trim.dat v(clk) v(vdd) v(xmem.sae) v(xmem.wl15)
 + v(xmem.xs2.dl) v(xmem.xs2.dlb) v(xmem.xs3.dl) v(xmem.xs3.dlb)
 + v(xmem.xs4.dl) v(xmem.xs4.dlb) v(xmem.xs5.dl) v(xmem.xs5.dlb)
 + v(xmem.xs6.dl) v(xmem.xs6.dlb) v(xmem.xs7.dl) v(xmem.xs7.dlb)
+rusage
+rusage tranpoints
 .endc
 .end

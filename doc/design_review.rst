@@ -92,8 +92,9 @@ schematic unless it says otherwise.
      - medium
      - The default code is placed for at least 220 mV of Vsig; Cblbl is held at
        1.8 fF a neighbour by spacing.
-     - ``diff`` at every corner. The model bench that prints ``c_bl_ff`` and
-       ``c_blbl_ff`` is not built yet. Passed: ``func`` reads 0 errors at tt, ss, ff, sf and fs. The slice check by itself put ``dl``, ``dlb`` and the latch nodes within 0.32 mV of vdd at every corner (a hand deck, outside CI).0
+     - ``diff`` at every corner, and the capacitance bench ``cap`` on the
+       extracted slice, which prints ``c_bl_ff``, ``c_blbl_ff`` and ``c_total_ff``.
+       RESULT_R10
    * - R11
      - ngspice caps its step at the ``.tran`` step, so ``func`` would pass CI's
        30-minute aim.
@@ -101,12 +102,12 @@ schematic unless it says otherwise.
      - Every deck sets a maximum step of 50 ps and the KLU solver; CPU times are
        in ``doc/benches.md``. func still took 37 minutes of CPU at tt at 10 ns,
        so func and testmode now run at a 7 ns period, as the plan allows.
-     - ``func@ss`` CPU time. Passed: ``func`` reads 0 errors at tt, ss, ff, sf and fs. The slice check by itself put ``dl``, ``dlb`` and the latch nodes within 0.32 mV of vdd at every corner (a hand deck, outside CI).1
+     - ``func@ss`` CPU time, recorded in ``doc/benches.md``. RESULT_R11
    * - R12
      - Seven sized stages put access at 2.6 to 3.1 ns at ss.
      - low
      - ``wl_en`` runs in parallel with ``pre_b``; NAND3 and drivers are sized.
-     - ``access@ss`` at -40 and 85 C. Passed: ``func`` reads 0 errors at tt, ss, ff, sf and fs. The slice check by itself put ``dl``, ``dlb`` and the latch nodes within 0.32 mV of vdd at every corner (a hand deck, outside CI).2
+     - ``access@ss`` at -40 and 85 C. RESULT_R12
    * - S1
      - The margin imbalance sits on one fixed side, so a slice that is weak only
        for zeros passes the search at a code where it misreads in normal use.
