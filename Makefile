@@ -10,7 +10,10 @@ CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all tools stim cosim sim sim-args test unit signoff pending clean
+# Parallel runs: a macro run holds about 2.2 GB, so at most 8 on 23 GB
+JOBS      ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
+
+.PHONY: all tools stim cosim sim sim-args test unit signoff pending crossings mismatch clean
 
 # Write and read the macro at tt, print errors and access time
 all: tools cosim
@@ -50,7 +53,14 @@ unit: tools
 signoff: tools cosim
 	@status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; done; exit $$status
+	  signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+
+# Crossings of the ranges and a mismatch run of diff, outside CI
+crossings: tools
+	signoff sim -j $(JOBS) benches/crossings.toml access diff --corner ff_lowvdd,ff_rc_high,ss_rc_low --out build/crossings
+
+mismatch: tools
+	signoff sim -j $(JOBS) benches/mismatch.toml diff --out build/mismatch
 
 pending:
 	@echo "== signoff/pending"
