@@ -11,8 +11,7 @@ module testmode_harness (
   localparam int RESET_END    = 4;
   localparam int START_CYCLE  = 6;
   localparam int SEARCH_LIMIT = 84;
-  localparam int REPORT_CYCLE = 104;
-  localparam int PAGE_CYCLES  = 4;
+  localparam int PAGE_CYCLES  = 2;
 
   typedef enum logic [1:0] {SEARCH, AT_CODE, AT_FAIL, FINISHED} phase_t;
 
@@ -25,6 +24,7 @@ module testmode_harness (
   logic       tm;
   logic       tm_start;
   logic [4:0] a_in;
+  logic [7:0] d_in;
   logic       ce_in;
   logic [2:0] trim_in;
   logic       force_margin;
@@ -34,6 +34,7 @@ module testmode_harness (
   logic [6:0] errors_raw;
   logic [6:0] errors_fail;
   logic       margin_dropped;
+  logic [3:0] page_step;
 
   // Start in reset with the test mode selected
   initial begin
@@ -43,6 +44,7 @@ module testmode_harness (
     tm             = 1'b1;
     tm_start       = 1'b0;
     a_in           = 5'd0;
+    d_in           = 8'd0;
     ce_in          = 1'b0;
     trim_in        = 3'd4;
     force_margin   = 1'b0;
@@ -52,6 +54,7 @@ module testmode_harness (
     errors_raw     = 7'd0;
     errors_fail    = 7'd0;
     margin_dropped = 1'b0;
+    page_step      = 4'd0;
   end
 
   logic [4:0] a;
@@ -61,7 +64,7 @@ module testmode_harness (
   logic       done, none_failed, guard_lost, all_failed;
 
   sram32x8_tmctl controller (
-      .clk, .rst_n, .tm, .tm_start, .a_in, .d_in(8'd0), .we_in(1'b0), .ce_in,
+      .clk, .rst_n, .tm, .tm_start, .a_in, .d_in, .we_in(1'b0), .ce_in,
       .trim_in, .q, .a, .d, .we, .ce, .trim, .margin(margin_out), .code,
       .fail_code, .done, .none_failed, .guard_lost, .all_failed);
 
@@ -108,9 +111,10 @@ module testmode_harness (
       end
 
       AT_CODE, AT_FAIL: begin
-        // Read the stripe words 24 to 31, one a cycle
+        // Read the stripe words 24 to 31, one a cycle, with the expected word on d
         if (step < 4'd8) begin
           a_in         <= {2'b11, step[2:0]};
+          d_in         <= {8{step[0] ~^ step[2]}};
           ce_in        <= 1'b1;
           pending      <= 1'b1;
           pending_ones <= step[0] ~^ step[2];
@@ -131,25 +135,30 @@ module testmode_harness (
       default: begin
         force_margin <= 1'b0;
         step         <= 4'd0;
+        if (page_step != 4'(3 * PAGE_CYCLES))
+          page_step <= page_step + 4'd1;
       end
     endcase
   end
 
-  // Page the results from a fixed cycle so that the deck measures at fixed times
+  // Page the results once both phases are over, then blank the page bits.
+  // The deck stops on that last fall of page1, so keep page 2 before page 3.
   logic [1:0]  page;
   logic [10:0] report;
   always_comb begin
     page   = 2'd0;
     report = 11'd0;
-    if (cycle >= 8'(REPORT_CYCLE + 2 * PAGE_CYCLES)) begin
-      page   = 2'd3;
-      report = {margin_dropped, 3'd0, errors_raw};
-    end else if (cycle >= 8'(REPORT_CYCLE + PAGE_CYCLES)) begin
-      page   = 2'd2;
-      report = {3'd0, errors_at_code};
-    end else if (cycle >= 8'(REPORT_CYCLE)) begin
-      page   = 2'd1;
-      report = {done, none_failed, guard_lost, all_failed, fail_repeats, code, fail_code};
+    if (phase == FINISHED) begin
+      if (page_step < 4'(PAGE_CYCLES)) begin
+        page   = 2'd1;
+        report = {done, none_failed, guard_lost, all_failed, fail_repeats, code, fail_code};
+      end else if (page_step < 4'(2 * PAGE_CYCLES)) begin
+        page   = 2'd2;
+        report = {3'd0, errors_at_code};
+      end else if (page_step < 4'(3 * PAGE_CYCLES)) begin
+        page   = 2'd3;
+        report = {margin_dropped, 3'd0, errors_raw};
+      end
     end
   end
 

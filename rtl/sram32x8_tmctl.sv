@@ -132,7 +132,9 @@ module sram32x8_tmctl (
                 test_trim   <= 3'd0;
               end
             end else begin
+              // Stress each amplifier against the bit it should return
               test_a       <= {2'b11, word};
+              test_d       <= {8{stripe_ones}};
               test_we      <= 1'b0;
               test_ce      <= 1'b1;
               test_trim    <= read_code;
