@@ -264,31 +264,56 @@ def energy_figures(data, cycles):
             "e_read_max_pj": max(energies) * 1e12}
 
 
-# The harness pages its results from a fixed cycle (benches/testmode_harness.sv)
-REPORT_CYCLE = 104
-PAGE_CYCLES = 4
+# The harness shows pages 1, 2 and 3 for two periods each once its phases are over,
+# then blanks the page bits (benches/testmode_harness.sv)
+PAGE_CYCLES = 2
 REPORT_BITS = 11
 
 
-def testmode_page(data, page, vdd):
+def testmode_pages(data, vdd):
+    """Report word of each page, sampled at the middle of the span that shows it."""
     t = column(data, "time")
-    # Sample late in the page, clear of the harness's output delay
+    shown = (2 * (column(data, "v(page1)") > vdd / 2).astype(int)
+             + (column(data, "v(page0)") > vdd / 2).astype(int))
+
+    # Split the run into spans of one shown page
+    change = np.nonzero(np.diff(shown))[0] + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(t) - 1]))
+
+    # Keep the spans long enough to be a page, which drops the skew between the two bits
     period = stimulus.TESTMODE_PERIOD_NS * 1e-9
-    start = (REPORT_CYCLE + PAGE_CYCLES * (page - 1)) * period
-    sample = start + (PAGE_CYCLES - 1) * period
-    bits = lambda names: [value_at(t, column(data, f"v({n})"), sample) > vdd / 2 for n in names]
-    shown = sum(b << k for k, b in enumerate(reversed(bits(["page1", "page0"]))))
-    if shown != page:
-        raise MeasureError(f"page {shown} shown at {sample * 1e9:.0f} ns where page {page} was due")
-    names = [f"r{k}" for k in range(REPORT_BITS)]
-    return sum(int(b) << k for k, b in enumerate(bits(names)))
+    shortest = (PAGE_CYCLES - 0.5) * period
+    spans = {}
+    for index, (first, last) in enumerate(zip(starts, ends)):
+        page = int(shown[first])
+        if page == 0 or t[last] - t[first] < shortest:
+            continue
+        if page in spans:
+            raise MeasureError(f"page {page} shown twice, at {t[first] * 1e9:.0f} ns")
+        if index == len(starts) - 1:
+            raise MeasureError(f"page {page} still shown when the run ends")
+        spans[page] = (t[first] + t[last]) / 2
+
+    # Read each page in its order
+    words = {}
+    previous = -math.inf
+    for page in (1, 2, 3):
+        if page not in spans:
+            raise MeasureError(f"page {page} is missing")
+        sample = spans[page]
+        if sample < previous:
+            raise MeasureError(f"page {page} shown before page {page - 1}")
+        previous = sample
+        bits = [value_at(t, column(data, f"v(r{k})"), sample) > vdd / 2
+                for k in range(REPORT_BITS)]
+        words[page] = sum(int(b) << k for k, b in enumerate(bits))
+    return words
 
 
 def testmode_figures(data, cycles=None):
-    vdd = supply(data)
-    status = testmode_page(data, 1, vdd)
-    errors = testmode_page(data, 2, vdd)
-    stripe = testmode_page(data, 3, vdd)
+    words = testmode_pages(data, supply(data))
+    status, errors, stripe = words[1], words[2], words[3]
     field = lambda value, low, width: (value >> low) & ((1 << width) - 1)
     return {
         "done": field(status, 10, 1),

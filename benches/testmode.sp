@@ -70,7 +70,15 @@ rr0 r0 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
+
+* stop once the harness has shown its last page
+* page1 first rises with page 2 and falls after page 3. The levels stay clear of the
+* bridge's undefined output (vdd/2) at every supply.
+stop when v(page1) > 1.2
 run
+delete all
+stop when v(page1) < 0.4
+resume
 wrdata testmode.dat v(clk) v(vdd) v(page1) v(page0) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5)
 + v(r4) v(r3) v(r2) v(r1) v(r0) v(margin) v(trim2) v(trim1) v(trim0) v(ce) v(we)
 .endc

@@ -296,14 +296,21 @@ def test_committed_stimulus_is_current():
 
 # testmode
 
-def paged_columns(pages, shift_ns=0.0):
+def paged_columns(pages, first_ns=560.0, blank_ns=3.0, lengths=None):
+    """Pages shown in turn from first_ns, each for its length in periods, then blank."""
     period = stimulus.TESTMODE_PERIOD_NS * 1e-9
-    t = np.arange(0, 120 * period, 1e-9)
+    lengths = lengths or {}
+    spans = []
+    start = first_ns * 1e-9
+    for page in sorted(pages):
+        length = lengths.get(page, measure.PAGE_CYCLES) * period
+        spans.append((page, start, start + length))
+        start += length
+    t = np.arange(0, start + blank_ns * 1e-9, 0.5e-9)
     columns = {"time": t, "v(clk)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)}
     page_of = np.zeros_like(t, dtype=int)
-    for page in (1, 2, 3):
-        start = (measure.REPORT_CYCLE + measure.PAGE_CYCLES * (page - 1)) * period + shift_ns * 1e-9
-        page_of[t >= start] = page
+    for page, begin, end in spans:
+        page_of[(t >= begin) & (t < end)] = page
     columns["v(page1)"] = np.where(page_of & 2, VDD, 0.0)
     columns["v(page0)"] = np.where(page_of & 1, VDD, 0.0)
     for bit in range(measure.REPORT_BITS):
@@ -315,6 +322,7 @@ def paged_columns(pages, shift_ns=0.0):
 
 
 def test_testmode_decodes_each_field(tmp_path):
+    print("testmode: every field of the three pages")
     status = (1 << 10) | (1 << 6) | (5 << 3) | 3
     write(tmp_path / "testmode.dat", paged_columns({1: status, 2: 0, 3: (1 << 10) | 9}))
     figures = measure.measure("testmode", tmp_path)
@@ -324,6 +332,7 @@ def test_testmode_decodes_each_field(tmp_path):
 
 
 def test_testmode_swapped_codes_read_back_swapped(tmp_path):
+    print("testmode: code and fail_code swapped")
     status = (1 << 10) | (1 << 9) | (3 << 3) | 5
     write(tmp_path / "testmode.dat", paged_columns({1: status, 2: 255, 3: 0}))
     figures = measure.measure("testmode", tmp_path)
@@ -331,7 +340,40 @@ def test_testmode_swapped_codes_read_back_swapped(tmp_path):
     assert figures["errors_at_code"] == 255
 
 
-def test_testmode_fails_on_a_late_page(tmp_path):
-    write(tmp_path / "testmode.dat", paged_columns({1: 0, 2: 0, 3: 0}, shift_ns=35))
+def test_testmode_finds_pages_wherever_they_start(tmp_path):
+    print("testmode: pages found from the page bits, early and late")
+    for first_ns in (300.0, 723.5):
+        write(tmp_path / "testmode.dat", paged_columns({1: 6 << 3, 2: 17, 3: 2}, first_ns))
+        figures = measure.measure("testmode", tmp_path)
+        assert (figures["code"], figures["errors_at_code"], figures["stripe_errors"]) == (6, 17, 2)
+
+
+@pytest.mark.parametrize("pages", [{1: 0, 2: 0}, {1: 0, 3: 0}, {2: 0, 3: 0}])
+def test_testmode_missing_page_fails(tmp_path, pages):
+    print(f"testmode: only pages {sorted(pages)} shown")
+    write(tmp_path / "testmode.dat", paged_columns(pages))
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure("testmode", tmp_path)
+
+
+def test_testmode_page_cut_short_fails(tmp_path):
+    print("testmode: run ends while page 3 is shown")
+    write(tmp_path / "testmode.dat", paged_columns({1: 0, 2: 0, 3: 0}, blank_ns=0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.measure("testmode", tmp_path)
+
+
+def test_testmode_glitch_is_not_a_page(tmp_path):
+    print("testmode: a one-period flash of page 3 before page 1")
+    write(tmp_path / "testmode.dat",
+          paged_columns({1: 0, 2: 0, 3: 0}, lengths={1: 2, 2: 1, 3: 2}))
+    with pytest.raises(measure.MeasureError, match="page 2 is missing"):
+        measure.measure("testmode", tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "time v(page1)\n", "time v(page1)\n0 1\n1 x\n"])
+def test_testmode_garbled_file_fails(tmp_path, text):
+    print(f"testmode: garbled file {text!r}")
+    (tmp_path / "testmode.dat").write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.measure("testmode", tmp_path)
