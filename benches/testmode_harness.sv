@@ -142,7 +142,7 @@ module testmode_harness (
   end
 
   // Page the results once both phases are over, then blank the page bits.
-  // The deck stops on that last fall of page1, so keep page 2 before page 3.
+  // Keep pages 2 and 3 last and together, because the deck stops when page1 falls.
   logic [1:0]  page;
   logic [10:0] report;
   always_comb begin
