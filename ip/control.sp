@@ -3,8 +3,8 @@
 .subckt control clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 sae row0 row1 row2 row3 sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en start vdd vss
 
 * Buffer the clock
-xp_clk_b clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ twice the pull-down
-xn_clk_b clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ light load on the pin
+xp_clk_b clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise not timed
+xn_clk_b clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quick fall for start and code 0
 xp_clk_i clk_i clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ five gates on the access edge
 xn_clk_i clk_i clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five gates on the access edge
 
@@ -42,17 +42,20 @@ xread ce_q we_q_b vss vss vdd vdd read sky130_fd_sc_hd__and2_1
 xwrite ce_q we_q vss vss vdd vdd write sky130_fd_sc_hd__and2_1
 
 * End a read's word line once sae fires
-xsensed read sae vss vss vdd vdd sensed_b sky130_fd_sc_hd__nand2_1
+xp_sensed_sae sensed_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rise not timed
+xp_sensed_read sensed_b read vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_sensed_sae sensed_b sae sensed_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3 $ two in series, sae nearest the output
+xn_sensed_read sensed_mid read vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 
 * Drive wl_en
 xp_wl_en_b_1 wl_en_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends wl_en after sae or clk falls
 xp_wl_en_b_2 wl_en_b ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_wl_en_b_3 wl_en_b sensed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_wl_en_b_3 wl_en_b sensed_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends wl_en quickly after sae
 xn_wl_en_b_1 wl_en_b clk_i wl_en_b_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3 $ three in series, clk_i nearest the output
 xn_wl_en_b_2 wl_en_b_top sensed_b wl_en_b_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
 xn_wl_en_b_3 wl_en_b_bottom ce_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
-xp_wl_en wl_en wl_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 16 NAND3 inputs, paced for t50 at tt
-xn_wl_en wl_en wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ ends 16 rows
+xp_wl_en wl_en wl_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 16 NAND3 inputs, t50 under 0.75 ns at ss
+xn_wl_en wl_en wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends the row within 0.3 ns of sae at ss
 
 * Delay wl_en to hold pre_b
 * A far-end word line needs up to 0.65 ns to fall after clk does. pre_b follows
@@ -88,8 +91,8 @@ xn_wen wen wen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * start is a NOR on the first clock stage, so code 0 can fire before the word
 * line's half swing
 xread_b ce_q we_q_b vss vss vdd vdd read_b sky130_fd_sc_hd__nand2_1
-xp_start_1 start_top clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.9744 pd=7.02 ps=7.3 $ two in series drive the line's first mux
-xp_start_2 start read_b start_top vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.504 pd=7.3 ps=7.02
+xp_start_1 start_top clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58 $ two in series, short base for code 0
+xp_start_2 start read_b start_top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=0.75 pd=10.58 ps=10.3
 xn_start_1 start clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turn-off not timed
 xn_start_2 start read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

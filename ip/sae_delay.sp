@@ -1,10 +1,21 @@
 * Sense-enable delay line
 
 .subckt sae_delay_stage in out vdd vss
-xstarve_p sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.252 as=0.4872 pd=3.66 ps=3.94 $ length sets the step
+xstarve_p sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.35 ad=0.36 as=0.696 pd=5.1 ps=5.38 $ length sets the step
 xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall
 xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ minimum, light stage input
-xstarve_n sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.126 as=0.2436 pd=1.98 ps=2.26 $ length sets the step
+xstarve_n sn vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.18 as=0.348 pd=2.6 ps=2.88 $ length sets the step
+.ends
+
+* The 4-step segment feeds a transmission gate into the reset gate, which costs
+* it more a step than the tri-state muxes cost the short segments, most at sf.
+* Its stages are starved less, so code 4 stays near four steps and code 7 near
+* 1.36 times code 4 at every corner.
+.subckt sae_delay_stage_wide in out vdd vss
+xstarve_p sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.54 as=1.044 pd=7.5 ps=7.78 $ 1.5 times the short stage
+xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall
+xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ minimum, light stage input
+xstarve_n sn vdd vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.27 as=0.522 pd=3.8 ps=4.08 $ 1.5 times the short stage
 .ends
 
 .subckt sae_delay start trim0 trim1 trim2 sae vdd vss
@@ -55,14 +66,14 @@ xbypass1_in_n mux1_out mux0_out bypass1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xbypass1_en_n bypass1_n trim1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58 $ same as pass
 
 * 4-step segment
-xseg2_1 mux1_out seg2_1 vdd vss sae_delay_stage
-xseg2_2 seg2_1 seg2_2 vdd vss sae_delay_stage
-xseg2_3 seg2_2 seg2_3 vdd vss sae_delay_stage
-xseg2_4 seg2_3 seg2_4 vdd vss sae_delay_stage
-xseg2_5 seg2_4 seg2_5 vdd vss sae_delay_stage
-xseg2_6 seg2_5 seg2_6 vdd vss sae_delay_stage
-xseg2_7 seg2_6 seg2_7 vdd vss sae_delay_stage
-xseg2_8 seg2_7 seg2_out vdd vss sae_delay_stage
+xseg2_1 mux1_out seg2_1 vdd vss sae_delay_stage_wide
+xseg2_2 seg2_1 seg2_2 vdd vss sae_delay_stage_wide
+xseg2_3 seg2_2 seg2_3 vdd vss sae_delay_stage_wide
+xseg2_4 seg2_3 seg2_4 vdd vss sae_delay_stage_wide
+xseg2_5 seg2_4 seg2_5 vdd vss sae_delay_stage_wide
+xseg2_6 seg2_5 seg2_6 vdd vss sae_delay_stage_wide
+xseg2_7 seg2_6 seg2_7 vdd vss sae_delay_stage_wide
+xseg2_8 seg2_7 seg2_out vdd vss sae_delay_stage_wide
 
 * trim2 mux, transmission gates
 xpass2_n mux2_out trim2 seg2_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light segment load
@@ -73,10 +84,10 @@ xbypass2_p mux2_out trim2 mux1_out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 * gate with start
 xreset_p_mux sae_b mux2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the driver
 xreset_p_start sae_b start vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the driver
-xreset_n_mux sae_b mux2_out reset_x vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82 $ stack of two, late input on top
-xreset_n_start reset_x start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1 $ stack of two
+xreset_n_mux sae_b mux2_out reset_x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3 $ stack of two, late input on top, light on the 4-step segment
+xreset_n_start reset_x start vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58 $ stack of two
 
 * output driver
-xdriver_p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 8 amplifier tails and 30 fF wire
-xdriver_n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 amplifier tails and 30 fF wire
+xdriver_p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 8 amplifier tails and the sae wire, short base
+xdriver_n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall not timed, light on sae_b
 .ends
