@@ -1,6 +1,6 @@
 * Access control and input latches
 
-.subckt control clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 sae row0 row1 row2 row3 sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en start vdd vss
+.subckt control clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin sae row0 row1 row2 row3 sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en start vdd vss
 
 * Buffer the clock
 xp_clk_b clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise not timed
@@ -16,14 +16,14 @@ xlatch_a1 a1 latch_shut vss vss vdd vdd row0 sky130_fd_sc_hd__dlxtn_1
 xlatch_a2 a2 latch_shut vss vss vdd vdd row1 sky130_fd_sc_hd__dlxtn_1
 xlatch_a3 a3 latch_shut vss vss vdd vdd row2 sky130_fd_sc_hd__dlxtn_1
 xlatch_a4 a4 latch_shut vss vss vdd vdd row3 sky130_fd_sc_hd__dlxtn_1
-xlatch_d0 d0 latch_shut vss vss vdd vdd din0 sky130_fd_sc_hd__dlxtn_1
-xlatch_d1 d1 latch_shut vss vss vdd vdd din1 sky130_fd_sc_hd__dlxtn_1
-xlatch_d2 d2 latch_shut vss vss vdd vdd din2 sky130_fd_sc_hd__dlxtn_1
-xlatch_d3 d3 latch_shut vss vss vdd vdd din3 sky130_fd_sc_hd__dlxtn_1
-xlatch_d4 d4 latch_shut vss vss vdd vdd din4 sky130_fd_sc_hd__dlxtn_1
-xlatch_d5 d5 latch_shut vss vss vdd vdd din5 sky130_fd_sc_hd__dlxtn_1
-xlatch_d6 d6 latch_shut vss vss vdd vdd din6 sky130_fd_sc_hd__dlxtn_1
-xlatch_d7 d7 latch_shut vss vss vdd vdd din7 sky130_fd_sc_hd__dlxtn_1
+xlatch_d0 d0 data_shut vss vss vdd vdd din0 sky130_fd_sc_hd__dlxtn_1
+xlatch_d1 d1 data_shut vss vss vdd vdd din1 sky130_fd_sc_hd__dlxtn_1
+xlatch_d2 d2 data_shut vss vss vdd vdd din2 sky130_fd_sc_hd__dlxtn_1
+xlatch_d3 d3 data_shut vss vss vdd vdd din3 sky130_fd_sc_hd__dlxtn_1
+xlatch_d4 d4 data_shut vss vss vdd vdd din4 sky130_fd_sc_hd__dlxtn_1
+xlatch_d5 d5 data_shut vss vss vdd vdd din5 sky130_fd_sc_hd__dlxtn_1
+xlatch_d6 d6 data_shut vss vss vdd vdd din6 sky130_fd_sc_hd__dlxtn_1
+xlatch_d7 d7 data_shut vss vss vdd vdd din7 sky130_fd_sc_hd__dlxtn_1
 
 * Reopen the latches once pre_b has fallen
 * The inputs change at the falling clock edge. Keeping the latches shut until pre_b
@@ -33,29 +33,40 @@ xp_latch_open_1 latch_open clk_i latch_open_mid vdd sky130_fd_pr__pfet_01v8 w=0.
 xp_latch_open_2 latch_open_mid pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xn_latch_open_1 latch_open clk_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
 xn_latch_open_2 latch_open pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_latch_shut latch_shut latch_open vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 latch gates
-xn_latch_shut latch_shut latch_open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 latch gates
+xp_latch_shut latch_shut latch_open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 latch gates
+xn_latch_shut latch_shut latch_open vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7 latch gates
+
+* Open the data latches for writes and margin reads only
+* A plain read leaves din at the last written word, so data that changes between
+* reads costs no energy in the latches or on din. we and margin come straight from
+* the pins, which settle at the falling clock edge, well before latch_open rises.
+xp_data_shut_open data_shut latch_open vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ shuts 8 latch gates at the clock edge
+xp_data_shut_we data_shut_mid we vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26 $ two in series, not timed
+xp_data_shut_margin data_shut margin data_shut_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xn_data_shut_open data_shut latch_open data_shut_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3 $ opens 8 latch gates, not timed
+xn_data_shut_we data_shut_low we vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xn_data_shut_margin data_shut_low margin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
 
 * Decode the access type
 xwe_q_b we_q vss vss vdd vdd we_q_b sky130_fd_sc_hd__inv_1
 xread ce_q we_q_b vss vss vdd vdd read sky130_fd_sc_hd__and2_1
 xwrite ce_q we_q vss vss vdd vdd write sky130_fd_sc_hd__and2_1
 
-* End a read's word line once sae fires
-xp_sensed_sae sensed_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rise not timed
-xp_sensed_read sensed_b read vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn_sensed_sae sensed_b sae sensed_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3 $ two in series, sae nearest the output
-xn_sensed_read sensed_mid read vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+* Drive wl_en_b while clk and ce are high
+xp_wl_en_b_clk wl_en_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends wl_en when clk falls
+xp_wl_en_b_ce wl_en_b ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_wl_en_b_clk wl_en_b clk_i wl_en_b_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3 $ two in series, clk_i nearest the output
+xn_wl_en_b_ce wl_en_b_mid ce_q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
 
-* Drive wl_en
-xp_wl_en_b_1 wl_en_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends wl_en after sae or clk falls
-xp_wl_en_b_2 wl_en_b ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_wl_en_b_3 wl_en_b sensed_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends wl_en quickly after sae
-xn_wl_en_b_1 wl_en_b clk_i wl_en_b_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3 $ three in series, clk_i nearest the output
-xn_wl_en_b_2 wl_en_b_top sensed_b wl_en_b_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
-xn_wl_en_b_3 wl_en_b_bottom ce_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
-xp_wl_en wl_en wl_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 16 NAND3 inputs, t50 under 0.75 ns at ss
-xn_wl_en wl_en wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends the row within 0.3 ns of sae at ss
+* Drive wl_en and end a read's word line once sae fires
+* sae pulls wl_en down in the same gate, two stages sooner than through wl_en_b,
+* which shortens the word line and the bit-line swing.
+xp_wl_en wl_en wl_en_b wl_en_top vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=0.78 pd=10.98 ps=10.7 $ two in series, t50 under 0.75 ns at ss
+xp_wl_en_sae wl_en_top sae vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=0.78 as=1.508 pd=10.7 ps=10.98 $ two in series, t50 under 0.75 ns at ss
+xp_wl_en_read wl_en_top read vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the pull-up in writes, not timed
+xn_wl_en wl_en wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ends a write's row after clk falls
+xn_wl_en_sae wl_en sae wl_en_kill vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3 $ two in series, row off within 0.3 ns of sae at ss
+xn_wl_en_read wl_en_kill read vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=8.3 ps=8.58
 
 * Delay wl_en to hold pre_b
 * A far-end word line needs up to 0.65 ns to fall after clk does. pre_b follows
@@ -97,10 +108,11 @@ xn_start_1 start clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xn_start_2 start read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Drive the column selects
-xa0_q_b a0_q vss vss vdd vdd a0_q_b sky130_fd_sc_hd__inv_2
-xsel0 a0_q vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_4
-xsel1_b a0_q vss vss vdd vdd sel1_b sky130_fd_sc_hd__inv_4
-xsel0_b a0_q_b vss vss vdd vdd sel0_b sky130_fd_sc_hd__inv_4
-xsel1 a0_q_b vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_4
+* The selects change while clk is low and are not timed, so small drivers serve.
+xa0_q_b a0_q vss vss vdd vdd a0_q_b sky130_fd_sc_hd__inv_1
+xsel0 a0_q vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_2
+xsel1_b a0_q vss vss vdd vdd sel1_b sky130_fd_sc_hd__inv_2
+xsel0_b a0_q_b vss vss vdd vdd sel0_b sky130_fd_sc_hd__inv_2
+xsel1 a0_q_b vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_2
 
 .ends
