@@ -14,31 +14,15 @@ import measure  # noqa: E402
 import stimulus  # noqa: E402
 
 # Supply groups of each subcircuit, by instance name. Instances that match no
-# group stay on the subcircuit's own vdd and show as its remainder.
+# group stay on the subcircuit's own vdd and show as its remainder. Groups
+# inside control and sae_delay are left out because their sources stalled the
+# operating point for minutes.
 GROUPS = {
     "sram32x8": [
         ("control", r"xctl$"),
         ("predecoder", r"xdec$"),
         ("delay", r"xsae$"),
         ("slices", r"xs\d+$"),
-    ],
-    "control": [
-        ("clock", r"x[pn]_clk_"),
-        ("latches", r"xlatch_"),
-        ("latch_gate", r"x[pn]_latch_"),
-        ("decode", r"x(we_q_b|read|write|sensed|read_b)$"),
-        ("wl_en", r"x[pn]_wl_en(_b_\d)?$"),
-        ("wl_en_late", r"x[pn]_wl_en_late"),
-        ("pre_b", r"x[pn]_(pre_b|precharge_\d)$"),
-        ("wen", r"x[pn]_wen"),
-        ("start", r"x[pn]_start"),
-        ("select", r"x(a0_q_b|sel\d(_b)?)$"),
-    ],
-    "sae_delay": [
-        ("trim_inverters", r"xtrim"),
-        ("stages", r"xseg"),
-        ("muxes", r"x(pass|bypass)"),
-        ("output", r"x(reset|driver|sae)_"),
     ],
     "slice": [
         ("cells", r"xcell"),
@@ -112,8 +96,6 @@ def probes(names):
     """Branch names of every group source in the macro instance xmem."""
     found = [("total", "vdd")]
     found += [(f"block.{g}", f"v.xmem.v_{g}") for g in names["sram32x8"]]
-    for block, prefix in (("control", "xmem.xctl"), ("sae_delay", "xmem.xsae")):
-        found += [(f"{block}.{g}", f"v.{prefix}.v_{g}") for g in names[block]]
     for bit in range(8):
         found += [(f"slice.{g}.{bit}", f"v.xmem.xs{bit}.v_{g}") for g in names["slice"]]
         found += [(f"senseamp.{g}.{bit}", f"v.xmem.xs{bit}.xsenseamp.v_{g}")

@@ -48,3 +48,58 @@ The CI times were taken with eight runs sharing the eight cores, so they are wal
 times of single-threaded runs under load. func passes the plan's 12-minute line at ss,
 so the run is to be split before CI grows further. The whole of `.ci/run` took
 72 minutes (4,318 s) on a clean clone with eight cores, against an aim of 30 minutes.
+
+## Read energy by block
+
+`benches/energy_split.py` reruns a finished energy deck with every block, and every
+group inside the slice and the amplifier, on its own zero-volt source, and integrates
+each source over the same four reads as `e_read_pj`. It is not part of CI. Run the
+energy bench at tt first, then point the script at its run folder:
+
+```
+signoff sim signoff/sram32x8.toml energy --corner tt
+python3 benches/energy_split.py build/signoff/sram32x8.sim.energy/spec/energy/tt
+```
+
+Add `--gear` to integrate with `method=gear`. Sources inside the control block and
+the delay line stall the operating point for minutes, so the script leaves those
+groups out.
+
+The table gives picojoules per 8-bit read at tt, summed over the 8 slices where a row
+is per slice.
+
+| Block or group | Budget | First cut | Now |
+|---|---|---|---|
+| Control | 0.80 | 1.29 | 1.09 |
+| Predecoder and one word line | 0.25 | 0.32 | 0.27 |
+| Delay line and sae wire | 0.30 | 0.52 | 0.51 |
+| Slices | 1.15 | 2.09 | 2.19 |
+| Bit-line precharge and column mux | | 0.66 | 0.64 |
+| Data-line precharge, with the latch nodes through isolation | | 0.53 | 0.49 |
+| Write driver | | 0.02 | 0.00 |
+| Isolation NOR, inverter and devices | | 0.14 | 0.26 |
+| Latch, tail and margin legs | | 0.12 | 0.10 |
+| Sensing inverters, now NORs | | 0.06 | 0.15 |
+| Set and reset gates, now the set inverter | | 0.12 | 0.08 |
+| Hold latch, now the q keeper | | 0.14 | 0.06 |
+| q driver, with the q loads | | 0.31 | 0.41 |
+| Total | 2.50 | 4.23 | 4.06 |
+
+The bit and data lines take 1.13 pJ, twice the capacitance estimate, because both
+columns of a slice share the word line and the falling line of each still empties
+before the word line ends. The q loads take 0.29 pJ of the q driver's share.
+
+A periphery deck (control, predecoder, delay line and 8 amplifiers without the array)
+split the control block before the data latches were gated:
+
+| Control group | Energy (pJ) |
+|---|---|
+| 15 input latches | 0.45 |
+| pre_b and its gate | 0.28 |
+| Column selects | 0.20 |
+| wl_en | 0.16 |
+| Clock buffer | 0.10 |
+| Latch gate | 0.09 |
+| start | 0.07 |
+| wl_en delay | 0.04 |
+| Access decode | 0.03 |
