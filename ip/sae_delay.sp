@@ -7,10 +7,10 @@ xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063
 xstarve_n sn vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.18 as=0.348 pd=2.6 ps=2.88 $ length sets the step
 .ends
 
-* The 4-step segment feeds a transmission gate into the reset gate, which costs
-* it more a step than the tri-state muxes cost the short segments, most at sf.
-* Its stages are starved less, so code 4 stays near four steps and code 7 near
-* 1.36 times code 4 at every corner.
+* The 4-step segment drives its transmission gate and the reset gate, which
+* costs it more per step than the tri-state muxes cost the short segments, most
+* at sf. Its stages are starved less, so code 4 stays near four steps and code 7
+* near 1.36 times code 4 at every corner.
 .subckt sae_delay_stage_wide in out vdd vss
 xstarve_p sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.54 as=1.044 pd=7.5 ps=7.78 $ 1.5 times the short stage
 xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall

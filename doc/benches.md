@@ -85,6 +85,9 @@ is per slice.
 | q driver, with the q loads | | 0.31 | 0.41 |
 | Total | 2.50 | 4.23 | 4.06 |
 
+With `method=gear` the split deck gave 4.05 pJ against 4.06 pJ under the trapezoidal
+rule, so the ringing of the supply current averages out of the integral.
+
 The bit and data lines take 1.13 pJ, twice the capacitance estimate, because both
 columns of a slice share the word line and the falling line of each still empties
 before the word line ends. The q loads take 0.29 pJ of the q driver's share.
