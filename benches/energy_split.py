@@ -157,7 +157,8 @@ def main(argv=None):
     reads = measure.read_cycles(cycles)[1:]
     energy = {}
     for label, branch in found:
-        current = -data[f"i({branch})"]
+        # The pin's source delivers negative current, a group source positive
+        current = -data[f"i({branch})"] if branch == "vdd" else data[f"i({branch})"]
         total = 0.0
         for k, _ in reads:
             rise, end = measure.period_window(cycles, k)

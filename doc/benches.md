@@ -92,8 +92,10 @@ The bit and data lines take 1.13 pJ, twice the capacitance estimate, because bot
 columns of a slice share the word line and the falling line of each still empties
 before the word line ends. The q loads take 0.29 pJ of the q driver's share.
 
-A periphery deck (control, predecoder, delay line and 8 amplifiers, without the array)
-splits the control block and the delay line, which the macro split leaves whole. The
+`benches/energy_periphery.py` takes the same run folder and splits the control block
+and the delay line, which the macro split leaves whole. Its deck holds the control,
+predecoder, delay line and 8 amplifiers, with cells on every word line and the
+array's loads on pre_b, the selects and din, and it runs for about 5 minutes of CPU. The
 first column is from the design before the data latches were gated and the select
 drivers reduced, and the second from the design above.
 
