@@ -36,8 +36,8 @@ GROUPS = {
     ],
 }
 
-# Stand-ins for the array: per slice, the pre_b gates of the two precharge
-# blocks, the select gates of the mux and the data-line loads of the amplifier
+# Stand-in for the array's load on pre_b: the six gates of a slice's two
+# precharge blocks
 SLICE_LOADS = """xpre_gate{b}_{k} pre_gate{b}_{k} pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 """
 
