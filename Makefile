@@ -4,16 +4,17 @@ CONFIG    := signoff/sram32x8.toml
 BENCHES   := func access diff offset trim energy testmode
 CORNERS   := tt ss ff sf fs
 PYTHON    ?= python3
+PYTHON_EXE ?= $(PYTHON)
 BENCH     ?= func
 CORNER    ?= tt
 CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all tools stim cosim sim sim-args test unit signoff pending clean
+.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending clean
 
 # Write and read the macro at tt, print errors and access time
-all: tools cosim
+all: tools gds cosim
 	@echo "== func at tt"
 	signoff sim $(CONFIG) func --corner tt | tee build/func.tt.log
 	@echo "== access at tt"
@@ -26,6 +27,12 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
 	  { echo "missing Python packages: pip install -r requirements.txt" >&2; exit 1; }
+
+# Draw the slice from its script
+gds: build/gds/slice.gds
+
+build/gds/slice.gds: layout/slice.py
+	$(PYTHON_EXE) layout/slice.py $@
 
 stim:
 	$(PYTHON) benches/stimulus.py
@@ -56,7 +63,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: gds unit signoff pending
 
 clean:
 	rm -rf build

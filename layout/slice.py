@@ -1,0 +1,490 @@
+# Sense slice layout
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+label_index = {name: layout.layer(*number) for name, number in LABELS.items()}
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, layer, x, y, half_x, half_y=None):
+    box(cell, layer, x - half_x, y - (half_x if half_y is None else half_y),
+        x + half_x, y + (half_x if half_y is None else half_y))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(label_index[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def contact(cell, x, y, bottom, top, along="y"):
+    """Stack cuts at (x, y) from bottom to top; the larger enclosures lie along `along`."""
+    order = ["diff", "poly", "li", "met1", "met2", "met3"]
+    lo = order.index(bottom)
+    for layer in order[lo:order.index(top) + 1]:
+        if layer == "diff" or (layer == "poly" and bottom == "diff"):
+            continue
+        if layer == "poly":
+            square(cell, "poly", x, y, *((0.165, 0.135) if along == "x" else (0.135, 0.165)))
+            square(cell, "npc", x, y, 0.185)
+        elif layer == "li":
+            square(cell, "li", x, y, *((0.165, 0.085) if along == "x" else (0.085, 0.17)))
+        elif layer == "met1":
+            square(cell, "met1", x, y, *((0.175, 0.13) if along == "x" else (0.13, 0.175)))
+        elif layer == "met2":
+            square(cell, "met2", x, y, *((0.16, 0.13) if along == "x" else (0.13, 0.16)))
+        elif layer == "met3":
+            square(cell, "met3", x, y, 0.165)
+    cuts = {"li": "licon", "met1": "mcon", "met2": "via", "met3": "via2"}
+    sizes = {"licon": 0.085, "mcon": 0.085, "via": 0.075, "via2": 0.1}
+    for layer in order[max(lo + 1, 2):order.index(top) + 1]:
+        square(cell, cuts[layer], x, y, sizes[cuts[layer]])
+    if bottom == "met2":
+        square(cell, "met2", x, y, 0.185, 0.14)
+
+
+# Bit cell
+
+CELL_WIDTH = 4.88
+CELL_HEIGHT = 1.39
+BITCELL = {
+    # device: (width, length)
+    "access": (0.42, 0.15),
+    "down": (0.64, 0.15),
+    "up": (0.42, 0.15),
+}
+WL_Y = 0.215
+Q_Y = 0.50
+GATE_Q_Y = 0.715        # gate of the inverter driving q (input qb)
+GATE_QB_Y = 1.14        # gate of the inverter driving qb (input q)
+LEFT_N = 0.30           # left edge of the bl-side n diffusion
+LEFT_P = 1.46
+RIGHT_P = 3.00
+RIGHT_N = 3.94
+CROSS_Q = 2.20          # poly contact of the qb-side gate, reached from q
+CROSS_QB = 2.675        # poly contact of the q-side gate, reached from qb
+BL_X = 0.51
+BLB_X = 4.37
+
+
+def draw_bitcell():
+    cell = layout.create_cell("bitcell")
+    access_w, access_l = BITCELL["access"]
+    down_w, _ = BITCELL["down"]
+    up_w, _ = BITCELL["up"]
+    top = CELL_HEIGHT
+
+    # n diffusions: access part, then the wider pull-down part
+    jog = Q_Y - 0.125
+    box(cell, "diff", LEFT_N, -0.125, LEFT_N + access_w, jog)
+    box(cell, "diff", LEFT_N, jog, LEFT_N + down_w, top + 0.125)
+    right_edge = RIGHT_N + down_w
+    box(cell, "diff", right_edge - access_w, -0.125, right_edge, jog)
+    box(cell, "diff", RIGHT_N, jog, right_edge, top + 0.125)
+
+    # p diffusions
+    box(cell, "diff", LEFT_P, jog, LEFT_P + up_w, top + 0.125)
+    box(cell, "diff", RIGHT_P, GATE_Q_Y - 0.125, RIGHT_P + up_w, top + 0.125)
+    box(cell, "nwell", LEFT_P - 0.18, -0.25, RIGHT_P + up_w + 0.18, top + 0.25)
+    box(cell, "psdm", LEFT_P - 0.26, -0.25, RIGHT_P + up_w + 0.26, top + 0.25)
+    box(cell, "nsdm", 0.0, -0.25, LEFT_P - 0.26, top + 0.25)
+    box(cell, "nsdm", RIGHT_P + up_w + 0.26, -0.25, CELL_WIDTH, top + 0.25)
+
+    # word line and the two inverter gates
+    box(cell, "poly", 0.0, WL_Y - access_l / 2, CELL_WIDTH, WL_Y + access_l / 2)
+    box(cell, "poly", LEFT_N - 0.13, GATE_Q_Y - 0.075, CROSS_QB, GATE_Q_Y + 0.075)
+    box(cell, "poly", CROSS_Q, GATE_QB_Y - 0.075, right_edge + 0.13, GATE_QB_Y + 0.075)
+    contact(cell, CROSS_Q, GATE_QB_Y, "poly", "li", along="x")
+    contact(cell, CROSS_QB, GATE_Q_Y, "poly", "li", along="x")
+    box(cell, "npc", CROSS_Q - 0.185, GATE_Q_Y - 0.185, CROSS_QB + 0.185, top)
+
+    # storage node q: bl-side diffusions to the far gate
+    left_p_x = LEFT_P + up_w / 2
+    right_p_x = RIGHT_P + up_w / 2
+    for x in (BL_X, left_p_x):
+        contact(cell, x, Q_Y, "diff", "li", along="x")
+    box(cell, "li", BL_X - 0.085, Q_Y - 0.085, CROSS_Q + 0.085, Q_Y + 0.085)
+    box(cell, "li", CROSS_Q - 0.085, Q_Y - 0.085, CROSS_Q + 0.085, GATE_QB_Y + 0.165)
+
+    # storage node qb: blb-side diffusions to the far gate
+    for x in (right_p_x, BLB_X):
+        contact(cell, x, GATE_Q_Y, "diff", "li", along="x")
+    box(cell, "li", CROSS_QB - 0.085, GATE_Q_Y - 0.085, BLB_X + 0.085, GATE_Q_Y + 0.085)
+
+    # bit lines on met1
+    for x in (BL_X, BLB_X):
+        contact(cell, x, 0.0, "diff", "met1")
+        box(cell, "met1", x - 0.115, -0.20, x + 0.115, top + 0.20)
+
+    # vdd strip on met1 over both pull-ups
+    for x in (left_p_x, right_p_x):
+        contact(cell, x, top, "diff", "met1", along="x")
+    box(cell, "met1", left_p_x - 0.15, -0.20, right_p_x + 0.15, top + 0.20)
+
+    # vss contacts, brought out beside the bit lines to the met2 rail
+    for x, pad in ((BL_X, BL_X + 0.385), (BLB_X, BLB_X - 0.645)):
+        contact(cell, x, top, "diff", "li", along="x")
+        box(cell, "li", min(x, pad) - 0.085, top - 0.085, max(x, pad) + 0.085, top + 0.085)
+        contact(cell, pad, top, "li", "met2")
+    box(cell, "met2", 0.0, top - 0.25, CELL_WIDTH, top + 0.25)
+
+    # word-line strap on met2
+    box(cell, "met2", 0.0, WL_Y - 0.13, CELL_WIDTH, WL_Y + 0.13)
+    return cell
+
+
+
+# Array, tap rows and word-line contacts
+
+ROWS = 16
+SLICE_LEFT = -0.20
+SLICE_RIGHT = 2 * CELL_WIDTH + 0.20
+LEFT_P_X = LEFT_P + BITCELL["up"][0] / 2
+RIGHT_P_X = RIGHT_P + BITCELL["up"][0] / 2
+VSS_PADS = (BL_X + 0.46, BLB_X - 0.58)
+TAP_WIDTH = 0.50
+
+
+def column_x(column, x):
+    """Place a cell coordinate in column 0 or in the mirrored column 1."""
+    return x if column == 0 else 2 * CELL_WIDTH - x
+
+
+def draw_taps():
+    cell = layout.create_cell("taps")
+    top, bottom = -0.40, -0.95
+    middle = (top + bottom) / 2
+    for column in (0, 1):
+        # substrate taps under the n diffusions, brought to the vss rail
+        for left, pad in ((LEFT_N, VSS_PADS[0]), (RIGHT_N + BITCELL["down"][0] - TAP_WIDTH, VSS_PADS[1])):
+            x1, x2 = sorted((column_x(column, left), column_x(column, left + TAP_WIDTH)))
+            box(cell, "tap", x1, bottom, x2, top)
+            center = (x1 + x2) / 2
+            contact(cell, center, middle, "diff", "li", along="x")
+            pad_x = column_x(column, pad)
+            box(cell, "li", min(center, pad_x) - 0.085, middle - 0.085, max(center, pad_x) + 0.085, middle + 0.085)
+            contact(cell, pad_x, middle, "li", "met1")
+            box(cell, "met1", pad_x - 0.13, -1.48, pad_x + 0.13, middle)
+            contact(cell, pad_x, -1.35, "met1", "met2", along="x")
+        # Implant edges are offset from the cells' own by a full spacing, so that no two
+        # boxes of one implant meet at a corner.
+        split_left = LEFT_P - 0.26 + 0.38
+        split_right = RIGHT_P + BITCELL["up"][0] + 0.26 - 0.38
+        edges = sorted((column_x(column, 0.0), column_x(column, split_left)))
+        box(cell, "psdm", edges[0], bottom - 0.125, edges[1], -0.25)
+        edges = sorted((column_x(column, split_right), column_x(column, CELL_WIDTH)))
+        box(cell, "psdm", edges[0], bottom - 0.125, edges[1], -0.25)
+        edges = sorted((column_x(column, split_left), column_x(column, split_right)))
+        box(cell, "nsdm", edges[0], bottom - 0.125, edges[1], -0.25)
+
+        # well taps under the vdd strip
+        x1, x2 = sorted((column_x(column, split_left + 0.13), column_x(column, split_right - 0.13)))
+        box(cell, "tap", x1, bottom, x2, top)
+        box(cell, "nwell", min(x1 - 0.18, column_x(column, LEFT_P - 0.18)), bottom - 0.18,
+            max(x2 + 0.18, column_x(column, LEFT_P - 0.18)), -0.25)
+        box(cell, "nwell", min(x1 - 0.18, column_x(column, RIGHT_P + 0.6)), bottom - 0.18,
+            max(x2 + 0.18, column_x(column, RIGHT_P + 0.6)), -0.25)
+        for x in (split_left + 0.30, split_right - 0.30):
+            contact(cell, column_x(column, x), middle, "diff", "met1", along="x")
+        strip = sorted((column_x(column, LEFT_P_X - 0.15), column_x(column, RIGHT_P_X + 0.15)))
+        box(cell, "met1", strip[0], -2.00, strip[1], -0.20)
+        contact(cell, (strip[0] + strip[1]) / 2, -1.85, "met1", "met2", along="x")
+
+    # supply rails on met2
+    box(cell, "met2", SLICE_LEFT, -1.50, SLICE_RIGHT, -1.20)
+    box(cell, "met2", SLICE_LEFT, -2.00, SLICE_RIGHT, -1.70)
+    return cell
+
+
+def draw_array(top_cell, bitcell, taps):
+    for row in range(ROWS):
+        mirrored = row % 2 == 1
+        y = (row + 1) * CELL_HEIGHT if mirrored else row * CELL_HEIGHT
+        for column in (0, 1):
+            x = 2 * CELL_WIDTH if column == 1 else 0.0
+            if column == 0:
+                trans = db.DCplxTrans(1.0, 0.0, mirrored, db.DVector(x, y))
+            else:
+                trans = db.DCplxTrans(1.0, 180.0, not mirrored, db.DVector(x, y))
+            top_cell.insert(db.DCellInstArray(bitcell.cell_index(), trans))
+
+        # word-line contact, alternating sides so that neighbouring rows keep their spacing
+        wl_y = y - WL_Y if mirrored else y + WL_Y
+        contact_x = 2 * CELL_WIDTH - 0.025 if mirrored else 0.025
+        edge_x = 2 * CELL_WIDTH if mirrored else 0.0
+        box(top_cell, "poly", edge_x, wl_y - 0.075, contact_x, wl_y + 0.075)
+        contact(top_cell, contact_x, wl_y, "poly", "met2", along="x")
+        box(top_cell, "met2", SLICE_LEFT, wl_y - 0.13, 0.0, wl_y + 0.13)
+        label(top_cell, "met2", "wl%d" % row, SLICE_LEFT + 0.05, wl_y)
+
+    top_cell.insert(db.DCellInstArray(taps.cell_index(), db.DCplxTrans(1.0, 0.0, False, db.DVector(0, 0))))
+    top_cell.insert(db.DCellInstArray(taps.cell_index(),
+                                      db.DCplxTrans(1.0, 0.0, True, db.DVector(0, ROWS * CELL_HEIGHT))))
+
+
+# Periphery: devices in rows, each row stubbed down on met1 into a channel of met2
+# tracks, one track a net; nets that reach several channels climb met3 spines.
+
+PITCH = 0.40
+DEVICE_PITCH = 1.36
+TRACK_PITCH = 0.44
+SPINE_PITCH = 0.63
+
+
+class Channel:
+    def __init__(self, name):
+        self.name = name
+        self.terminals = []     # (x, net, y of the stub's top)
+        self.tracks = {}        # net -> y
+        self.y_top = None
+
+
+def mos(cell, kind, x, y, w, l):
+    """Draw one transistor with its source at x, gate at x + PITCH and drain at x + 2 PITCH.
+
+    The diffusion's bottom edge is at y and the gate contact sits below it. Returns the
+    stub tops of source, gate and drain.
+    """
+    left, right = x - 0.145, x + 2 * PITCH + 0.145
+    box(cell, "diff", left, y, right, y + w)
+    count = max(1, int((w - 0.08 + 0.19) / 0.36 + 1e-6))
+    first = y + w / 2 - (count - 1) * 0.18
+    for column in (x, x + 2 * PITCH):
+        for k in range(count):
+            square(cell, "licon", column, first + k * 0.36, 0.085)
+            square(cell, "mcon", column, first + k * 0.36, 0.085)
+        box(cell, "li", column - 0.085, first - 0.165, column + 0.085, first + (count - 1) * 0.36 + 0.165)
+    gate = x + PITCH
+    box(cell, "poly", gate - l / 2, y - 0.13, gate + l / 2, y + w + 0.13)
+    pad_y = y - 0.32
+    box(cell, "poly", gate - max(0.135, l / 2), pad_y - 0.165, gate + max(0.135, l / 2), y - 0.10)
+    square(cell, "npc", gate, pad_y, max(0.185, l / 2 + 0.05), 0.185)
+    square(cell, "licon", gate, pad_y, 0.085)
+    square(cell, "li", gate, pad_y, 0.085, 0.17)
+    square(cell, "mcon", gate, pad_y, 0.085)
+    stub_top = first + (count - 1) * 0.36 + 0.145
+    return [(x, stub_top), (gate, pad_y + 0.145), (x + 2 * PITCH, stub_top)]
+
+
+def tap(cell, x, y):
+    box(cell, "tap", x - 0.145, y, x + 0.145, y + 0.42)
+    square(cell, "licon", x, y + 0.21, 0.085)
+    square(cell, "li", x, y + 0.21, 0.085, 0.17)
+    square(cell, "mcon", x, y + 0.21, 0.085)
+    return (x, y + 0.355)
+
+
+def draw_row(cell, devices, y_top, kind, channel, x_start=0.0, with_tap=True):
+    """Draw a row of devices hanging from y_top; returns the diffusion's bottom edge."""
+    height = max(w for _, w, _, _ in devices)
+    y = y_top - height
+    x = x_start + 0.145
+    for name, w, l, nets in devices:
+        for (stub_x, stub_top), net in zip(mos(cell, kind, x, y, w, l), nets):
+            channel.terminals.append((stub_x, net, stub_top))
+        x += DEVICE_PITCH
+    last_right = x - DEVICE_PITCH + 2 * PITCH + 0.145
+    implant = "psdm" if kind == "p" else "nsdm"
+    box(cell, implant, x_start + 0.145 - 0.145 - 0.125, y - 0.125, last_right + 0.135, y + height + 0.125)
+    if with_tap:
+        tap_x = last_right + 0.27 + 0.145
+        channel.terminals.append((tap_x, "vdd" if kind == "p" else "vss", tap(cell, tap_x, y)[1]))
+        box(cell, "nsdm" if kind == "p" else "psdm", last_right + 0.135, y - 0.125, tap_x + 0.27, y + height + 0.125)
+    if kind == "p":
+        box(cell, "nwell", x_start - 0.18, y - 0.18, SLICE_RIGHT - 0.1, y + height + 0.18)
+    return y
+
+
+def draw_channel(cell, channel, y_top, order=None):
+    """Lay one met2 track a net below y_top and drop every stub onto its track."""
+    nets = []
+    for _, net, _ in channel.terminals:
+        if net not in nets:
+            nets.append(net)
+    if order:
+        nets.sort(key=lambda net: order.index(net) if net in order else len(order))
+    for k, net in enumerate(nets):
+        channel.tracks[net] = y_top - 0.13 - k * TRACK_PITCH
+    for x, net, stub_top in channel.terminals:
+        track = channel.tracks[net]
+        box(cell, "met1", x - 0.13, track - 0.16, x + 0.13, stub_top)
+        square(cell, "via", x, track, 0.075)
+    channel.y_top = y_top
+    return y_top - 0.13 - (len(nets) - 1) * TRACK_PITCH - 0.13
+
+
+def draw_tracks(cell, channels, spines):
+    """Draw each channel's tracks from their stubs to their spines."""
+    for channel in channels:
+        for net, track in channel.tracks.items():
+            xs = [x for x, n, _ in channel.terminals if n == net]
+            xs += [x for n, x, _, _ in spines if n == net]
+            box(cell, "met2", min(xs) - 0.2, track - 0.13, max(xs) + 0.2, track + 0.13)
+
+
+def place_spines(cell, channels, extra, slots):
+    """Join every net that has tracks in several channels with a vertical met3 spine."""
+    points = {}
+    for channel in channels:
+        for net, track in channel.tracks.items():
+            points.setdefault(net, []).append(track)
+    for net, ys in extra.items():
+        points.setdefault(net, []).extend(ys)
+    spines = []
+    for net, ys in sorted(points.items(), key=lambda item: min(item[1]) - max(item[1])):
+        if len(ys) < 2:
+            continue
+        low, high = min(ys), max(ys)
+        for x in slots:
+            if all(abs(x - other_x) >= SPINE_PITCH or low > other_high + 0.6 or high < other_low - 0.6
+                   for _, other_x, other_low, other_high in spines):
+                spines.append((net, x, low, high))
+                break
+        else:
+            raise RuntimeError("no spine slot for " + net)
+        box(cell, "met3", x - 0.165, low - 0.165, x + 0.165, high + 0.165)
+        for y in ys:
+            square(cell, "via2", x, y, 0.1)
+            square(cell, "met2", x, y, 0.185, 0.14)
+    return spines
+
+
+# Precharge, column mux and write driver
+
+PRECHARGE = {
+    # device: (width, length)
+    "pull": (0.42, 0.15),
+    "equal": (0.42, 0.15),
+}
+COLMUX = {
+    "n": (0.64, 0.15),
+    "p": (0.64, 0.15),
+}
+WRITEDRIVER = {
+    "inv_n": (0.42, 0.15),
+    "inv_p": (0.42, 0.15),
+    "enable": (0.84, 0.15),
+    "data": (0.84, 0.15),
+}
+
+
+def precharge_devices(column):
+    bl, blb = "bl%d" % column, "blb%d" % column
+    w, l = PRECHARGE["pull"]
+    we, le = PRECHARGE["equal"]
+    return [("pull_" + bl, w, l, ("vdd", "pre_b", bl)),
+            ("equal%d" % column, we, le, (bl, "pre_b", blb)),
+            ("pull_" + blb, w, l, (blb, "pre_b", "vdd"))]
+
+
+def colmux_devices(kind):
+    w, l = COLMUX[kind]
+    devices = []
+    for column in (0, 1):
+        select = "sel%d" % column + ("_b" if kind == "p" else "")
+        devices.append(("%s_bl%d" % (kind, column), w, l, ("bl%d" % column, select, "dl")))
+        devices.append(("%s_blb%d" % (kind, column), w, l, ("dlb", select, "blb%d" % column)))
+    return devices
+
+
+def writedriver_devices(kind):
+    if kind == "p":
+        return [("inv_p", *WRITEDRIVER["inv_p"], ("vdd", "din", "din_b"))]
+    return [("inv_n", *WRITEDRIVER["inv_n"], ("vss", "din", "din_b")),
+            ("en_dl", *WRITEDRIVER["enable"], ("dl", "wen", "mid_dl")),
+            ("data_dl", *WRITEDRIVER["data"], ("mid_dl", "din_b", "vss")),
+            ("en_dlb", *WRITEDRIVER["enable"], ("dlb", "wen", "mid_dlb")),
+            ("data_dlb", *WRITEDRIVER["data"], ("mid_dlb", "din", "vss"))]
+
+
+# Slice
+
+PORTS = ["pre_b", "sel0", "sel0_b", "sel1", "sel1_b", "wen", "din", "sae", "margin", "q", "vdd", "vss"]
+FLANK_GAP = 2 * CELL_WIDTH + (SLICE_RIGHT - SLICE_LEFT) - 2 * CELL_WIDTH
+
+
+def periphery_rows(with_amplifier):
+    rows = [("p", precharge_devices(0) + precharge_devices(1)),
+            ("p", colmux_devices("p") + writedriver_devices("p")),
+            ("n", colmux_devices("n")),
+            ("n", writedriver_devices("n"))]
+    if with_amplifier:
+        rows += amplifier_rows()
+    return rows
+
+
+def amplifier_rows():
+    return []
+
+
+def draw_slice(with_amplifier=True):
+    top = layout.create_cell("slice")
+    bitcell = draw_bitcell()
+    taps = draw_taps()
+    draw_array(top, bitcell, taps)
+    array_top = ROWS * CELL_HEIGHT
+
+    # bit lines down to the first channel, and their labels
+    first = Channel("bit lines")
+    for column in (0, 1):
+        for net, x in (("bl%d" % column, BL_X), ("blb%d" % column, BLB_X)):
+            first.terminals.append((column_x(column, x), net, 0.0))
+            label(top, "met1", net, column_x(column, x), array_top / 2)
+    y = draw_channel(top, first, -2.25)
+
+    # device rows, each over its channel
+    channels = [first]
+    rows = periphery_rows(with_amplifier)
+    previous = None
+    for index_row, (kind, devices) in enumerate(rows):
+        channel = Channel("row%d" % index_row)
+        y_row = draw_row(top, devices, y - 0.55, kind, channel, x_start=SLICE_LEFT + 0.1)
+        if kind == "p" and previous is not None:
+            box(top, "nwell", SLICE_LEFT - 0.08, y_row, SLICE_RIGHT - 0.1, previous)
+        previous = y_row if kind == "p" else None
+        y = draw_channel(top, channel, y_row - 0.62)
+        channels.append(channel)
+    bottom = y - 0.3
+
+    # supplies through the array and the tap rows
+    extra = {"vss": [-1.35, array_top + 1.35] + [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)],
+             "vdd": [-1.85]}
+    slots = [round(SLICE_LEFT + 0.2 + k * SPINE_PITCH, 3) for k in range(16)]
+    spines = place_spines(top, channels, extra, slots)
+    draw_tracks(top, channels, spines)
+
+    # neighbours' bit lines, at the places the adjacent slices put them
+    pitch = SLICE_RIGHT - SLICE_LEFT
+    for net, x in (("flank_l", column_x(1, BL_X) - pitch), ("flank_r", BL_X + pitch)):
+        box(top, "met1", x - 0.115, -2.25, x + 0.115, array_top + 0.20)
+        label(top, "met1", net, x, array_top / 2)
+
+    # port labels on the first track of each port net
+    for net in PORTS:
+        for channel in channels:
+            if net in channel.tracks:
+                xs = [x for x, n, _ in channel.terminals if n == net]
+                label(top, "met2", net, min(xs), channel.tracks[net])
+                break
+    return top, bottom
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/slice.gds"
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    draw_slice()
+    layout.write(out)
