@@ -4,7 +4,6 @@ CONFIG    := signoff/sram32x8.toml
 BENCHES   := func access diff offset trim energy testmode
 CORNERS   := tt ss ff sf fs
 PYTHON    ?= python3
-PYTHON_EXE ?= $(PYTHON)
 BENCH     ?= func
 CORNER    ?= tt
 CONFIGS   := $(wildcard signoff/*.toml)
@@ -32,7 +31,7 @@ tools:
 gds: build/gds/slice.gds
 
 build/gds/slice.gds: layout/slice.py
-	$(PYTHON_EXE) layout/slice.py $@
+	$(PYTHON) layout/slice.py $@
 
 stim:
 	$(PYTHON) benches/stimulus.py
@@ -41,7 +40,7 @@ cosim: tools
 	sh scripts/build_cosim.sh
 
 # One bench at one corner while designing
-sim: sim-args tools cosim
+sim: sim-args tools gds cosim
 	signoff sim $(if $(filter offset,$(BENCH)),signoff/slice.toml,$(CONFIG)) $(BENCH) --corner $(CORNER)
 
 sim-args:
@@ -54,7 +53,7 @@ unit: tools
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration whole, then the open items
-signoff: tools cosim
+signoff: tools gds cosim
 	@status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; done; exit $$status
