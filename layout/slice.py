@@ -8,6 +8,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
@@ -305,7 +306,7 @@ def draw_row(cell, devices, y_top, kind, channel, x_start=0.0, with_tap=True):
         channel.terminals.append((tap_x, "vdd" if kind == "p" else "vss", tap(cell, tap_x, y)[1]))
         box(cell, "nsdm" if kind == "p" else "psdm", last_right + 0.135, y - 0.125, tap_x + 0.27, y + height + 0.125)
     if kind == "p":
-        box(cell, "nwell", x_start - 0.18, y - 0.18, SLICE_RIGHT - 0.1, y + height + 0.18)
+        box(cell, "nwell", x_start - 0.18, y - 0.18, SLICE_RIGHT - 0.05, y + height + 0.18)
     return y
 
 
@@ -336,8 +337,22 @@ def draw_tracks(cell, channels, spines):
             box(cell, "met2", min(xs) - 0.2, track - 0.13, max(xs) + 0.2, track + 0.13)
 
 
+def spine_fits(layer, x, low, high, points, spines):
+    for _, other_layer, other_x, other_low, other_high, other_points in spines:
+        if other_layer == layer:
+            if abs(x - other_x) < SPINE_PITCH - 0.001 and low < other_high + 0.6 and high > other_low - 0.6:
+                return False
+        else:
+            # A met4 spine lands on met3 pads, which must clear every met3 spine.
+            pads, spine_low, spine_high = (points, other_low, other_high) if layer == "met4" \
+                else (other_points, low, high)
+            if abs(x - other_x) < 0.70 and any(spine_low - 0.65 < y < spine_high + 0.65 for y in pads):
+                return False
+    return True
+
+
 def place_spines(cell, channels, extra, slots):
-    """Join every net that has tracks in several channels with a vertical met3 spine."""
+    """Join every net that has tracks in several channels with a vertical spine on met3 or met4."""
     points = {}
     for channel in channels:
         for net, track in channel.tracks.items():
@@ -345,22 +360,24 @@ def place_spines(cell, channels, extra, slots):
     for net, ys in extra.items():
         points.setdefault(net, []).extend(ys)
     spines = []
-    for net, ys in sorted(points.items(), key=lambda item: min(item[1]) - max(item[1])):
+    for net, ys in sorted(points.items(), key=lambda item: -max(item[1])):
         if len(ys) < 2:
             continue
         low, high = min(ys), max(ys)
-        for x in slots:
-            if all(abs(x - other_x) >= SPINE_PITCH or low > other_high + 0.6 or high < other_low - 0.6
-                   for _, other_x, other_low, other_high in spines):
-                spines.append((net, x, low, high))
-                break
-        else:
+        choice = next(((layer, x) for layer in ("met3", "met4") for x in slots
+                       if spine_fits(layer, x, low, high, ys, spines)), None)
+        if choice is None:
             raise RuntimeError("no spine slot for " + net)
-        box(cell, "met3", x - 0.165, low - 0.165, x + 0.165, high + 0.165)
+        layer, x = choice
+        spines.append((net, layer, x, low, high, ys))
+        box(cell, layer, x - 0.165, low - 0.165, x + 0.165, high + 0.165)
         for y in ys:
             square(cell, "via2", x, y, 0.1)
             square(cell, "met2", x, y, 0.185, 0.14)
-    return spines
+            if layer == "met4":
+                square(cell, "met3", x, y, 0.19, 0.32)
+                square(cell, "via3", x, y, 0.1)
+    return [(net, x, low, high) for net, _, x, low, high, _ in spines]
 
 
 # Precharge, column mux and write driver
@@ -403,10 +420,10 @@ def colmux_devices(kind):
 
 def writedriver_devices(kind):
     if kind == "p":
-        return [("inv_p", *WRITEDRIVER["inv_p"], ("vdd", "din", "din_b"))]
-    return [("inv_n", *WRITEDRIVER["inv_n"], ("vss", "din", "din_b")),
+        return [("inv_p", *WRITEDRIVER["inv_p"], ("vdd", "din", "write_din_b"))]
+    return [("inv_n", *WRITEDRIVER["inv_n"], ("vss", "din", "write_din_b")),
             ("en_dl", *WRITEDRIVER["enable"], ("dl", "wen", "mid_dl")),
-            ("data_dl", *WRITEDRIVER["data"], ("mid_dl", "din_b", "vss")),
+            ("data_dl", *WRITEDRIVER["data"], ("mid_dl", "write_din_b", "vss")),
             ("en_dlb", *WRITEDRIVER["enable"], ("dlb", "wen", "mid_dlb")),
             ("data_dlb", *WRITEDRIVER["data"], ("mid_dlb", "din", "vss"))]
 
@@ -417,18 +434,125 @@ PORTS = ["pre_b", "sel0", "sel0_b", "sel1", "sel1_b", "wen", "din", "sae", "marg
 FLANK_GAP = 2 * CELL_WIDTH + (SLICE_RIGHT - SLICE_LEFT) - 2 * CELL_WIDTH
 
 
-def periphery_rows(with_amplifier):
-    rows = [("p", precharge_devices(0) + precharge_devices(1)),
-            ("p", colmux_devices("p") + writedriver_devices("p")),
-            ("n", colmux_devices("n")),
-            ("n", writedriver_devices("n"))]
-    if with_amplifier:
-        rows += amplifier_rows()
+# Sense amplifier
+
+AMPLIFIER = {
+    # device: (type, width, length, (source, gate, drain))
+    "pre_dl": ("p", 0.64, 0.15, ("vdd", "pre_b", "dl")),
+    "pre_dlb": ("p", 0.64, 0.15, ("vdd", "pre_b", "dlb")),
+    "pre_equal": ("p", 0.42, 0.15, ("dlb", "pre_b", "dl")),
+    "nor_p1": ("p", 0.84, 0.15, ("vdd", "wen", "nor_mid")),
+    "nor_p2": ("p", 0.84, 0.15, ("nor_mid", "sae", "iso_b")),
+    "nor_n1": ("n", 0.42, 0.15, ("vss", "sae", "iso_b")),
+    "nor_n2": ("n", 0.42, 0.15, ("vss", "wen", "iso_b")),
+    "iso_n": ("n", 0.42, 0.15, ("vss", "iso_b", "iso")),
+    "iso_p": ("p", 0.84, 0.15, ("vdd", "iso_b", "iso")),
+    "iso_dl": ("p", 0.84, 0.15, ("latch", "iso", "dl")),
+    "iso_dlb": ("p", 0.84, 0.15, ("latch_b", "iso", "dlb")),
+    "latch_n": ("n", 2.0, 0.4, ("tail", "latch_b", "latch")),
+    "latch_n_b": ("n", 2.0, 0.4, ("tail", "latch", "latch_b")),
+    "latch_p": ("p", 0.84, 0.15, ("vdd", "latch_b", "latch")),
+    "latch_p_b": ("p", 0.84, 0.15, ("vdd", "latch", "latch_b")),
+    "tail": ("n", 2.0, 0.15, ("vss", "sae", "tail")),
+    "margin_inv_n": ("n", 0.42, 0.15, ("vss", "margin", "margin_b")),
+    "margin_inv_p": ("p", 0.42, 0.15, ("vdd", "margin", "margin_b")),
+    "din_inv_n": ("n", 0.42, 0.15, ("vss", "din", "din_b")),
+    "din_inv_p": ("p", 0.42, 0.15, ("vdd", "din", "din_b")),
+    "one_en_p1": ("p", 0.84, 0.15, ("vdd", "margin_b", "one_en_mid")),
+    "one_en_p2": ("p", 0.84, 0.15, ("one_en_mid", "din_b", "margin_one")),
+    "one_en_n1": ("n", 0.42, 0.15, ("vss", "margin_b", "margin_one")),
+    "one_en_n2": ("n", 0.42, 0.15, ("vss", "din_b", "margin_one")),
+    "zero_en_p1": ("p", 0.84, 0.15, ("vdd", "margin_b", "zero_en_mid")),
+    "zero_en_p2": ("p", 0.84, 0.15, ("zero_en_mid", "din", "margin_zero")),
+    "zero_en_n1": ("n", 0.42, 0.15, ("vss", "margin_b", "margin_zero")),
+    "zero_en_n2": ("n", 0.42, 0.15, ("vss", "din", "margin_zero")),
+    "margin_one_switch": ("n", 0.6, 0.15, ("margin_one_mid", "margin_one", "latch")),
+    "margin_one_leg": ("n", 0.6, 0.25, ("tail", "latch_b", "margin_one_mid")),
+    "margin_zero_switch": ("n", 0.6, 0.15, ("margin_zero_mid", "margin_zero", "latch_b")),
+    "margin_zero_leg": ("n", 0.6, 0.25, ("tail", "latch", "margin_zero_mid")),
+    "zero_n": ("n", 0.84, 0.15, ("vss", "latch", "zero")),
+    "zero_p": ("p", 0.42, 0.15, ("vdd", "latch", "zero")),
+    "one_n": ("n", 0.84, 0.15, ("vss", "latch_b", "one")),
+    "one_p": ("p", 0.42, 0.15, ("vdd", "latch_b", "one")),
+    "set_n1": ("n", 0.84, 0.15, ("set_mid", "one", "set_b")),
+    "set_n2": ("n", 0.84, 0.15, ("vss", "sae", "set_mid")),
+    "set_p1": ("p", 0.42, 0.15, ("vdd", "one", "set_b")),
+    "set_p2": ("p", 0.42, 0.15, ("vdd", "sae", "set_b")),
+    "reset_n1": ("n", 0.84, 0.15, ("reset_mid", "zero", "reset_b")),
+    "reset_n2": ("n", 0.84, 0.15, ("vss", "sae", "reset_mid")),
+    "reset_p1": ("p", 0.42, 0.15, ("vdd", "zero", "reset_b")),
+    "reset_p2": ("p", 0.42, 0.15, ("vdd", "sae", "reset_b")),
+    "hold_n1": ("n", 0.84, 0.15, ("hold_mid", "set_b", "hold")),
+    "hold_n2": ("n", 0.84, 0.15, ("vss", "hold_b", "hold_mid")),
+    "hold_p1": ("p", 0.42, 0.15, ("vdd", "set_b", "hold")),
+    "hold_p2": ("p", 0.42, 0.15, ("vdd", "hold_b", "hold")),
+    "hold_b_n1": ("n", 0.84, 0.15, ("hold_b_mid", "reset_b", "hold_b")),
+    "hold_b_n2": ("n", 0.84, 0.15, ("vss", "hold", "hold_b_mid")),
+    "hold_b_p1": ("p", 0.42, 0.15, ("vdd", "reset_b", "hold_b")),
+    "hold_b_p2": ("p", 0.42, 0.15, ("vdd", "hold", "hold_b")),
+    "drive_n": ("n", 0.84, 0.15, ("vss", "hold_b", "q")),
+    "drive_p": ("p", 1.68, 0.15, ("vdd", "hold_b", "q")),
+}
+PERIPHERY_ROWS = [
+    # type, devices by block: precharge, mux, write driver (wd) and amplifier names
+    ("p", ["precharge0", "precharge1"]),
+    ("p", ["mux", "pre_dl", "pre_dlb", "pre_equal"]),
+    ("n", ["mux", "wd inv_n", "nor_n1", "nor_n2"]),
+    ("n", ["wd stacks", "iso_n"]),
+    ("p", ["wd inv_p", "nor_p1", "nor_p2", "iso_p", "iso_dl", "iso_dlb", "latch_p"]),
+    ("p", ["latch_p_b", "zero_p", "one_p", "margin_inv_p", "din_inv_p"]),
+    ("n", ["latch pair"]),
+    ("n", ["tail", "margin_one_switch", "margin_one_leg", "margin_zero_switch", "margin_zero_leg",
+           "zero_n", "one_n"]),
+    ("n", ["margin_inv_n", "din_inv_n", "one_en_n1", "one_en_n2", "zero_en_n1", "zero_en_n2"]),
+    ("p", ["one_en_p1", "one_en_p2", "zero_en_p1", "zero_en_p2", "set_p1", "set_p2", "reset_p1"]),
+    ("p", ["reset_p2", "hold_p1", "hold_p2", "hold_b_p1", "hold_b_p2", "drive_p"]),
+    ("n", ["set_n1", "set_n2", "reset_n1", "reset_n2", "hold_n1", "hold_n2", "hold_b_n1"]),
+    ("n", ["hold_b_n2", "drive_n"]),
+]
+
+
+def amplifier_devices(names):
+    devices = []
+    for name in names:
+        if name == "latch pair":
+            devices += latch_pair()
+        else:
+            _, w, l, nets = AMPLIFIER[name]
+            devices.append((name, w, l, nets))
+    return devices
+
+
+def latch_pair():
+    """Split the latch NMOS in halves, ABBA with mirrored halves, between two dummies."""
+    _, w, l, (source, gate, drain) = AMPLIFIER["latch_n"]
+    _, w_b, l_b, (source_b, gate_b, drain_b) = AMPLIFIER["latch_n_b"]
+    dummy = ("latch_dummy", w / 2, l, ("vss", "vss", "vss"))
+    return [dummy,
+            ("latch_n_1", w / 2, l, (source, gate, drain)),
+            ("latch_n_b_1", w_b / 2, l_b, (source_b, gate_b, drain_b)),
+            ("latch_n_b_2", w_b / 2, l_b, (drain_b, gate_b, source_b)),
+            ("latch_n_2", w / 2, l, (drain, gate, source)),
+            dummy]
+
+
+def periphery_rows(with_amplifier=True):
+    rows = []
+    for kind, names in PERIPHERY_ROWS:
+        devices = []
+        for name in names:
+            if name.startswith("precharge"):
+                devices += precharge_devices(int(name[-1]))
+            elif name == "mux":
+                devices += colmux_devices(kind)
+            elif name.startswith("wd"):
+                driver = writedriver_devices(kind)
+                devices += driver[1:] if name == "wd stacks" else driver[:1]
+            elif with_amplifier:
+                devices += amplifier_devices([name])
+        if devices:
+            rows.append((kind, devices))
     return rows
-
-
-def amplifier_rows():
-    return []
 
 
 def draw_slice(with_amplifier=True):
@@ -454,7 +578,7 @@ def draw_slice(with_amplifier=True):
         channel = Channel("row%d" % index_row)
         y_row = draw_row(top, devices, y - 0.55, kind, channel, x_start=SLICE_LEFT + 0.1)
         if kind == "p" and previous is not None:
-            box(top, "nwell", SLICE_LEFT - 0.08, y_row, SLICE_RIGHT - 0.1, previous)
+            box(top, "nwell", SLICE_LEFT - 0.08, y_row, SLICE_RIGHT - 0.05, previous)
         previous = y_row if kind == "p" else None
         y = draw_channel(top, channel, y_row - 0.62)
         channels.append(channel)
