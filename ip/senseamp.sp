@@ -1,5 +1,5 @@
 * Latch-type sense amplifier
-.subckt senseamp dl dlb pre_b sae wen margin q vdd vss
+.subckt senseamp dl dlb pre_b sae wen margin din q vdd vss
 
 * precharge and equalize the data lines
 xpre_dl dl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ restores dl and the latch from 0 within 10 mV
@@ -25,15 +25,33 @@ xlatch_p latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 xlatch_p_b latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, adds little offset or load
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as wide as the latch pair
 
-* offset the latch while margin is high
-* The extra leg pulls the dl side down and opposes reads of 1, worth about +60 mV of V(dl) - V(dlb) at tt.
-* Its switch sits on the drain side to give the leg the same gate coupling to tail as the dummy.
-xmargin_switch latch margin margin_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.090 pd=1.78 ps=1.50 $ as wide as the leg
-xmargin_leg margin_mid latch_b tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.090 as=0.174 pd=1.50 ps=1.78 $ sized for about 60 mV at tt
+* invert margin and din
+xmargin_inv_n margin_b margin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two gates
+xmargin_inv_p margin_b margin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two gates
+xdin_inv_n din_b din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two gates
+xdin_inv_p din_b din vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two gates
 
-* balance the margin leg
-xdummy_switch latch_b vss dummy_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.090 pd=1.78 ps=1.50 $ mirrors the margin switch
-xdummy_leg dummy_mid latch tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.090 as=0.174 pd=1.50 ps=1.78 $ mirrors the margin leg
+* enable the leg against a 1 (margin and din)
+xone_en_p1 one_en_mid margin_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.98 ps=2.26 $ series pair, twice the nmos
+xone_en_p2 margin_one din_b one_en_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.98 $ series pair, twice the nmos
+xone_en_n1 margin_one margin_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xone_en_n2 margin_one din_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* enable the leg against a 0 (margin and not din)
+xzero_en_p1 zero_en_mid margin_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.98 ps=2.26 $ series pair, twice the nmos
+xzero_en_p2 margin_zero din zero_en_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.98 $ series pair, twice the nmos
+xzero_en_n1 margin_zero margin_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xzero_en_n2 margin_zero din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* offset the latch against the expected bit
+* Each leg pulls its own latch node down, worth about 60 mV of V(dl) - V(dlb) at tt.
+* The switches sit on the drain side because a leg whose source is on tail pulls the
+* far node down through its gate and loses its effect. The two legs mirror each other,
+* so the pair stays balanced while both are off.
+xmargin_one_switch latch margin_one margin_one_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.090 pd=1.78 ps=1.50 $ as wide as the leg
+xmargin_one_leg margin_one_mid latch_b tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.090 as=0.174 pd=1.50 ps=1.78 $ sized for about 60 mV at tt
+xmargin_zero_switch latch_b margin_zero margin_zero_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.090 pd=1.78 ps=1.50 $ mirrors the leg against a 1
+xmargin_zero_leg margin_zero_mid latch tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.090 as=0.174 pd=1.50 ps=1.78 $ mirrors the leg against a 1
 
 * sense the latch nodes below the common-mode dip
 xzero_n zero latch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ low trip point

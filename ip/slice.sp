@@ -48,40 +48,6 @@ xprecharge0 bl0 blb0 pre_b vdd precharge
 xprecharge1 bl1 blb1 pre_b vdd precharge
 xcolmux bl0 blb0 bl1 blb1 sel0 sel0_b sel1 sel1_b dl dlb vdd vss colmux
 xwritedriver dl dlb din wen vdd vss writedriver
-xsenseamp dl dlb pre_b sae wen margin q vdd vss senseamp
+xsenseamp dl dlb pre_b sae wen margin din q vdd vss senseamp
 
-* load the bit lines
-cw_bl0 bl0 vss 4.0f $ 50 um of met1
-cw_blb0 blb0 vss 4.0f $ 50 um of met1
-cw_bl1 bl1 vss 4.0f $ 50 um of met1
-cw_blb1 blb1 vss 4.0f $ 50 um of met1
-
-* couple neighbouring lines
-cw_flank_l_bl0 flank_l bl0 1.8f $ 50 um of met1 at 1.0 um spacing
-cw_bl0_blb0 bl0 blb0 1.8f $ 50 um of met1 at 1.0 um spacing
-cw_blb0_blb1 blb0 blb1 1.8f $ 50 um of met1 at 1.0 um spacing
-cw_blb1_bl1 blb1 bl1 1.8f $ 50 um of met1 at 1.0 um spacing
-cw_bl1_flank_r bl1 flank_r 1.8f $ 50 um of met1 at 1.0 um spacing
-
-* load the word lines
-cw_wl0 wl0 vss 0.5f $ 5 um of met2
-cw_wl1 wl1 vss 0.5f $ 5 um of met2
-cw_wl2 wl2 vss 0.5f $ 5 um of met2
-cw_wl3 wl3 vss 0.5f $ 5 um of met2
-cw_wl4 wl4 vss 0.5f $ 5 um of met2
-cw_wl5 wl5 vss 0.5f $ 5 um of met2
-cw_wl6 wl6 vss 0.5f $ 5 um of met2
-cw_wl7 wl7 vss 0.5f $ 5 um of met2
-cw_wl8 wl8 vss 0.5f $ 5 um of met2
-cw_wl9 wl9 vss 0.5f $ 5 um of met2
-cw_wl10 wl10 vss 0.5f $ 5 um of met2
-cw_wl11 wl11 vss 0.5f $ 5 um of met2
-cw_wl12 wl12 vss 0.5f $ 5 um of met2
-cw_wl13 wl13 vss 0.5f $ 5 um of met2
-cw_wl14 wl14 vss 0.5f $ 5 um of met2
-cw_wl15 wl15 vss 0.5f $ 5 um of met2
-
-* load the data lines
-cw_dl dl vss 1.6f $ 20 um of met1
-cw_dlb dlb vss 1.6f $ 20 um of met1
 .ends slice
