@@ -310,14 +310,19 @@ def draw_row(cell, devices, y_top, kind, channel, x_start=0.0, with_tap=True):
     return y
 
 
-def draw_channel(cell, channel, y_top, order=None):
+def draw_channel(cell, channel, y_top):
     """Lay one met2 track a net below y_top and drop every stub onto its track."""
     nets = []
     for _, net, _ in channel.terminals:
         if net not in nets:
             nets.append(net)
-    if order:
-        nets.sort(key=lambda net: order.index(net) if net in order else len(order))
+    # Keep bit lines off neighbouring tracks, which would couple them.
+    lines = [net for net in nets if net.startswith("bl")]
+    others = [net for net in nets if not net.startswith("bl")]
+    nets = []
+    while lines or others:
+        nets += [lines.pop(0)] if lines else []
+        nets += [others.pop(0)] if others else []
     for k, net in enumerate(nets):
         channel.tracks[net] = y_top - 0.13 - k * TRACK_PITCH
     for x, net, stub_top in channel.terminals:
@@ -351,7 +356,7 @@ def spine_fits(layer, x, low, high, points, spines):
     return True
 
 
-def place_spines(cell, channels, extra, slots):
+def place_spines(cell, channels, extra, fixed, slots):
     """Join every net that has tracks in several channels with a vertical spine on met3 or met4."""
     points = {}
     for channel in channels:
@@ -360,11 +365,13 @@ def place_spines(cell, channels, extra, slots):
     for net, ys in extra.items():
         points.setdefault(net, []).extend(ys)
     spines = []
-    for net, ys in sorted(points.items(), key=lambda item: -max(item[1])):
+    for net, ys in sorted(points.items(), key=lambda item: (item[0] not in fixed, -max(item[1]))):
         if len(ys) < 2:
             continue
         low, high = min(ys), max(ys)
-        choice = next(((layer, x) for layer in ("met3", "met4") for x in slots
+        candidates = [("met3", fixed[net])] if net in fixed else \
+            [(layer, x) for layer in ("met3", "met4") for x in slots]
+        choice = next(((layer, x) for layer, x in candidates
                        if spine_fits(layer, x, low, high, ys, spines)), None)
         if choice is None:
             raise RuntimeError("no spine slot for " + net)
@@ -562,16 +569,22 @@ def draw_slice(with_amplifier=True):
     draw_array(top, bitcell, taps)
     array_top = ROWS * CELL_HEIGHT
 
-    # bit lines down to the first channel, and their labels
-    first = Channel("bit lines")
+    # bit lines down onto their own met3 spines, and their labels
+    extra = {"vss": [-1.35, array_top + 1.35] + [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)],
+             "vdd": [-1.85]}
+    fixed = {}
     for column in (0, 1):
         for net, x in (("bl%d" % column, BL_X), ("blb%d" % column, BLB_X)):
-            first.terminals.append((column_x(column, x), net, 0.0))
-            label(top, "met1", net, column_x(column, x), array_top / 2)
-    y = draw_channel(top, first, -2.25)
+            x = column_x(column, x)
+            box(top, "met1", x - 0.115, -0.72, x + 0.115, 0.0)
+            contact(top, x, -0.55, "met1", "met2")
+            extra[net] = [-0.55]
+            fixed[net] = x
+            label(top, "met1", net, x, array_top / 2)
+    y = -2.25
 
     # device rows, each over its channel
-    channels = [first]
+    channels = []
     rows = periphery_rows(with_amplifier)
     previous = None
     for index_row, (kind, devices) in enumerate(rows):
@@ -584,11 +597,9 @@ def draw_slice(with_amplifier=True):
         channels.append(channel)
     bottom = y - 0.3
 
-    # supplies through the array and the tap rows
-    extra = {"vss": [-1.35, array_top + 1.35] + [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)],
-             "vdd": [-1.85]}
+    # spines for the bit lines, the supplies and every net that spans channels
     slots = [round(SLICE_LEFT + 0.2 + k * SPINE_PITCH, 3) for k in range(16)]
-    spines = place_spines(top, channels, extra, slots)
+    spines = place_spines(top, channels, extra, fixed, slots)
     draw_tracks(top, channels, spines)
 
     # neighbours' bit lines, at the places the adjacent slices put them
