@@ -243,6 +243,8 @@ def draw_array(top_cell, bitcell, taps):
 PITCH = 0.40
 DEVICE_PITCH = 1.36
 TRACK_PITCH = 0.44
+SENSED = ["bl0", "blb0", "bl1", "blb1", "dl", "dlb", "latch", "latch_b"]
+PAIRS = [{"bl0", "blb0"}, {"bl1", "blb1"}, {"dl", "dlb"}, {"latch", "latch_b"}]
 SPINE_PITCH = 0.63
 
 
@@ -316,9 +318,9 @@ def draw_channel(cell, channel, y_top):
     for _, net, _ in channel.terminals:
         if net not in nets:
             nets.append(net)
-    # Keep bit lines off neighbouring tracks, which would couple them.
-    lines = [net for net in nets if net.startswith("bl")]
-    others = [net for net in nets if not net.startswith("bl")]
+    # Keep sensed lines off neighbouring tracks, which would couple them.
+    lines = [net for net in nets if net in SENSED]
+    others = [net for net in nets if net not in SENSED]
     nets = []
     while lines or others:
         nets += [lines.pop(0)] if lines else []
@@ -329,6 +331,7 @@ def draw_channel(cell, channel, y_top):
         track = channel.tracks[net]
         box(cell, "met1", x - 0.13, track - 0.16, x + 0.13, stub_top)
         square(cell, "via", x, track, 0.075)
+        square(cell, "met2", x, track, 0.16, 0.13)
     channel.y_top = y_top
     return y_top - 0.13 - (len(nets) - 1) * TRACK_PITCH - 0.13
 
@@ -339,11 +342,20 @@ def draw_tracks(cell, channels, spines):
         for net, track in channel.tracks.items():
             xs = [x for x, n, _ in channel.terminals if n == net]
             xs += [x for n, x, _, _ in spines if n == net]
-            box(cell, "met2", min(xs) - 0.2, track - 0.13, max(xs) + 0.2, track + 0.13)
+            box(cell, "met2", min(xs), track - 0.07, max(xs), track + 0.07)
+
+            # fill between close via pads, whose gap would be a notch
+            pads = sorted(xs)
+            for left, right in zip(pads, pads[1:]):
+                if right - left < 0.62:
+                    box(cell, "met2", left, track - 0.13, right, track + 0.13)
 
 
-def spine_fits(layer, x, low, high, points, spines):
-    for _, other_layer, other_x, other_low, other_high, other_points in spines:
+def spine_fits(net, layer, x, low, high, points, spines):
+    for other_net, other_layer, other_x, other_low, other_high, other_points in spines:
+        partners = {net, other_net} in PAIRS
+        if partners and abs(x - other_x) < 3 * SPINE_PITCH and low < other_high and high > other_low:
+            return False
         if other_layer == layer:
             if abs(x - other_x) < SPINE_PITCH - 0.001 and low < other_high + 0.6 and high > other_low - 0.6:
                 return False
@@ -369,10 +381,14 @@ def place_spines(cell, channels, extra, fixed, slots):
         if len(ys) < 2:
             continue
         low, high = min(ys), max(ys)
+        # Take the free slot nearest the net's stubs, to keep its tracks short.
+        xs = [x for channel in channels for x, n, _ in channel.terminals if n == net] or [0.0]
+        middle = sum(xs) / len(xs)
         candidates = [("met3", fixed[net])] if net in fixed else \
-            [(layer, x) for layer in ("met3", "met4") for x in slots]
+            sorted(((layer, x) for layer in ("met3", "met4") for x in slots),
+                   key=lambda item: (item[0], abs(item[1] - middle)))
         choice = next(((layer, x) for layer, x in candidates
-                       if spine_fits(layer, x, low, high, ys, spines)), None)
+                       if spine_fits(net, layer, x, low, high, ys, spines)), None)
         if choice is None:
             raise RuntimeError("no spine slot for " + net)
         layer, x = choice
@@ -506,16 +522,17 @@ PERIPHERY_ROWS = [
     ("p", ["mux", "pre_dl", "pre_dlb", "pre_equal"]),
     ("n", ["mux", "wd inv_n", "nor_n1", "nor_n2"]),
     ("n", ["wd stacks", "iso_n"]),
-    ("p", ["wd inv_p", "nor_p1", "nor_p2", "iso_p", "iso_dl", "iso_dlb", "latch_p"]),
-    ("p", ["latch_p_b", "zero_p", "one_p", "margin_inv_p", "din_inv_p"]),
+    ("p", ["wd inv_p", "nor_p1", "nor_p2", "iso_p", "iso_dl", "iso_dlb"]),
+    ("p", ["latch_p", "latch_p_b", "zero_p", "one_p", "margin_inv_p", "din_inv_p"]),
     ("n", ["latch pair"]),
     ("n", ["tail", "margin_one_switch", "margin_one_leg", "margin_zero_switch", "margin_zero_leg",
            "zero_n", "one_n"]),
     ("n", ["margin_inv_n", "din_inv_n", "one_en_n1", "one_en_n2", "zero_en_n1", "zero_en_n2"]),
-    ("p", ["one_en_p1", "one_en_p2", "zero_en_p1", "zero_en_p2", "set_p1", "set_p2", "reset_p1"]),
-    ("p", ["reset_p2", "hold_p1", "hold_p2", "hold_b_p1", "hold_b_p2", "drive_p"]),
+    ("p", ["one_en_p1", "one_en_p2", "zero_en_p1", "zero_en_p2"]),
+    ("p", ["set_p1", "set_p2", "reset_p1", "reset_p2", "hold_p1", "hold_p2"]),
     ("n", ["set_n1", "set_n2", "reset_n1", "reset_n2", "hold_n1", "hold_n2", "hold_b_n1"]),
     ("n", ["hold_b_n2", "drive_n"]),
+    ("p", ["hold_b_p1", "hold_b_p2", "drive_p"]),
 ]
 
 
@@ -574,12 +591,13 @@ def draw_slice(with_amplifier=True):
              "vdd": [-1.85]}
     fixed = {}
     for column in (0, 1):
-        for net, x in (("bl%d" % column, BL_X), ("blb%d" % column, BLB_X)):
-            x = column_x(column, x)
+        for net, x, spine in (("bl%d" % column, BL_X, BL_X), ("blb%d" % column, BLB_X, BLB_X - SPINE_PITCH)):
+            x, spine = column_x(column, x), column_x(column, spine)
             box(top, "met1", x - 0.115, -0.72, x + 0.115, 0.0)
             contact(top, x, -0.55, "met1", "met2")
+            box(top, "met2", min(x, spine), -0.62, max(x, spine), -0.48)
             extra[net] = [-0.55]
-            fixed[net] = x
+            fixed[net] = spine
             label(top, "met1", net, x, array_top / 2)
     y = -2.25
 
@@ -604,8 +622,9 @@ def draw_slice(with_amplifier=True):
 
     # neighbours' bit lines, at the places the adjacent slices put them
     pitch = SLICE_RIGHT - SLICE_LEFT
+    line_bottom = min(channel.tracks[net] for channel in channels for net in channel.tracks if net.startswith("bl"))
     for net, x in (("flank_l", column_x(1, BL_X) - pitch), ("flank_r", BL_X + pitch)):
-        box(top, "met1", x - 0.115, -2.25, x + 0.115, array_top + 0.20)
+        box(top, "met1", x - 0.115, line_bottom, x + 0.115, array_top + 0.20)
         label(top, "met1", net, x, array_top / 2)
 
     # port labels on the first track of each port net
