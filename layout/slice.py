@@ -1,5 +1,6 @@
 # Sense slice layout
 import os
+import random
 import sys
 
 import klayout.db as db
@@ -242,7 +243,7 @@ def draw_array(top_cell, bitcell, taps):
 
 PITCH = 0.40
 DEVICE_PITCH = 1.36
-TRACK_PITCH = 0.44
+TRACK_PITCH = 0.46
 SENSED = ["bl0", "blb0", "bl1", "blb1", "dl", "dlb", "latch", "latch_b"]
 PAIRS = [{"bl0", "blb0"}, {"bl1", "blb1"}, {"dl", "dlb"}, {"latch", "latch_b"}]
 SPINE_PITCH = 0.63
@@ -251,36 +252,38 @@ SPINE_PITCH = 0.63
 class Channel:
     def __init__(self, name):
         self.name = name
-        self.terminals = []     # (x, net, y of the stub's top)
+        self.terminals = []     # (x, net, far end of the stub, "above" or "below")
         self.tracks = {}        # net -> y
-        self.y_top = None
 
 
-def mos(cell, kind, x, y, w, l):
-    """Draw one transistor with its source at x, gate at x + PITCH and drain at x + 2 PITCH.
+def mos(cell, x, y, w, l, up=False):
+    """Draw one transistor: source at x, gate at x + PITCH, drain at x + 2 PITCH.
 
-    The diffusion's bottom edge is at y and the gate contact sits below it. Returns the
-    stub tops of source, gate and drain.
+    The diffusion spans y to y + w, and the gate contact sits below it, or above it when
+    the row faces up. Returns each terminal's far end from the channel.
     """
-    left, right = x - 0.145, x + 2 * PITCH + 0.145
-    box(cell, "diff", left, y, right, y + w)
+    box(cell, "diff", x - 0.145, y, x + 2 * PITCH + 0.145, y + w)
     count = max(1, int((w - 0.08 + 0.19) / 0.36 + 1e-6))
     first = y + w / 2 - (count - 1) * 0.18
+    last = first + (count - 1) * 0.36
     for column in (x, x + 2 * PITCH):
         for k in range(count):
             square(cell, "licon", column, first + k * 0.36, 0.085)
             square(cell, "mcon", column, first + k * 0.36, 0.085)
-        box(cell, "li", column - 0.085, first - 0.165, column + 0.085, first + (count - 1) * 0.36 + 0.165)
+        box(cell, "li", column - 0.085, first - 0.165, column + 0.085, last + 0.165)
     gate = x + PITCH
     box(cell, "poly", gate - l / 2, y - 0.13, gate + l / 2, y + w + 0.13)
-    pad_y = y - 0.32
-    box(cell, "poly", gate - max(0.135, l / 2), pad_y - 0.165, gate + max(0.135, l / 2), y - 0.10)
+    pad_y = y + w + 0.32 if up else y - 0.32
+    neck = y + w + 0.10 if up else y - 0.10
+    box(cell, "poly", gate - max(0.135, l / 2), pad_y - 0.165, gate + max(0.135, l / 2), neck)
+    box(cell, "poly", gate - max(0.135, l / 2), pad_y + 0.165, gate + max(0.135, l / 2), neck)
     square(cell, "npc", gate, pad_y, max(0.185, l / 2 + 0.05), 0.185)
     square(cell, "licon", gate, pad_y, 0.085)
     square(cell, "li", gate, pad_y, 0.085, 0.17)
     square(cell, "mcon", gate, pad_y, 0.085)
-    stub_top = first + (count - 1) * 0.36 + 0.145
-    return [(x, stub_top), (gate, pad_y + 0.145), (x + 2 * PITCH, stub_top)]
+    if up:
+        return [(x, first - 0.145), (gate, pad_y - 0.145), (x + 2 * PITCH, first - 0.145)]
+    return [(x, last + 0.145), (gate, pad_y + 0.145), (x + 2 * PITCH, last + 0.145)]
 
 
 def tap(cell, x, y):
@@ -288,51 +291,105 @@ def tap(cell, x, y):
     square(cell, "licon", x, y + 0.21, 0.085)
     square(cell, "li", x, y + 0.21, 0.085, 0.17)
     square(cell, "mcon", x, y + 0.21, 0.085)
-    return (x, y + 0.355)
 
 
-def draw_row(cell, devices, y_top, kind, channel, x_start=0.0, with_tap=True):
-    """Draw a row of devices hanging from y_top; returns the diffusion's bottom edge."""
+def draw_row(cell, devices, y_top, kind, channel, x_start, up=False):
+    """Draw a row of devices under y_top, with its channel below it, or above when up."""
     height = max(w for _, w, _, _ in devices)
-    y = y_top - height
+    bottom = y_top - height
+    side = "below" if up else "above"
     x = x_start + 0.145
     for name, w, l, nets in devices:
-        for (stub_x, stub_top), net in zip(mos(cell, kind, x, y, w, l), nets):
-            channel.terminals.append((stub_x, net, stub_top))
+        y = y_top - w if up else bottom
+        for (stub_x, far_end), net in zip(mos(cell, x, y, w, l, up), nets):
+            channel.terminals.append((stub_x, net, far_end, side))
         x += DEVICE_PITCH
     last_right = x - DEVICE_PITCH + 2 * PITCH + 0.145
-    implant = "psdm" if kind == "p" else "nsdm"
-    box(cell, implant, x_start + 0.145 - 0.145 - 0.125, y - 0.125, last_right + 0.135, y + height + 0.125)
-    if with_tap:
-        tap_x = last_right + 0.27 + 0.145
-        channel.terminals.append((tap_x, "vdd" if kind == "p" else "vss", tap(cell, tap_x, y)[1]))
-        box(cell, "nsdm" if kind == "p" else "psdm", last_right + 0.135, y - 0.125, tap_x + 0.27, y + height + 0.125)
+    box(cell, "psdm" if kind == "p" else "nsdm", x_start - 0.125, bottom - 0.125, last_right + 0.135,
+        y_top + 0.125)
+
+    # tap the well or substrate at the row's end
+    tap_x = last_right + 0.27 + 0.145
+    tap_y = y_top - 0.42 if up else bottom
+    tap(cell, tap_x, tap_y)
+    far_end = tap_y + 0.065 if up else tap_y + 0.355
+    channel.terminals.append((tap_x, "vdd" if kind == "p" else "vss", far_end, side))
+    box(cell, "nsdm" if kind == "p" else "psdm", last_right + 0.135, bottom - 0.125, tap_x + 0.27,
+        y_top + 0.125)
     if kind == "p":
-        box(cell, "nwell", x_start - 0.18, y - 0.18, SLICE_RIGHT - 0.05, y + height + 0.18)
-    return y
+        margin = max(0.18, (0.90 - height) / 2)
+        box(cell, "nwell", x_start - 0.18, bottom - margin, SLICE_RIGHT - 0.05, y_top + margin)
+    return bottom
 
 
-def draw_channel(cell, channel, y_top):
-    """Lay one met2 track a net below y_top and drop every stub onto its track."""
+def track_order(terminals):
+    """Order a channel's nets so that no stub from above crosses one from below."""
     nets = []
-    for _, net, _ in channel.terminals:
+    for _, net, _, _ in terminals:
         if net not in nets:
             nets.append(net)
+
     # Keep sensed lines off neighbouring tracks, which would couple them.
     lines = [net for net in nets if net in SENSED]
     others = [net for net in nets if net not in SENSED]
-    nets = []
+    preferred = []
     while lines or others:
-        nets += [lines.pop(0)] if lines else []
-        nets += [others.pop(0)] if others else []
+        preferred += [lines.pop(0)] if lines else []
+        preferred += [others.pop(0)] if others else []
+
+    # place every net above the nets whose stubs rise under its own
+    above = {net: set() for net in nets}
+    for x, net, _, side in terminals:
+        if side != "below":
+            continue
+        for other_x, other, _, other_side in terminals:
+            if other_side == "above" and other != net and abs(other_x - x) < 0.40:
+                above[net].add(other)
+    order = []
+    while preferred:
+        net = next((n for n in preferred if above[n] <= set(order)), None)
+        if net is None:
+            return None
+        order.append(net)
+        preferred.remove(net)
+    return order
+
+
+def arrange_facing(terminals, devices, kind):
+    """Shuffle and flip the devices of a row facing up until its stubs clear those above.
+
+    The shuffle is seeded, so the layout is the same on every run.
+    """
+    supply = "vdd" if kind == "p" else "vss"
+    shuffle = random.Random(1)
+    variant = list(devices)
+    for _ in range(2000):
+        trial = list(terminals)
+        x = SLICE_LEFT + 0.1 + 0.145
+        for _, _, _, nets in variant:
+            trial += [(x + k * PITCH, net, 0.0, "below") for k, net in enumerate(nets)]
+            x += DEVICE_PITCH
+        trial.append((x - DEVICE_PITCH + 2 * PITCH + 0.56, supply, 0.0, "below"))
+        if track_order(trial) is not None:
+            return variant
+        variant = [(name, w, l, nets[::-1] if shuffle.random() < 0.5 else nets)
+                   for name, w, l, nets in shuffle.sample(devices, len(devices))]
+    raise RuntimeError("stubs cross in every arrangement")
+
+
+def draw_channel(cell, channel, y_top):
+    """Lay one met2 track a net below y_top and run every stub onto its track."""
+    nets = track_order(channel.terminals)
     for k, net in enumerate(nets):
         channel.tracks[net] = y_top - 0.13 - k * TRACK_PITCH
-    for x, net, stub_top in channel.terminals:
+    for x, net, far_end, side in channel.terminals:
         track = channel.tracks[net]
-        box(cell, "met1", x - 0.13, track - 0.16, x + 0.13, stub_top)
+        if side == "above":
+            box(cell, "met1", x - 0.13, track - 0.16, x + 0.13, far_end)
+        else:
+            box(cell, "met1", x - 0.13, far_end, x + 0.13, track + 0.16)
         square(cell, "via", x, track, 0.075)
         square(cell, "met2", x, track, 0.16, 0.13)
-    channel.y_top = y_top
     return y_top - 0.13 - (len(nets) - 1) * TRACK_PITCH - 0.13
 
 
@@ -340,7 +397,7 @@ def draw_tracks(cell, channels, spines):
     """Draw each channel's tracks from their stubs to their spines."""
     for channel in channels:
         for net, track in channel.tracks.items():
-            xs = [x for x, n, _ in channel.terminals if n == net]
+            xs = [x for x, n, _, _ in channel.terminals if n == net]
             xs += [x for n, x, _, _ in spines if n == net]
             box(cell, "met2", min(xs), track - 0.07, max(xs), track + 0.07)
 
@@ -382,7 +439,7 @@ def place_spines(cell, channels, extra, fixed, slots):
             continue
         low, high = min(ys), max(ys)
         # Take the free slot nearest the net's stubs, to keep its tracks short.
-        xs = [x for channel in channels for x, n, _ in channel.terminals if n == net] or [0.0]
+        xs = [x for channel in channels for x, n, _, _ in channel.terminals if n == net] or [0.0]
         middle = sum(xs) / len(xs)
         candidates = [("met3", fixed[net])] if net in fixed else \
             sorted(((layer, x) for layer in ("met3", "met4") for x in slots),
@@ -517,22 +574,22 @@ AMPLIFIER = {
     "drive_p": ("p", 1.68, 0.15, ("vdd", "hold_b", "q")),
 }
 PERIPHERY_ROWS = [
-    # type, devices by block: precharge, mux, write driver (wd) and amplifier names
+    # pairs of rows around a channel: type, devices by block and name
     ("p", ["precharge0", "precharge1"]),
     ("p", ["mux", "pre_dl", "pre_dlb", "pre_equal"]),
-    ("n", ["mux", "wd inv_n", "nor_n1", "nor_n2"]),
-    ("n", ["wd stacks", "iso_n"]),
-    ("p", ["wd inv_p", "nor_p1", "nor_p2", "iso_p", "iso_dl", "iso_dlb"]),
-    ("p", ["latch_p", "latch_p_b", "zero_p", "one_p", "margin_inv_p", "din_inv_p"]),
+    ("n", ["mux", "wd inv_n"]),
+    ("n", ["wd stacks"]),
+    ("p", ["wd inv_p", "iso_dl", "iso_dlb", "latch_p", "latch_p_b", "iso_p"]),
     ("n", ["latch pair"]),
     ("n", ["tail", "margin_one_switch", "margin_one_leg", "margin_zero_switch", "margin_zero_leg",
            "zero_n", "one_n"]),
-    ("n", ["margin_inv_n", "din_inv_n", "one_en_n1", "one_en_n2", "zero_en_n1", "zero_en_n2"]),
-    ("p", ["one_en_p1", "one_en_p2", "zero_en_p1", "zero_en_p2"]),
-    ("p", ["set_p1", "set_p2", "reset_p1", "reset_p2", "hold_p1", "hold_p2"]),
-    ("n", ["set_n1", "set_n2", "reset_n1", "reset_n2", "hold_n1", "hold_n2", "hold_b_n1"]),
-    ("n", ["hold_b_n2", "drive_n"]),
-    ("p", ["hold_b_p1", "hold_b_p2", "drive_p"]),
+    ("n", ["nor_n1", "nor_n2", "iso_n", "margin_inv_n", "din_inv_n", "one_en_n1", "one_en_n2"]),
+    ("p", ["nor_p1", "nor_p2", "zero_p", "one_p", "margin_inv_p", "din_inv_p"]),
+    ("p", ["one_en_p1", "one_en_p2", "zero_en_p1", "zero_en_p2", "set_p1", "set_p2"]),
+    ("n", ["zero_en_n1", "zero_en_n2", "set_n1", "set_n2", "reset_n1", "reset_n2"]),
+    ("p", ["reset_p1", "reset_p2", "hold_p1", "hold_p2", "hold_b_p1", "hold_b_p2"]),
+    ("n", ["hold_n1", "hold_n2", "hold_b_n1", "hold_b_n2", "drive_n"]),
+    ("p", ["drive_p"]),
 ]
 
 
@@ -601,19 +658,34 @@ def draw_slice(with_amplifier=True):
             label(top, "met1", net, x, array_top / 2)
     y = -2.25
 
-    # device rows, each over its channel
+    # device rows in pairs, the lower row facing up into the channel they share
     channels = []
     rows = periphery_rows(with_amplifier)
     previous = None
-    for index_row, (kind, devices) in enumerate(rows):
-        channel = Channel("row%d" % index_row)
-        y_row = draw_row(top, devices, y - 0.55, kind, channel, x_start=SLICE_LEFT + 0.1)
+    for pair in range(0, len(rows), 2):
+        channel = Channel("rows%d" % pair)
+        kind, devices = rows[pair]
+        y_row = draw_row(top, devices, y - 1.0, kind, channel, SLICE_LEFT + 0.1)
         if kind == "p" and previous is not None:
             box(top, "nwell", SLICE_LEFT - 0.08, y_row, SLICE_RIGHT - 0.05, previous)
         previous = y_row if kind == "p" else None
-        y = draw_channel(top, channel, y_row - 0.62)
+        y = y_row - 0.62
+        if pair + 1 < len(rows):
+            kind, devices = rows[pair + 1]
+            nets = {net for _, net, _, _ in channel.terminals}
+            nets |= {net for _, _, _, terminals in devices for net in terminals}
+            nets.add("vdd" if kind == "p" else "vss")
+            y_top = y - (len(nets) - 1) * TRACK_PITCH - 0.26 - 0.62
+            devices = arrange_facing(channel.terminals, devices, kind)
+            y_bottom = draw_row(top, devices, y_top, kind, channel, SLICE_LEFT + 0.1, up=True)
+            if kind == "p" and previous is not None:
+                box(top, "nwell", SLICE_LEFT - 0.08, y_top, SLICE_RIGHT - 0.05, previous)
+            previous = y_bottom if kind == "p" else None
+            draw_channel(top, channel, y)
+            y = y_bottom
+        else:
+            y = draw_channel(top, channel, y)
         channels.append(channel)
-    bottom = y - 0.3
 
     # spines for the bit lines, the supplies and every net that spans channels
     slots = [round(SLICE_LEFT + 0.2 + k * SPINE_PITCH, 3) for k in range(16)]
@@ -631,10 +703,10 @@ def draw_slice(with_amplifier=True):
     for net in PORTS:
         for channel in channels:
             if net in channel.tracks:
-                xs = [x for x, n, _ in channel.terminals if n == net]
+                xs = [x for x, n, _, _ in channel.terminals if n == net]
                 label(top, "met2", net, min(xs), channel.tracks[net])
                 break
-    return top, bottom
+    return top
 
 
 if __name__ == "__main__":
