@@ -574,17 +574,18 @@ AMPLIFIER = {
     "drive_p": ("p", 1.68, 0.15, ("vdd", "hold_b", "q")),
 }
 PERIPHERY_ROWS = [
-    # pairs of rows around a channel: type, devices by block and name
-    ("p", ["precharge0", "precharge1"]),
+    # Rows pair up around a channel. The lower row of a pair may be shuffled to clear the
+    # stubs from above, so the latch pair and the margin legs sit in upper rows.
+    ("p", ["precharge0", "precharge1", "wd inv_p"]),
     ("p", ["mux", "pre_dl", "pre_dlb", "pre_equal"]),
     ("n", ["mux", "wd inv_n"]),
     ("n", ["wd stacks"]),
-    ("p", ["wd inv_p", "iso_dl", "iso_dlb", "latch_p", "latch_p_b", "iso_p"]),
     ("n", ["latch pair"]),
+    ("p", ["iso_dl", "iso_dlb", "latch_p", "latch_p_b", "iso_p", "zero_p", "one_p"]),
     ("n", ["tail", "margin_one_switch", "margin_one_leg", "margin_zero_switch", "margin_zero_leg",
            "zero_n", "one_n"]),
     ("n", ["nor_n1", "nor_n2", "iso_n", "margin_inv_n", "din_inv_n", "one_en_n1", "one_en_n2"]),
-    ("p", ["nor_p1", "nor_p2", "zero_p", "one_p", "margin_inv_p", "din_inv_p"]),
+    ("p", ["nor_p1", "nor_p2", "margin_inv_p", "din_inv_p"]),
     ("p", ["one_en_p1", "one_en_p2", "zero_en_p1", "zero_en_p2", "set_p1", "set_p2"]),
     ("n", ["zero_en_n1", "zero_en_n2", "set_n1", "set_n2", "reset_n1", "reset_n2"]),
     ("p", ["reset_p1", "reset_p2", "hold_p1", "hold_p2", "hold_b_p1", "hold_b_p2"]),
