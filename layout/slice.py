@@ -34,8 +34,8 @@ def label(cell, layer, text, x, y):
 
 
 def contact(cell, x, y, bottom, top, along="y"):
-    """Stack cuts at (x, y) from bottom to top; the larger enclosures lie along `along`."""
-    order = ["diff", "poly", "li", "met1", "met2", "met3"]
+    """Stack cuts at (x, y) from bottom to top, with the wider enclosures along x or y."""
+    order = ["diff", "poly", "li", "met1", "met2"]
     lo = order.index(bottom)
     for layer in order[lo:order.index(top) + 1]:
         if layer == "diff" or (layer == "poly" and bottom == "diff"):
@@ -49,14 +49,9 @@ def contact(cell, x, y, bottom, top, along="y"):
             square(cell, "met1", x, y, *((0.175, 0.13) if along == "x" else (0.13, 0.175)))
         elif layer == "met2":
             square(cell, "met2", x, y, *((0.16, 0.13) if along == "x" else (0.13, 0.16)))
-        elif layer == "met3":
-            square(cell, "met3", x, y, 0.165)
-    cuts = {"li": "licon", "met1": "mcon", "met2": "via", "met3": "via2"}
-    sizes = {"licon": 0.085, "mcon": 0.085, "via": 0.075, "via2": 0.1}
+    cuts = {"li": ("licon", 0.085), "met1": ("mcon", 0.085), "met2": ("via", 0.075)}
     for layer in order[max(lo + 1, 2):order.index(top) + 1]:
-        square(cell, cuts[layer], x, y, sizes[cuts[layer]])
-    if bottom == "met2":
-        square(cell, "met2", x, y, 0.185, 0.14)
+        square(cell, cuts[layer][0], x, y, cuts[layer][1])
 
 
 # Bit cell
@@ -90,7 +85,7 @@ def draw_bitcell():
     up_w, _ = BITCELL["up"]
     top = CELL_HEIGHT
 
-    # n diffusions: access part, then the wider pull-down part
+    # n diffusions, narrow for access
     jog = Q_Y - 0.125
     box(cell, "diff", LEFT_N, -0.125, LEFT_N + access_w, jog)
     box(cell, "diff", LEFT_N, jog, LEFT_N + down_w, top + 0.125)
@@ -106,7 +101,7 @@ def draw_bitcell():
     box(cell, "nsdm", 0.0, -0.25, LEFT_P - 0.26, top + 0.25)
     box(cell, "nsdm", RIGHT_P + up_w + 0.26, -0.25, CELL_WIDTH, top + 0.25)
 
-    # word line and the two inverter gates
+    # word line and inverter gates
     box(cell, "poly", 0.0, WL_Y - access_l / 2, CELL_WIDTH, WL_Y + access_l / 2)
     box(cell, "poly", LEFT_N - 0.13, GATE_Q_Y - 0.075, CROSS_QB, GATE_Q_Y + 0.075)
     box(cell, "poly", CROSS_Q, GATE_QB_Y - 0.075, right_edge + 0.13, GATE_QB_Y + 0.075)
@@ -114,7 +109,7 @@ def draw_bitcell():
     contact(cell, CROSS_QB, GATE_Q_Y, "poly", "li", along="x")
     box(cell, "npc", CROSS_Q - 0.185, GATE_Q_Y - 0.185, CROSS_QB + 0.185, top)
 
-    # storage node q: bl-side diffusions to the far gate
+    # node q to the far gate
     left_p_x = LEFT_P + up_w / 2
     right_p_x = RIGHT_P + up_w / 2
     for x in (BL_X, left_p_x):
@@ -122,7 +117,7 @@ def draw_bitcell():
     box(cell, "li", BL_X - 0.085, Q_Y - 0.085, CROSS_Q + 0.085, Q_Y + 0.085)
     box(cell, "li", CROSS_Q - 0.085, Q_Y - 0.085, CROSS_Q + 0.085, GATE_QB_Y + 0.165)
 
-    # storage node qb: blb-side diffusions to the far gate
+    # node qb to the far gate
     for x in (right_p_x, BLB_X):
         contact(cell, x, GATE_Q_Y, "diff", "li", along="x")
     box(cell, "li", CROSS_QB - 0.085, GATE_Q_Y - 0.085, BLB_X + 0.085, GATE_Q_Y + 0.085)
@@ -132,12 +127,12 @@ def draw_bitcell():
         contact(cell, x, 0.0, "diff", "met1")
         box(cell, "met1", x - 0.115, -0.20, x + 0.115, top + 0.20)
 
-    # vdd strip on met1 over both pull-ups
+    # vdd strip over the pull-ups
     for x in (left_p_x, right_p_x):
         contact(cell, x, top, "diff", "met1", along="x")
     box(cell, "met1", left_p_x - 0.15, -0.20, right_p_x + 0.15, top + 0.20)
 
-    # vss contacts, brought out beside the bit lines to the met2 rail
+    # vss contacts to the met2 rail
     for x, pad in ((BL_X, BL_X + 0.385), (BLB_X, BLB_X - 0.645)):
         contact(cell, x, top, "diff", "li", along="x")
         box(cell, "li", min(x, pad) - 0.085, top - 0.085, max(x, pad) + 0.085, top + 0.085)
@@ -149,8 +144,7 @@ def draw_bitcell():
     return cell
 
 
-
-# Array, tap rows and word-line contacts
+# Array and tap rows
 
 ROWS = 16
 SLICE_LEFT = -0.20
@@ -162,7 +156,7 @@ TAP_WIDTH = 0.50
 
 
 def column_x(column, x):
-    """Place a cell coordinate in column 0 or in the mirrored column 1."""
+    """Map a cell coordinate into column 0 or the mirrored column 1."""
     return x if column == 0 else 2 * CELL_WIDTH - x
 
 
@@ -171,7 +165,7 @@ def draw_taps():
     top, bottom = -0.40, -0.95
     middle = (top + bottom) / 2
     for column in (0, 1):
-        # substrate taps under the n diffusions, brought to the vss rail
+        # substrate taps to the vss rail
         for left, pad in ((LEFT_N, VSS_PADS[0]), (RIGHT_N + BITCELL["down"][0] - TAP_WIDTH, VSS_PADS[1])):
             x1, x2 = sorted((column_x(column, left), column_x(column, left + TAP_WIDTH)))
             box(cell, "tap", x1, bottom, x2, top)
@@ -182,7 +176,7 @@ def draw_taps():
             contact(cell, pad_x, middle, "li", "met1")
             box(cell, "met1", pad_x - 0.13, -1.48, pad_x + 0.13, middle)
             contact(cell, pad_x, -1.35, "met1", "met2", along="x")
-        # Implant edges are offset from the cells' own by a full spacing, so that no two
+        # Offset the implant edges from the cells' own by a full spacing, so that no two
         # boxes of one implant meet at a corner.
         split_left = LEFT_P - 0.26 + 0.38
         split_right = RIGHT_P + BITCELL["up"][0] + 0.26 - 0.38
@@ -206,7 +200,7 @@ def draw_taps():
         box(cell, "met1", strip[0], -2.00, strip[1], -0.20)
         contact(cell, (strip[0] + strip[1]) / 2, -1.85, "met1", "met2", along="x")
 
-    # supply rails on met2
+    # supply rails
     box(cell, "met2", SLICE_LEFT, -1.50, SLICE_RIGHT, -1.20)
     box(cell, "met2", SLICE_LEFT, -2.00, SLICE_RIGHT, -1.70)
     return cell
@@ -224,7 +218,8 @@ def draw_array(top_cell, bitcell, taps):
                 trans = db.DCplxTrans(1.0, 180.0, not mirrored, db.DVector(x, y))
             top_cell.insert(db.DCellInstArray(bitcell.cell_index(), trans))
 
-        # word-line contact, alternating sides so that neighbouring rows keep their spacing
+        # Contact each word line at alternate ends, because rows that share a bit-line
+        # contact have their word lines too close for two poly pads side by side.
         wl_y = y - WL_Y if mirrored else y + WL_Y
         contact_x = 2 * CELL_WIDTH - 0.025 if mirrored else 0.025
         edge_x = 2 * CELL_WIDTH if mirrored else 0.0
@@ -238,8 +233,9 @@ def draw_array(top_cell, bitcell, taps):
                                       db.DCplxTrans(1.0, 0.0, True, db.DVector(0, ROWS * CELL_HEIGHT))))
 
 
-# Periphery: devices in rows, each row stubbed down on met1 into a channel of met2
-# tracks, one track a net; nets that reach several channels climb met3 spines.
+# Periphery wiring
+# Each device terminal drops a met1 stub onto its net's met2 track in the channel beside
+# its row, and a net found in several channels joins them on a met3 or met4 spine.
 
 PITCH = 0.40
 DEVICE_PITCH = 1.36
@@ -250,17 +246,16 @@ SPINE_PITCH = 0.63
 
 
 class Channel:
-    def __init__(self, name):
-        self.name = name
+    def __init__(self):
         self.terminals = []     # (x, net, far end of the stub, "above" or "below")
         self.tracks = {}        # net -> y
 
 
 def mos(cell, x, y, w, l, up=False):
-    """Draw one transistor: source at x, gate at x + PITCH, drain at x + 2 PITCH.
+    """Draw a transistor with its terminals at x, x + PITCH and x + 2 PITCH.
 
-    The diffusion spans y to y + w, and the gate contact sits below it, or above it when
-    the row faces up. Returns each terminal's far end from the channel.
+    The gate contact sits below the diffusion, or above it in a row facing up. Returns
+    each terminal's x and the end of its contacts away from the channel.
     """
     box(cell, "diff", x - 0.145, y, x + 2 * PITCH + 0.145, y + w)
     count = max(1, int((w - 0.08 + 0.19) / 0.36 + 1e-6))
@@ -294,7 +289,7 @@ def tap(cell, x, y):
 
 
 def draw_row(cell, devices, y_top, kind, channel, x_start, up=False):
-    """Draw a row of devices under y_top, with its channel below it, or above when up."""
+    """Draw a row of devices under y_top and return its bottom edge."""
     height = max(w for _, w, _, _ in devices)
     bottom = y_top - height
     side = "below" if up else "above"
@@ -308,7 +303,7 @@ def draw_row(cell, devices, y_top, kind, channel, x_start, up=False):
     box(cell, "psdm" if kind == "p" else "nsdm", x_start - 0.125, bottom - 0.125, last_right + 0.135,
         y_top + 0.125)
 
-    # tap the well or substrate at the row's end
+    # tap at the row's end
     tap_x = last_right + 0.27 + 0.145
     tap_y = y_top - 0.42 if up else bottom
     tap(cell, tap_x, tap_y)
@@ -337,7 +332,7 @@ def track_order(terminals):
         preferred += [lines.pop(0)] if lines else []
         preferred += [others.pop(0)] if others else []
 
-    # place every net above the nets whose stubs rise under its own
+    # order tracks so that no stub from below meets one from above
     above = {net: set() for net in nets}
     for x, net, _, side in terminals:
         if side != "below":
@@ -356,10 +351,7 @@ def track_order(terminals):
 
 
 def arrange_facing(terminals, devices, kind):
-    """Shuffle and flip the devices of a row facing up until its stubs clear those above.
-
-    The shuffle is seeded, so the layout is the same on every run.
-    """
+    """Shuffle and flip a facing row until its stubs clear those above; the seed is fixed."""
     supply = "vdd" if kind == "p" else "vss"
     shuffle = random.Random(1)
     variant = list(devices)
@@ -378,7 +370,7 @@ def arrange_facing(terminals, devices, kind):
 
 
 def draw_channel(cell, channel, y_top):
-    """Lay one met2 track a net below y_top and run every stub onto its track."""
+    """Place one track a net below y_top and run every stub onto its track."""
     nets = track_order(channel.terminals)
     for k, net in enumerate(nets):
         channel.tracks[net] = y_top - 0.13 - k * TRACK_PITCH
@@ -394,14 +386,14 @@ def draw_channel(cell, channel, y_top):
 
 
 def draw_tracks(cell, channels, spines):
-    """Draw each channel's tracks from their stubs to their spines."""
+    """Draw each track from its stubs to its spine."""
     for channel in channels:
         for net, track in channel.tracks.items():
             xs = [x for x, n, _, _ in channel.terminals if n == net]
             xs += [x for n, x, _, _ in spines if n == net]
             box(cell, "met2", min(xs), track - 0.07, max(xs), track + 0.07)
 
-            # fill between close via pads, whose gap would be a notch
+            # fill notches between close via pads
             pads = sorted(xs)
             for left, right in zip(pads, pads[1:]):
                 if right - left < 0.62:
@@ -417,7 +409,7 @@ def spine_fits(net, layer, x, low, high, points, spines):
             if abs(x - other_x) < SPINE_PITCH - 0.001 and low < other_high + 0.6 and high > other_low - 0.6:
                 return False
         else:
-            # A met4 spine lands on met3 pads, which must clear every met3 spine.
+            # Keep met4 landing pads clear of met3 spines.
             pads, spine_low, spine_high = (points, other_low, other_high) if layer == "met4" \
                 else (other_points, low, high)
             if abs(x - other_x) < 0.70 and any(spine_low - 0.65 < y < spine_high + 0.65 for y in pads):
@@ -426,7 +418,7 @@ def spine_fits(net, layer, x, low, high, points, spines):
 
 
 def place_spines(cell, channels, extra, fixed, slots):
-    """Join every net that has tracks in several channels with a vertical spine on met3 or met4."""
+    """Join each net's tracks and extra points on one spine, and return the spines."""
     points = {}
     for channel in channels:
         for net, track in channel.tracks.items():
@@ -438,7 +430,7 @@ def place_spines(cell, channels, extra, fixed, slots):
         if len(ys) < 2:
             continue
         low, high = min(ys), max(ys)
-        # Take the free slot nearest the net's stubs, to keep its tracks short.
+        # take the free slot nearest the stubs
         xs = [x for channel in channels for x, n, _, _ in channel.terminals if n == net] or [0.0]
         middle = sum(xs) / len(xs)
         candidates = [("met3", fixed[net])] if net in fixed else \
@@ -606,7 +598,7 @@ def amplifier_devices(names):
 
 
 def latch_pair():
-    """Split the latch NMOS in halves, ABBA with mirrored halves, between two dummies."""
+    """Split the latch NMOS into halves placed ABBA, mirrored, between two dummies."""
     _, w, l, (source, gate, drain) = AMPLIFIER["latch_n"]
     _, w_b, l_b, (source_b, gate_b, drain_b) = AMPLIFIER["latch_n_b"]
     dummy = ("latch_dummy", w / 2, l, ("vss", "vss", "vss"))
@@ -618,7 +610,7 @@ def latch_pair():
             dummy]
 
 
-def periphery_rows(with_amplifier=True):
+def periphery_rows():
     rows = []
     for kind, names in PERIPHERY_ROWS:
         devices = []
@@ -630,21 +622,20 @@ def periphery_rows(with_amplifier=True):
             elif name.startswith("wd"):
                 driver = writedriver_devices(kind)
                 devices += driver[1:] if name == "wd stacks" else driver[:1]
-            elif with_amplifier:
+            else:
                 devices += amplifier_devices([name])
-        if devices:
-            rows.append((kind, devices))
+        rows.append((kind, devices))
     return rows
 
 
-def draw_slice(with_amplifier=True):
+def draw_slice():
     top = layout.create_cell("slice")
     bitcell = draw_bitcell()
     taps = draw_taps()
     draw_array(top, bitcell, taps)
     array_top = ROWS * CELL_HEIGHT
 
-    # bit lines down onto their own met3 spines, and their labels
+    # bit lines onto their spines
     extra = {"vss": [-1.35, array_top + 1.35] + [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)],
              "vdd": [-1.85]}
     fixed = {}
@@ -659,12 +650,12 @@ def draw_slice(with_amplifier=True):
             label(top, "met1", net, x, array_top / 2)
     y = -2.25
 
-    # device rows in pairs, the lower row facing up into the channel they share
+    # rows in pairs around shared channels
     channels = []
-    rows = periphery_rows(with_amplifier)
+    rows = periphery_rows()
     previous = None
     for pair in range(0, len(rows), 2):
-        channel = Channel("rows%d" % pair)
+        channel = Channel()
         kind, devices = rows[pair]
         y_row = draw_row(top, devices, y - 1.0, kind, channel, SLICE_LEFT + 0.1)
         if kind == "p" and previous is not None:
@@ -688,19 +679,20 @@ def draw_slice(with_amplifier=True):
             y = draw_channel(top, channel, y)
         channels.append(channel)
 
-    # spines for the bit lines, the supplies and every net that spans channels
+    # spines and tracks
     slots = [round(SLICE_LEFT + 0.2 + k * SPINE_PITCH, 3) for k in range(16)]
     spines = place_spines(top, channels, extra, fixed, slots)
     draw_tracks(top, channels, spines)
 
-    # neighbours' bit lines, at the places the adjacent slices put them
+    # Draw the neighbours' bit lines where the adjacent slices put theirs, down to the
+    # lowest bit-line track.
     pitch = SLICE_RIGHT - SLICE_LEFT
     line_bottom = min(channel.tracks[net] for channel in channels for net in channel.tracks if net.startswith("bl"))
     for net, x in (("flank_l", column_x(1, BL_X) - pitch), ("flank_r", BL_X + pitch)):
         box(top, "met1", x - 0.115, line_bottom, x + 0.115, array_top + 0.20)
         label(top, "met1", net, x, array_top / 2)
 
-    # port labels on the first track of each port net
+    # port labels
     for net in PORTS:
         for channel in channels:
             if net in channel.tracks:
