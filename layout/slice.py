@@ -251,22 +251,28 @@ class Channel:
         self.tracks = {}        # net -> y
 
 
+def reach(l):
+    """Return the spacing of a device's terminals, wider for long gates."""
+    return max(PITCH, l / 2 + 0.14)
+
+
 def mos(cell, x, y, w, l, up=False):
-    """Draw a transistor with its terminals at x, x + PITCH and x + 2 PITCH.
+    """Draw a transistor with its terminals at x, x + reach and x + 2 reach.
 
     The gate contact sits below the diffusion, or above it in a row facing up. Returns
     each terminal's x and the end of its contacts away from the channel.
     """
-    box(cell, "diff", x - 0.145, y, x + 2 * PITCH + 0.145, y + w)
+    step = reach(l)
+    box(cell, "diff", x - 0.145, y, x + 2 * step + 0.145, y + w)
     count = max(1, int((w - 0.08 + 0.19) / 0.36 + 1e-6))
     first = y + w / 2 - (count - 1) * 0.18
     last = first + (count - 1) * 0.36
-    for column in (x, x + 2 * PITCH):
+    for column in (x, x + 2 * step):
         for k in range(count):
             square(cell, "licon", column, first + k * 0.36, 0.085)
             square(cell, "mcon", column, first + k * 0.36, 0.085)
         box(cell, "li", column - 0.085, first - 0.165, column + 0.085, last + 0.165)
-    gate = x + PITCH
+    gate = x + step
     box(cell, "poly", gate - l / 2, y - 0.13, gate + l / 2, y + w + 0.13)
     pad_y = y + w + 0.32 if up else y - 0.32
     neck = y + w + 0.10 if up else y - 0.10
@@ -277,8 +283,8 @@ def mos(cell, x, y, w, l, up=False):
     square(cell, "li", gate, pad_y, 0.085, 0.17)
     square(cell, "mcon", gate, pad_y, 0.085)
     if up:
-        return [(x, first - 0.145), (gate, pad_y - 0.145), (x + 2 * PITCH, first - 0.145)]
-    return [(x, last + 0.145), (gate, pad_y + 0.145), (x + 2 * PITCH, last + 0.145)]
+        return [(x, first - 0.145), (gate, pad_y - 0.145), (x + 2 * step, first - 0.145)]
+    return [(x, last + 0.145), (gate, pad_y + 0.145), (x + 2 * step, last + 0.145)]
 
 
 def tap(cell, x, y):
@@ -298,8 +304,8 @@ def draw_row(cell, devices, y_top, kind, channel, x_start, up=False):
         y = y_top - w if up else bottom
         for (stub_x, far_end), net in zip(mos(cell, x, y, w, l, up), nets):
             channel.terminals.append((stub_x, net, far_end, side))
-        x += DEVICE_PITCH
-    last_right = x - DEVICE_PITCH + 2 * PITCH + 0.145
+        last_right = x + 2 * reach(l) + 0.145
+        x = last_right + 0.27 + 0.145
     box(cell, "psdm" if kind == "p" else "nsdm", x_start - 0.125, bottom - 0.125, last_right + 0.135,
         y_top + 0.125)
 
@@ -338,7 +344,7 @@ def track_order(terminals):
         if side != "below":
             continue
         for other_x, other, _, other_side in terminals:
-            if other_side == "above" and other != net and abs(other_x - x) < 0.40:
+            if other_side == "above" and other != net and abs(other_x - x) < 0.39:
                 above[net].add(other)
     order = []
     while preferred:
@@ -358,10 +364,10 @@ def arrange_facing(terminals, devices, kind):
     for _ in range(2000):
         trial = list(terminals)
         x = SLICE_LEFT + 0.1 + 0.145
-        for _, _, _, nets in variant:
-            trial += [(x + k * PITCH, net, 0.0, "below") for k, net in enumerate(nets)]
-            x += DEVICE_PITCH
-        trial.append((x - DEVICE_PITCH + 2 * PITCH + 0.56, supply, 0.0, "below"))
+        for _, _, l, nets in variant:
+            trial += [(x + k * reach(l), net, 0.0, "below") for k, net in enumerate(nets)]
+            x += 2 * reach(l) + 0.56
+        trial.append((x, supply, 0.0, "below"))
         if track_order(trial) is not None:
             return variant
         variant = [(name, w, l, nets[::-1] if shuffle.random() < 0.5 else nets)
@@ -515,7 +521,7 @@ AMPLIFIER = {
     "pre_equal": ("p", 0.42, 0.15, ("dlb", "pre_b", "dl")),
     "nor_p1": ("p", 0.84, 0.15, ("vdd", "wen", "nor_mid")),
     "nor_p2": ("p", 0.84, 0.15, ("nor_mid", "sae", "iso_b")),
-    "nor_n1": ("n", 0.42, 0.15, ("vss", "sae", "iso_b")),
+    "nor_n1": ("n", 0.84, 0.15, ("vss", "sae", "iso_b")),
     "nor_n2": ("n", 0.42, 0.15, ("vss", "wen", "iso_b")),
     "iso_n": ("n", 0.42, 0.15, ("vss", "iso_b", "iso")),
     "iso_p": ("p", 0.84, 0.15, ("vdd", "iso_b", "iso")),
@@ -530,40 +536,34 @@ AMPLIFIER = {
     "margin_inv_p": ("p", 0.42, 0.15, ("vdd", "margin", "margin_b")),
     "din_inv_n": ("n", 0.42, 0.15, ("vss", "din", "din_b")),
     "din_inv_p": ("p", 0.42, 0.15, ("vdd", "din", "din_b")),
-    "one_en_p1": ("p", 0.84, 0.15, ("vdd", "margin_b", "one_en_mid")),
-    "one_en_p2": ("p", 0.84, 0.15, ("one_en_mid", "din_b", "margin_one")),
-    "one_en_n1": ("n", 0.42, 0.15, ("vss", "margin_b", "margin_one")),
-    "one_en_n2": ("n", 0.42, 0.15, ("vss", "din_b", "margin_one")),
-    "zero_en_p1": ("p", 0.84, 0.15, ("vdd", "margin_b", "zero_en_mid")),
-    "zero_en_p2": ("p", 0.84, 0.15, ("zero_en_mid", "din", "margin_zero")),
-    "zero_en_n1": ("n", 0.42, 0.15, ("vss", "margin_b", "margin_zero")),
-    "zero_en_n2": ("n", 0.42, 0.15, ("vss", "din", "margin_zero")),
+    "margin_one_en_p1": ("p", 0.84, 0.15, ("vdd", "margin_b", "margin_one_en_mid")),
+    "margin_one_en_p2": ("p", 0.84, 0.15, ("margin_one_en_mid", "din_b", "margin_one")),
+    "margin_one_en_n1": ("n", 0.42, 0.15, ("vss", "margin_b", "margin_one")),
+    "margin_one_en_n2": ("n", 0.42, 0.15, ("vss", "din_b", "margin_one")),
+    "margin_zero_en_p1": ("p", 0.84, 0.15, ("vdd", "margin_b", "margin_zero_en_mid")),
+    "margin_zero_en_p2": ("p", 0.84, 0.15, ("margin_zero_en_mid", "din", "margin_zero")),
+    "margin_zero_en_n1": ("n", 0.42, 0.15, ("vss", "margin_b", "margin_zero")),
+    "margin_zero_en_n2": ("n", 0.42, 0.15, ("vss", "din", "margin_zero")),
     "margin_one_switch": ("n", 0.6, 0.15, ("margin_one_mid", "margin_one", "latch")),
     "margin_one_leg": ("n", 0.6, 0.25, ("tail", "latch_b", "margin_one_mid")),
     "margin_zero_switch": ("n", 0.6, 0.15, ("margin_zero_mid", "margin_zero", "latch_b")),
     "margin_zero_leg": ("n", 0.6, 0.25, ("tail", "latch", "margin_zero_mid")),
+    "zero_p": ("p", 0.84, 0.15, ("vdd", "latch", "zero_mid")),
+    "zero_p_iso": ("p", 0.84, 0.15, ("zero_mid", "iso_b", "zero")),
     "zero_n": ("n", 0.84, 0.15, ("vss", "latch", "zero")),
-    "zero_p": ("p", 0.42, 0.15, ("vdd", "latch", "zero")),
+    "zero_n_iso": ("n", 0.42, 0.15, ("vss", "iso_b", "zero")),
+    "one_p": ("p", 0.84, 0.15, ("vdd", "latch_b", "one_mid")),
+    "one_p_iso": ("p", 0.84, 0.15, ("one_mid", "iso_b", "one")),
     "one_n": ("n", 0.84, 0.15, ("vss", "latch_b", "one")),
-    "one_p": ("p", 0.42, 0.15, ("vdd", "latch_b", "one")),
-    "set_n1": ("n", 0.84, 0.15, ("set_mid", "one", "set_b")),
-    "set_n2": ("n", 0.84, 0.15, ("vss", "sae", "set_mid")),
-    "set_p1": ("p", 0.42, 0.15, ("vdd", "one", "set_b")),
-    "set_p2": ("p", 0.42, 0.15, ("vdd", "sae", "set_b")),
-    "reset_n1": ("n", 0.84, 0.15, ("reset_mid", "zero", "reset_b")),
-    "reset_n2": ("n", 0.84, 0.15, ("vss", "sae", "reset_mid")),
-    "reset_p1": ("p", 0.42, 0.15, ("vdd", "zero", "reset_b")),
-    "reset_p2": ("p", 0.42, 0.15, ("vdd", "sae", "reset_b")),
-    "hold_n1": ("n", 0.84, 0.15, ("hold_mid", "set_b", "hold")),
-    "hold_n2": ("n", 0.84, 0.15, ("vss", "hold_b", "hold_mid")),
-    "hold_p1": ("p", 0.42, 0.15, ("vdd", "set_b", "hold")),
-    "hold_p2": ("p", 0.42, 0.15, ("vdd", "hold_b", "hold")),
-    "hold_b_n1": ("n", 0.84, 0.15, ("hold_b_mid", "reset_b", "hold_b")),
-    "hold_b_n2": ("n", 0.84, 0.15, ("vss", "hold", "hold_b_mid")),
-    "hold_b_p1": ("p", 0.42, 0.15, ("vdd", "reset_b", "hold_b")),
-    "hold_b_p2": ("p", 0.42, 0.15, ("vdd", "hold", "hold_b")),
-    "drive_n": ("n", 0.84, 0.15, ("vss", "hold_b", "q")),
-    "drive_p": ("p", 1.68, 0.15, ("vdd", "hold_b", "q")),
+    "one_n_iso": ("n", 0.42, 0.15, ("vss", "iso_b", "one")),
+    "set_n": ("n", 0.84, 0.15, ("vss", "one", "set_b")),
+    "set_p": ("p", 0.84, 0.15, ("vdd", "one", "set_b")),
+    "drive_n": ("n", 1.26, 0.15, ("vss", "zero", "q")),
+    "drive_p": ("p", 2.52, 0.15, ("vdd", "set_b", "q")),
+    "hold_n": ("n", 0.42, 0.15, ("vss", "q", "hold_b")),
+    "hold_p": ("p", 0.42, 0.15, ("vdd", "q", "hold_b")),
+    "hold_b_n": ("n", 0.42, 1.0, ("vss", "hold_b", "q")),
+    "hold_b_p": ("p", 0.42, 1.0, ("vdd", "hold_b", "q")),
 }
 PERIPHERY_ROWS = [
     # Rows pair up around a channel. The lower row of a pair may be shuffled to clear the
@@ -576,13 +576,14 @@ PERIPHERY_ROWS = [
     ("p", ["iso_dl", "iso_dlb", "latch_p", "latch_p_b", "iso_p", "zero_p", "one_p"]),
     ("n", ["tail", "margin_one_switch", "margin_one_leg", "margin_zero_switch", "margin_zero_leg",
            "zero_n", "one_n"]),
-    ("n", ["nor_n1", "nor_n2", "iso_n", "margin_inv_n", "din_inv_n", "one_en_n1", "one_en_n2"]),
-    ("p", ["nor_p1", "nor_p2", "margin_inv_p", "din_inv_p"]),
-    ("p", ["one_en_p1", "one_en_p2", "zero_en_p1", "zero_en_p2", "set_p1", "set_p2"]),
-    ("n", ["zero_en_n1", "zero_en_n2", "set_n1", "set_n2", "reset_n1", "reset_n2"]),
-    ("p", ["reset_p1", "reset_p2", "hold_p1", "hold_p2", "hold_b_p1", "hold_b_p2"]),
-    ("n", ["hold_n1", "hold_n2", "hold_b_n1", "hold_b_n2", "drive_n"]),
-    ("p", ["drive_p"]),
+    ("n", ["nor_n1", "nor_n2", "iso_n", "zero_n_iso", "one_n_iso", "margin_inv_n", "din_inv_n"]),
+    ("p", ["nor_p1", "nor_p2", "zero_p_iso", "one_p_iso", "margin_inv_p", "din_inv_p"]),
+    ("p", ["margin_one_en_p1", "margin_one_en_p2", "margin_zero_en_p1", "margin_zero_en_p2", "set_p",
+           "hold_p"]),
+    ("n", ["margin_one_en_n1", "margin_one_en_n2", "margin_zero_en_n1", "margin_zero_en_n2", "set_n",
+           "hold_n"]),
+    ("p", ["drive_p", "hold_b_p"]),
+    ("n", ["drive_n", "hold_b_n"]),
 ]
 
 
