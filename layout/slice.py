@@ -338,6 +338,12 @@ def track_order(terminals):
         preferred += [lines.pop(0)] if lines else []
         preferred += [others.pop(0)] if others else []
 
+    # Give both latch nodes the same neighbour, the tail, because a switching net on one
+    # side only kicks the latch off balance.
+    if {"latch", "latch_b", "tail"} <= set(nets):
+        preferred = ["latch", "tail", "latch_b"] + [net for net in preferred
+                                                   if net not in ("latch", "tail", "latch_b")]
+
     # order tracks so that no stub from below meets one from above
     above = {net: set() for net in nets}
     for x, net, _, side in terminals:
@@ -412,7 +418,10 @@ def spine_fits(net, layer, x, low, high, points, spines):
         if partners and abs(x - other_x) < 3 * SPINE_PITCH and low < other_high and high > other_low:
             return False
         if other_layer == layer:
-            if abs(x - other_x) < SPINE_PITCH - 0.001 and low < other_high + 0.6 and high > other_low - 0.6:
+            # Keep a free slot beside each latch node's spine, so that no switching net
+            # couples into one node more than the other.
+            gap = 2 * SPINE_PITCH if {net, other_net} & {"latch", "latch_b"} else SPINE_PITCH
+            if abs(x - other_x) < gap - 0.001 and low < other_high + 0.6 and high > other_low - 0.6:
                 return False
         else:
             # Keep met4 landing pads clear of met3 spines.
