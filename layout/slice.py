@@ -238,7 +238,6 @@ def draw_array(top_cell, bitcell, taps):
 # its row, and a net found in several channels joins them on a met3 or met4 spine.
 
 PITCH = 0.40
-DEVICE_PITCH = 1.36
 TRACK_PITCH = 0.46
 SENSED = ["bl0", "blb0", "bl1", "blb1", "dl", "dlb", "latch", "latch_b"]
 PAIRS = [{"bl0", "blb0"}, {"bl1", "blb1"}, {"dl", "dlb"}, {"latch", "latch_b"}]
