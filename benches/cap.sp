@@ -2,6 +2,7 @@
 
 * step bl0 by dv volts, downwards from the precharged level
 .param dv=0.2
+.csparam dv={dv}
 
 * power the slice
 vdd vdd 0 {vdd}
@@ -54,7 +55,6 @@ tran 5p 13n
 * take each line's charge over 3 ns after the step, less the same span before it
 * The cells and latches settle from the operating point during the first few ns, so the
 * step waits until 10 ns. Subtracting the quiet span removes the lines' leakage.
-let dv = 0.2
 foreach line vbl0 vblb0 vblb1 vbl1 vflank_l vflank_r
   meas tran q_step integ i($line) from=9.95n to=12.95n
   meas tran q_quiet integ i($line) from=6.9n to=9.9n
