@@ -30,7 +30,7 @@ vmargin margin_src 0 0
 rmargin margin_src margin 500
 
 * step bl0 with a 100 ps edge and hold every other line at vdd
-vbl0 bl0_src 0 pwl(0 {vdd} 10n {vdd} 10.1n {vdd-dv})
+vbl0 bl0_src 0 pwl(0 {vdd} 30n {vdd} 30.1n {vdd-dv})
 rbl0 bl0_src bl0 500
 vblb0 blb0_src 0 {vdd}
 rblb0 blb0_src blb0 500
@@ -50,14 +50,14 @@ cq q 0 20f
 
 .control
 save i(vbl0) i(vblb0) i(vblb1) i(vbl1) i(vflank_l) i(vflank_r)
-tran 5p 13n
+tran 5p 33n
 
 * take each line's charge over 3 ns after the step, less the same span before it
-* The cells and latches settle from the operating point during the first few ns, so the
-* step waits until 10 ns. Subtracting the quiet span removes the lines' leakage.
+* The cells and latches settle from the operating point for several ns at ss, so the
+* step waits until 30 ns. Subtracting the quiet span removes the lines' leakage.
 foreach line vbl0 vblb0 vblb1 vbl1 vflank_l vflank_r
-  meas tran q_step integ i($line) from=9.95n to=12.95n
-  meas tran q_quiet integ i($line) from=6.9n to=9.9n
+  meas tran q_step integ i($line) from=29.95n to=32.95n
+  meas tran q_quiet integ i($line) from=26.9n to=29.9n
   let c_{$line} = (q_step - q_quiet) / dv * 1e15
 end
 
