@@ -65,6 +65,7 @@ BITCELL = {
     "up": (0.42, 0.15),
 }
 WL_Y = 0.215
+STRAP_Y = 0.615         # word-line strap, off the poly so that neighbouring straps stay apart
 Q_Y = 0.50
 GATE_Q_Y = 0.715        # gate of the inverter driving q (input qb)
 GATE_QB_Y = 1.14        # gate of the inverter driving qb (input q)
@@ -140,7 +141,7 @@ def draw_bitcell():
     box(cell, "met2", 0.0, top - 0.25, CELL_WIDTH, top + 0.25)
 
     # word-line strap on met2
-    box(cell, "met2", 0.0, WL_Y - 0.13, CELL_WIDTH, WL_Y + 0.13)
+    box(cell, "met2", 0.0, STRAP_Y - 0.07, CELL_WIDTH, STRAP_Y + 0.07)
     return cell
 
 
@@ -223,10 +224,13 @@ def draw_array(top_cell, bitcell, taps):
         wl_y = y - WL_Y if mirrored else y + WL_Y
         contact_x = 2 * CELL_WIDTH - 0.025 if mirrored else 0.025
         edge_x = 2 * CELL_WIDTH if mirrored else 0.0
+        strap_y = y - STRAP_Y if mirrored else y + STRAP_Y
         box(top_cell, "poly", edge_x, wl_y - 0.075, contact_x, wl_y + 0.075)
-        contact(top_cell, contact_x, wl_y, "poly", "met2", along="x")
-        box(top_cell, "met2", SLICE_LEFT, wl_y - 0.13, 0.0, wl_y + 0.13)
-        label(top_cell, "met2", "wl%d" % row, SLICE_LEFT + 0.05, wl_y)
+        contact(top_cell, contact_x, wl_y, "poly", "met1", along="x")
+        box(top_cell, "met1", contact_x - 0.13, min(wl_y, strap_y), contact_x + 0.13, max(wl_y, strap_y))
+        contact(top_cell, contact_x, strap_y, "met1", "met2")
+        box(top_cell, "met2", SLICE_LEFT, strap_y - 0.07, 0.0, strap_y + 0.07)
+        label(top_cell, "met2", "wl%d" % row, SLICE_LEFT + 0.05, strap_y)
 
     top_cell.insert(db.DCellInstArray(taps.cell_index(), db.DCplxTrans(1.0, 0.0, False, db.DVector(0, 0))))
     top_cell.insert(db.DCellInstArray(taps.cell_index(),
