@@ -56,22 +56,22 @@ xmargin_zero_leg margin_zero_mid latch tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=
 * sense the resolved latch while isolated
 * In a read iso_b is sae inverted, so these NORs are off while the latch nodes
 * ramp back up during precharge and draw no current at mid-rail.
-xzero_p zero_mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.98 $ series pair keeps the trip point low
-xzero_p_iso zero iso_b zero_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.98 $ series pair keeps the trip point low
-xzero_n zero latch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds zero low through the dip
+xzero_p zero_mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.487 pd=3.66 ps=3.94 $ series pair, trip point below the dip
+xzero_p_iso zero iso_b zero_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=3.66 $ series pair, trip point below the dip
+xzero_n zero latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light on the latch
 xzero_n_iso zero iso_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xone_p one_mid latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.98 $ series pair keeps the trip point low
-xone_p_iso one iso_b one_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.98 $ series pair keeps the trip point low
-xone_n one latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds one low through the dip
+xone_p one_mid latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.487 pd=3.66 ps=3.94 $ series pair, trip point below the dip
+xone_p_iso one iso_b one_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=3.66 $ series pair, trip point below the dip
+xone_n one latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light on the latch
 xone_n_iso one iso_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * invert one for the pull-up
-xset_n set_b one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turns the q pull-up on
-xset_p set_b one vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turns the q pull-up off
+xset_n set_b one vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ turns the q pull-up on
+xset_p set_b one vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, turns the pull-up off after sae falls
 
 * drive q while sae is high
-xdrive_n q zero vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 20 fF and a flop input within 0.1 ns at ss
-xdrive_p q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ twice the nmos for equal edges
+xdrive_n q zero vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF and a flop input within 0.1 ns at ss
+xdrive_p q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for equal edges
 
 * hold q between reads
 * The feedback inverter is long and weak, so a driver overrides it within a few ps.
