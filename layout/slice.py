@@ -518,12 +518,6 @@ def writedriver_devices(kind):
             ("data_dlb", *WRITEDRIVER["data"], ("mid_dlb", "din", "vss"))]
 
 
-# Slice
-
-PORTS = ["pre_b", "sel0", "sel0_b", "sel1", "sel1_b", "wen", "din", "sae", "margin", "q", "vdd", "vss"]
-FLANK_GAP = 2 * CELL_WIDTH + (SLICE_RIGHT - SLICE_LEFT) - 2 * CELL_WIDTH
-
-
 # Sense amplifier
 
 AMPLIFIER = {
@@ -621,6 +615,11 @@ def latch_pair():
             ("latch_n_b_2", w_b / 2, l_b, (drain_b, gate_b, source_b)),
             ("latch_n_2", w / 2, l, (drain, gate, source)),
             dummy]
+
+
+# Slice
+
+PORTS = ["pre_b", "sel0", "sel0_b", "sel1", "sel1_b", "wen", "din", "sae", "margin", "q", "vdd", "vss"]
 
 
 def periphery_rows():
