@@ -13,10 +13,10 @@ RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 # Parallel runs: a macro run holds about 2.2 GB, so at most 8 on 23 GB
 JOBS      ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all tools stim cosim sim sim-args test unit signoff pending crossings mismatch clean
+.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch clean
 
 # Write and read the macro at tt, print errors and access time
-all: tools cosim
+all: tools gds cosim
 	@echo "== func at tt"
 	signoff sim $(CONFIG) func --corner tt | tee build/func.tt.log
 	@echo "== access at tt"
@@ -30,6 +30,12 @@ tools:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
 	  { echo "missing Python packages: pip install -r requirements.txt" >&2; exit 1; }
 
+# Draw the slice from its script
+gds: build/gds/slice.gds
+
+build/gds/slice.gds: layout/slice.py
+	$(PYTHON) layout/slice.py $@
+
 stim:
 	$(PYTHON) benches/stimulus.py
 
@@ -37,7 +43,7 @@ cosim: tools
 	sh scripts/build_cosim.sh
 
 # One bench at one corner while designing
-sim: sim-args tools cosim
+sim: sim-args tools gds cosim
 	signoff sim $(if $(filter offset,$(BENCH)),signoff/slice.toml,$(CONFIG)) $(BENCH) --corner $(CORNER)
 
 sim-args:
@@ -50,23 +56,23 @@ unit: tools
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration whole, then the open items
-signoff: tools cosim
+signoff: tools gds cosim
 	@status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # Crossings of the ranges and a mismatch run of diff, outside CI
-crossings: tools
+crossings: tools gds
 	signoff sim -j $(JOBS) benches/crossings.toml access diff --corner ff_lowvdd,ff_rc_high,ss_rc_low --out build/crossings
 
-mismatch: tools
+mismatch: tools gds
 	signoff sim -j $(JOBS) benches/mismatch.toml diff --out build/mismatch
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: gds unit signoff pending
 
 clean:
 	rm -rf build
