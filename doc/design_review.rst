@@ -69,8 +69,9 @@ schematic unless it says otherwise.
      - With no mismatch, code 0 at ff and fs still reads correctly, so the search
        finds no failing code.
      - high
-     - The ``margin`` pin switches a 0.6/0.25 um leg, through a 0.6 um switch on its drain side, beside the
-       ``dl``-side latch NMOS, an imbalance of about 60 mV against reads of 1.
+     - The ``margin`` pin switches one of two mirrored 0.6/0.25 um legs, each through a
+       0.6 um switch on its drain side and beside one latch NMOS, chosen by the latched
+       ``d`` bit, an imbalance of about 57 mV at tt against the bit on ``d``.
      - ``testmode`` at every corner with the failing code read twice.
        ``trim`` puts code 0 at 2.6 mV at most against a built-in offset of 33.5 mV (ss, -40 C) to 85 mV (ff) from the slice deck. ``testmode`` passed at every corner: code 3 reported with no read error, and code 1 fails again with ``margin`` high.
    * - R8

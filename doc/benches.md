@@ -3,8 +3,10 @@
 Every macro bench drives `clk`, `ce`, `we`, `a`, `d`, `trim` and `margin` from
 piecewise-linear sources with 100 ps edges through 500 ohm. Each `q` drives 20 fF and
 the D input of a `sky130_fd_sc_hd__dfxtp_1` on its own supply, so the macro's `vdd`
-pin carries the macro alone. Each deck sets a maximum step of 50 ps, and the
-sign-off configuration runs ngspice with the KLU solver on one thread.
+pin carries the macro alone. Each deck sets its own step control (below), and the
+sign-off configuration runs ngspice with the KLU solver on one thread. Every macro
+bench simulates the slice as extracted from `layout/slice.py` by `signoff`, and the
+control, predecoder and delay line as schematics with their `cw_*` wire estimates.
 
 `benches/stimulus.py` holds every sequence and writes the sources into
 `benches/stim/`. Each deck writes the nodes it needs with `wrdata`, and
@@ -26,28 +28,51 @@ and `code` equal to `fail_code + 2`, so a search that found no failing code, or 
 its guard step, cannot pass the row. `stripe_errors` gives the read errors at `code`
 alone.
 
+## Step control
+
+At its default `trtol` of 7, ngspice's truncation-error control hardly limits the time
+step on this macro, so the printed figures follow the maximum step. Each bench's step
+control was therefore chosen against a run at a 10 ps maximum step at the same corner.
+A timing figure must fall within 1 % of that run, a voltage within 5 mV, and a bench
+that judges only bits must read the same bits. The settings live in
+`STEP_CONTROL` of `benches/stimulus.py` and in `benches/testmode.sp`.
+
+| Bench | Maximum step | trtol |
+|---|---|---|
+| access, diff, trim | 200 ps | 0.2 |
+| energy | 200 ps | 1 |
+| func | 200 ps | 2 |
+| testmode | 200 ps | 1 |
+
+The pairs below were run with `signoff sim ... --corner tt` on the first transistor
+cut (the netlists of commit 494a5b1), whose figures are far from their limits but
+whose edges are those of the final design. Points are the data rows that each run
+wrote.
+
+| Bench | Figure | 10 ps run | Chosen setting | Difference | Points, 10 ps / chosen |
+|---|---|---|---|---|---|
+| access, 85 C | `t_access_ns` | 1.2671 | 1.2673 | +0.02 % | 6,074 / 1,470 |
+| access, -40 C | `t_access_ns` | 1.2314 | 1.2316 | +0.02 % | 6,074 / 1,654 |
+| trim | `t_sae4_ns` | 0.90168 | 0.90210 | +0.05 % | 11,134 / 3,086 |
+| trim | `t_sae7_ns` | 1.2070 | 1.2074 | +0.03 % | |
+| trim | `dv_code4_mv` | 919.4 | 920.9 | +1.6 mV | |
+| trim | `t50_ns` | 0.52536 | 0.52524 | -0.02 % | |
+| diff | `dv_mv` | 920.1 | 919.8 | -0.3 mV | 13,158 / 3,446 |
+| energy | `e_read_pj` | 4.2287 | 4.2358 | +0.17 % | 9,110 / 1,404 |
+| func | `errors` | 0 | 0 | same bits | 91,850 / 14,382 |
+
+With `trtol=1` the timing benches did not converge at any maximum step. trim at 200,
+100, 50 and 25 ps gave `t_sae7_ns` of 1.2192, 1.2198, 1.2205 and 1.2177 (1.0 to 1.1 %
+late) and `dv_code4_mv` 23 to 30 mV high, and diff at 200 ps gave 957.7 mV (37.6 mV
+high), because the starved stages' slow ramps escape a loose error control whatever
+the maximum step. func at `trtol=1` wrote 18,961 points against 14,382 at `trtol=2`
+for the same bits, and `method=gear` wrote 26,467.
+
+TESTMODE_CONVERGENCE
+
 ## CPU time
 
-Times are one run's CPU time, from `signoff sim signoff/sram32x8.toml BENCH --corner
-CORNER` on this machine with other runs in parallel.
-
-| Bench | Corner | CPU time | Run |
-|---|---|---|---|
-| func, 10 ns period | tt | 37.1 min | `signoff sim` before the period was cut |
-| func, 7 ns period | tt | 29.6 min | `signoff run` in CI |
-| func, 7 ns period | ss | 31.0 min | `signoff run` in CI |
-| testmode, 10 ns period | tt | 43.9 min | `signoff sim` before the period was cut |
-| testmode, 7 ns period | tt | 35.2 min | `signoff run` in CI |
-| access | ss, -40 and 85 C | 2.3 min each | `signoff run` in CI |
-| diff | tt | 4.3 min | `signoff run` in CI |
-| trim | tt | 3.8 min | `signoff run` in CI |
-| energy | tt | 3.0 min | `signoff run` in CI |
-| offset | tt, 50 samples | 23.5 min in all, about 28 s a sample | `signoff sim` |
-
-The CI times were taken with eight runs sharing the eight cores, so they are wall
-times of single-threaded runs under load. func passes the plan's 12-minute line at ss,
-so the run is to be split before CI grows further. The whole of `.ci/run` took
-72 minutes (4,318 s) on a clean clone with eight cores, against an aim of 30 minutes.
+CPU_TABLE
 
 ## Read energy by block
 

@@ -61,3 +61,70 @@ the library and renames it.
 **func ran past the sign-off command's 30-minute limit.** 1290 ns at a maximum step of
 50 ps on 2,674 devices took 37 minutes of CPU at tt, and testmode took 44. Both now run
 at a 7 ns period and allow 75 minutes a run. Their CPU times are in `doc/benches.md`.
+
+## Sense timing and energy, second cut
+
+**A larger word-line driver moved t50 later at ss.** Widening the row driver's NMOS and the
+NAND3's enable PMOS together loaded `wl_b` and `wl_en`, and t50 at ss went from 0.80 to
+0.96 ns. The row's pull-down stayed small, and `sae` now ends `wl_en` inside the `wl_en`
+gate itself, two stages sooner than through `wl_en_b`.
+
+**The 4-step segment ran slow per step at sf.** With every starving device widened
+together, the slow ratio at sf fell to 1.311, because the segment's transmission gate and
+the reset gate load its last stage more than a tri-state mux loads a short segment. The
+4-step segment now has its own, less starved stage.
+
+**A wider reset stack slowed code 4.** A 4 um stack meant to shorten the base loaded
+`mux2_out`. It is back at 2.5 um.
+
+**The first NOR sensing gates were slow.** With 0.84 um series PMOS they switched 0.14 ns
+after the latch node's half swing, since the common-mode dip only reaches 1.17 V at ss.
+The PMOS are now 1.68 um and the q drivers larger, for 0.31 ns from `sae` to `q` at ss.
+
+**Read energy rose to 4.44 pJ after the first timing pass.** The split showed that the bit
+and data lines, not fighting current, dominate the slices. Gating the data latches to
+writes and margin reads, and the earlier word-line kill, brought it to 4.06 pJ.
+
+**The energy split deck ran on several threads, then stalled.** Outside signoff's run
+folder ngspice found no `.spiceinit`. The script now sets one thread, and since zero-volt
+sources inside the control block and the delay line stall the operating point, the macro
+split stops at blocks and slice groups and a separate periphery deck splits those two.
+
+## Margin legs and the test mode
+
+**A capacitor alone could not make the old amplifier misread.** With 60 to 200 fF on one
+bit line the weakened zero levelled off at +34 to +56 mV and never changed sign, because
+the line that must stay high dips less than the slowed line still falls. The test skew
+adds a leak on the other line of the pair, which pulls the flattened signal below zero.
+
+**300 fF on a bit line broke the write of 0.** The write driver could not pull the line
+down within the cycle. The skew keeps the capacitor at 120 fF.
+
+**ngspice breakpoints stay set after resume.** The testmode deck's first `stop when`
+fired again at once after `resume`. The deck deletes it before setting the second.
+
+**The page finder took the last page for one cut off by the end of the run.** A deck that
+ran the harness alone showed it before any macro run. Pages are now told apart by the
+change that ends them.
+
+## Layout
+
+**Poly contact too close to p diffusion.** Magic's full rules want 0.235 um where the
+KLayout deck wants 0.19 um. The cell was widened to 4.88 um.
+
+**Implant corners touching.** The tap rows' implant boxes met the cells' at corners. Their
+edges are now a full spacing apart.
+
+**Metal 2 notches.** Close via pads on narrow tracks left notches, which are now filled.
+
+**Slot checks compared floats exactly.** Valid spine slots at the pitch were refused. The
+checks now allow a tolerance.
+
+**The latch pair lost its common centroid.** A row reordered to clear stubs shuffled the
+pair out of ABBA. The latch pair and the margin legs sit in rows drawn in order.
+
+**An 84 mV systematic offset.** The tail and iso nets coupled more into one latch node
+than the other. The tail track now runs between the two latch nodes.
+
+**The capacitance bench caught cells still settling.** The quiet window saw cells settle
+from the operating point, worst at ss. The step now comes at 30 ns.
