@@ -64,7 +64,7 @@ rr0 r0 0 1meg
 
 .save v(clk) v(vdd) v(page1) v(page0) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3)
 + v(r2) v(r1) v(r0) v(margin) v(trim2) v(trim1) v(trim0) v(ce) v(we)
-.options trtol=1
+.options trtol=2
 .tran 10p 820n 0 200p
 
 .control
@@ -81,5 +81,7 @@ stop when v(page1) < 0.4
 resume
 wrdata testmode.dat v(clk) v(vdd) v(page1) v(page0) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5)
 + v(r4) v(r3) v(r2) v(r1) v(r0) v(margin) v(trim2) v(trim1) v(trim0) v(ce) v(we)
+rusage
+rusage tranpoints
 .endc
 .end
