@@ -64,6 +64,7 @@ signoff: tools gds cosim
 # Crossings of the ranges and a mismatch run of diff, outside CI
 crossings: tools gds
 	signoff sim -j $(JOBS) benches/crossings.toml access diff --corner ff_lowvdd,ff_rc_high,ss_rc_low --out build/crossings
+	signoff sim -j $(JOBS) benches/crossings_slice.toml margin cap --corner ff_lowvdd,ff_rc_high,ss_rc_low,ss --out build/crossings_slice
 
 mismatch: tools gds
 	signoff sim -j $(JOBS) benches/mismatch.toml diff --out build/mismatch
