@@ -259,35 +259,57 @@ def reach(l):
     return max(PITCH, l / 2 + 0.14)
 
 
-def mos(cell, x, y, w, l, up=False):
-    """Draw a transistor with its terminals at x, x + reach and x + 2 reach.
+def lengths(l):
+    return l if isinstance(l, tuple) else (l,)
 
-    The gate contact sits below the diffusion, or above it in a row facing up. Returns
-    each terminal's x and the end of its contacts away from the channel.
+
+def span(l):
+    """Return the terminal pitch and the count of gates of a device or a strip."""
+    return max(reach(length) for length in lengths(l)), len(lengths(l))
+
+
+def mos(cell, x, y, w, l, up=False, nets=None):
+    """Draw a transistor, or a strip of them in series on one diffusion, with terminals
+    every pitch from x.
+
+    The gate contacts sit below the diffusion, or above it in a row facing up. A node
+    named None between two gates is left without a contact. Returns each terminal's x
+    and the end of its contacts away from the channel.
     """
-    step = reach(l)
-    box(cell, "diff", x - 0.145, y, x + 2 * step + 0.145, y + w)
+    step, gates = span(l)
+    nets = nets or [None] * (2 * gates + 1)
+    box(cell, "diff", x - 0.145, y, x + 2 * gates * step + 0.145, y + w)
     count = max(1, int((w - 0.08 + 0.19) / 0.36 + 1e-6))
     first = y + w / 2 - (count - 1) * 0.18
     last = first + (count - 1) * 0.36
-    for column in (x, x + 2 * step):
-        for k in range(count):
-            square(cell, "licon", column, first + k * 0.36, 0.085)
-            square(cell, "mcon", column, first + k * 0.36, 0.085)
+    for k in range(gates + 1):
+        column = x + 2 * k * step
+        if k not in (0, gates) and nets[2 * k] is None:
+            continue
+        for row in range(count):
+            square(cell, "licon", column, first + row * 0.36, 0.085)
+            square(cell, "mcon", column, first + row * 0.36, 0.085)
         box(cell, "li", column - 0.085, first - 0.165, column + 0.085, last + 0.165)
-    gate = x + step
-    box(cell, "poly", gate - l / 2, y - 0.13, gate + l / 2, y + w + 0.13)
     pad_y = y + w + 0.32 if up else y - 0.32
     neck = y + w + 0.10 if up else y - 0.10
-    box(cell, "poly", gate - max(0.135, l / 2), pad_y - 0.165, gate + max(0.135, l / 2), neck)
-    box(cell, "poly", gate - max(0.135, l / 2), pad_y + 0.165, gate + max(0.135, l / 2), neck)
-    square(cell, "npc", gate, pad_y, max(0.185, l / 2 + 0.05), 0.185)
-    square(cell, "licon", gate, pad_y, 0.085)
-    square(cell, "li", gate, pad_y, 0.085, 0.17)
-    square(cell, "mcon", gate, pad_y, 0.085)
-    if up:
-        return [(x, first - 0.145), (gate, pad_y - 0.145), (x + 2 * step, first - 0.145)]
-    return [(x, last + 0.145), (gate, pad_y + 0.145), (x + 2 * step, last + 0.145)]
+    for k, length in enumerate(lengths(l)):
+        gate = x + (2 * k + 1) * step
+        half = max(0.135, length / 2)
+        box(cell, "poly", gate - length / 2, y - 0.13, gate + length / 2, y + w + 0.13)
+        box(cell, "poly", gate - half, pad_y - 0.165, gate + half, neck)
+        box(cell, "poly", gate - half, pad_y + 0.165, gate + half, neck)
+        square(cell, "npc", gate, pad_y, max(0.185, length / 2 + 0.05), 0.185)
+        square(cell, "licon", gate, pad_y, 0.085)
+        square(cell, "li", gate, pad_y, 0.085, 0.17)
+        square(cell, "mcon", gate, pad_y, 0.085)
+    terminals = []
+    for k in range(2 * gates + 1):
+        column = x + k * step
+        if k % 2:
+            terminals.append((column, pad_y - 0.145 if up else pad_y + 0.145))
+        else:
+            terminals.append((column, first - 0.145 if up else last + 0.145))
+    return terminals
 
 
 def tap(cell, x, y):
@@ -305,9 +327,11 @@ def draw_row(cell, devices, y_top, kind, channel, x_start, up=False):
     x = x_start + 0.145
     for name, w, l, nets in devices:
         y = y_top - w if up else bottom
-        for (stub_x, far_end), net in zip(mos(cell, x, y, w, l, up), nets):
-            channel.terminals.append((stub_x, net, far_end, side))
-        last_right = x + 2 * reach(l) + 0.145
+        for (stub_x, far_end), net in zip(mos(cell, x, y, w, l, up, nets), nets):
+            if net is not None:
+                channel.terminals.append((stub_x, net, far_end, side))
+        step, gates = span(l)
+        last_right = x + 2 * gates * step + 0.145
         x = last_right + 0.27 + 0.145
     box(cell, "psdm" if kind == "p" else "nsdm", x_start - 0.125, bottom - 0.125, last_right + 0.135,
         y_top + 0.125)
@@ -333,6 +357,12 @@ def track_order(terminals):
         if net not in nets:
             nets.append(net)
 
+    # Put a net reached mostly from above high in the channel, to keep its stubs short.
+    def depth(net):
+        sides = [side for _, other, _, side in terminals if other == net]
+        return sides.count("below") / len(sides)
+    nets.sort(key=depth)
+
     # Keep sensed lines off neighbouring tracks, which would couple them.
     lines = [net for net in nets if net in SENSED]
     others = [net for net in nets if net not in SENSED]
@@ -353,7 +383,7 @@ def track_order(terminals):
         if side != "below":
             continue
         for other_x, other, _, other_side in terminals:
-            if other_side == "above" and other != net and abs(other_x - x) < 0.39:
+            if other_side == "above" and other != net and abs(other_x - x) < 0.399:
                 above[net].add(other)
     order = []
     while preferred:
@@ -374,8 +404,9 @@ def arrange_facing(terminals, devices, kind):
         trial = list(terminals)
         x = SLICE_LEFT + 0.1 + 0.145
         for _, _, l, nets in variant:
-            trial += [(x + k * reach(l), net, 0.0, "below") for k, net in enumerate(nets)]
-            x += 2 * reach(l) + 0.56
+            step, gates = span(l)
+            trial += [(x + k * step, net, 0.0, "below") for k, net in enumerate(nets) if net is not None]
+            x += 2 * gates * step + 0.56
         trial.append((x, supply, 0.0, "below"))
         if track_order(trial) is not None:
             return variant
@@ -389,12 +420,21 @@ def draw_channel(cell, channel, y_top):
     nets = track_order(channel.terminals)
     for k, net in enumerate(nets):
         channel.tracks[net] = y_top - 0.13 - k * TRACK_PITCH
+    landed = {}
     for x, net, far_end, side in channel.terminals:
         track = channel.tracks[net]
         if side == "above":
             box(cell, "met1", x - 0.13, track - 0.16, x + 0.13, far_end)
         else:
             box(cell, "met1", x - 0.13, far_end, x + 0.13, track + 0.16)
+
+        # Join a stub to a close one of its own net at the track, and share its via.
+        near = [other for other in landed.setdefault(net, []) if abs(other - x) < 0.40]
+        for other in near:
+            box(cell, "met1", min(x, other) - 0.13, track - 0.16, max(x, other) + 0.13, track + 0.16)
+        if any(abs(other - x) < 0.32 for other in near):
+            continue
+        landed[net].append(x)
         square(cell, "via", x, track, 0.075)
         square(cell, "met2", x, track, 0.16, 0.13)
     return y_top - 0.13 - (len(nets) - 1) * TRACK_PITCH - 0.13
@@ -470,52 +510,13 @@ def place_spines(cell, channels, extra, fixed, slots):
     return [(net, x, low, high) for net, _, x, low, high, _ in spines]
 
 
-# Precharge, column mux and write driver
+# Write driver
 
-PRECHARGE = {
-    # device: (width, length)
-    "pull": (0.42, 0.15),
-    "equal": (0.42, 0.15),
+WRITE_INVERTER = {
+    # device: (type, width, length, (source, gate, drain))
+    "write_inv_p": ("p", 0.42, 0.15, ("vdd", "din", "write_din_b")),
+    "write_inv_n": ("n", 0.42, 0.15, ("vss", "din", "write_din_b")),
 }
-COLMUX = {
-    "n": (0.64, 0.15),
-    "p": (0.64, 0.15),
-}
-WRITEDRIVER = {
-    "inv_n": (0.42, 0.15),
-    "inv_p": (0.42, 0.15),
-    "enable": (0.84, 0.15),
-    "data": (0.84, 0.15),
-}
-
-
-def precharge_devices(column):
-    bl, blb = "bl%d" % column, "blb%d" % column
-    w, l = PRECHARGE["pull"]
-    we, le = PRECHARGE["equal"]
-    return [("pull_" + bl, w, l, ("vdd", "pre_b", bl)),
-            ("equal%d" % column, we, le, (bl, "pre_b", blb)),
-            ("pull_" + blb, w, l, (blb, "pre_b", "vdd"))]
-
-
-def colmux_devices(kind):
-    w, l = COLMUX[kind]
-    devices = []
-    for column in (0, 1):
-        select = "sel%d" % column + ("_b" if kind == "p" else "")
-        devices.append(("%s_bl%d" % (kind, column), w, l, ("bl%d" % column, select, "dl")))
-        devices.append(("%s_blb%d" % (kind, column), w, l, ("dlb", select, "blb%d" % column)))
-    return devices
-
-
-def writedriver_devices(kind):
-    if kind == "p":
-        return [("inv_p", *WRITEDRIVER["inv_p"], ("vdd", "din", "write_din_b"))]
-    return [("inv_n", *WRITEDRIVER["inv_n"], ("vss", "din", "write_din_b")),
-            ("en_dl", *WRITEDRIVER["enable"], ("dl", "wen", "mid_dl")),
-            ("data_dl", *WRITEDRIVER["data"], ("mid_dl", "write_din_b", "vss")),
-            ("en_dlb", *WRITEDRIVER["enable"], ("dlb", "wen", "mid_dlb")),
-            ("data_dlb", *WRITEDRIVER["data"], ("mid_dlb", "din", "vss"))]
 
 
 # Sense amplifier
@@ -571,25 +572,48 @@ AMPLIFIER = {
     "hold_b_n": ("n", 0.42, 1.0, ("vss", "hold_b", "q")),
     "hold_b_p": ("p", 0.42, 1.0, ("vdd", "hold_b", "q")),
 }
+STRIPS = {
+    # Devices that share a node are drawn on one diffusion, in the order of their nodes.
+    # strip: (type, width, gate lengths, nodes and gates in turn)
+    "precharge": ("p", 0.42, (0.15,) * 6,
+                  ("vdd", "pre_b", "bl0", "pre_b", "blb0", "pre_b", "vdd", "pre_b", "blb1", "pre_b", "bl1",
+                   "pre_b", "vdd")),
+    "mux_p_dl": ("p", 0.64, (0.15, 0.15), ("bl0", "sel0_b", "dl", "sel1_b", "bl1")),
+    "mux_p_dlb": ("p", 0.64, (0.15, 0.15), ("blb0", "sel0_b", "dlb", "sel1_b", "blb1")),
+    "mux_n_dl": ("n", 0.64, (0.15, 0.15), ("bl0", "sel0", "dl", "sel1", "bl1")),
+    "mux_n_dlb": ("n", 0.64, (0.15, 0.15), ("blb0", "sel0", "dlb", "sel1", "blb1")),
+    "write_dl": ("n", 0.84, (0.15, 0.15), ("dl", "wen", None, "write_din_b", "vss")),
+    "write_dlb": ("n", 0.84, (0.15, 0.15), ("vss", "din", None, "wen", "dlb")),
+    "pre_data": ("p", 0.64, (0.15, 0.15), ("dl", "pre_b", "vdd", "pre_b", "dlb")),
+    "iso_latch_p": ("p", 0.84, (0.15,) * 4,
+                    ("dl", "iso", "latch", "latch_b", "vdd", "latch", "latch_b", "iso", "dlb")),
+    "zero_p": ("p", 1.68, (0.15, 0.15), ("vdd", "latch", None, "iso_b", "zero")),
+    "one_p": ("p", 1.68, (0.15, 0.15), ("one", "iso_b", None, "latch_b", "vdd")),
+    "zero_n": ("n", 0.42, (0.15, 0.15), ("vss", "latch", "zero", "iso_b", "vss")),
+    "one_n": ("n", 0.42, (0.15, 0.15), ("vss", "iso_b", "one", "latch_b", "vss")),
+    "margin_one_legs": ("n", 0.6, (0.15, 0.25), ("latch", "margin_one", None, "latch_b", "tail")),
+    "margin_zero_legs": ("n", 0.6, (0.25, 0.15), ("tail", "latch", None, "margin_zero", "latch_b")),
+    "nor_p": ("p", 0.84, (0.15, 0.15), ("vdd", "wen", None, "sae", "iso_b")),
+    "margin_one_en_p": ("p", 0.84, (0.15, 0.15), ("vdd", "margin_b", None, "din_b", "margin_one")),
+    "margin_zero_en_p": ("p", 0.84, (0.15, 0.15), ("margin_zero", "din", None, "margin_b", "vdd")),
+    "margin_one_en_n": ("n", 0.42, (0.15, 0.15), ("vss", "margin_b", "margin_one", "din_b", "vss")),
+    "margin_zero_en_n": ("n", 0.42, (0.15, 0.15), ("vss", "din", "margin_zero", "margin_b", "vss")),
+}
 PERIPHERY_ROWS = [
     # Rows pair up around a channel. The lower row of a pair may be shuffled to clear the
     # stubs from above, so the latch pair and the margin legs sit in upper rows.
-    ("p", ["precharge0", "precharge1", "wd inv_p"]),
-    ("p", ["mux", "pre_dl", "pre_dlb", "pre_equal"]),
-    ("n", ["mux", "wd inv_n"]),
-    ("n", ["wd stacks"]),
+    ("p", ["precharge", "write_inv_p"]),
+    ("p", ["mux_p_dl", "mux_p_dlb", "pre_data", "pre_equal"]),
+    ("n", ["mux_n_dl", "mux_n_dlb", "write_dl", "write_dlb"]),
+    ("n", ["write_inv_n"]),
     ("n", ["latch pair"]),
-    ("p", ["iso_dl", "iso_dlb", "latch_p", "latch_p_b", "iso_p", "zero_p", "one_p"]),
-    ("n", ["tail", "margin_one_switch", "margin_one_leg", "margin_zero_switch", "margin_zero_leg",
-           "zero_n", "one_n"]),
-    ("n", ["nor_n1", "nor_n2", "iso_n", "zero_n_iso", "one_n_iso", "margin_inv_n", "din_inv_n"]),
-    ("p", ["nor_p1", "nor_p2", "zero_p_iso", "one_p_iso", "margin_inv_p", "din_inv_p"]),
-    ("p", ["margin_one_en_p1", "margin_one_en_p2", "margin_zero_en_p1", "margin_zero_en_p2", "set_p",
-           "hold_p"]),
-    ("n", ["margin_one_en_n1", "margin_one_en_n2", "margin_zero_en_n1", "margin_zero_en_n2", "set_n",
-           "hold_n"]),
-    ("p", ["drive_p", "hold_b_p"]),
-    ("n", ["drive_n", "hold_b_n"]),
+    ("p", ["zero_p", "iso_latch_p", "one_p"]),
+    ("n", ["margin_one_legs", "tail", "margin_zero_legs"]),
+    ("n", ["zero_n", "one_n", "nor_n1", "nor_n2", "iso_n"]),
+    ("p", ["nor_p", "iso_p", "margin_one_en_p", "margin_zero_en_p", "margin_inv_p"]),
+    ("p", ["din_inv_p", "set_p", "hold_p", "hold_b_p", "drive_p"]),
+    ("n", ["margin_one_en_n", "margin_zero_en_n", "margin_inv_n", "din_inv_n", "set_n"]),
+    ("n", ["drive_n", "hold_n", "hold_b_n"]),
 ]
 
 
@@ -599,7 +623,7 @@ def amplifier_devices(names):
         if name == "latch pair":
             devices += latch_pair()
         else:
-            _, w, l, nets = AMPLIFIER[name]
+            _, w, l, nets = {**AMPLIFIER, **STRIPS, **WRITE_INVERTER}[name]
             devices.append((name, w, l, nets))
     return devices
 
@@ -623,21 +647,7 @@ PORTS = ["pre_b", "sel0", "sel0_b", "sel1", "sel1_b", "wen", "din", "sae", "marg
 
 
 def periphery_rows():
-    rows = []
-    for kind, names in PERIPHERY_ROWS:
-        devices = []
-        for name in names:
-            if name.startswith("precharge"):
-                devices += precharge_devices(int(name[-1]))
-            elif name == "mux":
-                devices += colmux_devices(kind)
-            elif name.startswith("wd"):
-                driver = writedriver_devices(kind)
-                devices += driver[1:] if name == "wd stacks" else driver[:1]
-            else:
-                devices += amplifier_devices([name])
-        rows.append((kind, devices))
-    return rows
+    return [(kind, amplifier_devices(names)) for kind, names in PERIPHERY_ROWS]
 
 
 def draw_slice():
