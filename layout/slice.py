@@ -288,8 +288,11 @@ def mos(cell, x, y, w, l, up=False, nets=None):
             continue
         for row in range(count):
             square(cell, "licon", column, first + row * 0.36, 0.085)
-            square(cell, "mcon", column, first + row * 0.36, 0.085)
         box(cell, "li", column - 0.085, first - 0.165, column + 0.085, last + 0.165)
+
+        # Lift each column at its channel end only, so that no first metal runs over the
+        # device, where it would add wire to the node.
+        square(cell, "mcon", column, last if up else first, 0.085)
     pad_y = y + w + 0.32 if up else y - 0.32
     neck = y + w + 0.10 if up else y - 0.10
     for k, length in enumerate(lengths(l)):
@@ -308,7 +311,7 @@ def mos(cell, x, y, w, l, up=False, nets=None):
         if k % 2:
             terminals.append((column, pad_y - 0.145 if up else pad_y + 0.145))
         else:
-            terminals.append((column, first - 0.145 if up else last + 0.145))
+            terminals.append((column, last - 0.145 if up else first + 0.145))
     return terminals
 
 
