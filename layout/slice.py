@@ -464,9 +464,9 @@ def spine_fits(net, layer, x, low, high, points, spines):
         if partners and abs(x - other_x) < 3 * SPINE_PITCH and low < other_high and high > other_low:
             return False
         if other_layer == layer:
-            # Keep a free slot beside each latch node's spine, so that no switching net
+            # Keep two free slots beside each latch node's spine, so that no switching net
             # couples into one node more than the other.
-            gap = 2 * SPINE_PITCH if {net, other_net} & {"latch", "latch_b"} else SPINE_PITCH
+            gap = 3 * SPINE_PITCH if {net, other_net} & {"latch", "latch_b"} else SPINE_PITCH
             if abs(x - other_x) < gap - 0.001 and low < other_high + 0.6 and high > other_low - 0.6:
                 return False
         else:
