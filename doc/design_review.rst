@@ -4,11 +4,15 @@ Design review
 The plan of sram32x8 was reviewed before design work by reviewers who had only
 the specification and the plan. Each finding below was worked as a concrete
 failing case, and the plan was fixed before the circuits were drawn up. A second
-reading of the plan later added the cases S1 and S2. The last column says which
-run covers the finding and whether that run has passed on the netlists in
-``ip/``; runs are named as ``bench@corner`` of ``signoff run
-signoff/sram32x8.toml`` or ``signoff sim``, and every figure is from the
-schematic unless it says otherwise.
+reading of the plan added the cases S1 and S2. The first transistor cut was then
+read as netlists and waveforms (R13 to R18), and the revised plan had one fresh
+reviewer (R19 to R23).
+
+The last column names the run that covers each finding and says whether it passed.
+Unless a row says otherwise, the figures come from the macro with the drawn slice
+extracted, in the CI run of ``signoff run signoff/sram32x8.toml`` and
+``signoff run signoff/slice.toml`` (``bench@corner``), or from ``signoff sim`` runs
+of the same netlists, named in ``doc/benches.md``.
 
 .. list-table::
    :header-rows: 1
@@ -25,24 +29,26 @@ schematic unless it says otherwise.
      - high
      - Three PMOS on ``dl`` and ``dlb`` in the amplifier, driven by ``pre_b``; they
        restore the latch nodes through the open isolation devices.
-     - ``func`` at every corner: its second pass reads each word right after a
-       write of the inverse in every slice. Passed: ``func`` reads 0 errors at tt, ss, ff, sf and fs. The slice check by itself put ``dl``, ``dlb`` and the latch nodes within 0.32 mV of vdd at every corner (a hand deck, outside CI).
+     - ``func`` at every corner: its second pass reads each word right after a write of
+       the inverse in every slice. FUNC_CI
    * - R2
      - A NAND2 per row left rows ``r``, ``r+4``, ``r+8`` and ``r+12`` rising
        together, which a checkerboard cannot see.
      - high
      - A NAND3 per row on one line of each 2-to-4 group and ``wl_en``
        (``ip/predecoder.sp``).
-     - ``func`` order (checkerboard ascending, then ascending read and write of
-       the inverse, then read all). Passed at every corner.
+     - ``func`` order (checkerboard ascending, then ascending read and write of the
+       inverse, then read all). FUNC_CI
    * - R3
      - Nothing ended the word line in a read, so every discharging line emptied
        and read energy rose to about 1.1 pJ for the bit lines alone.
      - medium
      - ``sae`` returns to the control block and ends ``wl_en`` in a read. The trim
        bench takes t50 from the code-7 read.
-     - ``energy@tt``, and ``access`` prints ``wl_fall_after_sae_ns`` and
-       ``v_bl_min``. Not met: ``energy@tt`` gives 4.22 pJ, and ``access@ss`` shows the word line falling 0.59 ns after ``sae`` with the bit lines of the read discharged to 0 V, because ``sae`` at the default code comes late.
+     - ``energy@tt``, and ``access@ss``, which prints ``wl_fall_after_sae_ns`` and
+       ``v_bl_min``. The word line now falls 0.295 ns (-40 C) and 0.303 ns (85
+       C) after ``sae`` at ss. Read energy is not met: 6.80 pJ at tt on the
+       extracted slice (run ``final1``), listed in ``signoff/pending``.
    * - R4
      - A magnitude-only differential passed a read that resolved the wrong way.
      - medium
@@ -55,8 +61,8 @@ schematic unless it says otherwise.
      - medium
      - Isolation is held off while ``sae`` or ``wen`` is high, and the output
        latch's set and reset are gated by ``sae``.
-     - ``func`` counts any change of ``q`` during a write after the first read
-       as an error, at every corner. Passed: no ``q`` change in any write at every corner.
+     - ``func`` counts any change of ``q`` during a write after the first read as an
+       error, at every corner. FUNC_CI
    * - R6
      - A weak leg plus binary legs cannot reach 7/3 between codes, so code 0
        lands after the word line's half swing or code 7 after ``clk`` falls.
@@ -64,7 +70,9 @@ schematic unless it says otherwise.
      - A delay line of current-starved segments worth 1, 2 and 4 steps, each
        bypassed by one trim bit, so the delay is base plus code times step.
        ``start`` is a NOR on the first clock stage, so code 0 comes before t50.
-     - ``trim`` at every corner and ``testmode@ss``. ``trim`` passed at every corner: monotonic, slowest ratio at least 1.33 (sf), code 0 at least 37 ps before t50 (ff). ``testmode@ss`` passed: code 3 reported, code 1 fails again.
+     - ``trim`` at every corner (run ``final1``): monotonic, slowest ratio at least
+       1.337 (sf), code 0 at least 57 ps before t50 (fs). ``testmode`` at every
+       corner. TM_CI
    * - R7
      - With no mismatch, code 0 at ff and fs still reads correctly, so the search
        finds no failing code.
@@ -72,17 +80,19 @@ schematic unless it says otherwise.
      - The ``margin`` pin switches one of two mirrored 0.6/0.25 um legs, each through a
        0.6 um switch on its drain side and beside one latch NMOS, chosen by the latched
        ``d`` bit, an imbalance of about 57 mV at tt against the bit on ``d``.
-     - ``testmode`` at every corner with the failing code read twice.
-       ``trim`` puts code 0 at 2.6 mV at most against a built-in offset of 33.5 mV (ss, -40 C) to 85 mV (ff) from the slice deck. ``testmode`` passed at every corner: code 3 reported with no read error, and code 1 fails again with ``margin`` high.
+     - ``testmode`` at every corner with the failing code read twice. ``trim`` puts
+       code 0 at 1.2 mV at most at every corner (run ``final1``), against a built-in
+       offset of 47 mV (ss, against a 0) to 101 mV (ff, against a 0) on the extracted
+       slice (``benches/margin.sp`` in ``make crossings``). TM_CI
    * - R8
      - If code 6 fails, the saturated guard step reports 7 and looks like a part
        that failed at 5.
      - medium
      - The controller reports ``fail_code`` and the flags ``none_failed``,
        ``guard_lost`` and ``all_failed``.
-     - The controller's own Icarus run of the four cases (code 3, none, code 7
-       and code 6 failing) passed outside CI. The ``logic`` bench around the model
-       is not built yet and is listed in ``signoff/pending``.
+     - The controller's own Icarus run of the four cases passed outside CI on the first
+       cut. The ``logic`` bench around the model is not built yet and is listed
+       in ``signoff/pending``.
    * - R9
      - A planted model fault on the access device cannot fail ``model_march``.
      - medium
@@ -93,30 +103,33 @@ schematic unless it says otherwise.
      - medium
      - The default code is placed for at least 220 mV of Vsig; Cblbl is held at
        1.8 fF a neighbour by spacing.
-     - ``diff`` at every corner, and the capacitance bench ``cap`` on the
-       extracted slice, which prints ``c_bl_ff``, ``c_blbl_ff`` and ``c_total_ff``.
-       RESULT_R10
+     - ``diff`` at every corner, and the capacitance bench ``cap`` on the extracted
+       slice. The extracted bit line holds 13.01 fF to ground, 0.88 fF to
+       its larger neighbour and 14.16 fF in all at tt, against the plan's 9 to
+       10 fF and at most 2 fF (Capacitances after extraction, below). ``diff``
+       is at least 204 mV (sf) at every corner (run ``final1``).
    * - R11
      - ngspice caps its step at the ``.tran`` step, so ``func`` would pass CI's
        30-minute aim.
      - medium
-     - Every deck sets a maximum step of 50 ps and the KLU solver; CPU times are
-       in ``doc/benches.md``. func still took 37 minutes of CPU at tt at 10 ns,
-       so func and testmode now run at a 7 ns period, as the plan allows.
-     - ``func@ss`` CPU time, recorded in ``doc/benches.md``. RESULT_R11
+     - Each deck sets its own step control, chosen by the convergence rule of R17, and
+       the KLU solver. ``func`` and ``testmode`` run at a 7 ns period, and
+       ``testmode`` stops once its report is out.
+     - CPU times of ``func`` and ``testmode`` at ss, in ``doc/benches.md``. CPU_CI
    * - R12
      - Seven sized stages put access at 2.6 to 3.1 ns at ss.
      - low
      - ``wl_en`` runs in parallel with ``pre_b``; NAND3 and drivers are sized.
-     - ``access@ss`` at -40 and 85 C. RESULT_R12
+     - ``access@ss`` at -40 and 85 C: 1.88 and 1.76 ns on the extracted slice (run
+       ``final1``), inside the 2.5 ns stretch goal.
    * - S1
      - The margin imbalance sits on one fixed side, so a slice that is weak only
        for zeros passes the search at a code where it misreads in normal use.
      - medium
-     - Open. The fix needs an imbalance on each side and a second margin pin
-       chosen by the expected word, which changes the pins; it waits for its own
-       review of the architecture.
-     - Listed in ``signoff/pending`` as ``margin-polarity``.
+     - The amplifier has two mirrored margin legs, chosen by the latched ``d`` bit
+       (R16). The controller puts the expected word on ``d`` in every search
+       read, so no second margin pin is needed.
+     - Fixed with R16. ``margin-polarity`` has left ``signoff/pending``.
    * - S2
      - Both test-mode rows pass when no code passes (``all_failed``) or when the
        guard step is lost.
@@ -125,7 +138,116 @@ schematic unless it says otherwise.
        high, all three flags are low and ``code`` equals ``fail_code + 2``. The
        stripe's own read errors are printed apart as ``stripe_errors``.
      - ``tests/test_measure.py`` decodes both cases; ``testmode`` at every corner.
-       Passed: ``errors_at_code`` is 0 at every corner, with ``done`` high and no flag.
+       TM_CI
+   * - R13
+     - The trim was placed from the word line alone, so code 4 came 0.60 ns after t50
+       at ss, the falling bit lines were empty and the data lines held 800 to
+       1,260 mV at sae.
+     - high
+     - The delay line was re-placed from the data lines: code 4 near 200 to 300 mV at
+       the weakest corner, a step of at least 0.12 of code 4's time, code 0 at
+       least 50 ps before t50. The row drivers were resized for the drawn word
+       line (3.5 fF a slice against 0.5 fF estimated).
+     - ``trim`` at every corner (run ``final1``): code 4 leaves 216 mV (sf), 218 mV
+       (ss), 248 mV (tt), 255 mV (fs) and 256 mV (ff), the slowest ratio is
+       1.337 to 1.361 and code 0 comes 57 (fs) to 120 ps (sf) before t50.
+       ``diff`` at every corner: 204 (sf) to 245 mV (ff). Passed.
+   * - R14
+     - After sae at ss the read word line stayed up 0.59 ns and sae to q took 0.55 ns,
+       for 1.98 ns of access.
+     - medium
+     - ``sae`` pulls ``wl_en`` down inside the ``wl_en`` gate, the row's pull-down is
+       larger, and the output path is NOR sensing gated by ``iso_b`` into a
+       direct ``q`` driver with a keeper.
+     - ``access@ss`` (run ``final1``): the word line falls 0.295 ns (-40 C) and 0.303
+       ns (85 C) after ``sae``, so the 85 C case misses the plan's 0.3 ns by 3
+       ps. Access is 1.88 and 1.76 ns on the extracted slice against the plan's
+       1.4 ns aim, because the drawn amplifier's nodes carry 5 to 13 fF of
+       wiring each.
+   * - R15
+     - Read energy was 4.22 pJ at tt against the 3.0 pJ limit.
+     - high
+     - A budget per block, the supply split by block and by slice group, gated data
+       latches, an earlier word-line kill and NOR sensing with no mid-rail
+       current.
+     - ``energy@tt``: 4.06 pJ on the schematic after the split and the cuts
+       (``doc/benches.md``), 6.80 pJ on the extracted slice (run ``final1``).
+       Not met after three attempts, listed in ``signoff/pending`` with its best
+       figure.
+   * - R16
+     - The margin leg sat on the dl side only, so it helped reads of 0, and a slice
+       weak only for zeros passed the search at a code where it then misread.
+     - medium
+     - Two equal legs, one beside each latch NMOS, switched by ``margin`` with ``din``
+       and with its complement. The controller and the testmode bench put the
+       expected word on ``d``.
+     - ``testmode@tt`` on a copy with ``tests/cases/s1_weak_zero_slice3.patch`` (120 fF
+       on ``bl0_3`` and 360 kOhm from ``blb0_3`` to vss). Before the fix (commit
+       494a5b1): code 3, fail_code 1, ``errors_at_code`` 2, ``stripe_errors`` 2.
+       After the fix (the margin legs with the first cut's delay line, schematic slice): code 7, fail_code
+       5, ``errors_at_code`` 0. Passed. The patch is far stronger than the 40 mV
+       of the finding, because two guard steps are worth more than the built-in
+       offset on this delay line, so no 40 mV skew can make the old design
+       misread. The offset each way is +57.2 and -57.2 mV at tt, +32.6 and -33.6
+       mV at ss, and +83.0 and -83.0 mV at ff (``benches/margin.sp``, no
+       mismatch, schematic slice).
+   * - R17
+     - The printed figures followed the maximum step, and CI took 72 minutes.
+     - high
+     - Each bench's step control is chosen by a convergence run against a 10 ps maximum
+       step.
+     - The pairs, their points and the CPU times are in ``doc/benches.md``. Every
+       timing figure is within 0.05 % and every voltage within 1.6 mV of its 10
+       ps run, and ``func`` reads the same bits. CPU_CI
+   * - R18
+     - The review table carried a pasted copy of R1's text, with stray digits, in the
+       covering cells of R10, R11 and R12.
+     - low
+     - Each row names its own covering run.
+     - Reading this table. Passed.
+   * - R19
+     - About 1.3 pJ of the slices' 2.12 pJ was not capacitance, so a shorter swing
+       alone would leave the total near 3.5 pJ.
+     - high
+     - The slices' share was split by sub-block before the budget was spent, and the
+       control's drivers were sized to their loads.
+     - ``benches/energy_split.py`` and ``benches/energy_periphery.py`` on ``energy@tt``
+       (schematic slice), in ``doc/benches.md``. The split showed that the bit
+       and data lines take 1.13 pJ, twice their estimate, because both columns'
+       falling lines empty before the word line ends. Energy is not met.
+   * - R20
+     - A step of exactly 0.1 of code 4's time gives a slowest ratio of 1.30 at tt and
+       about 1.28 at ff.
+     - high
+     - The step is at least 0.12 of code 4's time at the fastest corner, with a
+       separate, less starved stage in the 4-step segment.
+     - ``trim`` at every corner (run ``final1``): slowest ratio 1.350 at ff and at
+       least 1.337 everywhere. Passed.
+   * - R21
+     - Code 4 placed from the bare bit line's 3 V/ns would miss 120 mV at the weakest
+       corner, since the sensed lines carry the mux, the data line and the
+       amplifier.
+     - medium
+     - Placement by measurement on the data lines, and the word line falling within 0.3
+       ns of ``sae``.
+     - ``trim`` and ``diff`` at every corner, ``access@ss`` (run ``final1``), as in R13
+       and R14. Passed, except the 85 C word-line fall, 3 ps past 0.3 ns.
+   * - R22
+     - Twelve CPU minutes of ``func`` is 56 points a cycle, which the step rule alone
+       cannot reach, and eight macro runs fill most of the machine's memory.
+     - medium
+     - The step rule, ``trtol=2`` for the bit-judging benches, a ``testmode`` run that
+       stops when its report is out, and signoff's ``-j`` capped at 8 by the
+       Makefile.
+     - CPU times and point counts in ``doc/benches.md``. CPU_CI
+   * - R23
+     - With extracted slices joined, each flank line's drawn wire adds its ground
+       capacitance to the neighbour's line, and coupling is counted from both
+       sides.
+     - low
+     - Kept, since it makes every macro figure pessimistic.
+     - ``cap@tt`` prints the flank lines' coupling to ``bl0`` (0.88 fF to
+       ``flank_l``), which the neighbour's line carries once more in the macro.
 
 Departures from the plan
 ------------------------
@@ -144,3 +266,56 @@ reached the predecoder at ff while a write's word line was still on.
 both phases of the clock to 3.5 ns. The other benches keep 10 ns. At ss the
 read path needs about 2.7 ns at code 7 and the precharge phase about 2 ns, so
 the shorter period is the harder test of the two.
+
+The control block has a ``margin`` port in addition to the plan's ports. The data
+latches open only for writes and for reads with ``margin`` high, which saves their
+switching in ordinary reads.
+
+Between reads ``q`` is held by a weak keeper instead of a set-reset latch. The
+NOR sensing gates drive the ``q`` pull-down and, through one inverter, the
+pull-up while ``iso_b`` is low, and the keeper holds the level after them.
+
+The periphery of the drawn slice is wired by the script onto one metal 2 track per
+net in the channel beside each row, joined across channels on metal 3 and metal 4.
+It is 63 um tall under a 22 um array, and its nodes carry the extracted wiring
+listed below, which costs access time and read energy.
+
+Capacitances after extraction
+-----------------------------
+
+``cap@tt`` steps ``bl0`` of the extracted slice by 0.2 V through a source, with every
+other line held, and takes each capacitance from the charge that each source
+delivers. The word lines are off, precharge and the selects are off and ``wen`` is
+low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plan
+     - Schematic with ``cw_*``
+     - Extracted
+   * - ``c_bl_ff``, to ground
+     - 9 to 10
+     - 9.97
+     - 13.01
+   * - ``c_blbl_ff``, to the larger neighbour
+     - at most 2
+     - 1.80
+     - 0.88
+   * - ``c_total_ff``
+     - 
+     - 13.57
+     - 14.16
+
+The schematic figures come from the same bench on the slice before it was drawn.
+The drawn bit line is shorter than the estimate's 50 um, since 16 cells of 1.39 um
+make a 22 um array, but it continues down the periphery to the column mux on its own
+spine, and that run, with the devices' junctions, raises C to
+ground from 10.0 to 13.0 fF. Coupling fell from 1.8 to 0.88 fF (to ``flank_l``) and
+0.20 fF (to ``blb0``), because the drawn lines sit further apart than the estimate's
+1.0 um spacing and the periphery runs of neighbouring lines are kept apart. Cblbl
+stays well inside the 2 fF budget, so coupling costs less than the plan's 66 mV at
+1.8 V, and the larger C is paid in signal speed, which the trim placement absorbs.
+At ss and ff the bench gives 13.34 and 12.82 fF to ground with the same 0.88 fF of
+coupling (``make crossings``).

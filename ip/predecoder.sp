@@ -79,10 +79,10 @@ cw_wl_en wl_en vss 7.5f $ 50 um along the row drivers
 xp_wl0_b_en wl0_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the row quickly after sae
 xp_wl0_b_lower wl0_b lower0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_wl0_b_upper wl0_b upper0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_wl0_b_en wl0_b wl_en wl0_b_top vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ minimum, paces the rise, wl_en nearest the output
+xn_wl0_b_en wl0_b wl_en wl0_b_top vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ paces the rise, wl_en nearest the output
 xn_wl0_b_lower wl0_b_top lower0 wl0_b_bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
 xn_wl0_b_upper wl0_b_bottom upper0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xp_wl0 wl0 wl0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 access gates and wire, t50 near 0.5 ns at tt
+xp_wl0 wl0 wl0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 access gates and 8 slices of drawn strap at 3.5 fF
 xn_wl0 wl0 wl0_b vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ row off within 0.3 ns of sae at ss
 
 * Drive word line 1

@@ -377,3 +377,23 @@ def test_testmode_garbled_file_fails(tmp_path, text):
     (tmp_path / "testmode.dat").write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.measure("testmode", tmp_path)
+
+
+# wiring scale of the crossings
+
+import scale_wiring  # noqa: E402
+
+
+def test_scale_wiring_multiplies_only_wiring_capacitors():
+    text = "Cw0 bl0 bl1 1e-15\nCw12 dl 0 2.5e-16\nC1 a b 1e-15\nxm1 a b c d nfet\n"
+    scaled, count = scale_wiring.scale_text(text, 1.2)
+    lines = scaled.splitlines()
+    assert count == 2
+    assert lines[0] == "Cw0 bl0 bl1 1.2e-15"
+    assert lines[1] == "Cw12 dl 0 3e-16"
+    assert lines[2:] == ["C1 a b 1e-15", "xm1 a b c d nfet"]
+
+
+def test_scale_wiring_fails_without_wiring():
+    with pytest.raises(scale_wiring.ScaleError):
+        scale_wiring.scale_text("C1 a b 1e-15\n", 1.2)

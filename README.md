@@ -60,16 +60,19 @@ built, are listed in `signoff/pending`, which CI prints.
 | ce | in | Chip enable, taken at the rising edge |
 | we | in | Write when high, read when low, taken at the rising edge |
 | a[4:0] | in | Word address. a[4:1] selects the row and a[0] the column of each pair |
-| d[7:0] | in | Write data |
+| d[7:0] | in | Write data. In a read with `margin` high, the bit that each amplifier is stressed against |
 | trim[2:0] | in | Sense-enable code, 0 fastest, 7 slowest, 4 default |
-| margin | in | Sense-margin test. When high, each amplifier reads against a built-in offset of about 60 mV that opposes reads of 1 |
+| margin | in | Sense-margin test. When high in a read, each amplifier reads against a built-in offset that opposes the bit on its `d` pin, about 70 mV at tt (47 to 52 mV at ss, 95 to 101 mV at ff) |
 | q[7:0] | out | Read data, changed only by a read's sense enable and held until the next read |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 Address, data, `ce` and `we` are taken by latches that are transparent while `clk` is
 low and close at the rising edge. Keep them stable from the falling edge to the rising
 edge; they may change at the falling edge. `q` is valid the access time after the
-rising edge of a read and holds through writes and idle cycles. The test-mode
+rising edge of a read and holds through writes and idle cycles. Between reads a weak
+keeper holds `q`, so load it with gate inputs only (the benches use 20 fF and a kit
+flop's D input), never with a resistive or leaky load. The data latches open only for
+writes and for reads with `margin` high. The test-mode
 controller in `rtl/sram32x8_tmctl.sv` sits between the microcontroller and these pins;
 in normal mode it passes them through and holds `margin` low.
 
@@ -86,6 +89,9 @@ machine image, and Python 3 with the packages in `requirements.txt`.
 | `make test` | Runs the measurement tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim BENCH=access CORNER=ss` | Runs one bench at one corner |
 | `make stim` | Writes the bench stimulus in `benches/stim/` from `benches/stimulus.py` |
+| `make gds` | Draws the slice into `build/gds/slice.gds` from `layout/slice.py` |
+| `make crossings` | Runs access and diff, and the slice's margin and capacitance benches, at the crossings of the ranges (outside CI) |
+| `make mismatch` | Runs diff with 10 fixed-seed mismatch samples at sf (outside CI) |
 
 `.ci/run` installs what the checks use and runs `make test`.
 
@@ -94,8 +100,9 @@ machine image, and Python 3 with the packages in `requirements.txt`.
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and the macro `sram32x8.sp` |
+| `layout/` | `slice.py`, which draws the slice with klayout.db, and `render.py`, which makes `doc/slice_layout.png` |
 | `benches/` | ngspice decks, their stimulus and `measure.py`, which reads the waveforms each deck writes |
 | `rtl/` | The test-mode controller |
 | `signoff/` | The locked limits, the configuration and the list of open items |
 | `tests/` | Known-answer tests of the measurements and the planted faults |
-| `doc/` | The design review, bench CPU times and failure notes |
+| `doc/` | The design review, bench settings and CPU times, crossings, failure notes and the layout plot |

@@ -128,3 +128,20 @@ than the other. The tail track now runs between the two latch nodes.
 
 **The capacitance bench caught cells still settling.** The quiet window saw cells settle
 from the operating point, worst at ss. The step now comes at 30 ns.
+
+**The drawn word line was seven times its estimate.** The poly word line and its metal 2
+strap carry 3.5 fF a slice against the 0.5 fF of the schematic's `cw_wl*`. On the first
+extraction t50 moved from 0.74 to 0.97 ns at ss and code 4 found 8 mV on the data lines.
+The row driver's PMOS went from 0.84 to 2 um, its NMOS from 1.26 to 1.8 um and the
+NAND3's stack to 0.84 um, which put code 4 back at 216 to 256 mV at every corner.
+
+**The drawn amplifier's wiring doubled the read energy's excess.** Its nodes carry 5 to
+13 fF each (the latch nodes 12 to 13 fF), because every net runs down a metal 2 track and
+up a metal 3 or metal 4 spine across the periphery. Read energy rose from 4.06 pJ on the
+schematic to 6.6 pJ on the extraction, and drawing series devices on shared diffusions
+took it only to 6.24 pJ. A periphery drawn with short direct wires is the open fix.
+
+**Coupling to one latch node set a 13 to 29 mV systematic offset.** The tail and wen
+spines coupled more into one latch node than into the other, about 16 mV per fF of
+difference. Keeping other spines three pitches from the latch spines brought the
+offset with no mismatch to -2.2 mV at tt, but the two nodes still differ by 0.9 fF.
