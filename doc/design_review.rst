@@ -30,7 +30,7 @@ of the same netlists, named in ``doc/benches.md``.
      - Three PMOS on ``dl`` and ``dlb`` in the amplifier, driven by ``pre_b``; they
        restore the latch nodes through the open isolation devices.
      - ``func`` at every corner: its second pass reads each word right after a write of
-       the inverse in every slice. FUNC_CI
+       the inverse in every slice. Passed: ``func`` reads 0 errors, with no ``q`` change in a write, at tt, ss, ff, sf and fs.
    * - R2
      - A NAND2 per row left rows ``r``, ``r+4``, ``r+8`` and ``r+12`` rising
        together, which a checkerboard cannot see.
@@ -38,7 +38,7 @@ of the same netlists, named in ``doc/benches.md``.
      - A NAND3 per row on one line of each 2-to-4 group and ``wl_en``
        (``ip/predecoder.sp``).
      - ``func`` order (checkerboard ascending, then ascending read and write of the
-       inverse, then read all). FUNC_CI
+       inverse, then read all). Passed: ``func`` reads 0 errors, with no ``q`` change in a write, at tt, ss, ff, sf and fs.
    * - R3
      - Nothing ended the word line in a read, so every discharging line emptied
        and read energy rose to about 1.1 pJ for the bit lines alone.
@@ -62,7 +62,7 @@ of the same netlists, named in ``doc/benches.md``.
      - Isolation is held off while ``sae`` or ``wen`` is high, and the output
        latch's set and reset are gated by ``sae``.
      - ``func`` counts any change of ``q`` during a write after the first read as an
-       error, at every corner. FUNC_CI
+       error, at every corner. Passed: ``func`` reads 0 errors, with no ``q`` change in a write, at tt, ss, ff, sf and fs.
    * - R6
      - A weak leg plus binary legs cannot reach 7/3 between codes, so code 0
        lands after the word line's half swing or code 7 after ``clk`` falls.
@@ -72,7 +72,7 @@ of the same netlists, named in ``doc/benches.md``.
        ``start`` is a NOR on the first clock stage, so code 0 comes before t50.
      - ``trim`` at every corner (run ``final1``): monotonic, slowest ratio at least
        1.337 (sf), code 0 at least 57 ps before t50 (fs). ``testmode`` at every
-       corner. TM_CI
+       corner. Passed: ``testmode`` reports code 4 and fails at code 2 at every corner, with ``errors_at_code`` 0 and the failing code failing again.
    * - R7
      - With no mismatch, code 0 at ff and fs still reads correctly, so the search
        finds no failing code.
@@ -83,7 +83,7 @@ of the same netlists, named in ``doc/benches.md``.
      - ``testmode`` at every corner with the failing code read twice. ``trim`` puts
        code 0 at 1.2 mV at most at every corner (run ``final1``), against a built-in
        offset of 47 mV (ss, against a 0) to 101 mV (ff, against a 0) on the extracted
-       slice (``benches/margin.sp`` in ``make crossings``). TM_CI
+       slice (``benches/margin.sp`` in ``make crossings``). Passed: ``testmode`` reports code 4 and fails at code 2 at every corner, with ``errors_at_code`` 0 and the failing code failing again.
    * - R8
      - If code 6 fails, the saturated guard step reports 7 and looks like a part
        that failed at 5.
@@ -115,7 +115,7 @@ of the same netlists, named in ``doc/benches.md``.
      - Each deck sets its own step control, chosen by the convergence rule of R17, and
        the KLU solver. ``func`` and ``testmode`` run at a 7 ns period, and
        ``testmode`` stops once its report is out.
-     - CPU times of ``func`` and ``testmode`` at ss, in ``doc/benches.md``. CPU_CI
+     - CPU times of ``func`` and ``testmode`` at ss, in ``doc/benches.md``. Not met: ``.ci/run`` took 45 minutes of wall time (2,701 s) and 285 CPU minutes on 8 cores against 35 minutes and 240 CPU minutes, with ``func`` at 21 to 24 and ``testmode`` at 15 to 17 CPU minutes a corner under CI's load. Listed in ``signoff/pending`` as ``ci-time``.
    * - R12
      - Seven sized stages put access at 2.6 to 3.1 ns at ss.
      - low
@@ -138,7 +138,7 @@ of the same netlists, named in ``doc/benches.md``.
        high, all three flags are low and ``code`` equals ``fail_code + 2``. The
        stripe's own read errors are printed apart as ``stripe_errors``.
      - ``tests/test_measure.py`` decodes both cases; ``testmode`` at every corner.
-       TM_CI
+       Passed: ``testmode`` reports code 4 and fails at code 2 at every corner, with ``errors_at_code`` 0 and the failing code failing again.
    * - R13
      - The trim was placed from the word line alone, so code 4 came 0.60 ns after t50
        at ss, the falling bit lines were empty and the data lines held 800 to
@@ -198,7 +198,7 @@ of the same netlists, named in ``doc/benches.md``.
        step.
      - The pairs, their points and the CPU times are in ``doc/benches.md``. Every
        timing figure is within 0.05 % and every voltage within 1.6 mV of its 10
-       ps run, and ``func`` reads the same bits. CPU_CI
+       ps run, and ``func`` reads the same bits. Not met: ``.ci/run`` took 45 minutes of wall time (2,701 s) and 285 CPU minutes on 8 cores against 35 minutes and 240 CPU minutes, with ``func`` at 21 to 24 and ``testmode`` at 15 to 17 CPU minutes a corner under CI's load. Listed in ``signoff/pending`` as ``ci-time``.
    * - R18
      - The review table carried a pasted copy of R1's text, with stray digits, in the
        covering cells of R10, R11 and R12.
@@ -239,7 +239,7 @@ of the same netlists, named in ``doc/benches.md``.
      - The step rule, ``trtol=2`` for the bit-judging benches, a ``testmode`` run that
        stops when its report is out, and signoff's ``-j`` capped at 8 by the
        Makefile.
-     - CPU times and point counts in ``doc/benches.md``. CPU_CI
+     - CPU times and point counts in ``doc/benches.md``. Not met: ``.ci/run`` took 45 minutes of wall time (2,701 s) and 285 CPU minutes on 8 cores against 35 minutes and 240 CPU minutes, with ``func`` at 21 to 24 and ``testmode`` at 15 to 17 CPU minutes a corner under CI's load. Listed in ``signoff/pending`` as ``ci-time``.
    * - R23
      - With extracted slices joined, each flank line's drawn wire adds its ground
        capacitance to the neighbour's line, and coupling is counted from both

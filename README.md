@@ -19,38 +19,53 @@ bit-line coupling through a 3-bit trim.
    +---v-----------+  +---v-------------------------------------v-------------------------+
    | NAND predec.  |  | slice 0 .. slice 7 (one per bit)                                  |
    | + WL drivers  |==| 2 columns x 16 cells, precharge/equalize, TG mux, NMOS write      |
-   | wl[15:0]      |  | driver, latch-type sense amplifier, output latch                  |
+   | wl[15:0]      |  | driver, latch-type sense amplifier, q driver and keeper           |
    +---------------+  +-----------------------------------------+-------------------------+
                                                                  q[7:0]
 ```
 
 ## Results
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| Write and read, checkerboard and inverse, 32 words | 0 bit errors | 0 at every corner | - | met |
-| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.98 ns | ss, -40 C | met, stretch met |
-| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 800 mV | fs | met, stretch met |
-| Sense-amplifier offset sigma, 50 fixed-seed samples | at most 12 mV | 7.1 mV | tt | met |
-| Trim monotonic | every code later than the one below | yes at every corner | - | met |
-| Slowest code against the default code | at least 1.3 | 1.33 | sf | met |
-| Word line at half swing less sense enable at code 0 | at least 0 ps | 37 ps | ff | met |
-| Energy per 8-bit read | at most 3.0 pJ | 4.22 pJ | tt | not met |
-| Test mode: errors at the reported code | 0 bits | 0 at every corner | - | met |
-| Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | met |
-| Model against transistors, March C- on the model | within 10 %, 0 bits | - | - | not built |
-| Test-mode logic bench, reset test, routed flow | 0 failures, 0 unknowns, slack at least 0 | - | - | not built |
+Every figure below is from the macro with the drawn slice extracted from
+`layout/slice.py` and the control, predecoder and delay line as schematics with
+estimated `cw_*` wire loads. The rows are run by `signoff run signoff/sram32x8.toml`
+and `signoff run signoff/slice.toml` in CI at the corners tt (1.80 V, 27 C), ss
+(1.62 V, -40 C, and 85 C for access), ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs
+(1.98 V, -40 C). The margin is the distance from the worst figure to its limit.
 
-All results are from the schematic netlists in `ip/`, run by `signoff run
-signoff/sram32x8.toml` in CI at the corners tt (1.80 V, 27 C), ss (1.62 V, -40 C, and
-85 C for access), ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs (1.98 V, -40 C). The
-write-and-read and test-mode benches run at a 7 ns clock period, the others at 10 ns.
-The test mode reports code 3 and fails at code 1 at every corner.
+| Row | Limit | Worst | Worst at | Margin | Status |
+|---|---|---|---|---|---|
+| Write and read, checkerboard and inverse, 32 words | 0 bit errors | 0 at every corner | - | - | met |
+| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.881 ns | ss, -40 C | 2.12 ns (0.62 ns to the stretch goal) | met, stretch met |
+| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 204.0 mV | sf | 84 mV (24 mV over the stretch goal) | met, stretch met |
+| Sense-amplifier offset sigma, 50 fixed-seed samples, extracted slice | at most 12 mV | 8.65 mV | tt | 3.35 mV | met |
+| Trim monotonic | every code later than the one below | yes at every corner | - | - | met |
+| Slowest code against the default code | at least 1.3 | 1.337 | sf | 0.037 | met |
+| Word line at half swing less sense enable at code 0 | at least 0 ps | 56.6 ps | fs | 56.6 ps | met |
+| Energy per 8-bit read | at most 3.0 pJ | 6.80 pJ | tt | 3.80 pJ over | not met, listed |
+| Test mode: errors at the reported code | 0 bits | 0 at every corner | - | - | met |
+| Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | - | met |
+| Model against transistors, March C- on the model | within 10 %, 0 bits | - | - | - | not built |
+| Test-mode logic bench, reset test, routed flow | 0 failures, 0 unknowns, slack at least 0 | - | - | - | not built |
 
-The schematic carries junction areas on every device and estimated `cw_*` wire
-loads. No figure is from an extracted layout or from the model, since neither exists
-yet. Rows that are not met, and parts that are not
-built, are listed in `signoff/pending`, which CI prints.
+The trim places code 4 where the stripe read leaves 216 mV (sf) to 256 mV (ff) on the
+data lines, with code 0 at 1.2 mV at most. Access at ss is 1.881 ns at -40 C and
+1.761 ns at 85 C, and the word line falls 0.30 ns after `sae` there. The test mode
+reports code 4, the default, and fails at code 2 at every corner, and the reported
+code reads the stripe with no error. Per-corner figures are in `doc/design_review.rst`, the crossings in
+`doc/crossings.md`, and the bench settings and CPU times in `doc/benches.md`.
+
+A fixed-seed mismatch run of the stripe read at sf, 10 samples outside CI (`make
+mismatch`), gave a worst usable differential of 137.7 mV against the 120 mV limit, with
+a sigma of 16.3 mV over the samples. The extracted bit line holds 13.0 fF to ground and
+0.88 fF to its larger neighbour at tt (`signoff sim signoff/slice.toml cap`).
+
+Read energy is 6.80 pJ at tt against 3.0 pJ. The bit and data lines take about
+1.1 pJ, and the drawn amplifier's wiring, 5 to 13 fF on each node, adds about 2.7 pJ to
+the 4.06 pJ of the schematic. The row stays in `signoff/pending` with its three
+attempts. Rows that are not met, and parts that are not built, are listed in
+`signoff/pending`, which CI prints. No figure is from the model, which is not built
+yet.
 
 ## Using the macro
 
@@ -80,8 +95,10 @@ in normal mode it passes them through and holds `margin` low.
 
 The project needs `signoff`, the sign-off command installed on the design machines.
 It is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
-It also needs ngspice, Verilator and the sky130 kit under `$PDK_ROOT`, all part of the
-machine image, and Python 3 with the packages in `requirements.txt`.
+It also needs ngspice, Verilator, Magic, Netgen, KLayout with its Python module and the
+sky130 kit under `$PDK_ROOT`, all part of the machine image, and Python 3 with the
+packages in `requirements.txt`. A whole run takes about 2.2 GB of memory for each
+macro simulation, so `make test` caps signoff's parallel runs at 8 (`JOBS`).
 
 | Command | What it does |
 |---|---|

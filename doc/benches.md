@@ -18,10 +18,12 @@ control, predecoder and delay line as schematics with their `cw_*` wire estimate
 | func | 7 ns | 32 checkerboard writes, 32 reads each followed by a write of the inverse, 32 reads | `errors` (read bits wrong, plus `q` changes in writes after the first read) |
 | access | 10 ns | Row 15 written 0x00 and 0xFF, then three reads | `t_access_ns` (worst of 16 `q` edges), `wl_fall_after_sae_ns`, `v_bl_min` |
 | diff | 10 ns | Column stripe in rows 12 to 15, one read of each row | `dv_mv`, the smallest signed `V(dl)-V(dlb)` at `sae` over 8 slices and both polarities |
-| offset | - | One slice, the bit-line differential bisected in 10 steps | `offset_mv`, one mismatch sample a run |
+| offset | - | The extracted slice, the bit-line differential bisected in 10 steps (in `signoff/slice.toml`) | `offset_mv`, one mismatch sample a run |
+| cap | - | The extracted slice, `bl0` stepped by 0.2 V with every other line held (in `signoff/slice.toml`, run by `signoff sim`) | `c_bl_ff`, `c_blbl_ff`, `c_total_ff` |
+| margin | - | The extracted slice, the bisection with `margin` low and high against each bit (in `benches/crossings_slice.toml`) | `offset_low_mv`, `offset_one_mv`, `offset_zero_mv` |
 | trim | 10 ns | Row 15, one read per code from 7 down to 0 | `monotonic`, `slow_ratio`, `fast_margin_ps`, `t_sae<k>_ns`, `dv_code<k>_mv` |
 | energy | 10 ns | Two writes, a warm-up read, then four reads of 0x55 and 0xAA | `e_read_pj`, the mean over the four reads |
-| testmode | 7 ns | The controller's search through d_cosim, then the stripe at `code` with `margin` low and at `fail_code` with `margin` high | `code`, `fail_code`, the flags, `errors_at_code`, `fail_repeats`, `stripe_errors` |
+| testmode | 7 ns | The controller's search through d_cosim with the expected word on `d`, then the stripe at `code` with `margin` low and at `fail_code` with `margin` high; the run stops once the harness has shown its last result page | `code`, `fail_code`, the flags, `errors_at_code`, `fail_repeats`, `stripe_errors` |
 
 `errors_at_code` is 255 unless the search ended with `done` high, all three flags low
 and `code` equal to `fail_code + 2`, so a search that found no failing code, or lost
@@ -68,11 +70,42 @@ high), because the starved stages' slow ramps escape a loose error control whate
 the maximum step. func at `trtol=1` wrote 18,961 points against 14,382 at `trtol=2`
 for the same bits, and `method=gear` wrote 26,467.
 
-TESTMODE_CONVERGENCE
+testmode was checked on a later netlist, the macro with the first drawn slice and the
+final delay line (before the periphery's shared diffusions). At tt a run at a 10 ps
+maximum step with `trtol=1` wrote 64,381 points, and one at 200 ps with `trtol=1`
+13,209, and both reported code 3, fail_code 1, no flag, `errors_at_code` 0 and
+`fail_repeats` 1. The `trtol=2` setting was then adopted for testmode as for func, and
+its CI runs on the final netlist read code 4 and fail_code 2 with no error at every
+corner. A `trtol=2` run of that earlier netlist was not made.
 
 ## CPU time
 
-CPU_TABLE
+Times are the analysis times that ngspice prints at the end of each run (`rusage`),
+from the CI run of `.ci/run` on a clean clone with eight runs sharing the eight cores,
+so they include the slowdown of a loaded machine. The slice's own runs print no
+`rusage` and are given from signoff's check times.
+
+| Bench | Corners | CPU time a run (min) | Points a run |
+|---|---|---|---|
+| func | tt, ss, ff, sf, fs | 20.6 to 24.0 | 17,338 to 19,041 |
+| testmode | tt, ss, ff, sf, fs | 15.1 to 17.2 | 14,937 to 16,390 |
+| diff | tt, ss, ff, sf, fs | 4.8 to 5.7 | 4,346 to 4,814 |
+| trim | tt, ss, ff, sf, fs | 3.8 to 4.5 | 3,981 to 4,489 |
+| access | ss, -40 and 85 C | 2.6 to 2.7 | 1,956 to 2,190 |
+| energy | tt | 1.8 | 1,730 |
+| trim, planted fault | tt, ss, ff, sf, fs | 3.6 to 4.3 | 3,966 to 4,495 |
+| offset, extracted slice | tt, 50 samples | about 15 in all (115 s of wall time on eight cores) | |
+
+The macro's runs add up to 270 CPU minutes, and `.ci/run` as a whole took 285 CPU
+minutes (user and system time of its children) and 2,701 s (45 minutes) of wall time
+on eight cores. Both are over the aims of 240 CPU minutes and 35 minutes, which is
+listed in `signoff/pending` as `ci-time`. On a machine with two cores the same run
+would take about 140 minutes, past CI's 120-minute limit. func and testmode hold 61 %
+of the CPU time, and signoff starts the testmode runs only as the func runs end, so
+the wall time is about the sum of the two.
+
+Every macro run holds about 2.2 GB of memory, so `make test` passes `-j` with the
+machine's core count capped at 8 (about 18 GB), and nothing else should run beside CI.
 
 ## Read energy by block
 
@@ -91,7 +124,10 @@ the delay line stall the operating point for minutes, so the script leaves those
 groups out.
 
 The table gives picojoules per 8-bit read at tt, summed over the 8 slices where a row
-is per slice.
+is per slice. Both columns were split on the schematic slice, before it was drawn.
+With the extracted slice and the row drivers sized for the drawn word line, the
+energy bench gives 6.80 pJ (CI run), and the script cannot split the flat extracted
+slice by sub-block.
 
 | Block or group | Budget | First cut | Now |
 |---|---|---|---|
