@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import energy_split  # noqa: E402
 import measure  # noqa: E402
+import spice_run  # noqa: E402
 import stimulus  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -108,14 +108,7 @@ def main(argv=None):
         handle.write("\n".join(lines) + "\n")
 
     # Run it on one thread
-    with open(os.path.join(args.run, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                     "set ngbehavior=hsa\n")
-    print(f"running periphery.sp in {args.run}", flush=True)
-    with open(os.path.join(args.run, "periphery.log"), "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "periphery.sp"], cwd=args.run,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode:
+    if spice_run.run(args.run, "periphery.sp", os.path.join(args.run, "periphery.log")):
         print(f"ngspice failed, see {args.run}/periphery.log", file=sys.stderr)
         return 1
 

@@ -4,13 +4,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
 import stimulus  # noqa: E402
 
 # Supply groups of each subcircuit, by instance name. Instances that match no
@@ -137,15 +137,8 @@ def main(argv=None):
         handle.write("\n".join(deck) + "\n")
 
     # Run the split deck on one thread, as signoff runs its decks
-    with open(os.path.join(args.run, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                     "set ngbehavior=hsa\n")
-    print(f"running {name} in {args.run}", flush=True)
     log = os.path.join(args.run, name.replace(".sp", ".log"))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name], cwd=args.run, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode:
+    if spice_run.run(args.run, name, log):
         print(f"ngspice failed, see {log}", file=sys.stderr)
         return 1
 

@@ -8,12 +8,7 @@ import shutil
 import subprocess
 import sys
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+import spice_run
 
 # Extracted wiring capacitors are named Cw<n> by the extraction
 WIRE = re.compile(r"^(Cw\d+\s+\S+\s+\S+\s+)([0-9.eE+-]+)(\s*.*)$")
@@ -57,16 +52,11 @@ def main(argv=None):
         shutil.copy(os.path.join(args.run, "run.sp"), args.out)
         with open(os.path.join(args.out, "cells.spice"), "w") as handle:
             handle.write(cells)
-        with open(os.path.join(args.out, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
     except (OSError, ScaleError) as error:
         print(f"scale_wiring: {error}", file=sys.stderr)
         return 1
     print(f"scale_wiring: {count} wiring capacitors times {args.factor:g}, running {args.bench}")
-    with open(os.path.join(args.out, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=args.out, stdout=log,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
+    if spice_run.run(args.out, "run.sp", os.path.join(args.out, "run.log")):
         print(f"scale_wiring: ngspice failed, see {args.out}/run.log", file=sys.stderr)
         return 1
     here = os.path.dirname(os.path.abspath(__file__))

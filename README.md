@@ -31,7 +31,13 @@ Every figure below is from the macro with the drawn slice extracted from
 estimated `cw_*` wire loads. The rows are run by `signoff run signoff/sram32x8.toml`
 and `signoff run signoff/slice.toml` in CI at the corners tt (1.80 V, 27 C), ss
 (1.62 V, -40 C, and 85 C for access), ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs
-(1.98 V, -40 C). The margin is the distance from the worst figure to its limit.
+(1.98 V, -40 C), here the `.ci/run` of commit c41baa1 on a clean clone, which ended
+SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro. The margin is the
+distance from the worst figure to its limit.
+
+The drawn slice has zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, and its LVS matches (`doc/slice_layout.png`). Both planted faults are caught: trim bits 1 and 2 swapped
+(fails `trim_monotonic`) and a missing contact on one latch device (fails `lvs`).
 
 | Row | Limit | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|
