@@ -184,8 +184,13 @@ of the same netlists, named in ``doc/benches.md``.
      - ``testmode@tt`` on a copy with ``tests/cases/s1_weak_zero_slice3.patch`` (120 fF
        on ``bl0_3`` and 360 kOhm from ``blb0_3`` to vss). Before the fix (commit
        494a5b1): code 3, fail_code 1, ``errors_at_code`` 2, ``stripe_errors`` 2.
-       After the fix (the margin legs with the first cut's delay line, schematic slice): code 7, fail_code
-       5, ``errors_at_code`` 0. Passed. The patch is far stronger than the 40 mV
+       After the fix (the margin legs with the first cut's delay line, schematic
+       slice): code 7, fail_code 5, ``errors_at_code`` 0. Passed. On the final
+       netlist with the extracted slice (``signoff sim ... testmode --corner
+       tt`` on a patched copy of commit 1b5ea64) the weak slice fails up to code
+       6, so the search reports code 7 with ``guard_lost`` raised, and code 7
+       reads the stripe with no error (``stripe_errors`` 0); ``errors_at_code``
+       prints 255 by the bench's rule for a lost guard step. The patch is far stronger than the 40 mV
        of the finding, because two guard steps are worth more than the built-in
        offset on this delay line, so no 40 mV skew can make the old design
        misread. The offset each way is +57.2 and -57.2 mV at tt, +32.6 and -33.6
