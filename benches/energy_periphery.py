@@ -5,13 +5,10 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import energy_split  # noqa: E402
 import measure  # noqa: E402
 import spice_run  # noqa: E402
-import stimulus  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
@@ -114,19 +111,8 @@ def main(argv=None):
 
     # Integrate each source over the reads after the first
     data = measure.load(os.path.join(args.run, "periphery.dat"))
-    cycles = stimulus.SEQUENCES["energy"]()
-    t = data["time"]
-    vdd = measure.supply(data)
-    reads = measure.read_cycles(cycles)[1:]
     for probe in probes:
-        total = 0.0
-        for k, _ in reads:
-            rise, end = measure.period_window(cycles, k)
-            grid = np.linspace(rise, end, 4001)
-            # The pin's source delivers negative current, a group source positive
-            sign = -1.0 if probe == "vdd" else 1.0
-            total += sign * float(np.trapezoid(np.interp(grid, t, vdd * data[f"i({probe})"]), grid))
-        print(f"{probe:28s} {total / len(reads) * 1e12:7.3f} pJ")
+        print(f"{probe:28s} {energy_split.read_energy_pj(data, probe):7.3f} pJ")
     return 0
 
 

@@ -103,6 +103,23 @@ def probes(names):
     return found
 
 
+def read_energy_pj(data, branch):
+    """Mean energy through one source over the energy bench's reads after the first."""
+    cycles = stimulus.SEQUENCES["energy"]()
+    t = data["time"]
+    power = measure.supply(data) * data[f"i({branch})"]
+    # The pin's source delivers negative current, a group source positive
+    if branch == "vdd":
+        power = -power
+    reads = measure.read_cycles(cycles)[1:]
+    total = 0.0
+    for k, _ in reads:
+        rise, end = measure.period_window(cycles, k)
+        grid = np.linspace(rise, end, 4001)
+        total += float(np.trapezoid(np.interp(grid, t, power), grid))
+    return total / len(reads) * 1e12
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of an energy run at tt, holding run.sp and cells.spice")
@@ -144,22 +161,10 @@ def main(argv=None):
 
     # Integrate each group over the reads after the first
     data = measure.load(os.path.join(args.run, "split.dat"))
-    cycles = stimulus.SEQUENCES["energy"]()
-    t = data["time"]
-    vdd = measure.supply(data)
-    reads = measure.read_cycles(cycles)[1:]
     energy = {}
     for label, branch in found:
-        # The pin's source delivers negative current, a group source positive
-        current = -data[f"i({branch})"] if branch == "vdd" else data[f"i({branch})"]
-        total = 0.0
-        for k, _ in reads:
-            rise, end = measure.period_window(cycles, k)
-            grid = np.linspace(rise, end, 4001)
-            total += float(np.trapezoid(np.interp(grid, t, vdd * current), grid))
-        parts = label.split(".")
-        key = ".".join(parts[:2])
-        energy[key] = energy.get(key, 0.0) + total / len(reads) * 1e12
+        key = ".".join(label.split(".")[:2])
+        energy[key] = energy.get(key, 0.0) + read_energy_pj(data, branch)
     for key, value in energy.items():
         print(f"{key:28s} {value:7.3f} pJ")
     return 0

@@ -57,3 +57,17 @@ def test_probes_name_every_slice():
     labels = [label for label, _ in energy_split.probes(names)]
     assert labels[0] == "total"
     assert sum(label.startswith("senseamp.q_driver.") for label in labels) == 8
+
+
+def test_read_energy_of_a_known_current():
+    import numpy as np
+    import stimulus
+
+    cycles = stimulus.SEQUENCES["energy"]()
+    t = np.linspace(0, len(cycles) * cycles.period_ns * 1e-9, 20001)
+    # 1 mA drawn from the pin (negative branch current) and 0.5 mA through a group
+    data = {"time": t, "v(vdd)": np.full_like(t, 1.8),
+            "i(vdd)": np.full_like(t, -1e-3), "i(v_group)": np.full_like(t, 0.5e-3)}
+    period = cycles.period_ns * 1e-9
+    assert abs(energy_split.read_energy_pj(data, "vdd") - 1.8 * 1e-3 * period * 1e12) < 1e-3
+    assert abs(energy_split.read_energy_pj(data, "v_group") - 0.9e-3 * period * 1e12) < 1e-3
