@@ -23,7 +23,7 @@ module tmctl_search_case #(
   localparam int  START_CYCLE = 6;
   localparam int  CYCLE_LIMIT = 120;
 
-  // The lowest code that the search must read, and how many reads reach it
+  // Count the reads down to the lowest code that the search must reach
   localparam int LOWEST_CODE = FAILS_AT < 0 ? 0 : FAILS_AT;
   localparam int LEAST_READS = FAILS_AT < 0 ? 64 : 8 * (7 - FAILS_AT) + 1;
 
@@ -171,7 +171,7 @@ module tmctl_search_case #(
 
 endmodule
 
-// Pass-through of the microcontroller's pins with the test mode off
+// Pass the microcontroller's pins through with the test mode off
 module tmctl_normal_case #(
     parameter string NAME = "normal"
 ) (
@@ -320,7 +320,7 @@ module logic_tb;
   int   failures [0:CASES-1];
   logic finished [0:CASES-1];
 
-  // Clock and reset as in the transistor testmode bench
+  // Drive clock and reset as in the transistor testmode bench
   initial begin
     clk   = 1'b0;
     rst_n = 1'b0;
@@ -332,7 +332,7 @@ module logic_tb;
     rst_n = 1'b1;
   end
 
-  // Search cases: code 7, 6, 5, 3 and 0 fail, then none fails
+  // Run the searches where code 7, 6, 5, 3 or 0 fails, and where none fails
   tmctl_search_case #(.NAME("code7_fails"), .T50_NS(0.91), .FAILS_AT(7), .CODE(3'd7), .ALL_FAILED(1'b1))
       code7_fails (.clk, .rst_n, .checks(checks[0]), .failures(failures[0]), .finished(finished[0]));
   tmctl_search_case #(.NAME("code6_fails"), .T50_NS(0.85), .FAILS_AT(6), .CODE(3'd7), .GUARD_LOST(1'b1))
@@ -346,7 +346,7 @@ module logic_tb;
   tmctl_search_case #(.NAME("none_fails"), .T50_NS(0.43), .FAILS_AT(-1), .CODE(3'd0), .NONE_FAILED(1'b1))
       none_fails (.clk, .rst_n, .checks(checks[5]), .failures(failures[5]), .finished(finished[5]));
 
-  // Normal mode
+  // Run the normal mode
   tmctl_normal_case #(.NAME("normal"))
       normal (.clk, .rst_n, .checks(checks[6]), .failures(failures[6]), .finished(finished[6]));
 
