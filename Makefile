@@ -1,7 +1,7 @@
 # sram32x8 build and checks
 
 CONFIG    := signoff/sram32x8.toml
-BENCHES   := func access diff offset trim energy testmode
+BENCHES   := func access diff offset trim energy testmode reset flow
 CORNERS   := tt ss ff sf fs
 PYTHON    ?= python3
 BENCH     ?= func
@@ -25,8 +25,10 @@ all: tools gds cosim
 
 tools:
 	@mkdir -p build
-	@for tool in ngspice signoff verilator $(PYTHON); do \
+	@for tool in ngspice signoff verilator iverilog vvp yosys openroad $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || \
+	  { echo "missing OpenROAD-flow-scripts: set FLOW_HOME" >&2; exit 1; }
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
 	  { echo "missing Python packages: pip install -r requirements.txt" >&2; exit 1; }
 
