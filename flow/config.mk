@@ -12,6 +12,10 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/sram32x8_tmctl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Map for half a period, the budget of every path between the two clock edges.
+# Left alone, the flow reads 7.0 from the SDC as picoseconds.
+export ABC_CLOCK_PERIOD_IN_PS = 3500
+
 # Keep every result in the project's build tree
 export WORK_HOME ?= $(PROJECT_DIR)/build/flow
 
