@@ -299,13 +299,14 @@ def bisection_threshold(steps, span=BISECTION_SPAN_V):
         raise MeasureError("no bisection step")
     low, high = -span, span
     for dv, q, supply in steps:
+        # ngspice keeps the midpoint as a string of six digits
         middle = (low + high) / 2
-        if abs(dv - middle) > 1e-9:
+        if abs(dv - middle) > 1e-5:
             raise MeasureError(f"a step took {dv} V where the bisection stood at {middle} V")
         if q > supply / 2:
-            high = middle
+            high = dv
         else:
-            low = middle
+            low = dv
     if len(steps) != BISECTION_STEPS:
         raise MeasureError(f"{len(steps)} bisection steps, not {BISECTION_STEPS}")
     if low <= -span or high >= span:

@@ -145,9 +145,14 @@ def test_bisection_finds_the_threshold(threshold):
     assert found == pytest.approx(1000 * threshold, abs=0.8)
 
 
+def test_bisection_with_rounded_steps():
+    steps = [(float(f"{dv:.6g}"), q, supply) for dv, q, supply in bisection_steps(-0.1017)]
+    assert model.bisection_threshold(steps) == pytest.approx(-101.7, abs=0.8)
+
+
 def test_bisection_off_its_interval_fails():
     steps = bisection_steps(0.03)
-    steps[3] = (steps[3][0] + 0.01, *steps[3][1:])
+    steps[3] = (steps[3][0] + 0.001, *steps[3][1:])
     with pytest.raises(MeasureError):
         model.bisection_threshold(steps)
 
