@@ -586,7 +586,7 @@ def block_parameters(folder, vdd):
                                 frontend_sequence(), vdd)
 
     print(f"cpu: block decks {spent:.1f} s in all", flush=True)
-    return {**caps, **rcell, **thresholds, **resolve, **frontend}
+    return {**caps, **rcell, **thresholds, **resolve, **frontend, "cpu_s": spent}
 
 
 def model_parameters(figures, vdd):
@@ -743,7 +743,7 @@ def run_model(folder, vdd):
                            f"{model['edges']:g} of 16 edges")
 
     transistors, cpu = transistor_access(os.path.join(folder, "macro"))
-    print(f"cpu: macro access {cpu:.1f} s", flush=True)
+    print(f"cpu: block decks and macro access {figures['cpu_s'] + cpu:.1f} s in all", flush=True)
 
     result = {"access_error_pct": access_error_pct(model["access_ns"], transistors),
               "model_access_ns": model["access_ns"], "transistor_access_ns": transistors,
