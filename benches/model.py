@@ -85,11 +85,8 @@ def q_load(node="q", name="flop"):
             f"x{name} 0 {node} 0 0 vload vload {name}_q sky130_fd_sc_hd__dfxtp_1"]
 
 
-def control_block(names, path):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", *names]
-    if path:
-        lines.append(path)
-    return lines + ["rusage", ".endc"]
+def control_block(commands):
+    return [".control", "set wr_singlescale", "set wr_vecnames", *commands, "rusage", ".endc"]
 
 
 # Capacitance deck: every edge has its own 6 ns slot, charge taken over the 3 ns
@@ -99,7 +96,7 @@ SLOT_NS = 6.0
 
 
 def cap_schedule():
-    """(source, time_ns) of every measured edge, in order."""
+    """(source, kind, time_ns) of every edge, in order."""
     events = [("bl0", "closed"), ("bl0", "restore")]
     for pin in PINS:
         if pin in ("sel0", "sel0_b"):
@@ -141,7 +138,7 @@ def cap_deck():
     sources = [f"i(v_{name})" for name in (*LINES, *PINS)]
     body += control_block([f"save {' '.join(sources)}",
                            f"tran 10p {stop:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata cap.dat {' '.join(sources)}"], None)
+                           f"wrdata cap.dat {' '.join(sources)}"])
     return deck("sram32x8 model: slice capacitances by charge", body)
 
 
@@ -225,7 +222,7 @@ def rcell_deck():
     names = "v(vdd) v(bl0) i(v_bl0) v(wl15) v(xslice.xcell0_15_q)"
     body += control_block([f"save {names}",
                            f"tran 10p {RCELL_SAMPLE_NS + 0.5:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata rcell.dat {names}"], None)
+                           f"wrdata rcell.dat {names}"])
     return deck("sram32x8 model: cell read resistance", body)
 
 
@@ -381,7 +378,7 @@ def resolve_deck(c_sae_others_ff, wires):
     names = "v(vdd) v(sae) v(q) v(start)"
     stop = len(reads) * RESOLVE_PERIOD_NS
     body += control_block([f"save {names}", f"tran 10p {stop:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata resolve.dat {names}"], None)
+                           f"wrdata resolve.dat {names}"])
     return deck("sram32x8 model: amplifier resolve and output delays", body)
 
 
@@ -481,7 +478,7 @@ def frontend_deck(loads):
     names = "v(clk) v(vdd) v(wl15) v(sae) v(pre_b) v(start)"
     stop = len(cycles) * cycles.period_ns
     body += control_block([f"save {names}", f"tran 10p {stop:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata frontend.dat {names}"], None)
+                           f"wrdata frontend.dat {names}"])
     return deck("sram32x8 model: control, predecoder and delay line", body)
 
 
@@ -517,7 +514,10 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|\bfailed\b|singular matrix|timestep too small")
+# ngspice skips a line that it cannot read with no more than a warning, so any warning fails
+FATAL = re.compile(r"(?i)^\s*(error|fatal|warning)\b|\bfailed\b|singular matrix|timestep too small|"
+                   r"aborted|no such command|not a valid .* line|undefined parameter|unable to open|"
+                   r"too (few|many) parameters")
 
 
 def run_spice(folder, name, text):
@@ -534,10 +534,9 @@ def run_spice(folder, name, text):
     print(f"cpu: {name} deck {spent:.1f} s, user and system time of ngspice", flush=True)
     if code != 0:
         raise BenchError(f"ngspice ended with code {code} on {name}.sp; see {log_path}")
-    bad = FATAL.search(log)
+    bad = [line.strip() for line in log.splitlines() if FATAL.search(line)]
     if bad:
-        line = log[:bad.end()].splitlines()[-1].strip() if log[:bad.end()].splitlines() else bad[0]
-        raise BenchError(f"{name}.sp: {line}; see {log_path}")
+        raise BenchError(f"{name}.sp: {bad[0]}; see {log_path}")
     return log, spent
 
 

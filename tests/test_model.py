@@ -341,6 +341,18 @@ def test_parameter_that_did_not_arrive_fails():
         model.check_echo("", {"T50_NS": 0.5})
 
 
+# Runs that cannot give a figure
+
+def test_deck_that_ngspice_refuses_fails(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.run_spice(str(tmp_path), "broken", "broken deck\nr1 a\n.control\ntran 1n 10n\n.endc\n.end\n")
+
+
+def test_run_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert model.main(["march"]) == 1
+
+
 # The model itself in Icarus
 
 PARAMETERS = {
