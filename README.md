@@ -51,7 +51,7 @@ rules, and its LVS matches (`doc/slice_layout.png`). Both planted faults are cau
 | Energy per 8-bit read | at most 3.0 pJ | 6.80 pJ | tt | 3.80 pJ over | not met, listed |
 | Test mode: errors at the reported code | 0 bits | 0 at every corner | - | - | met |
 | Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | - | met |
-| Model against transistors, March C- on the model | within 10 %, 0 bits | - | - | - | not built |
+| Model against transistors on access, March C- on the model | within 10 %, 0 bits | 3.25 %, 0 at every corner | sf | 6.75 % | met in `signoff sim` runs, not yet in CI |
 | Test-mode logic bench, reset test, routed flow | 0 failures, 0 unknowns, slack at least 0 | - | - | - | not built |
 
 The trim places code 4 where the stripe read leaves 216 mV (sf) to 256 mV (ff) on the
@@ -70,8 +70,10 @@ Read energy is 6.80 pJ at tt against 3.0 pJ. The bit and data lines take about
 1.1 pJ, and the drawn amplifier's wiring, 5 to 13 fF on each node, adds about 2.7 pJ to
 the 4.06 pJ of the schematic. The row stays in `signoff/pending` with its three
 attempts. Rows that are not met, and parts that are not built, are listed in
-`signoff/pending`, which CI prints. No figure is from the model, which is not built
-yet.
+`signoff/pending`, which CI prints. The model's rows come from `signoff sim` runs of
+the `model` and `march` benches at each corner (`doc/benches.md`), not from the CI run
+above. Its planted fault (the 4-step segment's mux tied to bypass) fails `model_march`
+at tt and ss with 1,280 wrong bits.
 
 ## Using the macro
 

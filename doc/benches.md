@@ -23,12 +23,113 @@ control, predecoder and delay line as schematics with their `cw_*` wire estimate
 | margin | - | The extracted slice, the bisection with `margin` low and high against each bit (in `benches/crossings_slice.toml`) | `offset_low_mv`, `offset_one_mv`, `offset_zero_mv` |
 | trim | 10 ns | Row 15, one read per code from 7 down to 0 | `monotonic`, `slow_ratio`, `fast_margin_ps`, `t_sae<k>_ns`, `dv_code<k>_mv` |
 | energy | 10 ns | Two writes, a warm-up read, then four reads of 0x55 and 0xAA | `e_read_pj`, the mean over the four reads |
+| model | - | Block decks at the corner, the model's access in Icarus, and the access deck on the macro (below) | `access_error_pct`, the model's parameters |
+| march | - | The same block decks, then March C- on the model in Icarus | `errors` |
 | testmode | 7 ns | The controller's search through d_cosim with the expected word on `d`, then the stripe at `code` with `margin` low and at `fail_code` with `margin` high; the run stops once the harness has shown its last result page | `code`, `fail_code`, the flags, `errors_at_code`, `fail_repeats`, `stripe_errors` |
 
 `errors_at_code` is 255 unless the search ended with `done` high, all three flags low
 and `code` equal to `fail_code + 2`, so a search that found no failing code, or lost
 its guard step, cannot pass the row. `stripe_errors` gives the read errors at `code`
 alone.
+
+## Model
+
+`rtl/sram32x8_model.sv` is the macro's timed real-number model. `benches/model.py`
+gives it its parameters from block simulations at each corner and runs it in Icarus.
+`signoff` runs the script once per corner as the command benches `model` and `march`,
+with the extracted slice, the control, predecoder and delay line, and the kit flop in
+`$SIGNOFF_NETLIST`. The script writes five small decks into the run folder, runs each
+on one thread with the access bench's step control (200 ps maximum step,
+`trtol=0.2`), and prints each deck's CPU time. Every pin and line is driven through
+500 ohm with 100 ps edges. An ngspice error, a failed measure, a missing waveform or
+an unparsed line stops the script with a non-zero exit.
+
+| Deck | Circuit | Stimulus | Parameters |
+|---|---|---|---|
+| cap | Extracted slice, every line held at vdd | `bl0` stepped down by 0.2 V with the mux closed and again with `sel0` open (`pre_b` high, `sae` low), then each pin pulsed full swing, one edge every 6 ns | `C_BL_FF`, `C_BLBL_FF` (the larger neighbour of `bl0`), `c_total_ff`, `C_SA_FF` (the extra charge with `sel0` open), and the pin capacitance of `wl15`, `sae`, `pre_b`, the selects, `wen`, `din` and `margin` |
+| rcell | Extracted slice | A 0 written into row 15, column 0 through the bit-line sources, then `wl15` raised with `bl0` held at vdd | `R_CELL_KOHM`, V(bl0) over the cell's current |
+| threshold | Extracted slice, `sae` from a source | The bit-line differential bisected in 8 steps over ±200 mV, with `margin` low, and high with `din` at 1 and at 0 | `OFFSET_MV`, `OFFSET_ONE_MV`, `OFFSET_ZERO_MV` |
+| resolve | Extracted slice and the delay line at code 4, its `start` from a source | Five reads at -100, +100, -100, +400 and -400 mV | `TAU_RESOLVE_NS`, `T_OUT_NS` |
+| frontend | Control, predecoder and delay line | The macro's pins as in the trim bench, one read of row 15 per code from 7 down to 0 | `T50_NS` from the code-7 read, `T_SAE0_NS` to `T_SAE7_NS` |
+
+Each step's charge is taken over the 3 ns after its edge, less the charge of the 3 ns
+before it, which removes the lines' leakage. A pin's capacitance is the mean charge of
+its two edges over vdd. In the resolve deck the `sae` net also carries seven more
+slices' `sae` capacitance and the macro's `cw_sae` estimate, and `q` drives 20 fF and
+the D input of a `sky130_fd_sc_hd__dfxtp_1` as in the macro benches. `TAU_RESOLVE_NS`
+and `T_OUT_NS` are fitted to the slower `q` edge at each differential, as
+q = sae + TAU ln((VDD/2) / |dv - OFFSET_MV|) + T_OUT.
+
+Note that the front end holds no slice. Each word line carries eight times the
+slice's `wl15` capacitance, and `sae`, `pre_b`, the selects, `wen` and `margin` carry
+eight slices' pin capacitance plus the macro's `cw_*` wire estimates, which the script
+reads from `ip/sram32x8.sp`. Each `din` carries one slice's. These lumped loads make
+the deck cheap, and its times are only as good as they are. The model's comparison
+with the transistor macro is what checks the whole chain.
+
+`model` runs `benches/model_access_tb.sv` on the model with the parameters passed by
+`iverilog -P`. It writes row 15 with 0x00 and 0xFF and reads it three times at code 4
+with `margin` low, and takes the worst of the 16 clock-to-`q` edges. The script then
+assembles `benches/access.sp` with the header and netlist as `signoff` does, runs it
+at the same corner and measures it with `benches/measure.py`. It prints
+`access_error_pct` (100 |model - transistors| / transistors), `model_access_ns`,
+`transistor_access_ns`, the model's `vmax` and `dv_usable_mv` at code 4, and every
+parameter. `march` runs March C- on the model (`benches/march_tb.sv`): up(w0),
+up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0), up(r0) over the 32 words, with 0x00
+and 0xFF as the data, at code 4 with `margin` low and a 10 ns period. `q` is sampled
+just before `clk` falls, and `errors` counts every wrong bit of the 160 reads. Both
+benches echo their parameters, and the script checks each one, because `vvp` reports a
+refused `-P` value and still exits 0.
+
+To run one corner:
+
+```
+signoff sim signoff/sram32x8.toml model --corner tt --out build/run/model_tt
+signoff sim signoff/sram32x8.toml march --corner tt --out build/run/march_tt
+```
+
+`tests/test_model.py` holds the known-answer tests of the script's measurements and a
+short run of the model with typed-in parameters.
+
+The table gives the figures of `signoff sim` runs of `model` and `march` at each
+corner, on the extracted slice. The ss corner runs at -40 C alone.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `access_error_pct` | 3.02 | 3.02 | 2.97 | 3.25 | 2.71 |
+| `model_access_ns` | 1.157 | 1.824 | 0.862 | 1.588 | 0.944 |
+| `transistor_access_ns` | 1.193 | 1.881 | 0.888 | 1.641 | 0.970 |
+| `errors` (March C-) | 0 | 0 | 0 | 0 | 0 |
+| `r_cell_kohm` | 13.36 | 18.13 | 10.46 | 11.49 | 12.13 |
+| `c_bl_ff` | 12.73 | 13.06 | 12.40 | 12.51 | 12.93 |
+| `c_blbl_ff` | 0.865 | 0.865 | 0.865 | 0.877 | 0.865 |
+| `c_total_ff` | 13.86 | 14.19 | 13.54 | 13.65 | 14.06 |
+| `c_sa_ff` | 35.01 | 35.00 | 34.69 | 34.08 | 34.73 |
+| `t50_ns` | 0.487 | 0.734 | 0.381 | 0.667 | 0.396 |
+| `t_sae0_ns` | 0.422 | 0.634 | 0.324 | 0.559 | 0.345 |
+| `t_sae4_ns` | 0.747 | 1.167 | 0.559 | 0.997 | 0.614 |
+| `t_sae7_ns` | 1.009 | 1.585 | 0.752 | 1.330 | 0.831 |
+| `offset_mv` | -2.3 | 3.9 | -2.3 | 0.8 | -3.9 |
+| `offset_one_mv` | 69.5 | 52.3 | 94.5 | 64.8 | 61.7 |
+| `offset_zero_mv` | -75.8 | -47.7 | -100.8 | -66.4 | -71.1 |
+| `tau_resolve_ns` | 0.049 | 0.058 | 0.039 | 0.049 | 0.037 |
+| `t_out_ns` | 0.389 | 0.641 | 0.282 | 0.587 | 0.312 |
+| `vmax` | 0.00655 | 0.00650 | 0.00664 | 0.00679 | 0.00656 |
+| `dv_usable_mv` | 591 | 624 | 588 | 733 | 609 |
+
+The front-end deck agrees with the trim bench on the macro at tt: `t_sae4_ns` 0.747
+against 0.739 and `t50_ns` 0.487 against 0.486. The model runs about 3 % fast at every
+corner. Its usable differential at code 4 is more than twice the 248 mV that the trim
+bench finds on the data lines at tt, because `R_CELL_KOHM` is taken with `bl0` at vdd
+and the data line lags the bit line through the mux. The differential enters the
+access time only through the logarithm of the resolve law, which keeps the error small.
+The slice's 35 fF of `C_SA_FF` is the data line and the drawn amplifier's wiring, far
+above the 8 fF that the plan assumed, which makes t2/t1 close to 1 and `vmax` small.
+
+The planted fault `tests/faults/model_segment4_bypassed.patch` ties the 4-step
+segment's mux to bypass, so code 4 fires as code 0, before the word line's half
+swing. The front-end deck then gives `T_SAE4_NS` near `T_SAE0_NS`, the model reads
+every bit wrong at code 4, and `model_march` fails.
 
 ## Step control
 
@@ -94,7 +195,15 @@ so they include the slowdown of a loaded machine. The slice's own runs print no
 | access | ss, -40 and 85 C | 2.6 to 2.7 | 1,956 to 2,190 |
 | energy | tt | 1.8 | 1,730 |
 | trim, planted fault | tt, ss, ff, sf, fs | 3.6 to 4.3 | 3,966 to 4,495 |
+| model, block decks | tt, ss, ff, sf, fs | 0.7 to 0.9 | |
+| model, macro access deck | tt, ss, ff, sf, fs | 1.7 to 2.4 | |
+| march, block decks | tt, ss, ff, sf, fs | 0.8 to 1.0 | |
 | offset, extracted slice | tt, 50 samples | about 15 in all (115 s of wall time on eight cores) | |
+
+The model and march rows are from `signoff sim` runs with up to three runs sharing the
+machine, not from a CI run. `benches/model.py` prints them as the user and system time
+of each ngspice process. With the planted fault's five reruns of march, the two
+benches add about 23 CPU minutes to CI, of which the macro access decks take 10.
 
 The macro's runs add up to 270 CPU minutes, and `.ci/run` as a whole took 285 CPU
 minutes (user and system time of its children) and 2,701 s (45 minutes) of wall time
