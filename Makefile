@@ -1,7 +1,7 @@
 # sram32x8 build and checks
 
 CONFIG    := signoff/sram32x8.toml
-BENCHES   := func access diff offset trim energy testmode
+BENCHES   := func access diff offset trim energy testmode model march
 CORNERS   := tt ss ff sf fs
 PYTHON    ?= python3
 BENCH     ?= func
