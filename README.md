@@ -73,7 +73,7 @@ attempts. Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`, which CI prints. The model's rows come from `signoff sim` runs of
 the `model` and `march` benches at each corner (`doc/benches.md`), not from the CI run
 above. Its planted fault (the 4-step segment's mux tied to bypass) fails `model_march`
-at tt and ss with 1,280 wrong bits.
+at tt, ss and ff with 1,280 wrong bits.
 
 ## Using the macro
 
