@@ -195,9 +195,9 @@ so they include the slowdown of a loaded machine. The slice's own runs print no
 | access | ss, -40 and 85 C | 2.6 to 2.7 | 1,956 to 2,190 |
 | energy | tt | 1.8 | 1,730 |
 | trim, planted fault | tt, ss, ff, sf, fs | 3.6 to 4.3 | 3,966 to 4,495 |
-| model, block decks | tt, ss, ff, sf, fs | 0.7 to 0.9 | |
+| model, block decks | tt, ss, ff, sf, fs | 0.7 to 1.1 | |
 | model, macro access deck | tt, ss, ff, sf, fs | 1.7 to 2.4 | |
-| march, block decks | tt, ss, ff, sf, fs | 0.8 to 1.0 | |
+| march, block decks | tt, ss, ff, sf, fs | 0.7 to 1.1 | |
 | offset, extracted slice | tt, 50 samples | about 15 in all (115 s of wall time on eight cores) | |
 
 The model and march rows are from `signoff sim` runs with up to three runs sharing the
