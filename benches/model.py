@@ -238,7 +238,74 @@ def rcell_figures(data, vdd):
         measure.value_at(t, current, RCELL_SAMPLE_NS * 1e-9)
     if not drawn > 0:
         raise MeasureError(f"the cell draws {drawn:.4g} A from bl0")
-    return {"r_cell_kohm": line / drawn / 1e3}
+    return {"r_cell_static_kohm": line / drawn / 1e3}
+
+
+# Read discharge: write a 0 into row 15, column 0, through the write driver, then read
+# it with the mux open and the word line's own edge from the front end
+DISCHARGE_WRITE_NS = (2.5, 3.0, 6.0, 6.5)
+DISCHARGE_PRECHARGE_NS = (7.0, 11.0)
+DISCHARGE_READ_NS = 12.0
+DISCHARGE_STOP_NS = 16.0
+# Share of vdd on the data lines at which the discharge is fitted, near the default
+# code's differential
+SIGNAL_SHARE = 0.125
+
+
+def discharge_deck(wl_rise_ns):
+    vdd = "{vdd}"
+    wen_on, wl_on, wl_off, wen_off = DISCHARGE_WRITE_NS
+    precharge_on, precharge_off = DISCHARGE_PRECHARGE_NS
+    # A linear ramp covers its 10 to 90 % rise in 0.8 of its length
+    ramp_ns = wl_rise_ns / 0.8
+    body = slice_supplies()
+    body += held("flank_l", "flank_l", vdd)
+    body += held("flank_r", "flank_r", vdd)
+    body += pwl_source("pre_b", "pre_b", "0",
+                       [(2.0, vdd), (precharge_on, "0"), (precharge_off, vdd)])
+    body += pwl_source("wen", "wen", "0", [(wen_on, vdd), (wen_off, "0")])
+    body += [f"v_wl15 src_wl15 0 pwl(0 0 {wl_on:g}n 0 {wl_on + EDGE_NS:g}n {vdd} "
+             f"{wl_off:g}n {vdd} {wl_off + EDGE_NS:g}n 0 {DISCHARGE_READ_NS:g}n 0 "
+             f"{DISCHARGE_READ_NS + ramp_ns:.4g}n {vdd})",
+             f"r_wl15 src_wl15 wl15 {SOURCE_OHMS}"]
+    body += held("sel0", "sel0", vdd)
+    body += held("sel0_b", "sel0_b", "0")
+    body += held("sel1", "sel1", "0")
+    body += held("sel1_b", "sel1_b", vdd)
+    for pin in ("din", "sae", "margin"):
+        body += held(pin, pin, "0")
+    body += held("wl_off", "wl_off", "0")
+    ports = re.sub(r"\bwl([0-9]|1[0-4])\b", "wl_off", SLICE_PORTS)
+    body.append(f"xslice {ports} slice")
+    body += q_load()
+    names = "v(vdd) v(wl15) v(xslice.dl) v(xslice.dlb) v(xslice.xcell0_15_q)"
+    body += control_block([f"save {names}",
+                           f"tran 10p {DISCHARGE_STOP_NS:g}n 0 {MAX_STEP_PS}p",
+                           f"wrdata discharge.dat {names}"])
+    return deck("sram32x8 model: read discharge on the data lines", body)
+
+
+def discharge_resistance(t, wl, dl, dlb, vdd, c_line_ff, start):
+    """Read resistance, kohm, of the RC discharge that brings V(dlb) - V(dl) to
+    SIGNAL_SHARE of vdd in the time it takes from the word line's half swing."""
+    wl_half = measure.first_crossing(t, wl, vdd / 2, True, start, t[-1],
+                                     "the read's word-line rise")
+    reached = measure.first_crossing(t, dlb - dl, SIGNAL_SHARE * vdd, True, wl_half, t[-1],
+                                     "the read's data-line differential")
+    tau = (reached - wl_half) / -math.log(1.0 - SIGNAL_SHARE)
+    return tau / (c_line_ff * 1e-15) / 1e3
+
+
+def discharge_figures(data, vdd, c_line_ff):
+    t = measure.column(data, "time")
+    stored = measure.value_at(t, measure.column(data, "v(xslice.xcell0_15_q)"),
+                              (DISCHARGE_READ_NS - 0.1) * 1e-9)
+    if stored > vdd / 2:
+        raise MeasureError(f"the write left {stored:.3f} V on the cell's bl0 node, not a 0")
+    r = discharge_resistance(t, measure.column(data, "v(wl15)"), measure.column(data, "v(xslice.dl)"),
+                             measure.column(data, "v(xslice.dlb)"), vdd, c_line_ff,
+                             (DISCHARGE_READ_NS - 0.1) * 1e-9)
+    return {"r_cell_kohm": r}
 
 
 # Thresholds by bisection, as benches/margin.sp, with margin low and high
@@ -486,6 +553,7 @@ def frontend_figures(data, cycles, vdd):
     t = measure.column(data, "time")
     times = {}
     t50 = None
+    wl_rise = None
     for k, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
@@ -500,9 +568,15 @@ def frontend_figures(data, cycles, vdd):
             wl = measure.first_crossing(t, measure.column(data, "v(wl15)"), vdd / 2, True, edge, end,
                                         f"wl15 in period {k}")
             t50 = (wl - edge) * 1e9
+            wl_wave = measure.column(data, "v(wl15)")
+            low = measure.first_crossing(t, wl_wave, 0.1 * vdd, True, edge, end,
+                                         f"wl15 at 10 % in period {k}")
+            high = measure.first_crossing(t, wl_wave, 0.9 * vdd, True, edge, end,
+                                          f"wl15 at 90 % in period {k}")
+            wl_rise = (high - low) * 1e9
     if sorted(times) != list(range(8)):
         raise MeasureError(f"codes read: {sorted(times)}, not 0 to 7")
-    figures = {"t50_ns": t50}
+    figures = {"t50_ns": t50, "wl_rise_ns": wl_rise}
     figures.update({f"t_sae{code}_ns": times[code] for code in range(8)})
     return figures
 
@@ -584,8 +658,14 @@ def block_parameters(folder, vdd):
     frontend = frontend_figures(measure.load(os.path.join(folder, "frontend.dat")),
                                 frontend_sequence(), vdd)
 
+    print("block: read discharge with the word line's own edge", flush=True)
+    _, cpu = run_spice(folder, "discharge", discharge_deck(frontend["wl_rise_ns"]))
+    spent += cpu
+    discharge = discharge_figures(measure.load(os.path.join(folder, "discharge.dat")), vdd,
+                                  caps["c_bl_ff"] + caps["c_sa_ff"])
+
     print(f"cpu: block decks {spent:.1f} s in all", flush=True)
-    return {**caps, **rcell, **thresholds, **resolve, **frontend, "cpu_s": spent}
+    return {**caps, **rcell, **thresholds, **resolve, **frontend, **discharge, "cpu_s": spent}
 
 
 def model_parameters(figures, vdd):
@@ -747,7 +827,8 @@ def run_model(folder, vdd):
     result = {"access_error_pct": access_error_pct(model["access_ns"], transistors),
               "model_access_ns": model["access_ns"], "transistor_access_ns": transistors,
               "vmax": model["vmax"], "dv_usable_mv": model["dv_usable_mv"]}
-    for name in ("c_bl_ff", "c_blbl_ff", "c_total_ff", "c_sa_ff", "r_cell_kohm", "t50_ns",
+    for name in ("c_bl_ff", "c_blbl_ff", "c_total_ff", "c_sa_ff", "r_cell_kohm",
+                 "r_cell_static_kohm", "t50_ns", "wl_rise_ns",
                  *(f"t_sae{code}_ns" for code in range(8)), "offset_mv", "offset_one_mv",
                  "offset_zero_mv", "tau_resolve_ns", "t_out_ns"):
         result[name] = figures[name]

@@ -110,7 +110,8 @@ def rcell_data(current, stored=0.05):
 
 
 def test_cell_resistance_from_current():
-    assert model.rcell_figures(rcell_data(100e-6), VDD)["r_cell_kohm"] == pytest.approx(17.9, rel=1e-6)
+    assert model.rcell_figures(rcell_data(100e-6), VDD)["r_cell_static_kohm"] == \
+        pytest.approx(17.9, rel=1e-6)
 
 
 def test_cell_current_of_the_wrong_sign_fails():
@@ -121,6 +122,51 @@ def test_cell_current_of_the_wrong_sign_fails():
 def test_cell_that_holds_a_one_fails():
     with pytest.raises(MeasureError):
         model.rcell_figures(rcell_data(100e-6, stored=1.7), VDD)
+
+
+# Read discharge on the data lines
+
+def discharge_data(r_kohm, c_ff, wl_half_ns=12.3, stored=0.05, sign=1.0):
+    """The word line crossing half swing at wl_half_ns and dl falling as an RC
+    discharge from then on."""
+    t = np.arange(0, model.DISCHARGE_STOP_NS * 1e-9, 2e-12)
+    start = wl_half_ns * 1e-9
+    tau = r_kohm * 1e3 * c_ff * 1e-15
+    fall = VDD * (1.0 - np.exp(-np.clip(t - start, 0.0, None) / tau))
+    return {"time": t,
+            "v(wl15)": ramp(t, start - 0.2e-9, 0.0, VDD, 0.4e-9),
+            "v(xslice.dl)": VDD - (fall if sign > 0 else 0.0 * fall),
+            "v(xslice.dlb)": VDD - (0.0 * fall if sign > 0 else fall),
+            "v(xslice.xcell0_15_q)": np.full_like(t, stored)}
+
+
+def test_discharge_resistance_known_answer():
+    figures = model.discharge_figures(discharge_data(30.0, 48.0), VDD, 48.0)
+    assert figures["r_cell_kohm"] == pytest.approx(30.0, rel=0.01)
+
+
+def test_discharge_resistance_scales_with_the_line():
+    slow = model.discharge_figures(discharge_data(60.0, 48.0), VDD, 48.0)["r_cell_kohm"]
+    fast = model.discharge_figures(discharge_data(15.0, 48.0), VDD, 48.0)["r_cell_kohm"]
+    assert slow == pytest.approx(60.0, rel=0.01)
+    assert fast == pytest.approx(15.0, rel=0.01)
+
+
+def test_discharge_of_the_wrong_line_fails():
+    with pytest.raises(MeasureError):
+        model.discharge_figures(discharge_data(30.0, 48.0, sign=-1.0), VDD, 48.0)
+
+
+def test_discharge_of_a_cell_holding_one_fails():
+    with pytest.raises(MeasureError):
+        model.discharge_figures(discharge_data(30.0, 48.0, stored=1.7), VDD, 48.0)
+
+
+def test_discharge_with_no_word_line_fails():
+    data = discharge_data(30.0, 48.0)
+    data["v(wl15)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        model.discharge_figures(data, VDD, 48.0)
 
 
 # Thresholds by bisection
@@ -271,6 +317,13 @@ def test_frontend_times_by_code():
     assert figures["t50_ns"] == pytest.approx(0.49, abs=0.002)
     for code in range(8):
         assert figures[f"t_sae{code}_ns"] == pytest.approx(times[code], abs=0.002)
+
+
+def test_frontend_word_line_rise():
+    times = {code: 0.40 + 0.08 * code for code in range(8)}
+    data, cycles = frontend_data(0.49, times)
+    # The synthetic word line ramps over 50 ps, so 10 to 90 % takes 40 ps
+    assert model.frontend_figures(data, cycles, VDD)["wl_rise_ns"] == pytest.approx(0.040, abs=0.002)
 
 
 def test_frontend_codes_are_not_swapped():

@@ -38,7 +38,7 @@ alone.
 gives it its parameters from block simulations at each corner and runs it in Icarus.
 `signoff` runs the script once per corner as the command benches `model` and `march`,
 with the extracted slice, the control, predecoder and delay line, and the kit flop in
-`$SIGNOFF_NETLIST`. The script writes five small decks into the run folder, runs each
+`$SIGNOFF_NETLIST`. The script writes six small decks into the run folder, runs each
 on one thread with the access bench's step control (200 ps maximum step,
 `trtol=0.2`), and prints each deck's CPU time. Every pin and line is driven through
 500 ohm with 100 ps edges. An ngspice error, a failed measure, a missing waveform or
@@ -47,10 +47,11 @@ an unparsed line stops the script with a non-zero exit.
 | Deck | Circuit | Stimulus | Parameters |
 |---|---|---|---|
 | cap | Extracted slice, every line held at vdd | `bl0` stepped down by 0.2 V with the mux closed and again with `sel0` open (`pre_b` high, `sae` low), then each pin pulsed full swing, one edge every 6 ns | `C_BL_FF`, `C_BLBL_FF` (the larger neighbour of `bl0`), `c_total_ff`, `C_SA_FF` (the extra charge with `sel0` open), and the pin capacitance of `wl15`, `sae`, `pre_b`, the selects, `wen`, `din` and `margin` |
-| rcell | Extracted slice | A 0 written into row 15, column 0 through the bit-line sources, then `wl15` raised with `bl0` held at vdd | `R_CELL_KOHM`, V(bl0) over the cell's current |
+| rcell | Extracted slice | A 0 written into row 15, column 0 through the bit-line sources, then `wl15` raised with `bl0` held at vdd | `r_cell_static_kohm`, V(bl0) over the cell's current, printed for comparison |
 | threshold | Extracted slice, `sae` from a source | The bit-line differential bisected in 8 steps over ±200 mV, with `margin` low, and high with `din` at 1 and at 0 | `OFFSET_MV`, `OFFSET_ONE_MV`, `OFFSET_ZERO_MV` |
 | resolve | Extracted slice and the delay line at code 4, its `start` from a source | Five reads at -100, +100, -100, +400 and -400 mV | `TAU_RESOLVE_NS`, `T_OUT_NS` |
-| frontend | Control, predecoder and delay line | The macro's pins as in the trim bench, one read of row 15 per code from 7 down to 0 | `T50_NS` from the code-7 read, `T_SAE0_NS` to `T_SAE7_NS` |
+| frontend | Control, predecoder and delay line | The macro's pins as in the trim bench, one read of row 15 per code from 7 down to 0 | `T50_NS` and the word line's 10 to 90 % rise (`wl_rise_ns`) from the code-7 read, `T_SAE0_NS` to `T_SAE7_NS` |
+| discharge | Extracted slice, bit lines free | A 0 written into row 15, column 0 through the write driver, a precharge, then `wl15` raised with `sel0` open and an edge as slow as the front end's word line | `R_CELL_KOHM`, from the time between the word line's half swing and V(dlb) - V(dl) reaching vdd/8 |
 
 Each step's charge is taken over the 3 ns after its edge, less the charge of the 3 ns
 before it, which removes the lines' leakage. A pin's capacitance is the mean charge of
@@ -145,7 +146,7 @@ that judges only bits must read the same bits. The settings live in
 | access, diff, trim | 200 ps | 0.2 |
 | energy | 200 ps | 1 |
 | func | 200 ps | 2 |
-| testmode | 200 ps | 1 |
+| testmode | 200 ps | 2 |
 
 The pairs below were run with `signoff sim ... --corner tt` on the first transistor
 cut (the netlists of commit 494a5b1), whose figures are far from their limits but
