@@ -37,6 +37,13 @@ module sram32x8_tmctl (
   logic       pending_ones;
   logic       pending_last;
   logic [2:0] pending_code;
+  logic       tm_sync;
+  logic       start_sync;
+  logic [7:0] q_sample;
+  logic       check;
+  logic       check_ones;
+  logic       check_last;
+  logic [2:0] check_code;
 
   logic [4:0] test_a;
   logic [7:0] test_d;
@@ -48,9 +55,15 @@ module sram32x8_tmctl (
   // Stripe on words 24 to 31, 0xFF where a[0] equals a[2] and 0x00 elsewhere
   wire stripe_ones = word[0] ~^ word[2];
 
-  wire start_edge = tm_start & ~start_seen;
-  wire read_fails = pending && (q != {8{pending_ones}});
-  wire last_read = pending && pending_last;
+  wire start_edge = start_sync & ~start_seen;
+
+  // Judge q one edge after it is sampled, so the compare has a whole period
+  wire read_fails  = check && (q_sample != {8{check_ones}});
+  wire last_read   = check && check_last;
+  wire last_issued = pending && pending_last;
+
+  // Add the guard step, or stop at code 7
+  wire [2:0] guard_code = check_code >= 3'd6 ? 3'd7 : check_code + 3'd2;
 
   // Run every register on the falling edge, half a cycle from the macro's capture
   always_ff @(negedge clk or negedge rst_n) begin
@@ -63,6 +76,13 @@ module sram32x8_tmctl (
       pending_ones <= 1'b0;
       pending_last <= 1'b0;
       pending_code <= 3'd0;
+      tm_sync      <= 1'b0;
+      start_sync   <= 1'b0;
+      q_sample     <= 8'd0;
+      check        <= 1'b0;
+      check_ones   <= 1'b0;
+      check_last   <= 1'b0;
+      check_code   <= 3'd0;
       test_a       <= 5'd0;
       test_d       <= 8'd0;
       test_we      <= 1'b0;
@@ -76,12 +96,21 @@ module sram32x8_tmctl (
       guard_lost   <= 1'b0;
       all_failed   <= 1'b0;
     end else begin
-      start_seen <= tm_start;
+      // Sample the inputs and the read in flight
+      tm_sync    <= tm;
+      start_sync <= tm_start;
+      start_seen <= start_sync;
+      q_sample   <= q;
+      check      <= pending;
+      check_ones <= pending_ones;
+      check_last <= pending_last;
+      check_code <= pending_code;
 
-      if (!tm) begin
+      if (!tm_sync) begin
         // Drop a search in progress when the test mode is left
         state       <= IDLE;
         pending     <= 1'b0;
+        check       <= 1'b0;
         test_we     <= 1'b0;
         test_ce     <= 1'b0;
         test_margin <= 1'b0;
@@ -112,25 +141,30 @@ module sram32x8_tmctl (
           end
 
           READ: begin
-            // Check the read issued one cycle ago, then issue the next
+            // Check the read issued two cycles ago, then issue the next.
+            // The read issued one cycle ago is dropped when the check stops the search.
             pending <= 1'b0;
             if (read_fails || last_read) begin
               state       <= IDLE;
+              check       <= 1'b0;
               test_ce     <= 1'b0;
               test_margin <= 1'b0;
               done        <= 1'b1;
               if (read_fails) begin
-                fail_code  <= pending_code;
-                all_failed <= pending_code == 3'd7;
-                guard_lost <= pending_code == 3'd6;
-                code       <= pending_code >= 3'd6 ? 3'd7 : pending_code + 3'd2;
-                test_trim  <= pending_code >= 3'd6 ? 3'd7 : pending_code + 3'd2;
+                fail_code  <= check_code;
+                all_failed <= check_code == 3'd7;
+                guard_lost <= check_code == 3'd6;
+                code       <= guard_code;
+                test_trim  <= guard_code;
               end else begin
                 fail_code   <= 3'd0;
                 none_failed <= 1'b1;
                 code        <= 3'd0;
                 test_trim   <= 3'd0;
               end
+            end else if (last_issued) begin
+              // Wait for the check of the last read
+              test_ce <= 1'b0;
             end else begin
               // Stress each amplifier against the bit it should return
               test_a       <= {2'b11, word};
