@@ -25,8 +25,6 @@ module sram32x8_tmctl (
     output logic       all_failed
 );
 
-  localparam logic [2:0] DEFAULT_CODE = 3'd4;
-
   typedef enum logic [1:0] {IDLE, WRITE, READ} state_t;
 
   state_t     state;
@@ -87,7 +85,10 @@ module sram32x8_tmctl (
       test_d       <= 8'd0;
       test_we      <= 1'b0;
       test_ce      <= 1'b0;
-      test_trim    <= DEFAULT_CODE;
+      // Reset the trim pins to code 0, not the default code. sky130hd has no
+      // falling-edge flop with set, and a set flop behind a clock inverter is
+      // too slow for the pins' output delay at the slow corner.
+      test_trim    <= 3'd0;
       test_margin  <= 1'b0;
       code         <= 3'd0;
       fail_code    <= 3'd0;
