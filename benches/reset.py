@@ -11,18 +11,18 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "benches", "reset_tb.sv"),
            os.path.join(ROOT, "rtl", "sram32x8_tmctl.sv")]
-RESULT = re.compile(r"^reset_tb: unknown_outputs (\S+) of (\S+) \((\S*)\)\s*$", re.MULTILINE)
+RESULT = r"^reset_tb: {name} (\S+) of (\S+) \((\S*)\)\s*$"
 
 
 class ReportError(Exception):
     pass
 
 
-def unknown_outputs(text):
-    """Unknown output bits from the bench's one result line."""
-    found = RESULT.findall(text)
+def unknown_bits(text, name):
+    """Unknown bits from the bench's one result line of that name."""
+    found = re.findall(RESULT.format(name=name), text, re.MULTILINE)
     if len(found) != 1:
-        raise ReportError(f"expected one result line, found {len(found)}")
+        raise ReportError(f"expected one {name} line, found {len(found)}")
     count, width, mask = found[0]
     if not (count.isdigit() and width.isdigit()):
         raise ReportError(f"garbled result line: count {count!r}, width {width!r}")
@@ -32,6 +32,16 @@ def unknown_outputs(text):
     if count != mask.count("1"):
         raise ReportError(f"result line counts {count} but its mask marks {mask.count('1')}")
     return count
+
+
+def unknown_outputs(text):
+    """Unknown output bits after reset."""
+    return unknown_bits(text, "unknown_outputs")
+
+
+def unknown_registers(text):
+    """Unknown bits of the controller's inner registers after reset."""
+    return unknown_bits(text, "unknown_registers")
 
 
 def run(command, cwd, log):
@@ -67,6 +77,11 @@ def main():
         sys.stdout.write(output)
 
         count = unknown_outputs(output)
+
+        # Fail on an inner register left unknown, since a search would carry it to the outputs
+        registers = unknown_registers(output)
+        if registers:
+            raise ReportError(f"{registers} inner register bits unknown after reset")
     except ReportError as error:
         print(f"reset: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -26,6 +26,18 @@ def test_unreset_registers_are_counted():
     assert reset.unknown_outputs(case("reset_code_unknown.log")) == 6
 
 
+def test_unreset_inner_register_is_counted():
+    # q_sample left out of reset: eight bits that no output shows
+    text = case("reset_q_sample_unknown.log")
+    assert reset.unknown_outputs(text) == 0
+    assert reset.unknown_registers(text) == 8
+
+
+def test_missing_register_line_fails():
+    with pytest.raises(reset.ReportError, match="unknown_registers"):
+        reset.unknown_registers(case("reset_clean.log"))
+
+
 @pytest.mark.parametrize("text", [
     "",
     "reset_tb: reset asserted, no clock edge, tm=1: 0 of 29 output bits unknown (0)\n",
