@@ -10,7 +10,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/sram32x8_tmctl.sv", "rtl/sram32x8_model.sv", "benches/logic_tb.sv"]
 TOP = "logic_tb"
-CASES = ("code7_fails", "code6_fails", "code5_fails", "code3_fails", "code0_fails", "none_fails", "normal")
+CASES = ("code7_fails", "code6_fails", "code5_fails", "code3_fails", "code0_fails", "none_fails",
+         "code7_word7_fails", "code4_word7_fails", "code0_word6_fails", "restart_after_fail",
+         "restart_after_drop", "normal")
 RUN_SECONDS = 120
 
 FAIL = re.compile(r"FAIL (\w+): (.+)")

@@ -44,7 +44,7 @@ def test_clean_run_counts_zero():
 
 
 def test_missing_guard_counts_every_failure():
-    assert logic.parse(read("logic_no_guard.log")) == 12
+    assert logic.parse(read("logic_no_guard.log")) == 32
 
 
 @pytest.mark.parametrize("name", ["logic_unequal_first.log", "logic_unequal_last.log"])
@@ -111,5 +111,5 @@ def test_planted_fault_fails_the_bench(tmp_path):
                    capture_output=True)
     done = run_script(path)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines()[-1] == "failures = 12"
-    assert "FAIL code3_fails: code 4, expected 5" in done.stdout
+    assert done.stdout.splitlines()[-1] == "failures = 32"
+    assert "FAIL code3_fails: search 1: code 4, expected 5" in done.stdout
