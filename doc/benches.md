@@ -179,32 +179,52 @@ drivers reduced, and the second from the design above.
 
 `benches/logic_tb.sv` runs the test-mode controller around the timed model in Icarus,
 with a 7 ns clock and the controller acting on the falling edge, as in the testmode
-bench. One run holds seven cases, each with its own controller and model. The search
+bench. One run holds twelve cases, each with its own controller and model. The search
 cases move the model's word-line time `T50_NS` so that a single code leaves less than
 the 60 mV built-in offset, and the bench checks against the model's `dv_usable_mv`
 that every code lands on the intended side.
 
-| Case | T50 (ns) | Failing code | code | Flag |
+The controller samples `q` into a register at the falling edge after each read and
+checks it one edge later. When a read fails, the next read has already been issued.
+Its result is dropped, and the bench allows exactly this one read after the failing
+read, at the failing code or at the code below it.
+
+| Case | T50 (ns) | Failing reads | code | Flag |
 |---|---|---|---|---|
-| code7_fails | 0.91 | 7 | 7 | all_failed |
-| code6_fails | 0.85 | 6 | 7 | guard_lost |
-| code5_fails | 0.79 | 5 | 7 | none |
-| code3_fails | 0.67 | 3 | 5 | none |
-| code0_fails | 0.49 | 0 | 2 | none |
+| code7_fails | 0.91 | code 7 | 7 | all_failed |
+| code6_fails | 0.85 | code 6 | 7 | guard_lost |
+| code5_fails | 0.79 | code 5 | 7 | none |
+| code3_fails | 0.67 | code 3 | 5 | none |
+| code0_fails | 0.49 | code 0 | 2 | none |
 | none_fails | 0.43 | none | 0 | none_failed |
+| code7_word7_fails | 0.85 | word 31 at code 7 | 7 | all_failed |
+| code4_word7_fails | 0.67 | word 31 at code 4 | 6 | none |
+| code0_word6_fails | 0.43 | word 30 at code 0 | 2 | none |
+| restart_after_fail | 0.67 | code 3, two searches | 5 | none |
+| restart_after_drop | 0.67 | code 3 | 5 | none |
 
 With the model's other defaults, the failing code leaves 0.7 mV and the code above it
-123.3 mV. Each search case also checks the stripe writes, the order of the reads, the
-expected word on `d`, `margin` high in every read, and the trim pins at `code` once
-`done` rises. The normal case holds `tm` low, pulses `tm_start`, and checks at every
-edge that `a`, `d`, `we`, `ce` and `trim` pass through with `margin` low. It writes all
-32 words and reads them back at trim 4, then reads 8 at trim 2, which leaves 21.7 mV
-and so reads correctly only with `margin` low.
+123.3 mV. In the three word cases the model fails from the code below, and the bench
+inverts `q` on the reads of the named word at the failing code. There the read in
+flight is a read of the next code (word 24) or, in code0_word6_fails, the last read of
+the search, which must not hide the failure. restart_after_fail starts a second search
+two cycles after the first report, and restart_after_drop lowers `tm` for three cycles
+in the middle of the reads, while the microcontroller writes and reads word 0, then
+starts again. Each search must report the same as a single one, so a check left over
+from the dropped read cannot end it early.
+
+Each search case also checks the stripe writes, the order of the reads, the expected
+word on `d`, `margin` high in every read, the number of reads, and the trim pins at
+`code` once `done` rises. The normal case holds `tm` low, pulses `tm_start`, and
+checks at every edge that `a`, `d`, `we`, `ce` and `trim` pass through with `margin`
+low. It writes all 32 words and reads them back at trim 4, then reads 8 at trim 2,
+which leaves 21.7 mV and so reads correctly only with `margin` low.
 
 You can run it with `signoff sim signoff/sram32x8.toml logic --corner tt`, or with
 `python3 benches/logic.py`, which works in `$SIGNOFF_DIR` (or `build/logic`). The
 script prints every failed check with its case, then `failures = N`. It exits non-zero
 when Icarus is missing, a compile or run fails, or the bench's report is incomplete
 or its counts disagree. `tests/test_logic.py` holds its known-answer tests. The planted
-fault `tests/faults/logic_no_guard.patch` drops the guard step and fails 12 checks in
-code5_fails, code3_fails and code0_fails.
+fault `tests/faults/logic_no_guard.patch` drops the guard step and fails 32 checks in
+code5_fails, code3_fails, code0_fails, code4_word7_fails, code0_word6_fails and both
+restart cases.

@@ -30,7 +30,8 @@ Synthesis reads the SystemVerilog through Yosys's built-in slang front end
 Every register of the controller runs on the falling edge of `clk`, and the macro
 captures its pins at the rising edge. Every path between the controller and the macro
 therefore has half a period, and the logic is mapped for that budget
-(`ABC_CLOCK_PERIOD_IN_PS = 3500`).
+(`ABC_CLOCK_PERIOD_IN_PS = 3500`). `q`, `tm` and `tm_start` go straight into
+registers, so their paths hold no logic. The output mux takes `tm` directly.
 
 | Item | Value | Reason |
 |---|---|---|
@@ -77,46 +78,44 @@ report excerpts in `tests/cases/`.
 ## Results
 
 The figures below come from `signoff sim signoff/sram32x8.toml flow --corner tt` and
-`signoff sim signoff/sram32x8.toml reset --corner tt` at commit 1caf073, on this
-machine with other runs beside them.
+`signoff sim signoff/sram32x8.toml reset --corner tt` at commit c75a4d6, on this
+machine with a transistor simulation beside them.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| `flow_setup` | at least 0 ns | -2.133 ns | slow (fast: 0.209 ns) | not met, listed |
-| `flow_hold` | at least 0 ns | 0.252 ns | fast (slow: 0.820 ns) | met |
+| `flow_setup` | at least 0 ns | 0.045 ns | slow (fast: 1.001 ns) | met |
+| `flow_hold` | at least 0 ns | 0.184 ns | fast (slow: 0.613 ns) | met |
 | `flow_routing` | 0 | 0 | - | met |
 | `logic_reset` | 0 bits | 0 of 29 | - | met |
 
 | Bench | Wall time | CPU time |
 |---|---|---|
-| flow | 150 s | 152 s |
-| reset | 1.0 s | 1.3 s |
+| flow | 139 s | 140 s |
+| reset | 1.0 s | 1.2 s |
 
-The routed controller holds 36 registers in 3,098 um2 of cells at 52 % utilization.
+The routed controller holds 53 registers in 3,352 um2 of cells at 44 % utilization.
 
-The setup miss is on the read check. `q` is valid 2.5 ns after the rising edge, and
-the controller compares it with the expected word and feeds the result into the next
-state of nearly every register at the following falling edge, 1.0 ns later. At the
-slow corner the compare, the next-state logic and the flop's setup need about 3.1 ns.
-Paths from the microcontroller's inputs (-0.45 ns) and from the set flops to `trim`
-(-0.10 ns) also miss at the slow corner, because the repair stops on the endpoints
-that the `q` paths dominate. Three flow attempts were made:
+The worst setup paths at the slow corner run from the registers behind the macro's
+pins through the output mux to `ce`, `we`, `a`, `d` and `trim`, with 0.05 to 0.12 ns
+to spare. `q` reaches its sampling register with 0.77 ns, `tm` and `tm_start` reach
+theirs with 1.82 ns, and the worst path between registers has 1.22 ns of a whole
+period.
 
-| Attempt | Worst setup slack |
-|---|---|
-| Stock flow with repair margins | -2.133 ns |
-| Logic mapped for a 1 ns period | -2.133 ns |
-| Unbuffered ports at 50 % utilization, mapped for 1 ns | -2.021 ns, with the `tm` input 0.65 ns worse |
-
-No flow setting closes a gap of 2 ns, so the row stays in `signoff/pending`. Closing it
-needs an RTL change, such as registering `q` at the falling edge and comparing the
-registered word one cycle later, which leaves the `q` path a single flop's setup.
+An earlier cut compared `q` combinationally into the next state of nearly every
+register, and missed setup by 2.133 ns at the slow corner. No flow setting closed it
+(stock flow with repair margins, logic mapped for a 1 ns period, unbuffered ports at
+50 % utilization), so the read check was moved into the RTL's second stage
+(`doc/benches.md`, test-mode logic bench). With `q`, `tm` and `tm_start` registered,
+the flow still missed by 0.112 ns on `trim[2]`. Its register reset to code 4, and
+sky130hd has no falling-edge flop with set, so synthesis took a rising-edge
+`dfstp_1` behind a clock inverter with 1.33 ns from clock to `Q`. The register now
+resets to code 0 and maps to a `dfrtn_1` like the other pin registers.
 
 ## Reset test
 
 `benches/reset_tb.sv` drives every input of the controller to a fixed value and leaves
 `rst_n` unknown for 2 ns, as at power-up, before asserting it. It samples all 29
-output bits five times, with `tm` high (the controller's registers drive the macro's
+output bits and the 50 bits of the controller's inner registers five times, with `tm` high (the controller's registers drive the macro's
 pins) and low (the microcontroller's inputs pass through):
 
 1. in reset, before any clock edge, with `tm` high and then low;
@@ -126,6 +125,8 @@ pins) and low (the microcontroller's inputs pass through):
 
 A bit that is X or Z at any sample counts once. `benches/reset.py` compiles the bench
 with `iverilog -g2012`, runs it with `vvp`, and prints `unknown_outputs`. It exits
-non-zero if Icarus is missing, the compile or run fails, or the bench's result line is
-missing or does not agree with its own bit mask. With the resets of `code` and
-`test_trim` removed, the test reports 6.
+non-zero if Icarus is missing, the compile or run fails, either result line is missing
+or does not agree with its own bit mask, or an inner register bit is unknown. Most
+inner registers, such as `q_sample` and the check stage, reach the outputs only during
+a search, so they are checked by name. With the reset of `q_sample` removed, no
+output is unknown but the test fails on 8 register bits.
