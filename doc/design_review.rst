@@ -6,7 +6,8 @@ the specification and the plan. Each finding below was worked as a concrete
 failing case, and the plan was fixed before the circuits were drawn up. A second
 reading of the plan added the cases S1 and S2. The first transistor cut was then
 read as netlists and waveforms (R13 to R18), and the revised plan had one fresh
-reviewer (R19 to R23).
+reviewer (R19 to R23). The test-mode controller's sampled read check, which closed
+its setup time in the routed flow, had one fresh reviewer too (R24 to R28).
 
 The last column names the run that covers each finding and says whether it passed.
 Unless a row says otherwise, the figures come from the macro with the drawn slice
@@ -90,14 +91,19 @@ of the same netlists, named in ``doc/benches.md``.
      - medium
      - The controller reports ``fail_code`` and the flags ``none_failed``,
        ``guard_lost`` and ``all_failed``.
-     - The controller's own Icarus run of the four cases passed outside CI on the first
-       cut. The ``logic`` bench around the model is not built yet and is listed
-       in ``signoff/pending``.
+     - ``logic`` (``benches/logic_tb.sv`` around the model): cases where code 7,
+       code 6, code 5, code 3 and code 0 fail and where none fails, with every flag,
+       ``code`` and ``fail_code`` checked, plus normal mode. Passed with 0 failures
+       (``signoff sim ... logic``, run ``logic``). The planted fault that drops the
+       guard step fails 32 checks.
    * - R9
      - A planted model fault on the access device cannot fail ``model_march``.
      - medium
      - The model fault moves to the delay line: its 4-step mux tied to bypass.
-     - Not built yet (listed in ``signoff/pending``).
+     - ``tests/faults/model_segment4_bypassed.patch`` as a ``[[fault]]`` on
+       ``model_march``. On a patched copy, ``march@tt`` read 1,280 of 1,280 bits
+       wrong, because the front-end deck put code 4 at 0.424 ns, before t50 at
+       0.487 ns. Passed.
    * - R10
      - The plan's C and Vmax were off; C from junctions is 9 to 10 fF.
      - medium
@@ -107,7 +113,10 @@ of the same netlists, named in ``doc/benches.md``.
        slice. The extracted bit line holds 13.01 fF to ground, 0.88 fF to
        its larger neighbour and 14.16 fF in all at tt, against the plan's 9 to
        10 fF and at most 2 fF (Capacitances after extraction, below). ``diff``
-       is at least 204 mV (sf) at every corner (run ``final1``).
+       is at least 204 mV (sf) at every corner (run ``final1``). The ``model``
+       bench prints the same three figures at every corner: 12.40 to 13.06 fF,
+       0.865 to 0.877 fF and 13.54 to 14.19 fF (runs ``model_tt`` and
+       ``model_all``).
    * - R11
      - ngspice caps its step at the ``.tran`` step, so ``func`` would pass CI's
        30-minute aim.
@@ -253,6 +262,50 @@ of the same netlists, named in ``doc/benches.md``.
      - Kept, since it makes every macro figure pessimistic.
      - ``cap@tt`` prints the flank lines' coupling to ``bl0`` (0.88 fF to
        ``flank_l``), which the neighbour's line carries once more in the macro.
+   * - R24
+     - With the read check moved one edge later, a check stage that is not cleared
+       at the stop edge or when ``tm`` falls keeps the ignored read. A second start
+       after a search that stopped on a failure then reports a failure with no read
+       issued, and the guard step is lost.
+     - high
+     - Both stages' valid bits are cleared at the stop edge, while ``tm`` is low
+       and at reset, and the compare runs only in the read state.
+     - ``logic``: a second start right after a search that stopped on a failure,
+       and a three-cycle ``tm`` drop mid-search with a restart. Passed; the
+       review's own version without the clearing fails 12 checks.
+   * - R25
+     - If the wait after the last read of the search takes priority over the check,
+       code 0 failing on word 6 alone is reported as none failed.
+     - high
+     - The wait stops new reads only, and the failure and last-read checks keep
+       running.
+     - ``logic``: code 0 failing on word 6 only. Passed; the review's version with
+       the wait first fails 6 checks.
+   * - R26
+     - Reporting from the first stage instead of the checked read's stage gives
+       ``fail_code`` one code low when the failing read is the last word of a code
+       (code 7 on word 7 reads as guard_lost with ``fail_code`` 6).
+     - medium
+     - ``fail_code``, ``code``, the flags and the test trim come from the check
+       stage.
+     - ``logic``: code 7 failing on word 7 only and code 4 failing on word 7 only.
+       Passed; the review's version fails 10 checks.
+   * - R27
+     - Loading the start detector from ``tm_start`` beside a new ``tm_start``
+       register makes the two flops equal, so no search starts.
+     - low
+     - The start detector is loaded from the registered start.
+     - ``logic``: every search case times out without it. Passed.
+   * - R28
+     - A register after the output mux makes ``trim`` one read late and stops
+       passing ``trim_in`` through in reset.
+     - low
+     - No register after the mux. The trim miss was a set flop behind a clock
+       inverter, removed by resetting the test trim to code 0 (doc/failures.md).
+     - ``flow``: setup slack 0.045 ns at the slow corner, hold 0.184 ns at the
+       fast corner, no routing violation. ``logic`` checks the trim pins at every
+       edge in normal mode. ``testmode@tt`` on the new controller reported code 4,
+       ``fail_code`` 2, ``errors_at_code`` 0 and ``fail_repeats`` 1. Passed.
 
 Departures from the plan
 ------------------------

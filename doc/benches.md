@@ -93,20 +93,23 @@ signoff sim signoff/sram32x8.toml march --corner tt --out build/run/march_tt
 short run of the model with typed-in parameters.
 
 The table gives the figures of `signoff sim` runs of `model` and `march` at each
-corner, on the extracted slice. The ss corner runs at -40 C alone.
+corner, on the extracted slice, at commit 461efb9 (runs `model_tt`, `model_all` and
+`march_all`). The ss corner runs at -40 C alone.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `access_error_pct` | 3.02 | 3.02 | 2.97 | 3.25 | 2.71 |
-| `model_access_ns` | 1.157 | 1.824 | 0.862 | 1.588 | 0.944 |
+| `access_error_pct` | 0.002 | 0.251 | 0.044 | 0.040 | 0.077 |
+| `model_access_ns` | 1.193 | 1.876 | 0.888 | 1.642 | 0.971 |
 | `transistor_access_ns` | 1.193 | 1.881 | 0.888 | 1.641 | 0.970 |
 | `errors` (March C-) | 0 | 0 | 0 | 0 | 0 |
-| `r_cell_kohm` | 13.36 | 18.13 | 10.46 | 11.49 | 12.13 |
+| `r_cell_kohm` (discharge) | 30.13 | 50.06 | 21.73 | 40.69 | 26.65 |
+| `r_cell_static_kohm` | 13.36 | 18.13 | 10.46 | 11.49 | 12.13 |
 | `c_bl_ff` | 12.73 | 13.06 | 12.40 | 12.51 | 12.93 |
 | `c_blbl_ff` | 0.865 | 0.865 | 0.865 | 0.877 | 0.865 |
 | `c_total_ff` | 13.86 | 14.19 | 13.54 | 13.65 | 14.06 |
 | `c_sa_ff` | 35.01 | 35.00 | 34.69 | 34.08 | 34.73 |
 | `t50_ns` | 0.487 | 0.734 | 0.381 | 0.667 | 0.396 |
+| `wl_rise_ns` | 0.251 | 0.365 | 0.211 | 0.375 | 0.202 |
 | `t_sae0_ns` | 0.422 | 0.634 | 0.324 | 0.559 | 0.345 |
 | `t_sae4_ns` | 0.747 | 1.167 | 0.559 | 0.997 | 0.614 |
 | `t_sae7_ns` | 1.009 | 1.585 | 0.752 | 1.330 | 0.831 |
@@ -116,16 +119,22 @@ corner, on the extracted slice. The ss corner runs at -40 C alone.
 | `tau_resolve_ns` | 0.049 | 0.058 | 0.039 | 0.049 | 0.037 |
 | `t_out_ns` | 0.389 | 0.641 | 0.282 | 0.587 | 0.312 |
 | `vmax` | 0.00655 | 0.00650 | 0.00664 | 0.00679 | 0.00656 |
-| `dv_usable_mv` | 591 | 624 | 588 | 733 | 609 |
+| `dv_usable_mv` at code 4 | 286 | 256 | 303 | 247 | 299 |
+| Trim bench, `dv_code4_mv` (CI run of c41baa1) | 248 | 218 | 256 | 216 | 255 |
 
 The front-end deck agrees with the trim bench on the macro at tt: `t_sae4_ns` 0.747
-against 0.739 and `t50_ns` 0.487 against 0.486. The model runs about 3 % fast at every
-corner. Its usable differential at code 4 is more than twice the 248 mV that the trim
-bench finds on the data lines at tt, because `R_CELL_KOHM` is taken with `bl0` at vdd
-and the data line lags the bit line through the mux. The differential enters the
-access time only through the logarithm of the resolve law, which keeps the error small.
-The slice's 35 fF of `C_SA_FF` is the data line and the drawn amplifier's wiring, far
-above the 8 fF that the plan assumed, which makes t2/t1 close to 1 and `vmax` small.
+against 0.739 and `t50_ns` 0.487 against 0.486. The model's usable differential at
+code 4 is 14 to 18 % above the trim bench's data-line differential at every corner.
+`R_CELL_KOHM` is the resistance of the RC discharge that brings the data lines to
+vdd/8 in the time the drawn slice takes from the word line's half swing, with the
+word line rising as slowly as the front end's. It is 2.2 to 3.5 times the cell's
+static resistance (`r_cell_static_kohm`, V(bl0) over the current with the word line
+fully on), because the cell conducts little until the word line is well past half
+swing, and the data line follows the bit line through the mux. With the static value
+the model's differential was more than twice the transistors' (591 against 248 mV at
+tt) and its access 3 % fast (doc/failures.md). The slice's 35 fF of `C_SA_FF` is the
+data line and the drawn amplifier's wiring, far above the 8 fF that the plan assumed,
+which makes t2/t1 close to 1 and `vmax` small.
 
 The planted fault `tests/faults/model_segment4_bypassed.patch` ties the 4-step
 segment's mux to bypass, so code 4 fires as code 0, before the word line's half
@@ -196,9 +205,9 @@ so they include the slowdown of a loaded machine. The slice's own runs print no
 | access | ss, -40 and 85 C | 2.6 to 2.7 | 1,956 to 2,190 |
 | energy | tt | 1.8 | 1,730 |
 | trim, planted fault | tt, ss, ff, sf, fs | 3.6 to 4.3 | 3,966 to 4,495 |
-| model, block decks | tt, ss, ff, sf, fs | 0.7 to 1.1 | |
-| model, macro access deck | tt, ss, ff, sf, fs | 1.7 to 2.4 | |
-| march, block decks | tt, ss, ff, sf, fs | 0.7 to 1.1 | |
+| model, block decks | tt, ss, ff, sf, fs | 0.8 to 1.1 | |
+| model, macro access deck | tt, ss, ff, sf, fs | 1.9 to 2.3 | |
+| march, block decks | tt, ss, ff, sf, fs | 0.8 to 0.9 | |
 | offset, extracted slice | tt, 50 samples | about 15 in all (115 s of wall time on eight cores) | |
 
 The model and march rows are from `signoff sim` runs with up to three runs sharing the

@@ -145,3 +145,37 @@ took it only to 6.24 pJ. A periphery drawn with short direct wires is the open f
 spines coupled more into one latch node than into the other, about 16 mV per fF of
 difference. Keeping other spines three pitches from the latch spines brought the
 offset with no mismatch to -2.2 mV at tt, but the two nodes still differ by 0.9 fF.
+
+## Model
+
+**The model's differential was twice the transistors'.** With the cell's resistance
+taken from its current at full word line and `bl0` at vdd (13.4 kohm at tt), the model
+found 591 mV of usable differential at code 4 against the 248 mV that the trim bench
+measures on the data lines, and its access came 3 % early at every corner. The cell
+conducts little until the word line is well past half swing, and the data line follows
+the bit line through the mux. The resistance is now fitted to a discharge of the drawn
+slice that reaches vdd/8 on the data lines, with the word line rising as slowly as the
+front end's, which put the model within 0.25 % of the transistors' access and its
+differential 14 to 18 % above theirs.
+
+**Icarus read a known vector as unknown.** `$isunknown({a, trim, margin})` returned 1 for
+fully known operands after the first read, and every later read returned X. The model
+tests for unknowns with the reduction `^{a, trim, margin} === 1'bx`, which Icarus gets
+right.
+
+**vvp ignored a refused parameter.** A `-P` value that Icarus could not apply left the
+default in place with exit code 0, so early model runs used the defaults. The benches
+echo every parameter and `benches/model.py` checks each echo.
+
+## Test-mode controller timing
+
+**The routed controller missed setup by 2.13 ns at the slow corner.** It compared `q`
+combinationally into the next state of nearly every register at the falling edge, which
+left 1.0 ns after `q`'s 2.5 ns for about 3.1 ns of logic and setup. `q` is now sampled at
+every falling edge and checked one edge later, and `tm` and `tm_start` are registered
+before the state machine. A read issued while the failing read is checked is ignored.
+
+**The trim pins missed setup by 0.11 ns.** The test trim register was reset to code 4,
+and the library has no falling-edge flop with a set, so synthesis used a rising-edge set
+flop behind a clock inverter, 1.33 ns from clock to output. It now resets to code 0,
+which maps onto an ordinary falling-edge flop with a reset, and setup holds by 0.045 ns.
