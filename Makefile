@@ -13,7 +13,7 @@ RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 # Parallel runs: a macro run holds about 2.2 GB, so at most 8 on 23 GB
 JOBS      ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch clean
+.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch datasheet-runs plots clean
 
 # Write and read the macro at tt, print errors and access time
 all: tools gds cosim
@@ -70,6 +70,16 @@ crossings: tools gds
 
 mismatch: tools gds
 	signoff sim -j $(JOBS) benches/mismatch.toml diff --out build/mismatch
+
+# Access at every corner and both temperatures, outside CI, for the datasheet
+datasheet-runs: tools gds
+	signoff sim -j $(JOBS) $(CONFIG) access --corner tt,ff,sf,fs --at temp=-40,85 --out build/datasheet/access
+
+# Datasheet plots from a finished signoff run and the runs above
+SOURCE ?= the signoff runs in build/signoff and build/datasheet
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --macro build/signoff/sram32x8 --access build/datasheet/access \
+	  --slice build/signoff/slice --source "$(SOURCE)" --out doc
 
 pending:
 	@echo "== signoff/pending"

@@ -160,6 +160,7 @@ def plot_offset(slice_dir, out, source):
     axis.set_title(f"Amplifier offset, {len(values)} samples, sigma {sigma:.2f} mV",
                    fontsize=9)
     save(fig, os.path.join(out, "datasheet_offset.png"), source)
+    return sigma
 
 
 def main(argv=None):

@@ -51,8 +51,11 @@ rules, and its LVS matches (`doc/slice_layout.png`). Both planted faults are cau
 | Energy per 8-bit read | at most 3.0 pJ | 6.80 pJ | tt | 3.80 pJ over | not met, listed |
 | Test mode: errors at the reported code | 0 bits | 0 at every corner | - | - | met |
 | Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | - | met |
-| Model against transistors on access, March C- on the model | within 10 %, 0 bits | 3.25 %, 0 at every corner | sf | 6.75 % | met in `signoff sim` runs, not yet in CI |
-| Test-mode logic bench, reset test, routed flow | 0 failures, 0 unknowns, slack at least 0 | - | - | - | not built |
+| Model against transistors on access | within 10 % | 0.25 % | ss | 9.75 % | met in `signoff sim` runs |
+| March C- on the model | 0 bits | 0 at every corner | - | - | met in `signoff sim` runs |
+| Test-mode logic bench around the model | 0 failures | 0 | - | - | met in `signoff sim` runs |
+| Reset test of the controller in Icarus | 0 unknown outputs | 0 | - | - | met in `signoff sim` runs |
+| Routed controller, slow and fast, 5 % derate | setup and hold slack at least 0 ns, 0 routing violations | setup 0.045 ns, hold 0.184 ns, 0 violations | slow (setup), fast (hold) | 0.045 ns | met in `signoff sim` runs |
 
 The trim places code 4 where the stripe read leaves 216 mV (sf) to 256 mV (ff) on the
 data lines, with code 0 at 1.2 mV at most. Access at ss is 1.881 ns at -40 C and
@@ -74,6 +77,10 @@ attempts. Rows that are not met, and parts that are not built, are listed in
 the `model` and `march` benches at each corner (`doc/benches.md`), not from the CI run
 above. Its planted fault (the 4-step segment's mux tied to bypass) fails `model_march`
 at tt, ss and ff with 1,280 wrong bits.
+
+The datasheet, `doc/datasheet.md`, is the user guide: pins, timing, the trim, the test
+mode, the model, and the results of every row at every corner with the source of each
+figure (`doc/datasheet_results.md`).
 
 ## Using the macro
 
@@ -103,9 +110,10 @@ in normal mode it passes them through and holds `margin` low.
 
 The project needs `signoff`, the sign-off command installed on the design machines.
 It is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
-It also needs ngspice, Verilator, Magic, Netgen, KLayout with its Python module and the
-sky130 kit under `$PDK_ROOT`, all part of the machine image, and Python 3 with the
-packages in `requirements.txt`. A whole run takes about 2.2 GB of memory for each
+It also needs ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module
+and the sky130 kit under `$PDK_ROOT`, all part of the machine image, and Python 3 with
+the packages in `requirements.txt`. A whole run takes about 2.2 GB of memory for each
 macro simulation, so `make test` caps signoff's parallel runs at 8 (`JOBS`).
 
 | Command | What it does |
@@ -117,6 +125,8 @@ macro simulation, so `make test` caps signoff's parallel runs at 8 (`JOBS`).
 | `make gds` | Draws the slice into `build/gds/slice.gds` from `layout/slice.py` |
 | `make crossings` | Runs access and diff, and the slice's margin and capacitance benches, at the crossings of the ranges (outside CI) |
 | `make mismatch` | Runs diff with 10 fixed-seed mismatch samples at sf (outside CI) |
+| `make datasheet-runs` | Runs access at tt, ff, sf and fs at -40 and 85 C for the datasheet (outside CI) |
+| `make plots` | Draws the datasheet's plots from a finished `make signoff` and `make datasheet-runs` |
 
 `.ci/run` installs what the checks use and runs `make test`.
 
@@ -127,7 +137,9 @@ macro simulation, so `make test` caps signoff's parallel runs at 8 (`JOBS`).
 | `ip/` | One SPICE subcircuit a block, and the macro `sram32x8.sp` |
 | `layout/` | `slice.py`, which draws the slice with klayout.db, and `render.py`, which makes `doc/slice_layout.png` |
 | `benches/` | ngspice decks, their stimulus and `measure.py`, which reads the waveforms each deck writes |
-| `rtl/` | The test-mode controller |
+| `rtl/` | The test-mode controller and the macro's timed real-number model |
+| `flow/` | The controller's OpenROAD flow set-up, constraints and run script |
+| `scripts/` | The cosim build and the datasheet's plot and table generators |
 | `signoff/` | The locked limits, the configuration and the list of open items |
 | `tests/` | Known-answer tests of the measurements and the planted faults |
 | `doc/` | The design review, bench settings and CPU times, crossings, failure notes and the layout plot |
