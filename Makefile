@@ -13,7 +13,7 @@ RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 # Parallel runs: a macro run holds about 2.2 GB, so at most 8 on 23 GB
 JOBS      ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch datasheet-runs plots clean
+.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch datasheet-runs plots results hold clean
 
 # Write and read the macro at tt, print errors and access time
 all: tools gds cosim
@@ -71,6 +71,10 @@ crossings: tools gds
 mismatch: tools gds
 	signoff sim -j $(JOBS) benches/mismatch.toml diff --out build/mismatch
 
+# func with every input launched 0.5 ns after the rising edge, outside CI
+hold: tools gds
+	signoff sim -j $(JOBS) benches/hold.toml func_hold --corner ss,ff,fs --out build/hold
+
 # Access at every corner and both temperatures, outside CI, for the datasheet
 datasheet-runs: tools gds
 	signoff sim -j $(JOBS) $(CONFIG) access --corner tt,ff,sf,fs --at temp=-40,85 --out build/datasheet/access
@@ -80,6 +84,12 @@ SOURCE ?= the signoff runs in build/signoff and build/datasheet
 plots:
 	$(PYTHON) scripts/datasheet_plots.py --macro build/signoff/sram32x8 --access build/datasheet/access \
 	  --slice build/signoff/slice --source "$(SOURCE)" --out doc
+
+# Results table of the datasheet from a finished signoff run
+results:
+	$(PYTHON) scripts/datasheet_table.py --limits signoff/sram32x8.limits.toml signoff/slice.limits.toml \
+	  --values build/signoff/sram32x8/spec/values.csv build/signoff/slice/spec/values.csv \
+	  --source "$(SOURCE)" --out doc/datasheet_results.md
 
 pending:
 	@echo "== signoff/pending"

@@ -331,6 +331,7 @@ def testmode_figures(data, cycles=None):
 
 BENCHES = {
     "func": func_errors,
+    "func_hold": func_errors,
     "access": access_figures,
     "diff": diff_figures,
     "trim": trim_figures,

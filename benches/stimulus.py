@@ -19,9 +19,12 @@ STEP_CONTROL = {
     "diff": (200, 0.2),
     "trim": (200, 0.2),
     "energy": (200, 1),
+    "func_hold": (200, 2),
 }
 DEFAULT_TRIM = 4
 STRIPE_ROWS_EVEN = (14, 15)
+# Input launch after the rising edge in the hold variant of func
+HOLD_LAUNCH_NS = 0.5
 STRIPE_ROWS_INVERSE = (12, 13)
 
 
@@ -41,11 +44,14 @@ class Cycle:
 
 
 class Sequence(list):
-    """Cycles of one bench at one clock period, clk rising at half period."""
+    """Cycles of one bench at one clock period, clk rising at half period. The inputs
+    change at the falling edge that starts each cycle, or launch_ns after the rising
+    edge before it."""
 
-    def __init__(self, cycles, period_ns=PERIOD_NS):
+    def __init__(self, cycles, period_ns=PERIOD_NS, launch_ns=None):
         super().__init__(cycles)
         self.period_ns = period_ns
+        self.launch_ns = launch_ns
 
 
 def checkerboard(word):
@@ -65,6 +71,12 @@ def func_sequence():
     cycles += [Cycle("read", w, checkerboard(w) ^ 0xFF) for w in range(32)]
     # A 7 ns period keeps func's CPU time within reach of CI
     return Sequence(cycles, FUNC_PERIOD_NS)
+
+
+def func_hold_sequence():
+    # Change each input 0.5 ns after the rising edge, as logic on that edge would
+    cycles = func_sequence()
+    return Sequence(cycles, cycles.period_ns, HOLD_LAUNCH_NS)
 
 
 def access_sequence():
@@ -121,6 +133,7 @@ SEQUENCES = {
     "diff": diff_sequence,
     "trim": trim_sequence,
     "energy": energy_sequence,
+    "func_hold": func_hold_sequence,
 }
 
 
@@ -133,12 +146,13 @@ def pin_levels(cycle):
     return levels
 
 
-def pwl_points(values, period):
-    """Corner points of a pin that takes values[k] from the start of period k."""
+def pwl_points(values, period, launch_ns=None):
+    """Corner points of a pin that takes values[k] from the start of period k, or from
+    launch_ns after the rising edge in period k - 1."""
     points = [(0.0, values[0])]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            start = k * period
+            start = k * period if launch_ns is None else (k - 0.5) * period + launch_ns
             points.append((start, values[k - 1]))
             points.append((start + EDGE_NS, values[k]))
     return points
@@ -172,7 +186,7 @@ def stimulus_text(name):
     lines += source_lines("clk", clock_points(len(cycles), cycles.period_ns))
     for pin in pins:
         levels = [pin_levels(c)[pin] for c in cycles]
-        lines += source_lines(pin, pwl_points(levels, cycles.period_ns))
+        lines += source_lines(pin, pwl_points(levels, cycles.period_ns, cycles.launch_ns))
     return "\n".join(lines) + "\n"
 
 

@@ -271,16 +271,17 @@ of the same netlists, named in ``doc/benches.md``.
      - Both stages' valid bits are cleared at the stop edge, while ``tm`` is low
        and at reset, and the compare runs only in the read state.
      - ``logic``: a second start right after a search that stopped on a failure,
-       and a three-cycle ``tm`` drop mid-search with a restart. Passed; the
-       review's own version without the clearing fails 12 checks.
+       and a three-cycle ``tm`` drop mid-search with a restart. Passed. A copy of
+       the controller without the clearing fails 12 checks of the bench (run outside
+       CI on copies).
    * - R25
      - If the wait after the last read of the search takes priority over the check,
        code 0 failing on word 6 alone is reported as none failed.
      - high
      - The wait stops new reads only, and the failure and last-read checks keep
        running.
-     - ``logic``: code 0 failing on word 6 only. Passed; the review's version with
-       the wait first fails 6 checks.
+     - ``logic``: code 0 failing on word 6 only. Passed. A copy with the wait first
+       fails 6 checks.
    * - R26
      - Reporting from the first stage instead of the checked read's stage gives
        ``fail_code`` one code low when the failing read is the last word of a code
@@ -289,7 +290,8 @@ of the same netlists, named in ``doc/benches.md``.
      - ``fail_code``, ``code``, the flags and the test trim come from the check
        stage.
      - ``logic``: code 7 failing on word 7 only and code 4 failing on word 7 only.
-       Passed; the review's version fails 10 checks.
+       Passed. A copy that reports from the
+       first stage fails 10 checks.
    * - R27
      - Loading the start detector from ``tm_start`` beside a new ``tm_start``
        register makes the two flops equal, so no search starts.

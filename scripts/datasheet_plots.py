@@ -73,7 +73,6 @@ def plot_trim(macro, out, source):
     right.set_xlabel("trim code")
     right.set_ylabel("V(dl) - V(dlb) at sae (mV)")
     right.set_yscale("symlog", linthresh=10)
-    right.axhline(120, color="grey", linestyle="--", linewidth=0.8)
     right.set_title("Data-line differential, row 15", fontsize=9)
     left.legend(fontsize=8)
     save(fig, os.path.join(out, "datasheet_trim.png"), source)

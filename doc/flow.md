@@ -38,7 +38,7 @@ registers, so their paths hold no logic. The output mux takes `tm` directly.
 | Clock period | 7 ns | The period of the testmode bench |
 | Input delay of `q` | 2.5 ns max, 0 min | The specification's stretch access goal. The macro has no minimum access time yet |
 | Output delay of every output | 1.0 ns max, 0 min | The macro's pins must settle 1.0 ns before its rising edge and hold to the edge |
-| Input delay of `tm`, `tm_start`, `a_in`, `d_in`, `we_in`, `ce_in`, `trim_in` | 1.4 ns max, 0.5 ns min | 20 % of the period, for microcontroller registers on the rising edge |
+| Input delay of `tm`, `tm_start`, `a_in`, `d_in`, `we_in`, `ce_in`, `trim_in` | 1.4 ns max, 0.5 ns min | 20 % of the period, for microcontroller registers on the rising edge. The controller passes these straight to the macro, whose inputs hold for 0.5 ns after the rising edge (`make hold`) |
 | `rst_n` | false path | Asynchronous reset |
 | Input drive, output load | `sky130_fd_sc_hd__buf_2`, 20 fF | |
 | Derate | 1.05 late, 0.95 early | On-chip variation |
@@ -53,7 +53,7 @@ The flow repairs and times two corners at once (`CORNERS = slow fast`):
 
 | Corner | Liberty | Use |
 |---|---|---|
-| slow | `sky130_fd_sc_hd__ss_n40C_1v60` | Setup. The slowest library within the macro's range (1.62 V, -40 C) |
+| slow | `sky130_fd_sc_hd__ss_n40C_1v60` | Setup. The slowest library at the cold end, at 1.60 V, a little below the macro's 1.62 V, so slightly pessimistic |
 | fast | `sky130_fd_sc_hd__ff_n40C_1v95` | Hold. The fastest library within the range |
 
 Both libraries are read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`. Hold is
