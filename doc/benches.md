@@ -16,6 +16,7 @@ control, predecoder and delay line as schematics with their `cw_*` wire estimate
 | Bench | Period | Sequence | Figures |
 |---|---|---|---|
 | func | 7 ns | 32 checkerboard writes, 32 reads each followed by a write of the inverse, 32 reads | `errors` (read bits wrong, plus `q` changes in writes after the first read) |
+| func_hold | 7 ns | func's sequence with every input changed 0.5 ns after the rising edge instead of at the falling edge (in `benches/hold.toml`, run by `make hold` outside CI) | `errors`, as func |
 | access | 10 ns | Row 15 written 0x00 and 0xFF, then three reads | `t_access_ns` (worst of 16 `q` edges), `wl_fall_after_sae_ns`, `v_bl_min` |
 | diff | 10 ns | Column stripe in rows 12 to 15, one read of each row | `dv_mv`, the smallest signed `V(dl)-V(dlb)` at `sae` over 8 slices and both polarities |
 | offset | - | The extracted slice, the bit-line differential bisected in 10 steps (in `signoff/slice.toml`) | `offset_mv`, one mismatch sample a run |
@@ -133,13 +134,16 @@ fully on), because the cell conducts little until the word line is well past hal
 swing, and the data line follows the bit line through the mux. With the static value
 the model's differential was more than twice the transistors' (591 against 248 mV at
 tt) and its access 3 % fast (doc/failures.md). The slice's 35 fF of `C_SA_FF` is the
-data line and the drawn amplifier's wiring, far above the 8 fF that the plan assumed,
+data line and the drawn amplifier's wiring, far above the 8 fF budget,
 which makes t2/t1 close to 1 and `vmax` small.
 
 The planted fault `tests/faults/model_segment4_bypassed.patch` ties the 4-step
 segment's mux to bypass, so code 4 fires as code 0, before the word line's half
 swing. The front-end deck then gives `T_SAE4_NS` near `T_SAE0_NS`, the model reads
 every bit wrong at code 4, and `model_march` fails.
+
+`make hold` at commit a32e03a read 0 errors at ss, ff and fs (`build/hold`), with
+18,772, 18,165 and 19,977 points and 22.3, 20.0 and 22.0 CPU minutes.
 
 ## Step control
 
