@@ -13,6 +13,7 @@ ROOT = os.path.dirname(BENCHES)
 CONFIG = os.path.join(ROOT, "signoff", "sram32x8.toml")
 TRAN = re.compile(r"^\.tran 10p (\S+) 0 \S+$", re.M)
 TRTOL = re.compile(r"^\.options trtol=\S+$", re.M)
+XTRTOL = re.compile(r"^set xtrtol=\S+\n", re.M)
 
 
 def with_step(text, what, step_ps, trtol):
@@ -20,7 +21,16 @@ def with_step(text, what, step_ps, trtol):
     if not stop or len(TRTOL.findall(text)) != 1:
         raise SystemExit(f"step_variant: {what} has no single .options trtol and .tran line")
     text = TRTOL.sub(f".options trtol={trtol:g}", text)
-    return TRAN.sub(f".tran 10p {stop[1]} 0 {step_ps:g}p", text)
+    text = TRAN.sub(f".tran 10p {stop[1]} 0 {step_ps:g}p", text)
+
+    # Set xtrtol too where there are XSPICE devices, because ngspice otherwise
+    # lowers any trtol above 1 to 1 in a deck that holds them
+    text = XTRTOL.sub("", text)
+    if trtol > 1 and re.search(r"^a\w+ ", text, re.M):
+        if trtol != int(trtol):
+            raise SystemExit(f"step_variant: {what} has XSPICE devices, so trtol must be a whole number")
+        text = text.replace(".control\n", f".control\nset xtrtol={trtol:g}\n", 1)
+    return text
 
 
 def deck_text(bench):
