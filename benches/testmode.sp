@@ -64,10 +64,13 @@ rr0 r0 0 1meg
 
 .save v(clk) v(vdd) v(page1) v(page0) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3)
 + v(r2) v(r1) v(r0) v(margin) v(trim2) v(trim1) v(trim0) v(ce) v(we)
-.options trtol=2
+* ngspice lowers any trtol above 1 to 1 in a deck with XSPICE devices unless xtrtol
+* is set, so the control section repeats the value there
+.options trtol=4
 .tran 10p 820n 0 200p
 
 .control
+set xtrtol=4
 set wr_singlescale
 set wr_vecnames
 
