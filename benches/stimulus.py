@@ -14,7 +14,7 @@ SOURCE_OHMS = 500
 # Step control of each bench, (maximum step in ps, trtol), chosen by the
 # convergence runs against a 10 ps maximum step (doc/benches.md)
 STEP_CONTROL = {
-    "func": (200, 2),
+    "func": (200, 7),
     "access": (200, 0.2),
     "diff": (200, 0.2),
     "trim": (200, 0.2),
