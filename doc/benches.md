@@ -43,8 +43,15 @@ that judges only bits must read the same bits. The settings live in
 |---|---|---|
 | access, diff, trim | 200 ps | 0.2 |
 | energy | 200 ps | 1 |
-| func | 200 ps | 2 |
-| testmode | 200 ps | 1 |
+| func | 200 ps | 7 |
+| testmode | 200 ps | 4 (also set as `xtrtol`) |
+
+ngspice lowers any `trtol` above 1 to 1 in a deck that holds XSPICE devices, and prints
+`Reducing trtol to 1 for xspice 'A' devices`, unless the control variable `xtrtol` is
+set. testmode holds the d_cosim harness and its bridges, so its deck sets `xtrtol` in
+the control section to the same value as `.options trtol`. Note that `xtrtol` takes
+whole numbers only. Before it was set, every testmode run used `trtol=1`, whatever
+the deck's options said.
 
 The pairs below were run with `signoff sim ... --corner tt` on the first transistor
 cut (the netlists of commit 494a5b1), whose figures are far from their limits but
@@ -74,9 +81,77 @@ testmode was checked on a later netlist, the macro with the first drawn slice an
 final delay line (before the periphery's shared diffusions). At tt a run at a 10 ps
 maximum step with `trtol=1` wrote 64,381 points, and one at 200 ps with `trtol=1`
 13,209, and both reported code 3, fail_code 1, no flag, `errors_at_code` 0 and
-`fail_repeats` 1. The `trtol=2` setting was then adopted for testmode as for func, and
-its CI runs on the final netlist read code 4 and fail_code 2 with no error at every
-corner. A `trtol=2` run of that earlier netlist was not made.
+`fail_repeats` 1. The deck then set `trtol=2` as func did, which ngspice lowered to 1
+(above), and its CI runs on the final netlist read code 4 and fail_code 2 with no error
+at every corner.
+
+### func and testmode on the final netlist
+
+The pairs below were run on the netlists of commit 260a694 (the extracted slice and
+the drawn periphery). Points are the data rows that each run wrote, and time points
+are those that ngspice counted (`rusage tranpoints`), rejected steps included. CPU
+times are the analysis times of runs made with `signoff sim` while three to seven
+macro runs shared the eight cores.
+
+| Bench | Corner | Step control | Result | Points | Time points | CPU (s) |
+|---|---|---|---|---|---|---|
+| func | tt | 10 ps, `trtol=1` | 0 errors | 91,945 | 92,042 | 4,650 |
+| func | tt | 200 ps, `trtol=7` | 0 errors | 9,137 | 10,624 | 751 |
+| testmode | tt | 10 ps, `trtol=1` | code 4, fail_code 2 | 59,373 | 59,435 | 3,000 |
+| testmode | tt | 200 ps, `trtol=4` | code 4, fail_code 2 | 7,180 | 8,324 | 572 |
+
+Both testmode runs also reported no flag, `errors_at_code` 0 and `fail_repeats` 1.
+
+The looser settings were tried at ss first, the slowest corner. The runs at `trtol=2`
+are the settings before this change (for testmode, effectively `trtol=1`), and the
+func run at `trtol=2` is from the CI run of the CPU time table below, on the same
+netlists.
+
+| Bench | Step control | Result at ss | Points | Time points | CPU (s) |
+|---|---|---|---|---|---|
+| func | 200 ps, `trtol=2` | 0 errors | 13,933 | 17,980 | 1,378 |
+| func | 200 ps, `trtol=4` | 0 errors | 10,516 | 13,102 | 877 |
+| func | 200 ps, `trtol=7` | 0 errors | 8,538 | 10,235 | 834 |
+| func | 400 ps, `trtol=7` | 0 errors | 7,819 | 9,694 | 733 |
+| testmode | 200 ps, `trtol=2` | code 4, fail_code 2 | 12,253 | 15,986 | 975 |
+| testmode | 200 ps, `trtol=4` | code 4, fail_code 2 | 6,974 | 8,394 | 640 |
+| testmode | 200 ps, `trtol=7` | code 3, fail_code 1 | 6,267 | 7,360 | 587 |
+
+`trtol=7` moved testmode's search down one code, so testmode keeps `trtol=4`. Its
+margin on step control is therefore small, and any change to the netlist's edges
+must rerun its pair. func's `q` edges at tt come 37 to 67 ps later at `trtol=7` than
+at a 10 ps maximum step (10 to 14 ps later at `trtol=2`). That is harmless to a bench
+that samples `q` more than 2 ns after its edge, but it rules `trtol=7` out for any
+bench that prints a time.
+
+At ss with `trtol=7`, 1,810 of func's 8,538 steps sat at the 200 ps maximum, and 26 %
+of the points fell in the last 1.5 ns of each half period, so the quiet phases do not
+dominate. A 400 ps maximum step read 0 errors at ss, tt and fs with 5 to 10 % fewer
+time points (9,694, 9,545 and 9,591), about 5 CPU minutes of CI in all. It was not run
+at ff and sf, and func keeps the 200 ps of the other benches.
+
+The chosen settings gave the same bits at every corner:
+
+| Corner | func errors | func time points | func CPU (s) | testmode code, fail_code | testmode time points | testmode CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 10,624 | 751 | 4, 2 | 8,324 | 572 |
+| ss | 0 | 10,235 | 834 | 4, 2 | 8,394 | 640 |
+| ff | 0 | 10,093 | 720 | 4, 2 | 8,547 | 593 |
+| sf | 0 | 10,605 | 946 | 4, 2 | 8,701 | 714 |
+| fs | 0 | 10,609 | 737 | 4, 2 | 8,887 | 625 |
+
+Every testmode run above reported no flag, `errors_at_code` 0 and `fail_repeats` 1.
+Against CI's runs at the former settings, func writes 39 to 44 % fewer time points and
+testmode 43 to 48 % fewer.
+
+`benches/step_variant.py` writes copies of func and testmode at other step control,
+with a configuration that runs them, under `build/`. For example, the 10 ps runs
+above were made with:
+
+```
+python3 benches/step_variant.py --step 10 --trtol 1 --minutes 300 --out build/step/reference
+signoff sim build/step/reference/sram32x8.toml func --corner tt
+```
 
 ## CPU time
 
@@ -103,6 +178,15 @@ listed in `signoff/pending` as `ci-time`. On a machine with two cores the same r
 would take about 140 minutes, past CI's 120-minute limit. func and testmode hold 61 %
 of the CPU time, and signoff starts the testmode runs only as the func runs end, so
 the wall time is about the sum of the two.
+
+The step control of func (`trtol=7`) and testmode (`trtol=4`, with `xtrtol`) was then
+loosened as described under Step control. Scaled by their time points, CI's func runs
+come to 11.9 to 13.7 CPU minutes a corner and its testmode runs to 8.6 to 9.3, which
+takes the two benches from 193 to about 109 CPU minutes. The runs under Step control
+took 12.0 to 15.8 minutes (func) and 9.5 to 11.9 minutes (testmode), 119 minutes in
+all. `.ci/run` should therefore take about 200 to 210 CPU minutes, and its wall time
+should fall by about the saving of one func run and one testmode run, to about 30
+minutes. The next CI run gives the figures.
 
 Every macro run holds about 2.2 GB of memory, so `make test` passes `-j` with the
 machine's core count capped at 8 (about 18 GB), and nothing else should run beside CI.
