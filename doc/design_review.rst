@@ -124,7 +124,7 @@ of the same netlists, named in ``doc/benches.md``.
      - Each deck sets its own step control, chosen by the convergence rule of R17, and
        the KLU solver. ``func`` and ``testmode`` run at a 7 ns period, and
        ``testmode`` stops once its report is out.
-     - CPU times of ``func`` and ``testmode`` at ss, in ``doc/benches.md``. Not met: ``.ci/run`` took 45 minutes of wall time (2,701 s) and 285 CPU minutes on 8 cores against 35 minutes and 240 CPU minutes, with ``func`` at 21 to 24 and ``testmode`` at 15 to 17 CPU minutes a corner under CI's load. Listed in ``signoff/pending`` as ``ci-time``.
+     - CPU times of ``func`` and ``testmode`` at ss, in ``doc/benches.md``. The ``.ci/run`` of d775d3f took 220 CPU minutes, within 240, with ``func`` at 12.5 to 17.6 and ``testmode`` at 8.5 to 10.7 CPU minutes a corner under CI's load. Not met: its wall time of 37.8 minutes (2,265 s) against 35, listed in ``signoff/pending`` as ``ci-time``.
    * - R12
      - Seven sized stages put access at 2.6 to 3.1 ns at ss.
      - low
@@ -212,7 +212,7 @@ of the same netlists, named in ``doc/benches.md``.
        step.
      - The pairs, their points and the CPU times are in ``doc/benches.md``. Every
        timing figure is within 0.05 % and every voltage within 1.6 mV of its 10
-       ps run, and ``func`` reads the same bits. Not met: ``.ci/run`` took 45 minutes of wall time (2,701 s) and 285 CPU minutes on 8 cores against 35 minutes and 240 CPU minutes, with ``func`` at 21 to 24 and ``testmode`` at 15 to 17 CPU minutes a corner under CI's load. Listed in ``signoff/pending`` as ``ci-time``.
+       ps run, and ``func`` reads the same bits. The ``.ci/run`` of d775d3f took 220 CPU minutes, within 240, with ``func`` at 12.5 to 17.6 and ``testmode`` at 8.5 to 10.7 CPU minutes a corner under CI's load. Not met: its wall time of 37.8 minutes (2,265 s) against 35, listed in ``signoff/pending`` as ``ci-time``.
    * - R18
      - The review table carried a pasted copy of R1's text, with stray digits, in the
        covering cells of R10, R11 and R12.
@@ -253,7 +253,7 @@ of the same netlists, named in ``doc/benches.md``.
      - The step rule, ``trtol=2`` for the bit-judging benches, a ``testmode`` run that
        stops when its report is out, and signoff's ``-j`` capped at 8 by the
        Makefile.
-     - CPU times and point counts in ``doc/benches.md``. Not met: ``.ci/run`` took 45 minutes of wall time (2,701 s) and 285 CPU minutes on 8 cores against 35 minutes and 240 CPU minutes, with ``func`` at 21 to 24 and ``testmode`` at 15 to 17 CPU minutes a corner under CI's load. Listed in ``signoff/pending`` as ``ci-time``.
+     - CPU times and point counts in ``doc/benches.md``. The ``.ci/run`` of d775d3f took 220 CPU minutes, within 240, with ``func`` at 12.5 to 17.6 and ``testmode`` at 8.5 to 10.7 CPU minutes a corner under CI's load. Not met: its wall time of 37.8 minutes (2,265 s) against 35, listed in ``signoff/pending`` as ``ci-time``.
    * - R23
      - With extracted slices joined, each flank line's drawn wire adds its ground
        capacitance to the neighbour's line, and coupling is counted from both

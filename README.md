@@ -26,57 +26,62 @@ bit-line coupling through a 3-bit trim.
 
 ## Results
 
-Every figure below is from the macro with the drawn slice extracted from
-`layout/slice.py` and the control, predecoder and delay line as schematics with
-estimated `cw_*` wire loads. The rows are run by `signoff run signoff/sram32x8.toml`
-and `signoff run signoff/slice.toml` in CI at the corners tt (1.80 V, 27 C), ss
-(1.62 V, -40 C, and 85 C for access), ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs
-(1.98 V, -40 C), here the `.ci/run` of commit c41baa1 on a clean clone, which ended
-SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro. The margin is the
+The rows are run by `signoff run signoff/sram32x8.toml` and `signoff run
+signoff/slice.toml` in CI at the corners tt (1.80 V, 27 C), ss (1.62 V, -40 C, and
+85 C for access), ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs (1.98 V, -40 C). Every
+figure below is from the `.ci/run` of commit d775d3f, which ended SIGNOFF PASS for the slice and
+SIGNOFF OPEN (the energy row alone is open) for the macro. Transistor figures are from the whole macro with the drawn
+slice extracted from `layout/slice.py` (capacitance only) and the control, predecoder
+and delay line as schematics with estimated `cw_*` wire loads. The margin is the
 distance from the worst figure to its limit.
 
 The drawn slice has zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, and its LVS matches (`doc/slice_layout.png`). Both planted faults are caught: trim bits 1 and 2 swapped
-(fails `trim_monotonic`) and a missing contact on one latch device (fails `lvs`).
+rules, and its LVS matches (`doc/slice_layout.png`). Antenna and density rules are not
+run on it. Every planted fault is caught: trim bits 1 and 2 swapped (fails
+`trim_monotonic`), the 4-step segment's mux tied to bypass (fails `model_march`), the
+controller's guard step dropped (fails `logic_bench`) and a missing contact on one
+latch device (fails `lvs`).
 
-| Row | Limit | Worst | Worst at | Margin | Status |
-|---|---|---|---|---|---|
-| Write and read, checkerboard and inverse, 32 words | 0 bit errors | 0 at every corner | - | - | met |
-| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.881 ns | ss, -40 C | 2.12 ns (0.62 ns to the stretch goal) | met, stretch met |
-| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 204.0 mV | sf | 84 mV (24 mV over the stretch goal) | met, stretch met |
-| Sense-amplifier offset sigma, 50 fixed-seed samples, extracted slice | at most 12 mV | 8.65 mV | tt | 3.35 mV | met |
-| Trim monotonic | every code later than the one below | yes at every corner | - | - | met |
-| Slowest code against the default code | at least 1.3 | 1.337 | sf | 0.037 | met |
-| Word line at half swing less sense enable at code 0 | at least 0 ps | 56.6 ps | fs | 56.6 ps | met |
-| Energy per 8-bit read | at most 3.0 pJ | 6.80 pJ | tt | 3.80 pJ over | not met, listed |
-| Test mode: errors at the reported code | 0 bits | 0 at every corner | - | - | met |
-| Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | - | met |
-| Model against transistors on access | within 10 % | 0.25 % | ss | 9.75 % | met in `signoff sim` runs |
-| March C- on the model | 0 bits | 0 at every corner | - | - | met in `signoff sim` runs |
-| Test-mode logic bench around the model | 0 failures | 0 | - | - | met in `signoff sim` runs |
-| Reset test of the controller in Icarus | 0 unknown outputs | 0 | - | - | met in `signoff sim` runs |
-| Routed controller, slow and fast, 5 % derate | setup and hold slack at least 0 ns, 0 routing violations | setup 0.045 ns, hold 0.184 ns, 0 violations | slow (setup), fast (hold) | 0.045 ns | met in `signoff sim` runs |
+| Row | Limit | Worst | Worst at | Margin | Source | Status |
+|---|---|---|---|---|---|---|
+| Write and read, checkerboard and inverse, 32 words | 0 bit errors | 0 at every corner | - | - | transistors | met |
+| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.881 ns | ss, -40 C | 2.12 ns (0.62 ns to the stretch goal) | transistors | met, stretch met |
+| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 204.0 mV | sf | 84 mV (24 mV over the stretch goal) | transistors | met, stretch met |
+| Sense-amplifier offset sigma, 50 fixed-seed samples | at most 12 mV | 8.65 mV | tt (the only corner run) | 3.35 mV | transistors, extracted slice alone | met |
+| Trim monotonic | every code later than the one below | yes at every corner | - | - | transistors | met |
+| Slowest code against the default code | at least 1.3 | 1.337 | sf | 0.037 | transistors | met |
+| Word line at half swing less sense enable at code 0 | at least 0 ps | 56.6 ps | fs | 56.6 ps | transistors | met |
+| Energy per 8-bit read | at most 3.0 pJ | 6.80 pJ | tt | 3.80 pJ over | transistors | not met, listed |
+| Test mode: errors at the reported code | 0 bits | 0 at every corner | - | - | transistors and controller RTL | met |
+| Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | - | transistors and controller RTL | met |
+| Model against transistors on access | within 10 % | 0.25 % | ss | 9.75 % | model and transistors | met |
+| March C- on the model | 0 bits | 0 at every corner | - | - | model | met |
+| Test-mode logic bench around the model | 0 failures | 0 | - | - | controller RTL and model | met |
+| Reset test of the controller in Icarus | 0 unknown outputs | 0 | - | - | controller RTL | met |
+| Routed controller, slow and fast, 5 % derate | slack at least 0 ns, 0 routing violations | setup 0.045 ns, hold 0.184 ns, 0 violations | slow (setup), fast (hold) | 0.045 ns | routed controller | met |
 
-The trim places code 4 where the stripe read leaves 216 mV (sf) to 256 mV (ff) on the
+The trim places code 4 where a row-15 read leaves 216 mV (sf) to 256 mV (ff) on the
 data lines, with code 0 at 1.2 mV at most. Access at ss is 1.881 ns at -40 C and
-1.761 ns at 85 C, and the word line falls 0.30 ns after `sae` there. The test mode
-reports code 4, the default, and fails at code 2 at every corner, and the reported
-code reads the stripe with no error. Per-corner figures are in `doc/design_review.rst`, the crossings in
-`doc/crossings.md`, and the bench settings and CPU times in `doc/benches.md`.
+1.761 ns at 85 C. The test mode reports code 4, the default, and fails at code 2
+at every corner, and the reported code reads the stripe with no error. Every row at
+every corner is in `doc/datasheet_results.md`, the crossings in `doc/crossings.md`,
+and the bench settings and CPU times in `doc/benches.md`.
 
 A fixed-seed mismatch run of the stripe read at sf, 10 samples outside CI (`make
 mismatch`), gave a worst usable differential of 137.7 mV against the 120 mV limit, with
 a sigma of 16.3 mV over the samples. The extracted bit line holds 13.0 fF to ground and
 0.88 fF to its larger neighbour at tt (`signoff sim signoff/slice.toml cap`).
 
-Read energy is 6.80 pJ at tt against 3.0 pJ. The bit and data lines take about
-1.1 pJ, and the drawn amplifier's wiring, 5 to 13 fF on each node, adds about 2.7 pJ to
-the 4.06 pJ of the schematic. The row stays in `signoff/pending` with its three
-attempts. Rows that are not met, and parts that are not built, are listed in
-`signoff/pending`, which CI prints. The model's rows come from `signoff sim` runs of
-the `model` and `march` benches at each corner (`doc/benches.md`), not from the CI run
-above. Its planted fault (the 4-step segment's mux tied to bypass) fails `model_march`
-at tt, ss and ff with 1,280 wrong bits.
+Read energy is 6.80 pJ at tt against 3.0 pJ. The schematic macro took 4.06 pJ, the
+macro with the drawn slice extracted 6.24 pJ, and 6.80 pJ once the row drivers were
+sized for the drawn word line. The drawn amplifier's wiring, 5 to 13 fF on each node,
+is the main difference. The row stays in `signoff/pending` with its three attempts.
+Rows that are not met, and parts that are not built, are listed in `signoff/pending`,
+which CI prints.
+
+`signoff run --release signoff/slice.toml` ended SIGNOFF PASS (run by hand on the
+netlists of this CI run). The release check of `signoff/sram32x8.toml` was not run,
+because the binding energy row is still open.
 
 The datasheet, `doc/datasheet.md`, is the user guide: pins, timing, the trim, the test
 mode, the model, and the results of every row at every corner with the source of each
@@ -92,19 +97,20 @@ figure (`doc/datasheet_results.md`).
 | a[4:0] | in | Word address. a[4:1] selects the row and a[0] the column of each pair |
 | d[7:0] | in | Write data. In a read with `margin` high, the bit that each amplifier is stressed against |
 | trim[2:0] | in | Sense-enable code, 0 fastest, 7 slowest, 4 default |
-| margin | in | Sense-margin test. When high in a read, each amplifier reads against a built-in offset that opposes the bit on its `d` pin, about 70 mV at tt (47 to 52 mV at ss, 95 to 101 mV at ff) |
+| margin | in | Sense-margin test. When high in a read, each amplifier reads against a built-in offset that opposes the bit on its `d` pin, 70 to 76 mV at tt, 48 to 101 mV over the corners (threshold decks of the `model` bench) |
 | q[7:0] | out | Read data, changed only by a read's sense enable and held until the next read |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 Address, data, `ce` and `we` are taken by latches that are transparent while `clk` is
-low and close at the rising edge. Keep them stable from the falling edge to the rising
-edge; they may change at the falling edge. `q` is valid the access time after the
-rising edge of a read and holds through writes and idle cycles. Between reads a weak
-keeper holds `q`, so load it with gate inputs only (the benches use 20 fF and a kit
-flop's D input), never with a resistive or leaky load. The data latches open only for
-writes and for reads with `margin` high. The test-mode
-controller in `rtl/sram32x8_tmctl.sv` sits between the microcontroller and these pins;
-in normal mode it passes them through and holds `margin` low.
+low and close at the rising edge. `trim` and `margin` are not latched. Set each
+access's inputs by the falling edge before its rising edge and hold them at least 0.5
+ns after it, and change `trim` and `margin` only at falling edges or while `ce` is
+low. `q` is valid the access time after the rising edge of a read and holds through
+writes and idle cycles. Between reads a weak keeper holds `q`, so load it with gate
+inputs only (the benches use 20 fF and a kit flop's D input), never with a resistive
+or leaky load. The test-mode controller in `rtl/sram32x8_tmctl.sv` sits between the
+microcontroller and these pins. In normal mode it passes them through and holds
+`margin` low. `doc/datasheet.md` has the timing diagram and the rest.
 
 ## Building and checking
 
@@ -125,6 +131,7 @@ macro simulation, so `make test` caps signoff's parallel runs at 8 (`JOBS`).
 | `make gds` | Draws the slice into `build/gds/slice.gds` from `layout/slice.py` |
 | `make crossings` | Runs access and diff, and the slice's margin and capacitance benches, at the crossings of the ranges (outside CI) |
 | `make mismatch` | Runs diff with 10 fixed-seed mismatch samples at sf (outside CI) |
+| `make hold` | Runs func at ss, ff and fs with every input changed 0.5 ns after the rising edge (outside CI) |
 | `make datasheet-runs` | Runs access at tt, ff, sf and fs at -40 and 85 C for the datasheet (outside CI) |
 | `make plots` | Draws the datasheet's plots from a finished `make signoff` and `make datasheet-runs` |
 

@@ -271,45 +271,30 @@ signoff sim build/step/reference/sram32x8.toml func --corner tt
 ## CPU time
 
 Times are the analysis times that ngspice prints at the end of each run (`rusage`),
-from the CI run of `.ci/run` on a clean clone with eight runs sharing the eight cores,
-so they include the slowdown of a loaded machine. The slice's own runs print no
-`rusage` and are given from signoff's check times.
+from the `.ci/run` of commit d775d3f on a clean clone with eight runs sharing the eight
+cores, so they include the slowdown of a loaded machine. Points are ngspice's transient
+time points. The model and march benches print the user and system time of their
+ngspice processes. The slice's own runs print no `rusage`.
 
 | Bench | Corners | CPU time a run (min) | Points a run |
 |---|---|---|---|
-| func | tt, ss, ff, sf, fs | 20.6 to 24.0 | 17,338 to 19,041 |
-| testmode | tt, ss, ff, sf, fs | 15.1 to 17.2 | 14,937 to 16,390 |
-| diff | tt, ss, ff, sf, fs | 4.8 to 5.7 | 4,346 to 4,814 |
-| trim | tt, ss, ff, sf, fs | 3.8 to 4.5 | 3,981 to 4,489 |
-| access | ss, -40 and 85 C | 2.6 to 2.7 | 1,956 to 2,190 |
-| energy | tt | 1.8 | 1,730 |
-| trim, planted fault | tt, ss, ff, sf, fs | 3.6 to 4.3 | 3,966 to 4,495 |
-| model, block decks | tt, ss, ff, sf, fs | 0.8 to 1.1 | |
-| model, macro access deck | tt, ss, ff, sf, fs | 1.9 to 2.3 | |
-| march, block decks | tt, ss, ff, sf, fs | 0.8 to 0.9 | |
-| offset, extracted slice | tt, 50 samples | about 15 in all (115 s of wall time on eight cores) | |
+| func | tt, ss, ff, sf, fs | 12.5 to 17.6 | 10,093 to 10,624 |
+| testmode | tt, ss, ff, sf, fs | 8.5 to 10.7 | 8,477 to 9,051 |
+| diff | tt, ss, ff, sf, fs | 3.6 to 4.7 | 4,346 to 4,814 |
+| trim | tt, ss, ff, sf, fs | 3.8 to 4.6 | 3,981 to 4,489 |
+| access | ss, -40 and 85 C | 2.0 to 2.2 | 1,956 to 2,190 |
+| energy | tt | 1.7 | 1,730 |
+| model, block decks and macro access | tt, ss, ff, sf, fs | 2.2 to 2.7 | |
+| march, block decks | tt, ss, ff, sf, fs | 0.7 to 0.8 | |
+| offset, extracted slice | tt, 50 samples | 94 s of wall time for the slice's spec check | |
 
-The model and march rows are from `signoff sim` runs with up to three runs sharing the
-machine, not from a CI run. `benches/model.py` prints them as the user and system time
-of each ngspice process. With the planted fault's five reruns of march, the two
-benches add about 23 CPU minutes to CI, of which the macro access decks take 10.
-
-The macro's runs add up to 270 CPU minutes, and `.ci/run` as a whole took 285 CPU
-minutes (user and system time of its children) and 2,701 s (45 minutes) of wall time
-on eight cores. Both are over the aims of 240 CPU minutes and 35 minutes, which is
-listed in `signoff/pending` as `ci-time`. On a machine with two cores the same run
-would take about 140 minutes, past CI's 120-minute limit. func and testmode hold 61 %
-of the CPU time, and signoff starts the testmode runs only as the func runs end, so
-the wall time is about the sum of the two.
-
-The step control of func (`trtol=7`) and testmode (`trtol=4`, with `xtrtol`) was then
-loosened as described under Step control. Scaled by their time points, CI's func runs
-come to 11.9 to 13.7 CPU minutes a corner and its testmode runs to 8.6 to 9.3, which
-takes the two benches from 193 to about 109 CPU minutes. The runs under Step control
-took 12.0 to 15.8 minutes (func) and 9.5 to 11.9 minutes (testmode), 119 minutes in
-all. `.ci/run` should therefore take about 200 to 210 CPU minutes, and its wall time
-should fall by about the saving of one func run and one testmode run, to about 30
-minutes. The next CI run gives the figures.
+The macro's faults (trim, model and logic) took 614 s of wall time. `.ci/run` as a whole
+took 220 CPU minutes (user and system time of its children) and 2,265 s (37.8 minutes)
+of wall time on eight cores. The CPU time is within its 240-minute aim, so a machine
+with two cores would take about 110 minutes, inside CI's 120-minute limit. The wall time
+is 2.8 minutes over the 35-minute aim, which stays listed in `signoff/pending` as
+`ci-time`. The step control of func (`trtol=7`) and testmode (`trtol=4`, with `xtrtol`)
+took the two benches from 193 CPU minutes in the CI run of c41baa1 to 116.
 
 Every macro run holds about 2.2 GB of memory, so `make test` passes `-j` with the
 machine's core count capped at 8 (about 18 GB), and nothing else should run beside CI.

@@ -14,22 +14,30 @@ coupling.
 | Supply | 1.62 to 1.98 V, one supply `vdd` |
 | Temperature | -40 to 85 C |
 | Read access, clock edge to `q` | 0.84 ns (ff, -40 C) to 1.88 ns (ss, -40 C) |
-| Clock period | 7 ns tested for every operation, 10 ns for access |
+| Clock period | 7 ns tested for writes, reads and the test mode, 10 ns for access and energy |
 | Read energy at tt | 6.80 pJ per 8-bit read (the specification's limit of 3.0 pJ is not met) |
 | Sense-enable trim | 8 codes, 0 fastest, 4 default, 7 slowest |
 | Drawn core | one output bit's slice, 11.81 um x 89.3 um (array and sense periphery) |
+
+Every figure in this datasheet is from transistor-level simulation of the whole macro
+in ngspice, with the drawn slice extracted from its layout (capacitance only) and the
+control block, predecoder and delay line as schematics with estimated wire loads,
+unless it says it comes from the model or from the controller's logic. The run that
+made each figure is named with it. The `.ci/run` of commit d775d3f is the CI run of the sign-off configuration
+on a clean clone, and `make datasheet-runs` runs the access bench at the corners that
+CI leaves out.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | clk | in | A rising edge starts an access when `ce` is high |
-| ce | in | Chip enable, taken at the rising edge |
-| we | in | Write when high, read when low, taken at the rising edge |
-| a[4:0] | in | Word address. a[4:1] selects the row and a[0] the column of each pair |
-| d[7:0] | in | Write data. In a read with `margin` high, the bit that each amplifier is stressed against |
-| trim[2:0] | in | Sense-enable code, 0 fastest, 7 slowest, 4 default. Not latched: hold it steady |
-| margin | in | Sense-margin test. Hold it low in normal use |
+| ce | in | Chip enable, latched at the rising edge |
+| we | in | Write when high, read when low, latched at the rising edge |
+| a[4:0] | in | Word address, latched. a[4:1] selects the row and a[0] the column of each pair |
+| d[7:0] | in | Write data, latched. In a read with `margin` high, the bit that each amplifier is stressed against |
+| trim[2:0] | in | Sense-enable code, 0 fastest, 7 slowest, 4 default. Not latched |
+| margin | in | Sense-margin test. Not latched. Hold it low in normal use |
 | q[7:0] | out | Read data, changed only by a read and held until the next read |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -54,21 +62,26 @@ the latches close and the access runs.
 `q` is unknown after power-up until the first read.
 
 ```
-                 falling edge       rising edge        falling edge       rising edge
-clk         """""\__________________/""""""""""""""""""\__________________/"""""""
-a d ce we   XXXXXX|<-- new inputs, held until the rising edge -->|XXXXXXXXXXXXXXXXX
-                  |                  |                  |
-pre_b (int) ______/""""""""""""""""""\__________________/"""""""""""""""""""""""""
-                  |   precharge      |    access         |
-q (read)    ---------- last read -------------X======== new data =================
-                                     |<- t_access ->|
+                falling                rising                 falling
+clk          """"""\______________________/""""""""""""""""""""""\___________________
+a d ce we    XXXXXXX=========================XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX
+                                          |0.5 ns hold
+trim margin  XXXXXXX=============================================XXXXXXXXXXXXXXXXXXXX
+pre_b (int)  """"""\______________________/""""""""""""""""""""""\___________________
+                         precharge            access
+q (read)     ============================================X===========================
+                                          |<- t_access ->|
 ```
 
-Change the inputs at or after the falling edge and hold them until the rising edge.
-Every bench changes them at the falling edge, half a period ahead of the capture
-edge, and holds them for the clock's high phase. Shorter setup and hold times are
-not characterised. `trim` feeds the delay line directly, so change it only while
-`ce` is low or between accesses.
+Set each access's `a`, `d`, `ce` and `we` by the falling edge before its rising edge,
+and hold them at least 0.5 ns after the rising edge. Every CI bench changes them at the
+falling edge, half a period ahead of the capture edge, and `make hold` runs the write
+and read bench with every input changed 0.5 ns after the rising edge instead. It read
+no error at ss, ff and fs (runs in `build/hold`, at commit a32e03a). Shorter setup
+or hold times are not characterised. `trim` and `margin` are not latched and act
+during the access, so change them only at falling edges or while `ce` is low. The
+test-mode controller passes `a_in`, `d_in`, `we_in`, `ce_in` and `trim_in` straight
+through in normal mode, so the same rules apply at its inputs.
 
 Load each `q` with gate inputs only. Between reads a weak keeper holds `q`, so a
 resistive or leaky load can pull it. The benches load each `q` with 20 fF and the D
@@ -77,7 +90,9 @@ input of a `sky130_fd_sc_hd__dfxtp_1`.
 ### Timing
 
 Access is the time from the rising edge of `clk` at 50 % to the last `q` at 50 %,
-the worst of 16 edges over reads that toggle every `q` both ways, at the default code.
+the worst of 16 edges over reads of row 15 that toggle every `q` both ways, at the
+default code and a 10 ns period. The ss figures come from the `.ci/run` of commit d775d3f, the others from
+`make datasheet-runs` at commit 0c2e65a, whose netlists are those of the `.ci/run` of commit d775d3f.
 
 | Corner | Process | vdd (V) | Access at -40 C (ns) | Access at 85 C (ns) |
 |---|---|---|---|---|
@@ -88,82 +103,153 @@ the worst of 16 edges over reads that toggle every `q` both ways, at the default
 | fs | fs | 1.98 | 0.970 | 1.047 |
 
 The clock's high phase must hold the read at code 7 and the amplifier's resolve, and
-its low phase the precharge. At ss the read at code 7 needs about 2.7 ns and the
-precharge about 2 ns, so a period of 7 ns (3.5 ns a phase) is the shortest tested.
+its low phase the precharge. At ss, -40 C, `sae` at code 7 comes 1.57 ns after the
+clock edge (trim bench in the `.ci/run` of commit d775d3f). The write and read bench (`func`) runs at a 7 ns
+period, 3.5 ns a phase, with no error at every corner, and no shorter period is
+tested.
 
-![Read access at each corner and both temperatures](datasheet_access.png)
+Read energy is the mean energy drawn from `vdd` over a clock period in four reads
+whose data alternate between 0x55 and 0xAA, so every `q` toggles, at tt and a 10 ns
+period (energy bench in the `.ci/run` of commit d775d3f).
 
-![One read at ss, -40 C](datasheet_read.png)
+![Read access at each corner and both temperatures (ss from the `.ci/run` of commit d775d3f, the others from make datasheet-runs; extracted slice)](datasheet_access.png)
+
+![One read of 0xFF after 0x00 at ss, -40 C (access bench in the `.ci/run` of commit d775d3f; extracted slice)](datasheet_read.png)
 
 ## Sense-enable trim
 
 `trim` sets the time from the clock edge to `sae` as base + code x step, monotonic by
-construction. Code 4 is placed so that a read of the worst data pattern (a column
-stripe, where each sensed pair has a falling neighbour line on one side) leaves 200 to
-300 mV on the data lines at every corner. Codes 0 to 2 leave too little signal for a
-reliable read, and codes 5 to 7 cost access time and energy. Use code 4 unless the
-test mode reports another.
+construction. Code 4 is placed so that a read leaves about 200 to 300 mV on the data
+lines at every corner, and so that a read of the worst data pattern (a column stripe,
+in which each sensed pair has a falling neighbour line) keeps at least 204 mV.
+Codes 0 to 2 leave too little signal for a reliable read, and codes 5 to 7 cost access
+time and energy. Use code 4 unless the test mode reports another.
 
-![Sense-enable time and data-line differential against code](datasheet_trim.png)
+The table gives the time from the clock edge to `sae` at each code, and the selected
+word line's half swing (t50), from the trim bench in the `.ci/run` of commit d775d3f.
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | t50 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.414 | 0.496 | 0.600 | 0.683 | 0.739 | 0.821 | 0.919 | 1.000 | 0.486 |
+| ss | 0.620 | 0.757 | 0.913 | 1.052 | 1.155 | 1.293 | 1.435 | 1.572 | 0.732 |
+| ff | 0.317 | 0.376 | 0.455 | 0.514 | 0.552 | 0.611 | 0.688 | 0.746 | 0.380 |
+| sf | 0.546 | 0.662 | 0.775 | 0.894 | 0.985 | 1.102 | 1.202 | 1.317 | 0.666 |
+| fs | 0.338 | 0.405 | 0.493 | 0.560 | 0.608 | 0.674 | 0.759 | 0.824 | 0.395 |
+
+![Sense-enable time and data-line differential of a row-15 read against code (trim bench in the `.ci/run` of commit d775d3f; extracted slice)](datasheet_trim.png)
 
 ## Test mode
 
 The test-mode controller `rtl/sram32x8_tmctl.sv` sits between your logic and the
 macro's pins. In normal mode (`tm` low) it passes `a`, `d`, `we`, `ce` and `trim`
-through and holds `margin` low. With `tm` high and a rising edge on `tm_start` it
-measures the sense margin of the die:
+through and holds `margin` low. With `tm` high and a start pulse it measures the
+sense margin of the die:
 
 1. It writes a column stripe to rows 14 and 15 and its inverse to rows 12 and 13
    (words 24 to 31 with 0x00 and 0xFF).
 2. It reads those 8 words with `margin` high at codes 7, 6 and downwards until a read
    fails. Each read puts the expected word on `d`, so every amplifier reads against a
-   built-in offset of 50 to 100 mV that opposes the bit it should return.
+   built-in offset that opposes the bit it should return.
 3. It reports the lowest passing code plus one step on `code`, the failing code on
    `fail_code`, and raises `done`. It then drives `trim` with `code`.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | The macro's clock, and an asynchronous reset, active low |
-| tm, tm_start | in | Test mode, and its start (a rising edge) |
+| tm, tm_start | in | Test mode, and its start. A search starts when `tm_start` is seen high at a falling edge after being low at the one before |
 | a_in, d_in, we_in, ce_in, trim_in | in | Your access, passed through in normal mode |
 | q | in | The macro's `q` |
 | a, d, we, ce, trim, margin | out | To the macro's pins |
-| code, fail_code | out | The code to use, and the code that failed |
+| code, fail_code | out | The code to use, and the code that failed (0 when `none_failed` is set) |
 | done | out | The search has ended |
 | none_failed | out | Code 0 passed, and code 0 is reported |
 | guard_lost | out | Code 6 failed, so no guard step could be added to code 7 |
-| all_failed | out | Code 7 failed |
+| all_failed | out | Code 7 failed, and code 7 is reported |
 
-The controller runs every register on the falling edge of `clk`, half a period from
-the macro's capture edge. Release `rst_n` from logic that is synchronous to the
-falling edge, since the controller has no reset synchronizer. Store `code` in your
-own non-volatile trim and drive `trim_in` with it in normal mode.
+The built-in offset is 48 to 101 mV against the bit on `d`, depending on the corner
+(threshold decks of the `model` bench, runs `model_tt` and `model_all`). The
+controller runs every register on the falling edge of `clk`. It samples `q` at the
+falling edge after each read and judges it at the next one, so one more read has
+already been issued when a failure is seen, and that read is ignored. A search that
+fails at code 2 ends with `done` about 53 cycles after the start pulse, and the longest
+search about 75 cycles after it. Release `rst_n` from logic that is synchronous to the
+falling edge, since the controller has no reset synchronizer. Store `code` in your own
+non-volatile trim and drive `trim_in` with it in normal mode.
 
-At every corner, with no mismatch, the search reports code 4 and fails at code 2, and
-the stripe then reads with no error at code 4 with `margin` low.
+The testmode bench runs the controller through d_cosim with the transistor macro at
+every corner. With no mismatch it reports code 4 and fails at code 2, and the stripe
+then reads with no error at code 4 with `margin` low (the `.ci/run` of commit d775d3f).
+
+The controller is routed on sky130hd by the kit's stock OpenROAD flow at a 7 ns clock.
+At the slow and fast library corners with a 5 % derate its worst setup slack is
+0.045 ns and its worst hold slack 0.184 ns, with no routing violation (the `.ci/run` of commit d775d3f). The
+constraints take the macro's `q` as valid 2.5 ns after the rising edge, your inputs as
+launched 0.5 to 1.4 ns after the rising edge, and the controller's outputs as due at
+the macro 1.0 ns before the rising edge (doc/flow.md).
 
 ## Model
 
 `rtl/sram32x8_model.sv` is a timed real-number model of the macro with the same pins,
 for system simulation. Its bit-line differential follows the lumped RC coupling model
 of "DRAM Bit-line Coupling Noise Analysis and Simulation of Process Sensitivity for
-COB Scheme", Section 4. The usable differential at `sae` is Vsig - Vmax VDD, where
-Vsig = VDD (1 - exp(-(t_sae - t50)/t1)), Vmax is the peak of
-Vn(t) = 1/2 (exp(-t/t2) - exp(-t/t1)), t1 = R (C + Csa) and t2 = R (2 Cblbl + C + Csa).
-A read returns the stored bit when that differential exceeds the amplifier's
-threshold (with `margin` high, the built-in offset against the bit on `d`), and `q`
-follows after the resolve and output delays. Its parameters are module parameters,
-and the `model` bench derives a full set at each corner from block simulations.
+COB Scheme", Section 4:
+
+- Vsig = VDD (1 - exp(-(t_sae - t50)/t1)), and 0 before t50
+- Vmax is the peak of Vn(t) = 1/2 (exp(-t/t2) - exp(-t/t1)), with t1 = R (C + Csa) and
+  t2 = R (2 Cblbl + C + Csa)
+- usable differential = Vsig - Vmax VDD
+- a read returns the stored bit when its usable differential exceeds the amplifier's
+  threshold (with `margin` high, the built-in offset against the bit on `d`), and the
+  inverted bit otherwise
+- `q` follows at t_sae + TAU_RESOLVE ln((VDD/2) / |differential - threshold|) + T_OUT
+
+Every read is taken with opposite-polarity neighbours, whatever the data, so the model
+is pessimistic for other patterns. A write with an unknown address, or an unknown
+`ce`, makes every word unknown, and a read with an unknown address, `trim` or `margin`
+gives an unknown `q`.
+
+The parameters are module parameters. Their defaults are a round example, not a
+corner. The `model` bench derives a full set at each corner from block simulations of
+the extracted slice, the control block, the predecoder and the delay line, and checks
+the model's access against the transistor macro's. The sets below come from the runs
+`model_tt` and `model_all` at commit 461efb9 (doc/benches.md).
+
+| Parameter | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| VDD_V | 1.80 | 1.62 | 1.98 | 1.62 | 1.98 |
+| R_CELL_KOHM | 30.13 | 50.06 | 21.73 | 40.69 | 26.65 |
+| C_BL_FF | 12.73 | 13.06 | 12.40 | 12.51 | 12.93 |
+| C_BLBL_FF | 0.865 | 0.865 | 0.865 | 0.877 | 0.865 |
+| C_SA_FF | 35.01 | 35.00 | 34.69 | 34.08 | 34.73 |
+| T50_NS | 0.487 | 0.734 | 0.381 | 0.667 | 0.396 |
+| T_SAE0_NS | 0.422 | 0.634 | 0.324 | 0.559 | 0.345 |
+| T_SAE1_NS | 0.504 | 0.770 | 0.383 | 0.675 | 0.412 |
+| T_SAE2_NS | 0.608 | 0.926 | 0.462 | 0.788 | 0.500 |
+| T_SAE3_NS | 0.691 | 1.064 | 0.520 | 0.906 | 0.566 |
+| T_SAE4_NS | 0.747 | 1.167 | 0.559 | 0.997 | 0.614 |
+| T_SAE5_NS | 0.829 | 1.305 | 0.618 | 1.115 | 0.681 |
+| T_SAE6_NS | 0.928 | 1.447 | 0.694 | 1.213 | 0.765 |
+| T_SAE7_NS | 1.009 | 1.585 | 0.752 | 1.330 | 0.831 |
+| OFFSET_MV | -2.3 | 3.9 | -2.3 | 0.8 | -3.9 |
+| OFFSET_ONE_MV | 69.5 | 52.3 | 94.5 | 64.8 | 61.7 |
+| OFFSET_ZERO_MV | -75.8 | -47.7 | -100.8 | -66.4 | -71.1 |
+| TAU_RESOLVE_NS | 0.049 | 0.058 | 0.039 | 0.049 | 0.037 |
+| T_OUT_NS | 0.389 | 0.641 | 0.282 | 0.587 | 0.312 |
+
+With these sets the model's access is within 0.25 % of the transistors' at every
+corner (ss at -40 C), and its usable differential at code 4 is 14 to 18 % above the
+data-line differential that the trim bench measures. Use the model for timing and for
+the trend of the sense margin across codes, and the transistor benches for margins near
+a limit.
 
 ## Results
 
-Every row of the specification is judged by `signoff run` in CI at the five corners
-below. The table in `doc/datasheet_results.md` gives each row's figure at every corner,
-with the source of the figure, and is generated by `scripts/datasheet_table.py` from
-the CI run's values. Transistor figures come from the whole macro, with the drawn
-slice extracted from its layout and the control block, predecoder and delay line as
-schematics with estimated wire loads. The model's figures come from the model with
-its parameters simulated at the same corner.
+Every row of the specification is judged by `signoff run` in the `.ci/run` of commit d775d3f at the five
+corners below. `doc/datasheet_results.md` gives each row's figure at every corner
+with its source, and is generated by `scripts/datasheet_table.py` from that run's
+values (`make results`). Offset sigma is judged at tt alone, over 50 fixed-seed
+mismatch samples of the extracted slice, and the access rows at ss alone, at -40 and
+85 C.
 
 | Corner | Process | vdd (V) | Temperature (C) | res, cap |
 |---|---|---|---|---|
@@ -174,27 +260,29 @@ its parameters simulated at the same corner.
 | fs | fs | 1.98 | -40 | typical |
 
 Every binding row is met except read energy, which is 6.80 pJ at tt against the
-specification's 3.0 pJ. The drawn amplifier's wiring carries 5 to 13 fF on each node
-and costs about 2.7 pJ of it, and the bit and data lines take about 1.1 pJ. The row
-stays open after three recorded attempts.
+specification's 3.0 pJ. The schematic macro took 4.06 pJ, the macro with the drawn
+slice extracted 6.24 pJ, and 6.80 pJ once the row drivers were sized for the drawn
+word line. The drawn amplifier's wiring, 5 to 13 fF on each node, is the main
+difference between the schematic and the extraction. The row stays open after three
+recorded attempts.
 
-The model's access agrees with the transistors' within 0.25 % at every corner, and its
-usable differential at code 4 is 14 to 18 % above the data-line differential that the
-trim bench measures on transistors. Use the model for timing and for the sense margin's
-trend across codes, and the transistor benches for margins near a limit.
+![Amplifier offset over 50 fixed-seed mismatch samples at tt (offset bench of the extracted slice in the `.ci/run` of commit d775d3f)](datasheet_offset.png)
 
-The controller is routed on sky130hd by the kit's stock OpenROAD flow at a 7 ns clock.
-At the slow and fast library corners with a 5 % derate its worst setup slack is
-0.045 ns and its worst hold slack 0.184 ns, with no routing violation. The macro's `q`
-is taken as valid 2.5 ns after the rising edge, and the controller's outputs must
-reach the macro 1.0 ns before it.
+![The drawn slice](slice_layout.png)
 
 ## What is not characterised
 
-- Input setup and hold times shorter than half a period.
-- Read energy other than at tt, and standby leakage.
-- The whole macro's layout. Only the slice is drawn and extracted. The control block,
-  the predecoder and the delay line are simulated as schematics with estimated wire
-  loads.
-- Mismatch beyond the amplifier's offset row (50 samples) and a 10-sample run of the
-  stripe read at sf (`make mismatch`, worst usable differential 137.7 mV).
+- Setup times shorter than half a period, hold times shorter than 0.5 ns, and clock
+  periods below 7 ns.
+- Input pin capacitance, the drive of `q` beyond 20 fF and a flop input, and the
+  least time from the clock edge to a change of `q`.
+- Write energy, read energy other than at tt, and standby leakage.
+- Wire resistance. The slice is extracted with capacitance only, and its wiring
+  capacitance is the same at every corner, since the corners' res and cap settings
+  switch only the kit's resistor and capacitor models (listed in `signoff/pending`).
+- The slice's antenna rules and density rules, which the layout checks do not run.
+- The whole macro's layout. Only the slice is drawn. The control block, the predecoder
+  and the delay line are schematics with estimated wire loads.
+- Mismatch beyond the amplifier's offset row (tt) and a 10-sample run of the stripe
+  read at sf (`make mismatch`, worst usable differential 137.7 mV).
+- The model's access at ss, 85 C.
