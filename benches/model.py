@@ -89,6 +89,24 @@ def control_block(commands):
     return [".control", "set wr_singlescale", "set wr_vecnames", *commands, "rusage", ".endc"]
 
 
+def slice_instance(rows_off):
+    """The extracted slice with the word lines in rows_off tied to the held wl_off rail,
+    and its q load."""
+    ports = re.sub(rows_off, "wl_off", SLICE_PORTS)
+    return [f"xslice {ports} slice", *q_load()]
+
+
+# Word lines other than wl15, or all of them
+OTHER_ROWS = r"\bwl([0-9]|1[0-4])\b"
+ALL_ROWS = r"\bwl([0-9]|1[0-5])\b"
+
+
+def transient(name, names, stop_ns):
+    """Save names, run to stop_ns with the access bench's step control, write name.dat."""
+    return control_block([f"save {names}", f"tran 10p {stop_ns:g}n 0 {MAX_STEP_PS}p",
+                          f"wrdata {name}.dat {names}"])
+
+
 # Capacitance deck: every edge has its own 6 ns slot, charge taken over the 3 ns
 # after the edge less the 3 ns before it
 SETTLE_NS = 30.0
@@ -130,15 +148,11 @@ def cap_deck():
         if pin != "pre_b":
             body += pwl_source(pin, pin, vdd if pin in IDLE_HIGH else "0", changes.get(pin, []))
     body += held("wl_off", "wl_off", "0")
-    ports = re.sub(r"\bwl([0-9]|1[0-4])\b", "wl_off", SLICE_PORTS)
-    body.append(f"xslice {ports} slice")
-    body += q_load()
+    body += slice_instance(OTHER_ROWS)
 
     stop = schedule[-1][2] + SLOT_NS
-    sources = [f"i(v_{name})" for name in (*LINES, *PINS)]
-    body += control_block([f"save {' '.join(sources)}",
-                           f"tran 10p {stop:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata cap.dat {' '.join(sources)}"])
+    sources = " ".join(f"i(v_{name})" for name in (*LINES, *PINS))
+    body += transient("cap", sources, stop)
     return deck("sram32x8 model: slice capacitances by charge", body)
 
 
@@ -216,13 +230,9 @@ def rcell_deck():
         if pin != "pre_b":
             body += held(pin, pin, vdd if pin in IDLE_HIGH else "0")
     body += held("wl_off", "wl_off", "0")
-    ports = re.sub(r"\bwl([0-9]|1[0-4])\b", "wl_off", SLICE_PORTS)
-    body.append(f"xslice {ports} slice")
-    body += q_load()
+    body += slice_instance(OTHER_ROWS)
     names = "v(vdd) v(bl0) i(v_bl0) v(wl15) v(xslice.xcell0_15_q)"
-    body += control_block([f"save {names}",
-                           f"tran 10p {RCELL_SAMPLE_NS + 0.5:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata rcell.dat {names}"])
+    body += transient("rcell", names, RCELL_SAMPLE_NS + 0.5)
     return deck("sram32x8 model: cell read resistance", body)
 
 
@@ -275,13 +285,9 @@ def discharge_deck(wl_rise_ns):
     for pin in ("din", "sae", "margin"):
         body += held(pin, pin, "0")
     body += held("wl_off", "wl_off", "0")
-    ports = re.sub(r"\bwl([0-9]|1[0-4])\b", "wl_off", SLICE_PORTS)
-    body.append(f"xslice {ports} slice")
-    body += q_load()
+    body += slice_instance(OTHER_ROWS)
     names = "v(vdd) v(wl15) v(xslice.dl) v(xslice.dlb) v(xslice.xcell0_15_q)"
-    body += control_block([f"save {names}",
-                           f"tran 10p {DISCHARGE_STOP_NS:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata discharge.dat {names}"])
+    body += transient("discharge", names, DISCHARGE_STOP_NS)
     return deck("sram32x8 model: read discharge on the data lines", body)
 
 
@@ -329,9 +335,7 @@ def threshold_deck():
     body += pwl_source("blb0", "blb0", vdd, [(2.2, "{vdd-max(0,dv)}")])
     for line in ("bl1", "blb1", "flank_l", "flank_r"):
         body += held(line, line, vdd)
-    ports = re.sub(r"\bwl([0-9]|1[0-5])\b", "wl_off", SLICE_PORTS)
-    body.append(f"xslice {ports} slice")
-    body += q_load()
+    body += slice_instance(ALL_ROWS)
 
     lines = [".control", "save v(q) v(vdd)"]
     for name, margin_on, din_on in THRESHOLD_CASES:
@@ -439,13 +443,10 @@ def resolve_deck(c_sae_others_ff, wires):
         body += held(f"trim{bit}", f"trim{bit}", level)
     body.append("xsae start trim0 trim1 trim2 sae vdd 0 sae_delay")
     body.append(f"c_sae_slices sae 0 {c_sae_others_ff + wires.get('sae', 0.0):.6g}f")
-    ports = re.sub(r"\bwl([0-9]|1[0-5])\b", "wl_off", SLICE_PORTS)
-    body.append(f"xslice {ports} slice")
-    body += q_load()
+    body += slice_instance(ALL_ROWS)
     names = "v(vdd) v(sae) v(q) v(start)"
     stop = len(reads) * RESOLVE_PERIOD_NS
-    body += control_block([f"save {names}", f"tran 10p {stop:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata resolve.dat {names}"])
+    body += transient("resolve", names, stop)
     return deck("sram32x8 model: amplifier resolve and output delays", body)
 
 
@@ -544,8 +545,7 @@ def frontend_deck(loads):
     body += [f"c_load_{node} {node} 0 {value:.6g}f" for node, value in sorted(loads.items())]
     names = "v(clk) v(vdd) v(wl15) v(sae) v(pre_b) v(start)"
     stop = len(cycles) * cycles.period_ns
-    body += control_block([f"save {names}", f"tran 10p {stop:g}n 0 {MAX_STEP_PS}p",
-                           f"wrdata frontend.dat {names}"])
+    body += transient("frontend", names, stop)
     return deck("sram32x8 model: control, predecoder and delay line", body)
 
 

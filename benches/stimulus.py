@@ -23,9 +23,9 @@ STEP_CONTROL = {
 }
 DEFAULT_TRIM = 4
 STRIPE_ROWS_EVEN = (14, 15)
+STRIPE_ROWS_INVERSE = (12, 13)
 # Input launch after the rising edge in the hold variant of func
 HOLD_LAUNCH_NS = 0.5
-STRIPE_ROWS_INVERSE = (12, 13)
 
 
 class Cycle:
