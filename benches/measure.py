@@ -11,6 +11,9 @@ import numpy as np
 import stimulus
 
 
+SLICES = 8
+
+
 class MeasureError(Exception):
     pass
 
@@ -135,14 +138,14 @@ def func_errors(data, cycles):
             "write_changes": write_changes}
 
 
-def access_times(data, cycles):
-    """Clock edge to q at half swing for every q that toggles after the first read."""
+def q_edges(data, cycles):
+    """(period, clock edge, q at half swing) of every q that toggles after the first read."""
     t = column(data, "time")
     vdd = supply(data)
     reads = read_cycles(cycles)
     if len(reads) < 2:
         raise MeasureError("access needs at least two reads")
-    times = []
+    edges = []
     for (_, before), (k, cycle) in zip(reads, reads[1:]):
         edge = clock_edge(data, cycles, k, vdd)
         _, end = period_window(cycles, k)
@@ -152,9 +155,26 @@ def access_times(data, cycles):
                 continue
             q = first_crossing(t, column(data, f"v(q{bit})"), vdd / 2, bool(new),
                                edge, end, f"q{bit} in period {k}")
-            times.append(q - edge)
-    if not times:
+            edges.append((k, edge, q))
+    if not edges:
         raise MeasureError("no q toggles in the reads")
+    return edges
+
+
+def access_times(data, cycles):
+    """Clock edge to q at half swing for every q that toggles after the first read."""
+    return [q - edge for _, edge, q in q_edges(data, cycles)]
+
+
+def sae_to_q(data, cycles):
+    """q at half swing less sae's half-swing rise in the same read, for every toggling q."""
+    vdd = supply(data)
+    times = []
+    for k, edge, q in q_edges(data, cycles):
+        sae = sae_rise(data, cycles, k, vdd, start=edge)
+        if not q > sae:
+            raise MeasureError(f"q crosses {(sae - q) * 1e9:.3f} ns before sae in period {k}")
+        times.append(q - sae)
     return times
 
 
@@ -176,6 +196,7 @@ def access_figures(data, cycles):
             lows.append(float(np.min(column(data, f"v(xmem.{line})")[window])))
     figures["wl_fall_after_sae_ns"] = max(after) * 1e9
     figures["v_bl_min"] = min(lows)
+    figures["sae_to_q_ns"] = max(sae_to_q(data, cycles)) * 1e9
     return figures
 
 
@@ -246,10 +267,8 @@ def trim_figures(data, cycles):
     return figures
 
 
-def energy_figures(data, cycles):
-    """Mean energy from the vdd pin over a read cycle, the first read left out."""
-    t = column(data, "time")
-    power = column(data, "v(vdd)") * column(data, "i_vdd")
+def read_energies(t, power, cycles):
+    """Energy of power over each read cycle, the first read left out."""
     reads = read_cycles(cycles)[1:]
     if not reads:
         raise MeasureError("energy needs a read after the first")
@@ -260,8 +279,46 @@ def energy_figures(data, cycles):
             raise MeasureError(f"period {k} runs past the end of the run")
         grid = np.linspace(rise, end, 4001)
         energies.append(float(np.trapezoid(np.interp(grid, t, power), grid)))
-    return {"e_read_pj": sum(energies) / len(energies) * 1e12,
-            "e_read_max_pj": max(energies) * 1e12}
+    return energies
+
+
+def mean_read_energy(t, power, cycles):
+    energies = read_energies(t, power, cycles)
+    return sum(energies) / len(energies)
+
+
+def bit_line_swings(data, cycles):
+    """Largest drop below vdd of a selected and of an unselected bit line over the
+    reads after the first, in every slice. a0 selects the column of each read."""
+    t = column(data, "time")
+    vdd = supply(data)
+    reads = read_cycles(cycles)[1:]
+    if not reads:
+        raise MeasureError("the swings need a read after the first")
+    swings = {True: [], False: []}
+    for k, cycle in reads:
+        rise, end = period_window(cycles, k)
+        if end > t[-1]:
+            raise MeasureError(f"period {k} runs past the end of the run")
+        window = (t >= rise) & (t < end)
+        for bit in range(SLICES):
+            for side in (0, 1):
+                for line in ("bl", "blb"):
+                    low = float(np.min(column(data, f"v(xmem.{line}{side}_{bit})")[window]))
+                    swings[side == (cycle.word & 1)].append(vdd - low)
+    return {"bl_swing_selected_v": max(swings[True]),
+            "bl_swing_unselected_v": max(swings[False])}
+
+
+def energy_figures(data, cycles):
+    """Mean energy from the vdd pin over a read cycle, the first read left out."""
+    t = column(data, "time")
+    power = column(data, "v(vdd)") * column(data, "i_vdd")
+    energies = read_energies(t, power, cycles)
+    figures = {"e_read_pj": sum(energies) / len(energies) * 1e12,
+               "e_read_max_pj": max(energies) * 1e12}
+    figures.update(bit_line_swings(data, cycles))
+    return figures
 
 
 # The harness shows pages 1, 2 and 3 for two periods each once its phases are over,

@@ -801,8 +801,7 @@ def macro_access_deck():
 def transistor_access(folder):
     print("macro: access on transistors", flush=True)
     _, cpu = run_spice(folder, "access", macro_access_deck())
-    figures = measure.measure("access", folder)
-    return figures["t_access_ns"], cpu
+    return measure.measure("access", folder), cpu
 
 
 def print_figures(figures):
@@ -821,11 +820,14 @@ def run_model(folder, vdd):
         raise MeasureError(f"the model read {model['errors']:g} bits wrong and timed "
                            f"{model['edges']:g} of 16 edges")
 
-    transistors, cpu = transistor_access(os.path.join(folder, "macro"))
+    access, cpu = transistor_access(os.path.join(folder, "macro"))
+    transistors = access["t_access_ns"]
     print(f"cpu: block decks and macro access {figures['cpu_s'] + cpu:.1f} s in all", flush=True)
 
     result = {"access_error_pct": access_error_pct(model["access_ns"], transistors),
               "model_access_ns": model["access_ns"], "transistor_access_ns": transistors,
+              "wl_fall_after_sae_ns": access["wl_fall_after_sae_ns"],
+              "sae_to_q_ns": access["sae_to_q_ns"],
               "vmax": model["vmax"], "dv_usable_mv": model["dv_usable_mv"]}
     for name in ("c_bl_ff", "c_blbl_ff", "c_total_ff", "c_sa_ff", "r_cell_kohm",
                  "r_cell_static_kohm", "t50_ns", "wl_rise_ns",

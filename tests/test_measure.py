@@ -151,6 +151,53 @@ def test_access_prints_word_line_cut_and_bit_line_low(tmp_path):
     assert figures["v_bl_min"] == pytest.approx(1.2, abs=0.01)
 
 
+def shift_sae(columns, t, cycles, k, shift):
+    """Move sae's rise in period k later by shift."""
+    rise, end = measure.period_window(cycles, k)
+    on = (t >= rise) & (t < end)
+    columns["v(xmem.sae)"] = np.where(on, ramp(t, rise + 0.75e-9 + shift, 0, VDD),
+                                      columns["v(xmem.sae)"])
+    return columns
+
+
+def test_sae_to_q_takes_the_worst_edge_in_either_order(tmp_path):
+    cycles = stimulus.access_sequence()
+    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+    for slow in ((reads[1], 2), (reads[2], 6)):
+        print(f"access: q{slow[1]} late in period {slow[0]}")
+        t, columns = base(cycles)
+        # sae at 0.8 ns, q at 1.05 ns and one q at 1.65 ns after the edge
+        columns = with_extras(with_q(columns, t, cycles, {slow: 1.6e-9}), t, cycles)
+        write(tmp_path / "access.dat", columns)
+        figures = measure.measure("access", tmp_path)
+        assert figures["sae_to_q_ns"] == pytest.approx(0.85, abs=0.01)
+
+
+def test_sae_to_q_pairs_each_q_with_its_own_read(tmp_path):
+    cycles = stimulus.access_sequence()
+    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+    t, columns = base(cycles)
+    # sae and every q 0.4 ns later in the last read: access grows, sae to q does not
+    delay = {(reads[2], bit): 1.4e-9 for bit in range(8)}
+    columns = shift_sae(with_extras(with_q(columns, t, cycles, delay), t, cycles),
+                        t, cycles, reads[2], 0.4e-9)
+    write(tmp_path / "access.dat", columns)
+    figures = measure.measure("access", tmp_path)
+    assert figures["t_access_ns"] == pytest.approx(1.4, abs=0.01)
+    assert figures["sae_to_q_ns"] == pytest.approx(0.25, abs=0.01)
+
+
+def test_sae_to_q_fails_when_q_leads_sae(tmp_path):
+    cycles = stimulus.access_sequence()
+    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+    t, columns = base(cycles)
+    columns = shift_sae(with_extras(with_q(columns, t, cycles), t, cycles),
+                        t, cycles, reads[1], 0.6e-9)
+    write(tmp_path / "access.dat", columns)
+    with pytest.raises(measure.MeasureError, match="before sae"):
+        measure.measure("access", tmp_path)
+
+
 # diff
 
 def add_data_lines(columns, t, cycles, falling):
@@ -254,11 +301,76 @@ def test_energy_of_a_known_current(tmp_path):
     rise, _ = measure.period_window(cycles, reads[2])
     current[(t >= rise) & (t < rise + 5e-9)] = 3e-3
     columns["i_vdd"] = current
-    write(tmp_path / "energy.dat", columns)
+    write(tmp_path / "energy.dat", with_bit_lines(columns, t, cycles, {}))
     figures = measure.measure("energy", tmp_path)
     # 18 pJ a cycle, and one cycle of four carries 18 pJ more
     assert figures["e_read_pj"] == pytest.approx(18 + 18 / 4, rel=0.01)
     assert figures["e_read_max_pj"] == pytest.approx(36, rel=0.01)
+    assert figures["bl_swing_selected_v"] == pytest.approx(0, abs=1e-9)
+
+
+def with_bit_lines(columns, t, cycles, lows):
+    """Every bit line at vdd but for lows[(period, slice, side, line)], the level it
+    falls to in that read and recovers from before the period ends."""
+    for bit in range(8):
+        for side in (0, 1):
+            for line in ("bl", "blb"):
+                v = np.full_like(t, VDD)
+                for (k, slice_, side_, line_), low in lows.items():
+                    if (slice_, side_, line_) != (bit, side, line):
+                        continue
+                    rise, end = measure.period_window(cycles, k)
+                    v = np.minimum(v, ramp(t, rise + 0.5e-9, VDD, low, 0.5e-9)
+                                   + ramp(t, rise + 3e-9, 0, VDD - low, 0.5e-9))
+                columns[f"v(xmem.{line}{side}_{bit})"] = v
+    return columns
+
+
+def energy_columns(cycles, lows):
+    t, columns = base(cycles)
+    columns["i_vdd"] = np.full_like(t, 1e-3)
+    return with_bit_lines(columns, t, cycles, lows)
+
+
+def test_bit_line_swings_by_selected_column_in_either_order(tmp_path):
+    cycles = stimulus.energy_sequence()
+    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+    # The measured reads select column 0 (word 10) and column 1 (word 21) in turn
+    first_of = {side: next(k for k in reads[1:] if cycles[k].word & 1 == side) for side in (0, 1)}
+    last_of = {side: [k for k in reads[1:] if cycles[k].word & 1 == side][-1] for side in (0, 1)}
+    for deep, shallow in ((first_of, last_of), (last_of, first_of)):
+        print(f"energy: deepest dips in periods {sorted(deep.values())}")
+        lows = {}
+        for side in (0, 1):
+            # Selected lines fall to 1.3 and 1.0 V, the unselected line of the same read to 0.4 and 0.2 V
+            lows[(shallow[side], 3, side, "bl")] = 1.3
+            lows[(deep[side], 6, side, "blb")] = 1.0
+            lows[(shallow[side], 2, 1 - side, "blb")] = 0.4
+            lows[(deep[side], 5, 1 - side, "bl")] = 0.2
+        write(tmp_path / "energy.dat", energy_columns(cycles, lows))
+        figures = measure.measure("energy", tmp_path)
+        assert figures["bl_swing_selected_v"] == pytest.approx(VDD - 1.0, abs=1e-6)
+        assert figures["bl_swing_unselected_v"] == pytest.approx(VDD - 0.2, abs=1e-6)
+
+
+def test_bit_line_swings_leave_out_the_first_read(tmp_path):
+    cycles = stimulus.energy_sequence()
+    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+    side = cycles[reads[0]].word & 1
+    lows = {(reads[0], 0, side, "bl"): 0.0, (reads[1], 0, cycles[reads[1]].word & 1, "bl"): 1.5}
+    write(tmp_path / "energy.dat", energy_columns(cycles, lows))
+    figures = measure.measure("energy", tmp_path)
+    assert figures["bl_swing_selected_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["bl_swing_unselected_v"] == pytest.approx(0, abs=1e-6)
+
+
+def test_bit_line_swings_need_every_slice(tmp_path):
+    cycles = stimulus.energy_sequence()
+    columns = energy_columns(cycles, {})
+    del columns["v(xmem.blb1_7)"]
+    write(tmp_path / "energy.dat", columns)
+    with pytest.raises(measure.MeasureError, match="blb1_7"):
+        measure.measure("energy", tmp_path)
 
 
 # bad input

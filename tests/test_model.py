@@ -461,3 +461,48 @@ def test_march_on_the_model(tmp_path):
 def test_parameter_that_icarus_refuses_fails(tmp_path):
     with pytest.raises(model.BenchError):
         model.run_icarus(str(tmp_path), model.MARCH_BENCH, "march_tb", dict(PARAMETERS, T50_NS=math.nan))
+
+
+# Transistor access figures beside the model's
+
+def test_transistor_access_gives_sae_to_q_and_word_line_end(tmp_path, monkeypatch):
+    print("model: the transistor access run's figures from its access.dat")
+    import stimulus
+    import test_measure as known
+
+    def fake_run(folder, name, text):
+        cycles = stimulus.access_sequence()
+        t, columns = known.base(cycles)
+        reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
+        columns = known.with_extras(known.with_q(columns, t, cycles, {(reads[2], 3): 1.3e-9}),
+                                    t, cycles)
+        known.write(os.path.join(folder, "access.dat"), columns)
+        return "", 1.0
+
+    monkeypatch.setattr(model, "run_spice", fake_run)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    figures, _ = model.transistor_access(str(tmp_path))
+    assert figures["t_access_ns"] == pytest.approx(1.3, abs=0.01)
+    assert figures["sae_to_q_ns"] == pytest.approx(0.55, abs=0.01)
+    assert figures["wl_fall_after_sae_ns"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_model_prints_transistor_access_figures(tmp_path, monkeypatch, capsys):
+    names = ("c_bl_ff", "c_blbl_ff", "c_total_ff", "c_sa_ff", "r_cell_kohm", "r_cell_static_kohm",
+             "t50_ns", "wl_rise_ns", *(f"t_sae{code}_ns" for code in range(8)), "offset_mv",
+             "offset_one_mv", "offset_zero_mv", "tau_resolve_ns", "t_out_ns")
+    blocks = {name: 1.0 for name in names}
+    blocks["cpu_s"] = 1.0
+    results = "result access_ns 1.2\nresult edges 16\nresult errors 0\nresult vmax 0.01\n" \
+              "result dv_usable_mv 200\n"
+    monkeypatch.setattr(model, "block_parameters", lambda folder, vdd: blocks)
+    monkeypatch.setattr(model, "model_parameters", lambda figures, vdd: {})
+    monkeypatch.setattr(model, "run_icarus", lambda *args: results)
+    monkeypatch.setattr(model, "transistor_access", lambda folder: (
+        {"t_access_ns": 1.25, "wl_fall_after_sae_ns": 0.31, "sae_to_q_ns": 0.47}, 1.0))
+    model.run_model(str(tmp_path), VDD)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["transistor_access_ns"]) == 1.25
+    assert float(printed["wl_fall_after_sae_ns"]) == 0.31
+    assert float(printed["sae_to_q_ns"]) == 0.47

@@ -17,13 +17,13 @@ control, predecoder and delay line as schematics with their `cw_*` wire estimate
 |---|---|---|---|
 | func | 7 ns | 32 checkerboard writes, 32 reads each followed by a write of the inverse, 32 reads | `errors` (read bits wrong, plus `q` changes in writes after the first read) |
 | func_hold | 7 ns | func's sequence with every input changed 0.5 ns after the rising edge instead of at the falling edge (in `benches/hold.toml`, run by `make hold` outside CI) | `errors`, as func |
-| access | 10 ns | Row 15 written 0x00 and 0xFF, then three reads | `t_access_ns` (worst of 16 `q` edges), `wl_fall_after_sae_ns`, `v_bl_min` |
+| access | 10 ns | Row 15 written 0x00 and 0xFF, then three reads | `t_access_ns` (worst of 16 `q` edges), `wl_fall_after_sae_ns`, `v_bl_min`, `sae_to_q_ns` (worst of the 16 `q` edges at half swing less the half-swing rise of `sae` in the same read) |
 | diff | 10 ns | Column stripe in rows 12 to 15, one read of each row | `dv_mv`, the smallest signed `V(dl)-V(dlb)` at `sae` over 8 slices and both polarities |
 | offset | - | The extracted slice, the bit-line differential bisected in 10 steps (in `signoff/slice.toml`) | `offset_mv`, one mismatch sample a run |
 | cap | - | The extracted slice, `bl0` stepped by 0.2 V with every other line held (in `signoff/slice.toml`, run by `signoff sim`) | `c_bl_ff`, `c_blbl_ff`, `c_total_ff` |
 | margin | - | The extracted slice, the bisection with `margin` low and high against each bit (in `benches/crossings_slice.toml`) | `offset_low_mv`, `offset_one_mv`, `offset_zero_mv` |
 | trim | 10 ns | Row 15, one read per code from 7 down to 0 | `monotonic`, `slow_ratio`, `fast_margin_ps`, `t_sae<k>_ns`, `dv_code<k>_mv` |
-| energy | 10 ns | Two writes, a warm-up read, then four reads of 0x55 and 0xAA | `e_read_pj`, the mean over the four reads |
+| energy | 10 ns | Two writes, a warm-up read, then four reads of 0x55 and 0xAA | `e_read_pj`, the mean over the four reads. `bl_swing_selected_v` and `bl_swing_unselected_v`, the largest drop below vdd of a bit line in the column that `a0` selects and in the other column, over the four reads and the 8 slices |
 | model | - | Block decks at the corner, the model's access in Icarus, and the access deck on the macro (below) | `access_error_pct`, the model's parameters |
 | march | - | The same block decks, then March C- on the model in Icarus | `errors` |
 | testmode | 7 ns | The controller's search through d_cosim with the expected word on `d`, then the stripe at `code` with `margin` low and at `fail_code` with `margin` high; the run stops once the harness has shown its last result page | `code`, `fail_code`, the flags, `errors_at_code`, `fail_repeats`, `stripe_errors` |
@@ -75,8 +75,8 @@ with `margin` low, and takes the worst of the 16 clock-to-`q` edges. The script 
 assembles `benches/access.sp` with the header and netlist as `signoff` does, runs it
 at the same corner and measures it with `benches/measure.py`. It prints
 `access_error_pct` (100 |model - transistors| / transistors), `model_access_ns`,
-`transistor_access_ns`, the model's `vmax` and `dv_usable_mv` at code 4, and every
-parameter. `march` runs March C- on the model (`benches/march_tb.sv`): up(w0),
+`transistor_access_ns` with the transistor run's `wl_fall_after_sae_ns` and
+`sae_to_q_ns`, the model's `vmax` and `dv_usable_mv` at code 4, and every parameter. `march` runs March C- on the model (`benches/march_tb.sv`): up(w0),
 up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0), up(r0) over the 32 words, with 0x00
 and 0xFF as the data, at code 4 with `margin` low and a 10 ns period. `q` is sampled
 just before `clk` falls, and `errors` counts every wrong bit of the 160 reads. Both
@@ -366,6 +366,88 @@ drivers reduced, and the second from the design above.
 | Delay line: sae driver and reset gate | 0.26 | 0.28 |
 | Delay line: stages | 0.15 | 0.15 |
 | Delay line: segment muxes | 0.08 | 0.08 |
+
+## Energy map of the extracted slice
+
+`benches/energy_map.py` shows where the extracted slice's wiring energy goes, net by
+net. It takes a finished energy run, writes a variant of that run's deck
+(`energy_map.sp`) into the run folder with no `.save` line and a binary `write all.raw`
+after `run`, so that every node is kept (about 110 MB), and runs it on one thread. It
+then maps each extracted capacitor of slice 0 onto the macro's nodes and charges it
+C·vdd·Σ|Δ(Va - Vb)|/2 over the same four reads as `e_read_pj`, divided by four. A
+coupling capacitor's energy is shared half to each of its two nets, and a capacitor
+to vdd or vss goes wholly to its net. A net's wire capacitance is the sum of every
+capacitor on it, coupling included, so a coupling capacitor appears on both of its
+nets while the slice total counts it once. The script is not part of CI.
+
+```
+signoff sim signoff/sram32x8.toml energy --corner tt --out build/run/energy_tt
+python3 benches/energy_map.py build/run/energy_tt
+```
+
+The variant takes about 100 s of CPU time. Add `--reuse` to read an existing
+`all.raw` again without rerunning, and `--slice K` to map another slice. Each net
+keeps its extracted name, and the script also prints its node in the macro: a slice's
+own nets are `xmem.xs0.NET`, and its ports take the parent's nets, so `flank_r` of
+slice 0 is `xmem.bl0_1` and `q` is `q0`. The script stops with a non-zero exit if a
+capacitor's node has no waveform, or if the raw file is garbled or cut short. It also
+prints the pin's read energy of the same run as a check against `e_read_pj`.
+`tests/test_energy_map.py` holds its known-answer tests.
+
+The table is the extracted slice at tt before the periphery was redrawn, from the run
+`build/run/energy_tt` on commit 725fdcd. The pin gave 6.796 pJ a read in the same run.
+Word lines, cell nodes and nets below 0.1 fJ are summed into the last three rows.
+
+| Net | Wire (fF) | Energy (fJ a read) |
+|---|---|---|
+| xsenseamp_iso_b | 12.89 | 35.28 |
+| blb0 | 12.18 | 27.37 |
+| pre_b | 9.14 | 26.08 |
+| bl1 | 12.23 | 25.46 |
+| xsenseamp_latch | 12.98 | 23.36 |
+| xsenseamp_latch_b | 12.04 | 22.87 |
+| xsenseamp_iso | 7.44 | 20.62 |
+| xsenseamp_zero | 10.72 | 20.35 |
+| xsenseamp_one | 13.00 | 20.25 |
+| sae | 5.01 | 14.71 |
+| q | 8.32 | 14.03 |
+| dl | 10.01 | 13.58 |
+| dlb | 9.13 | 12.83 |
+| blb1 | 12.49 | 10.82 |
+| din | 22.01 | 10.69 |
+| xsenseamp_set_b | 6.76 | 10.66 |
+| xsenseamp_hold_b | 5.55 | 10.19 |
+| xsenseamp_tail | 6.72 | 9.70 |
+| bl0 | 9.13 | 7.75 |
+| wen | 8.93 | 6.63 |
+| flank_r (`bl0` of slice 1) | 3.87 | 5.85 |
+| xsenseamp_margin_one | 9.57 | 4.06 |
+| sel1 | 2.12 | 3.77 |
+| xsenseamp_margin_zero | 9.09 | 3.66 |
+| xwritedriver_din_b | 7.40 | 3.31 |
+| sel0_b | 1.80 | 3.09 |
+| sel0 | 1.56 | 2.67 |
+| xsenseamp_din_b | 8.27 | 2.49 |
+| sel1_b | 1.30 | 2.22 |
+| xsenseamp_margin_b | 8.45 | 1.46 |
+| wl0 to wl15 (wl5 and wl10 are read, 4.7 and 4.6 fJ) | 55.20 | 16.00 |
+| 64 cell nodes | 49.54 | 4.19 |
+| margin and 9 inner nets | 5.56 | 0.98 |
+| Slice total, each capacitor once | 261.1 | 397.0 |
+| Eight slices | | 3,176 |
+
+A further 63.2 fF lies between vdd and vss and takes no energy. The slice's wiring
+takes 0.40 pJ a read, and eight slices 3.18 pJ, almost half of the macro's 6.80 pJ.
+The amplifier's inner nets take 185 fJ of it and the four bit lines 71 fJ. `blb0` and
+`bl1` lead the bit lines because the measured reads find a 1 in column 0 of slice 0
+(0x55 in word 10) and a 0 in its column 1 (0xAA in word 21), so those two lines fall.
+
+The bit lines of the same design swing far more than the sense needs. At tt the
+energy bench gives `bl_swing_selected_v` = 1.35 V and `bl_swing_unselected_v` = 1.83 V
+(run `build/run/energy_tt_figures`), so the selected column's falling line stops near
+0.45 V and the unselected column's falling line empties and dips below ground. The
+access bench gives `sae_to_q_ns` = 0.459 ns at -40 C and 0.451 ns at 85 C (run
+`build/run/access_tt`). Both runs used the design of commit 725fdcd.
 
 ## Test-mode logic bench
 
