@@ -447,7 +447,9 @@ energy bench gives `bl_swing_selected_v` = 1.35 V and `bl_swing_unselected_v` = 
 (run `build/run/energy_tt_figures`), so the selected column's falling line stops near
 0.45 V and the unselected column's falling line empties and dips below ground. The
 access bench gives `sae_to_q_ns` = 0.459 ns at -40 C and 0.451 ns at 85 C (run
-`build/run/access_tt`). Both runs used the design of commit 725fdcd.
+`build/run/access_tt`), and the model bench's transistor access run gives 0.455 ns at
+27 C with `wl_fall_after_sae_ns` = 0.211 ns (run `build/run/model_tt`). These runs used
+the design of commit 725fdcd.
 
 ## Test-mode logic bench
 
