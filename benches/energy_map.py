@@ -324,8 +324,8 @@ def supply_energy(waves, cycles):
     return measure.mean_read_energy(waves["time"], power, cycles)
 
 
-def report(rows, totals, pin_energy, run, index):
-    print(f"energy map of slice {index} in {run}")
+def report(rows, totals, pin_energy, run, index, title):
+    print(f"energy map of slice {index} in {run} ({title.lstrip('* ')})")
     print(f"{'net':32s} {'node':38s} {'wire fF':>8s} {'fJ a read':>10s}")
     for net, node, farads, joules in rows:
         print(f"{net:32s} {node:38s} {farads * 1e15:8.2f} {joules * 1e15:10.2f}")
@@ -366,7 +366,7 @@ def main(argv=None):
         cycles = stimulus.SEQUENCES["energy"]()
         vdd = float(np.median(wave(waves, "vdd")))
         rows, totals = net_table(caps, names, rails, waves, read_windows(cycles), vdd)
-        report(rows, totals, supply_energy(waves, cycles), run, args.slice)
+        report(rows, totals, supply_energy(waves, cycles), run, args.slice, deck_lines[0])
     except MeasureError as error:
         print(f"energy_map: {error}", file=sys.stderr)
         return 1
