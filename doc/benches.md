@@ -396,7 +396,8 @@ prints the pin's read energy of the same run as a check against `e_read_pj`.
 
 The table is the extracted slice at tt before the periphery was redrawn, from the run
 `build/run/energy_tt` on commit 725fdcd. The pin gave 6.796 pJ a read in the same run.
-Word lines, cell nodes and nets below 0.1 fJ are summed into the last three rows.
+The word lines, the cell nodes, and `margin` with nine inner nets of under 0.1 fJ each
+are summed into the last three rows.
 
 | Net | Wire (fF) | Energy (fJ a read) |
 |---|---|---|
