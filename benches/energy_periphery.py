@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read energy of the control block and the delay line, split by group."""
+"""Read energy of the control block, the predecoder and the delay line, split by group."""
 
 import argparse
 import os
@@ -18,12 +18,20 @@ GROUPS = {
         ("latches", r"xlatch_"),
         ("latch_gate", r"x[pn]_(latch|data_shut)_"),
         ("decode", r"x(we_q_b|read|write|read_b)$"),
-        ("wl_en", r"x[pn]_wl_en(_b_\w+|_sae|_read)?$"),
+        ("wl_en", r"x[pn]_wl_en_b_"),
         ("wl_en_late", r"x[pn]_wl_en_late"),
         ("pre_b", r"x[pn]_(pre_b|precharge_\d)$"),
         ("wen", r"x[pn]_wen"),
         ("start", r"x[pn]_start"),
         ("select", r"x(a0_q_b|sel\d(_b)?)$"),
+    ],
+    "predecoder": [
+        ("row_inverters", r"x[pn]_row\d_b$"),
+        ("lower", r"x[pn]_lower"),
+        ("upper", r"x[pn]_upper"),
+        ("row_gates", r"x[pn]_wl\d+_b_"),
+        ("drivers", r"x[pn]_wl\d+$"),
+        ("kill", r"x[pn]_(wl\d+_kill|row_supply)$"),
     ],
     "sae_delay": [
         ("trim_inverters", r"xtrim"),
@@ -51,11 +59,11 @@ def deck_text(run):
              "v_control vdd vdd_control 0",
              "v_predecoder vdd vdd_predecoder 0",
              "v_delay vdd vdd_delay 0",
-             "xctl clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin sae row0 row1 row2 row3"
-             " sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en start"
+             "xctl clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin row0 row1 row2 row3"
+             " sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en_b start"
              " vdd_control 0 control",
-             f"xdec row0 row1 row2 row3 wl_en {rows} vdd_predecoder 0 predecoder",
-             "xsae start trim0 trim1 trim2 sae vdd_delay 0 sae_delay"]
+             f"xdec row0 row1 row2 row3 wl_en_b kill {rows} vdd_predecoder 0 predecoder",
+             "xsae start trim0 trim1 trim2 pre_b sae kill vdd_delay 0 sae_delay"]
 
     # Load each word line with its 16 cells
     for row in range(16):
@@ -64,7 +72,7 @@ def deck_text(run):
 
     # Load sae, pre_b, the selects and din as the slices do
     for bit in range(8):
-        lines.append(f"xsenseamp{bit} dl{bit} dlb{bit} pre_b sae wen margin q{bit} vdd 0 senseamp")
+        lines.append(f"xsenseamp{bit} dl{bit} dlb{bit} pre_b sae wen margin din{bit} q{bit} vdd 0 senseamp")
         lines += [f"cdl{bit} dl{bit} 0 25f", f"cdlb{bit} dlb{bit} 0 25f", f"cq{bit} q{bit} 0 22f"]
         lines += [SLICE_LOADS.format(b=bit, k=k).strip() for k in range(6)]
         lines += [f"csel{bit}_{name} {name} 0 2f" for name in ("sel0", "sel0_b", "sel1", "sel1_b")]
@@ -79,20 +87,26 @@ def main(argv=None):
     parser.add_argument("run", help="folder of an energy run at tt, holding run.sp and cells.spice")
     args = parser.parse_args(argv)
 
-    # Split the two blocks, ahead of cells.spice so that these copies are used
+    # Split the three blocks, ahead of cells.spice so that these copies are used
     energy_split.GROUPS = GROUPS
     blocks, names = [], {}
-    for block in ("control", "sae_delay"):
+    for block in ("control", "predecoder", "sae_delay"):
         with open(os.path.join(ROOT, "ip", f"{block}.sp")) as handle:
             lines, found = energy_split.split_deck(energy_split.join_lines(handle.read()))
         blocks += lines
         names.update(found)
+
+    # Add the cell and the amplifier, which an extracted slice's cells leave out
+    for block in ("bitcell", "senseamp"):
+        with open(os.path.join(ROOT, "ip", f"{block}.sp")) as handle:
+            blocks += energy_split.join_lines(handle.read())
     with open(os.path.join(args.run, "periphery_blocks.spice"), "w") as handle:
         handle.write("\n".join(blocks) + "\n")
 
     # Write the deck around the energy stimulus
     probes = ["vdd", "v_control", "v_predecoder", "v_delay"]
     probes += [f"v.xctl.v_{g}" for g in names["control"]]
+    probes += [f"v.xdec.v_{g}" for g in names["predecoder"]]
     probes += [f"v.xsae.v_{g}" for g in names["sae_delay"]]
     currents = " ".join(f"i({p})" for p in probes)
     with open(os.path.join(ROOT, "benches", "stim", "energy.inc")) as handle:

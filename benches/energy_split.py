@@ -134,6 +134,9 @@ def main(argv=None):
     with open(os.path.join(args.run, "run.sp")) as handle:
         lines, more = split_deck(join_lines(handle.read()))
     names.update({k: v for k, v in more.items() if k not in names})
+    # An extracted slice is flat, so only the macro's blocks can be probed
+    if not any(line.lower().startswith("xsenseamp") for line in cells):
+        names["slice"], names["senseamp"] = [], []
     found = probes(names)
     currents = " ".join(f"i({branch})" for _, branch in found)
     deck = []

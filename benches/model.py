@@ -441,7 +441,7 @@ def resolve_deck(c_sae_others_ff, wires):
     for bit in range(3):
         level = vdd if (DEFAULT_TRIM >> bit) & 1 else "0"
         body += held(f"trim{bit}", f"trim{bit}", level)
-    body.append("xsae start trim0 trim1 trim2 sae vdd 0 sae_delay")
+    body.append("xsae start trim0 trim1 trim2 pre_b sae kill vdd 0 sae_delay")
     body.append(f"c_sae_slices sae 0 {c_sae_others_ff + wires.get('sae', 0.0):.6g}f")
     body += slice_instance(ALL_ROWS)
     names = "v(vdd) v(sae) v(q) v(start)"
@@ -537,11 +537,11 @@ def frontend_deck(loads):
         levels = [stimulus.pin_levels(c)[pin] for c in cycles]
         body += stimulus.source_lines(pin, stimulus.pwl_points(levels, cycles.period_ns))
     rows = " ".join(f"wl{row}" for row in range(16))
-    body += ["xctl clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin sae row0 row1 row2 row3"
-             " sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en start"
+    body += ["xctl clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin row0 row1 row2 row3"
+             " sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en_b start"
              " vdd 0 control",
-             f"xdec row0 row1 row2 row3 wl_en {rows} vdd 0 predecoder",
-             "xsae start trim0 trim1 trim2 sae vdd 0 sae_delay"]
+             f"xdec row0 row1 row2 row3 wl_en_b kill {rows} vdd 0 predecoder",
+             "xsae start trim0 trim1 trim2 pre_b sae kill vdd 0 sae_delay"]
     body += [f"c_load_{node} {node} 0 {value:.6g}f" for node, value in sorted(loads.items())]
     names = "v(clk) v(vdd) v(wl15) v(sae) v(pre_b) v(start)"
     stop = len(cycles) * cycles.period_ns

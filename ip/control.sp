@@ -1,6 +1,6 @@
 * Access control and input latches
 
-.subckt control clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin sae row0 row1 row2 row3 sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en start vdd vss
+.subckt control clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin row0 row1 row2 row3 sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en_b start vdd vss
 
 * Buffer the clock
 xp_clk_b clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise not timed
@@ -49,52 +49,44 @@ xn_data_shut_margin data_shut_low margin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0
 
 * Decode the access type
 xwe_q_b we_q vss vss vdd vdd we_q_b sky130_fd_sc_hd__inv_1
-xread ce_q we_q_b vss vss vdd vdd read sky130_fd_sc_hd__and2_1
 xwrite ce_q we_q vss vss vdd vdd write sky130_fd_sc_hd__and2_1
 
 * Drive wl_en_b while clk and ce are high
-xp_wl_en_b_clk wl_en_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends wl_en when clk falls
+xp_wl_en_b_clk wl_en_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends a write's row when clk falls
 xp_wl_en_b_ce wl_en_b ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn_wl_en_b_clk wl_en_b clk_i wl_en_b_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3 $ two in series, clk_i nearest the output
+xn_wl_en_b_clk wl_en_b clk_i wl_en_b_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3 $ two in series, four upper gates on the t50 path
 xn_wl_en_b_ce wl_en_b_mid ce_q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
 
-* Drive wl_en and end a read's word line once sae fires
-* sae pulls wl_en down in the same gate, two stages sooner than through wl_en_b,
-* which shortens the word line and the bit-line swing.
-xp_wl_en wl_en wl_en_b wl_en_top vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=0.78 pd=10.98 ps=10.7 $ two in series, t50 under 0.75 ns at ss
-xp_wl_en_sae wl_en_top sae vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=0.78 as=1.508 pd=10.7 ps=10.98 $ two in series, t50 under 0.75 ns at ss
-xp_wl_en_read wl_en_top read vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the pull-up in writes, not timed
-xn_wl_en wl_en wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ends a write's row after clk falls
-xn_wl_en_sae wl_en sae wl_en_kill vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3 $ two in series, row off within 0.3 ns of sae at ss
-xn_wl_en_read wl_en_kill read vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=8.3 ps=8.58
-
-* Delay wl_en to hold pre_b
-* A far-end word line needs up to 0.65 ns to fall after clk does. pre_b follows
-* wl_en_late instead of wl_en, so precharge starts only once the row is off.
-xp_wl_en_late1 wl_en_late1 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xn_wl_en_late1 wl_en_late1 wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* Delay wl_en_b to hold pre_b
+* A write's word line ends through the upper gate, the row gate and the driver
+* after wl_en_b rises. pre_b follows wl_en_late instead, five stages with two
+* long ones, so precharge starts only once the row is off.
+xp_wl_en_late1 wl_en_late1 wl_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xn_wl_en_late1 wl_en_late1 wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xp_wl_en_late2 wl_en_late2 wl_en_late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
 xn_wl_en_late2 wl_en_late2 wl_en_late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
 xp_wl_en_late3 wl_en_late3 wl_en_late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_wl_en_late3 wl_en_late3 wl_en_late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_wl_en_late wl_en_late wl_en_late3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_wl_en_late wl_en_late wl_en_late3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_wl_en_late4 wl_en_late4 wl_en_late3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_wl_en_late4 wl_en_late4 wl_en_late3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_wl_en_late wl_en_late wl_en_late4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_wl_en_late wl_en_late wl_en_late4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Release precharge with wl_en and hold it until the word lines are off
-xn_precharge_1 precharge clk_i precharge_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3 $ two in series, pre_b rises with wl_en
-xn_precharge_2 precharge_mid ce_q vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
-xn_precharge_3 precharge wl_en_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only, not timed
-xp_precharge_1 precharge wl_en_late precharge_top vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3 $ two in series, not timed
-xp_precharge_2 precharge_top clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58
-xp_precharge_3 precharge_top ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58
-xp_pre_b pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 72 precharge PMOS and 8 isolation gates
-xn_pre_b pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts precharge, not timed
+* Release precharge with wl_en_b and hold it until the word lines are off
+xn_precharge_1 precharge clk_i precharge_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3 $ two in series, pre_b rises as wl_en_b falls
+xn_precharge_2 precharge_mid ce_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+xn_precharge_3 precharge wl_en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds only
+xp_precharge_1 precharge wl_en_late precharge_top vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82 $ two in series, not timed
+xp_precharge_2 precharge_top clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+xp_precharge_3 precharge_top ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+xp_pre_b pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 72 precharge PMOS, 8 isolation gates and the drawn wire, off before the word line rises
+xn_pre_b pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts precharge, not timed
 
 * Drive wen
-xp_wen_b_1 wen_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wen inverter
-xp_wen_b_2 wen_b write vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_wen_b_1 wen_b clk_i wen_b_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3 $ two in series
-xn_wen_b_2 wen_b_mid write vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xp_wen_b_1 wen_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on clk_i
+xp_wen_b_2 wen_b write vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_wen_b_1 wen_b clk_i wen_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ two in series
+xn_wen_b_2 wen_b_mid write vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wen wen wen_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 write drivers and 8 amplifiers
 xn_wen wen wen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 write drivers and 8 amplifiers
 
@@ -110,9 +102,9 @@ xn_start_2 start read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * Drive the column selects
 * The selects change while clk is low and are not timed, so small drivers serve.
 xa0_q_b a0_q vss vss vdd vdd a0_q_b sky130_fd_sc_hd__inv_1
-xsel0 a0_q vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_2
-xsel1_b a0_q vss vss vdd vdd sel1_b sky130_fd_sc_hd__inv_2
-xsel0_b a0_q_b vss vss vdd vdd sel0_b sky130_fd_sc_hd__inv_2
-xsel1 a0_q_b vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_2
+xsel0 a0_q vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1
+xsel1_b a0_q vss vss vdd vdd sel1_b sky130_fd_sc_hd__inv_1
+xsel0_b a0_q_b vss vss vdd vdd sel0_b sky130_fd_sc_hd__inv_1
+xsel1 a0_q_b vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_1
 
 .ends

@@ -1,24 +1,24 @@
 * Sense-enable delay line
 
-.subckt sae_delay_stage in out vdd vss
-xstarve_p sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.35 ad=0.36 as=0.696 pd=5.1 ps=5.38 $ length sets the step
+.subckt sae_delay_stage in out on on_b vdd vss
+xstarve_p sp on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.35 ad=0.36 as=0.696 pd=5.1 ps=5.38 $ length sets the step
 xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall
 xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ minimum, light stage input
-xstarve_n sn vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.18 as=0.348 pd=2.6 ps=2.88 $ length sets the step
+xstarve_n sn on vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.18 as=0.348 pd=2.6 ps=2.88 $ length sets the step
 .ends
 
 * The 4-step segment drives its transmission gate and the reset gate, which
 * costs it more per step than the tri-state muxes cost the short segments, most
 * at sf. Its stages are starved less, so code 4 stays near four steps and code 7
 * near 1.36 times code 4 at every corner.
-.subckt sae_delay_stage_wide in out vdd vss
-xstarve_p sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.54 as=1.044 pd=7.5 ps=7.78 $ 1.5 times the short stage
+.subckt sae_delay_stage_wide in out on on_b vdd vss
+xstarve_p sp on_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.54 as=1.044 pd=7.5 ps=7.78 $ 1.5 times the short stage
 xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall
 xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ minimum, light stage input
-xstarve_n sn vdd vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.27 as=0.522 pd=3.8 ps=4.08 $ 1.5 times the short stage
+xstarve_n sn on vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.27 as=0.522 pd=3.8 ps=4.08 $ 1.5 times the short stage
 .ends
 
-.subckt sae_delay start trim0 trim1 trim2 sae vdd vss
+.subckt sae_delay start trim0 trim1 trim2 pre_b sae kill vdd vss
 
 * trim inverses
 xtrim0_inv_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
@@ -31,9 +31,14 @@ xtrim2_inv_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * Every segment has an even number of stages, so at rest both inputs of a mux
 * agree and a trim change while start is low cannot glitch sae.
 
+* A bypassed segment has its starving devices off, so its stages do not switch
+* in a read. In use their gates sit at the rails as before, which leaves the step
+* unchanged. A segment switched in while start is low settles within the low
+* phase, and the reset gate holds sae low meanwhile.
+
 * 1-step segment
-xseg0_1 start seg0_1 vdd vss sae_delay_stage
-xseg0_2 seg0_1 seg0_out vdd vss sae_delay_stage
+xseg0_1 start seg0_1 trim0 trim0_b vdd vss sae_delay_stage
+xseg0_2 seg0_1 seg0_out trim0 trim0_b vdd vss sae_delay_stage
 
 * A mux loads the last stage of its segment more than a stage does, which
 * lengthens that segment alone. Mux0 and mux1 are sized so that these
@@ -50,10 +55,10 @@ xbypass0_in_n mux0_out start bypass0_n vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 xbypass0_en_n bypass0_n trim0_b vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.192 as=0.3712 pd=2.86 ps=3.14 $ same as pass
 
 * 2-step segment
-xseg1_1 mux0_out seg1_1 vdd vss sae_delay_stage
-xseg1_2 seg1_1 seg1_2 vdd vss sae_delay_stage
-xseg1_3 seg1_2 seg1_3 vdd vss sae_delay_stage
-xseg1_4 seg1_3 seg1_out vdd vss sae_delay_stage
+xseg1_1 mux0_out seg1_1 trim1 trim1_b vdd vss sae_delay_stage
+xseg1_2 seg1_1 seg1_2 trim1 trim1_b vdd vss sae_delay_stage
+xseg1_3 seg1_2 seg1_3 trim1 trim1_b vdd vss sae_delay_stage
+xseg1_4 seg1_3 seg1_out trim1 trim1_b vdd vss sae_delay_stage
 
 * trim1 mux, inverting
 xpass1_en_p pass1_p trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58 $ twice the input device
@@ -66,14 +71,14 @@ xbypass1_in_n mux1_out mux0_out bypass1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xbypass1_en_n bypass1_n trim1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58 $ same as pass
 
 * 4-step segment
-xseg2_1 mux1_out seg2_1 vdd vss sae_delay_stage_wide
-xseg2_2 seg2_1 seg2_2 vdd vss sae_delay_stage_wide
-xseg2_3 seg2_2 seg2_3 vdd vss sae_delay_stage_wide
-xseg2_4 seg2_3 seg2_4 vdd vss sae_delay_stage_wide
-xseg2_5 seg2_4 seg2_5 vdd vss sae_delay_stage_wide
-xseg2_6 seg2_5 seg2_6 vdd vss sae_delay_stage_wide
-xseg2_7 seg2_6 seg2_7 vdd vss sae_delay_stage_wide
-xseg2_8 seg2_7 seg2_out vdd vss sae_delay_stage_wide
+xseg2_1 mux1_out seg2_1 trim2 trim2_b vdd vss sae_delay_stage_wide
+xseg2_2 seg2_1 seg2_2 trim2 trim2_b vdd vss sae_delay_stage_wide
+xseg2_3 seg2_2 seg2_3 trim2 trim2_b vdd vss sae_delay_stage_wide
+xseg2_4 seg2_3 seg2_4 trim2 trim2_b vdd vss sae_delay_stage_wide
+xseg2_5 seg2_4 seg2_5 trim2 trim2_b vdd vss sae_delay_stage_wide
+xseg2_6 seg2_5 seg2_6 trim2 trim2_b vdd vss sae_delay_stage_wide
+xseg2_7 seg2_6 seg2_7 trim2 trim2_b vdd vss sae_delay_stage_wide
+xseg2_8 seg2_7 seg2_out trim2 trim2_b vdd vss sae_delay_stage_wide
 
 * trim2 mux, transmission gates
 xpass2_n mux2_out trim2 seg2_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light segment load
@@ -90,4 +95,17 @@ xreset_n_start reset_x start vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.3
 * output driver
 xdriver_p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 8 amplifier tails and the sae wire, short base
 xdriver_n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall not timed, light on sae_b
+
+* Raise kill with sae and hold it until precharge starts
+* kill ends a read's word line at the row drivers. sae falls with clk before the
+* row gates have turned the drivers off, so kill is set by sae_b and cleared only
+* once pre_b falls, when every row is off. A write never sets it.
+xpre_b_n_p pre_b_n pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+xpre_b_n_n pre_b_n pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+xkill_set kill sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ supply inverter and 16 kill gates, rises with sae
+xkill_clear kill pre_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears during precharge
+xkill_b_p kill_b kill vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xkill_b_n kill_b kill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xkill_keep_p kill kill_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to set and clear
+xkill_keep_n kill kill_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to set and clear
 .ends

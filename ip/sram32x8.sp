@@ -7,10 +7,10 @@
 .subckt sram32x8 clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 margin q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * control, row decode and sense timing
-xctl clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin sae row0 row1 row2 row3
-+ sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en start vdd vss control
-xdec row0 row1 row2 row3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss predecoder
-xsae start trim0 trim1 trim2 sae vdd vss sae_delay
+xctl clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin row0 row1 row2 row3
++ sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en_b start vdd vss control
+xdec row0 row1 row2 row3 wl_en_b kill wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss predecoder
+xsae start trim0 trim1 trim2 pre_b sae kill vdd vss sae_delay
 
 * one slice a bit, neighbours flank each other
 xs0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -17,7 +17,7 @@ xother a vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 MACRO = """.subckt sram32x8 clk vdd vss
 xs0 wl0 pre_b q0 vdd bl0_1 vdd vss slice
 + 
-xsae start sae vdd vss sae_delay
+xsae start pre_b sae kill vdd vss sae_delay
 .ends sram32x8"""
 
 
@@ -48,7 +48,7 @@ def test_macro_keeps_flank_on_true_supply():
     assert tokens[4] == "vdd"
     assert tokens[-3] == "vdd_slices"
     delay = next(line for line in lines if line.startswith("xsae"))
-    assert delay.split()[3] == "vdd_delay"
+    assert delay.split()[5] == "vdd_delay"
 
 
 def test_probes_name_every_slice():

@@ -12,15 +12,16 @@ bit-line coupling through a 3-bit trim.
                         |                                       |
    +--------------------v--------------------+  start   +-------v---------------------+
    | control: input latches, clock, pre_b,   |--------->| sense-enable delay line     |
-   | wl_en (ended by sae), column select,    |<---sae---| current-starved segments    |
-   | wen, din                                |          | 1, 2 and 4 steps, bypassable|
-   +---+------------------+------------------+          +-------+---------------------+
-       | row[3:0], wl_en  | pre_b sel wen din margin            | sae
-   +---v-----------+  +---v-------------------------------------v-------------------------+
-   | NAND predec.  |  | slice 0 .. slice 7 (one per bit)                                  |
-   | + WL drivers  |==| 2 columns x 16 cells, precharge/equalize, TG mux, NMOS write      |
-   | wl[15:0]      |  | driver, latch-type sense amplifier, q driver and keeper           |
-   +---------------+  +-----------------------------------------+-------------------------+
+   | wl_en_b, column select, wen, din        |--pre_b-->| current-starved segments    |
+   |                                         |<---sae---| 1, 2 and 4 steps, bypassable|
+   +---+------------------+------------------+          +---+---+---------------------+
+       | row[3:0] wl_en_b | pre_b sel wen din margin    kill |   | sae
+   +---v-----------+  +---v---------------------------------|---v-------------------------+
+   | NAND predec.  |<-|-------------------------------------+                             |
+   | + WL drivers  |==| slice 0 .. slice 7 (one per bit)                                  |
+   | wl[15:0]      |  | 2 columns x 16 cells, precharge/equalize, TG mux, NMOS write      |
+   +---------------+  | driver, latch-type sense amplifier, q driver and keeper           |
+                      +-----------------------------------------+-------------------------+
                                                                  q[7:0]
 ```
 
