@@ -317,9 +317,8 @@ groups out.
 
 The table gives picojoules per 8-bit read at tt, summed over the 8 slices where a row
 is per slice. Both columns were split on the schematic slice, before it was drawn.
-With the extracted slice and the row drivers sized for the drawn word line, the
-energy bench gives 6.80 pJ (CI run), and the script cannot split the flat extracted
-slice by sub-block.
+The extracted slice is flat, so on it the script splits the macro's four blocks only
+(see the word-line end below).
 
 | Block or group | Budget | First cut | Now |
 |---|---|---|---|
@@ -345,8 +344,8 @@ The bit and data lines take 1.13 pJ, twice the capacitance estimate, because bot
 columns of a slice share the word line and the falling line of each still empties
 before the word line ends. The q loads take 0.29 pJ of the q driver's share.
 
-`benches/energy_periphery.py` takes the same run folder and splits the control block
-and the delay line, which the macro split leaves whole. Its deck holds the control,
+`benches/energy_periphery.py` takes the same run folder and splits the control block,
+the predecoder and the delay line, which the macro split leaves whole. Its deck holds the control,
 predecoder, delay line and 8 amplifiers, with cells on every word line and the
 array's loads on pre_b, the selects and din, and it runs for about 5 minutes of CPU. The
 first column is from the design before the data latches were gated and the select
@@ -366,6 +365,43 @@ drivers reduced, and the second from the design above.
 | Delay line: sae driver and reset gate | 0.26 | 0.28 |
 | Delay line: stages | 0.15 | 0.15 |
 | Delay line: segment muxes | 0.08 | 0.08 |
+
+### Word-line end and the blocks around the slice
+
+A read's word line ends at the row drivers, not through the control block. The delay
+line raises `kill` from `sae_b`, beside the `sae` driver, so the two rise together.
+`kill` pulls the row drivers' shared supply low, which turns the selected driver's
+pull-up into a second path to ground, and turns on a kill NMOS on every word line.
+`kill` is held until `pre_b` falls, because `sae` falls with `clk` before the row gates
+have turned the drivers off. A write never raises `kill`, so its word line ends when
+`clk` falls. The control's `wl_en_b` gates the four upper predecoded lines rather than
+sixteen row gates, and `sae` no longer loads the control block. A bypassed segment of
+the delay line has its starving devices off, so it does not switch.
+
+| Figure | Before | Now |
+|---|---|---|
+| `wl_fall_after_sae_ns`, tt at -40 and 85 C | | 0.045, 0.054 |
+| `wl_fall_after_sae_ns`, ss at -40 and 85 C | 0.295, 0.303 | 0.071, 0.082 |
+| `t_access_ns`, ss at -40 C | 1.881 | 1.890 |
+| `t50_ns` at tt, and at ss -40 C | | 0.486, 0.761 |
+| `e_read_pj` at tt | 6.80 | 6.15 |
+
+The split below is `benches/energy_split.py` on the energy bench at tt with the
+extracted slice, in picojoules per read.
+
+| Block | Budget | Before | Now |
+|---|---|---|---|
+| Control | 0.80 | 1.52 | 1.24 |
+| Predecoder, drivers and word line | 0.25 | 0.38 | 0.38 |
+| Delay line and sae | 0.35 | 0.65 | 0.76 |
+| Slices | | 4.21 | 3.77 |
+| Total | | 6.76 | 6.15 |
+
+The three blocks stay above their budgets because of loads that they do not own on
+the present extracted slice. `pre_b` carries 122 fF (0.41 pJ), the four selects 130 fF
+(0.24 pJ for the pair that switches with `a0`) and `sae` 87 fF (0.29 pJ). The kill path
+costs `kill` itself (46 fF, 0.16 pJ) and the drivers' supply (27 fF, 0.09 pJ), and it
+saves 0.44 pJ in the slices.
 
 ## Test-mode logic bench
 
