@@ -1,6 +1,5 @@
 # Sense slice layout
 import os
-import random
 import sys
 
 import klayout.db as db
@@ -237,493 +236,702 @@ def draw_array(top_cell, bitcell, taps):
                                       db.DCplxTrans(1.0, 0.0, True, db.DVector(0, ROWS * CELL_HEIGHT))))
 
 
-# Periphery wiring
-# Each device terminal drops a met1 stub onto its net's met2 track in the channel beside
-# its row, and a net found in several channels joins them on a met3 or met4 spine.
+# Periphery primitives
 
-PITCH = 0.40
-TRACK_PITCH = 0.46
-SENSED = ["bl0", "blb0", "bl1", "blb1", "dl", "dlb", "latch", "latch_b"]
-PAIRS = [{"bl0", "blb0"}, {"bl1", "blb1"}, {"dl", "dlb"}, {"latch", "latch_b"}]
-SPINE_PITCH = 0.63
+PITCH = 0.5
+SLICE_X1 = -1.025
+SLICE_X2 = 2 * CELL_WIDTH + 1.025
 
 
-class Channel:
-    def __init__(self):
-        self.terminals = []     # (x, net, far end of the stub, "above" or "below")
-        self.tracks = {}        # net -> y
+def step(length):
+    return max(PITCH, length + 0.35)
 
 
-def reach(l):
-    """Return the spacing of a device's terminals, wider for long gates."""
-    return max(PITCH, l / 2 + 0.14)
+def strip(cell, x, y, widths, lengths, nets, pitches=None, top=False):
+    """Draw devices in series on one diffusion from the terminal at x.
 
-
-def lengths(l):
-    return l if isinstance(l, tuple) else (l,)
-
-
-def span(l):
-    """Return the terminal pitch and the count of gates of a device or a strip."""
-    return max(reach(length) for length in lengths(l)), len(lengths(l))
-
-
-def mos(cell, x, y, w, l, up=False, nets=None):
-    """Draw a transistor, or a strip of them in series on one diffusion, with terminals
-    every pitch from x.
-
-    The gate contacts sit below the diffusion, or above it in a row facing up. A node
-    named None between two gates is left without a contact. Returns each terminal's x
-    and the end of its contacts away from the channel.
+    y is the bottom edge, or the top edge if top is set, so that narrower devices hang
+    from a common top line.
     """
-    step, gates = span(l)
-    nets = nets or [None] * (2 * gates + 1)
-    box(cell, "diff", x - 0.145, y, x + 2 * gates * step + 0.145, y + w)
-    count = max(1, int((w - 0.08 + 0.19) / 0.36 + 1e-6))
-    first = y + w / 2 - (count - 1) * 0.18
-    last = first + (count - 1) * 0.36
-    for k in range(gates + 1):
-        column = x + 2 * k * step
-        if k not in (0, gates) and nets[2 * k] is None:
-            continue
-        for row in range(count):
-            square(cell, "licon", column, first + row * 0.36, 0.085)
-        box(cell, "li", column - 0.085, first - 0.165, column + 0.085, last + 0.165)
-
-        # Lift each column at its channel end only, so that no first metal runs over the
-        # device, where it would add wire to the node.
-        square(cell, "mcon", column, last if up else first, 0.085)
-    pad_y = y + w + 0.32 if up else y - 0.32
-    neck = y + w + 0.10 if up else y - 0.10
-    for k, length in enumerate(lengths(l)):
-        gate = x + (2 * k + 1) * step
-        half = max(0.135, length / 2)
-        box(cell, "poly", gate - length / 2, y - 0.13, gate + length / 2, y + w + 0.13)
-        box(cell, "poly", gate - half, pad_y - 0.165, gate + half, neck)
-        box(cell, "poly", gate - half, pad_y + 0.165, gate + half, neck)
-        square(cell, "npc", gate, pad_y, max(0.185, length / 2 + 0.05), 0.185)
-        square(cell, "licon", gate, pad_y, 0.085)
-        square(cell, "li", gate, pad_y, 0.085, 0.17)
-        square(cell, "mcon", gate, pad_y, 0.085)
-    terminals = []
-    for k in range(2 * gates + 1):
-        column = x + k * step
-        if k % 2:
-            terminals.append((column, pad_y - 0.145 if up else pad_y + 0.145))
-        else:
-            terminals.append((column, last - 0.145 if up else first + 0.145))
-    return terminals
-
-
-def tap(cell, x, y):
-    box(cell, "tap", x - 0.145, y, x + 0.145, y + 0.42)
-    square(cell, "licon", x, y + 0.21, 0.085)
-    square(cell, "li", x, y + 0.21, 0.085, 0.17)
-    square(cell, "mcon", x, y + 0.21, 0.085)
-
-
-def draw_row(cell, devices, y_top, kind, channel, x_start, up=False):
-    """Draw a row of devices under y_top and return its bottom edge."""
-    height = max(w for _, w, _, _ in devices)
-    bottom = y_top - height
-    side = "below" if up else "above"
-    x = x_start + 0.145
-    for name, w, l, nets in devices:
-        y = y_top - w if up else bottom
-        for (stub_x, far_end), net in zip(mos(cell, x, y, w, l, up, nets), nets):
-            if net is not None:
-                channel.terminals.append((stub_x, net, far_end, side))
-        step, gates = span(l)
-        last_right = x + 2 * gates * step + 0.145
-        x = last_right + 0.27 + 0.145
-    box(cell, "psdm" if kind == "p" else "nsdm", x_start - 0.125, bottom - 0.125, last_right + 0.135,
-        y_top + 0.125)
-
-    # tap at the row's end
-    tap_x = last_right + 0.27 + 0.145
-    tap_y = y_top - 0.42 if up else bottom
-    tap(cell, tap_x, tap_y)
-    far_end = tap_y + 0.065 if up else tap_y + 0.355
-    channel.terminals.append((tap_x, "vdd" if kind == "p" else "vss", far_end, side))
-    box(cell, "nsdm" if kind == "p" else "psdm", last_right + 0.135, bottom - 0.125, tap_x + 0.27,
-        y_top + 0.125)
-    if kind == "p":
-        margin = max(0.18, (0.90 - height) / 2)
-        box(cell, "nwell", x_start - 0.18, bottom - margin, SLICE_RIGHT - 0.05, y_top + margin)
-    return bottom
-
-
-def track_order(terminals):
-    """Order a channel's nets so that no stub from above crosses one from below."""
-    nets = []
-    for _, net, _, _ in terminals:
-        if net not in nets:
-            nets.append(net)
-
-    # Put a net reached mostly from above high in the channel, to keep its stubs short.
-    def depth(net):
-        sides = [side for _, other, _, side in terminals if other == net]
-        return sides.count("below") / len(sides)
-    nets.sort(key=depth)
-
-    # Keep sensed lines off neighbouring tracks, which would couple them.
-    lines = [net for net in nets if net in SENSED]
-    others = [net for net in nets if net not in SENSED]
-    preferred = []
-    while lines or others:
-        preferred += [lines.pop(0)] if lines else []
-        preferred += [others.pop(0)] if others else []
-
-    # Give both latch nodes the same neighbour, the tail, because a switching net on one
-    # side only kicks the latch off balance.
-    if {"latch", "latch_b", "tail"} <= set(nets):
-        preferred = ["latch", "tail", "latch_b"] + [net for net in preferred
-                                                   if net not in ("latch", "tail", "latch_b")]
-
-    # order tracks so that no stub from below meets one from above
-    above = {net: set() for net in nets}
-    for x, net, _, side in terminals:
-        if side != "below":
-            continue
-        for other_x, other, _, other_side in terminals:
-            if other_side == "above" and other != net and abs(other_x - x) < 0.399:
-                above[net].add(other)
-    order = []
-    while preferred:
-        net = next((n for n in preferred if above[n] <= set(order)), None)
-        if net is None:
-            return None
-        order.append(net)
-        preferred.remove(net)
-    return order
-
-
-def arrange_facing(terminals, devices, kind):
-    """Shuffle and flip a facing row until its stubs clear those above; the seed is fixed."""
-    supply = "vdd" if kind == "p" else "vss"
-    shuffle = random.Random(1)
-    variant = list(devices)
-    for _ in range(2000):
-        trial = list(terminals)
-        x = SLICE_LEFT + 0.1 + 0.145
-        for _, _, l, nets in variant:
-            step, gates = span(l)
-            trial += [(x + k * step, net, 0.0, "below") for k, net in enumerate(nets) if net is not None]
-            x += 2 * gates * step + 0.56
-        trial.append((x, supply, 0.0, "below"))
-        if track_order(trial) is not None:
-            return variant
-        variant = [(name, w, l, nets[::-1] if shuffle.random() < 0.5 else nets)
-                   for name, w, l, nets in shuffle.sample(devices, len(devices))]
-    raise RuntimeError("stubs cross in every arrangement")
-
-
-def draw_channel(cell, channel, y_top):
-    """Place one track a net below y_top and run every stub onto its track."""
-    nets = track_order(channel.terminals)
+    xs = [x]
+    for k, length in enumerate(lengths):
+        xs.append(xs[-1] + (pitches[k] if pitches else step(length)))
+    gates = [(xs[k] + xs[k + 1]) / 2 for k in range(len(lengths))]
+    for k, (w, length) in enumerate(zip(widths, lengths)):
+        bottom = y - w if top else y
+        box(cell, "diff", xs[k] - 0.145, bottom, xs[k + 1] + 0.145, bottom + w)
+        box(cell, "poly", gates[k] - length / 2, bottom - 0.13, gates[k] + length / 2, bottom + w + 0.13)
     for k, net in enumerate(nets):
-        channel.tracks[net] = y_top - 0.13 - k * TRACK_PITCH
-    landed = {}
-    for x, net, far_end, side in channel.terminals:
-        track = channel.tracks[net]
-        if side == "above":
-            box(cell, "met1", x - 0.13, track - 0.16, x + 0.13, far_end)
-        else:
-            box(cell, "met1", x - 0.13, far_end, x + 0.13, track + 0.16)
-
-        # Join a stub to a close one of its own net at the track, and share its via.
-        near = [other for other in landed.setdefault(net, []) if abs(other - x) < 0.40]
-        for other in near:
-            box(cell, "met1", min(x, other) - 0.13, track - 0.16, max(x, other) + 0.13, track + 0.16)
-        if any(abs(other - x) < 0.32 for other in near):
+        if net is None:
             continue
-        landed[net].append(x)
-        square(cell, "via", x, track, 0.075)
-        square(cell, "met2", x, track, 0.16, 0.13)
-    return y_top - 0.13 - (len(nets) - 1) * TRACK_PITCH - 0.13
+        w = min(widths[max(0, k - 1)], widths[min(k, len(widths) - 1)])
+        count = max(1, int((w - 0.08 + 0.19) / 0.36 + 1e-6))
+        first = (y - w if top else y) + w / 2 - (count - 1) * 0.18
+        for row in range(count):
+            square(cell, "licon", xs[k], first + row * 0.36, 0.085)
+        box(cell, "li", xs[k] - 0.085, first - 0.165, xs[k] + 0.085, first + (count - 1) * 0.36 + 0.165)
+    return xs, gates
 
 
-def draw_tracks(cell, channels, spines):
-    """Draw each track from its stubs to its spine."""
-    for channel in channels:
-        for net, track in channel.tracks.items():
-            xs = [x for x, n, _, _ in channel.terminals if n == net]
-            xs += [x for n, x, _, _ in spines if n == net]
-            box(cell, "met2", min(xs), track - 0.07, max(xs), track + 0.07)
-
-            # fill notches between close via pads
-            pads = sorted(xs)
-            for left, right in zip(pads, pads[1:]):
-                if right - left < 0.62:
-                    box(cell, "met2", left, track - 0.13, right, track + 0.13)
+def gate_contact(cell, x, y, top="li", length=0.15):
+    """Land a poly pad at (x, y) and stack contacts up to the top layer."""
+    half = max(0.135, length / 2)
+    box(cell, "poly", x - half, y - 0.165, x + half, y + 0.165)
+    square(cell, "npc", x, y, max(0.185, length / 2 + 0.05), 0.185)
+    contact(cell, x, y, "poly", top)
 
 
-def spine_fits(net, layer, x, low, high, points, spines):
-    for other_net, other_layer, other_x, other_low, other_high, other_points in spines:
-        partners = {net, other_net} in PAIRS
-        if partners and abs(x - other_x) < 3 * SPINE_PITCH and low < other_high and high > other_low:
-            return False
-        if other_layer == layer:
-            # Keep two free slots beside each latch node's spine, so that no switching net
-            # couples into one node more than the other.
-            gap = 3 * SPINE_PITCH if {net, other_net} & {"latch", "latch_b"} else SPINE_PITCH
-            if abs(x - other_x) < gap - 0.001 and low < other_high + 0.6 and high > other_low - 0.6:
-                return False
-        else:
-            # Keep met4 landing pads clear of met3 spines.
-            pads, spine_low, spine_high = (points, other_low, other_high) if layer == "met4" \
-                else (other_points, low, high)
-            if abs(x - other_x) < 0.70 and any(spine_low - 0.65 < y < spine_high + 0.65 for y in pads):
-                return False
-    return True
+def poly_path(cell, points, width=0.15):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        half = width / 2
+        box(cell, "poly", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def place_spines(cell, channels, extra, fixed, slots):
-    """Join each net's tracks and extra points on one spine, and return the spines."""
-    points = {}
-    for channel in channels:
-        for net, track in channel.tracks.items():
-            points.setdefault(net, []).append(track)
-    for net, ys in extra.items():
-        points.setdefault(net, []).extend(ys)
-    spines = []
-    for net, ys in sorted(points.items(), key=lambda item: (item[0] not in fixed, -max(item[1]))):
-        if len(ys) < 2:
-            continue
-        low, high = min(ys), max(ys)
-        # take the free slot nearest the stubs
-        xs = [x for channel in channels for x, n, _, _ in channel.terminals if n == net] or [0.0]
-        middle = sum(xs) / len(xs)
-        candidates = [("met3", fixed[net])] if net in fixed else \
-            sorted(((layer, x) for layer in ("met3", "met4") for x in slots),
-                   key=lambda item: (item[0], abs(item[1] - middle)))
-        choice = next(((layer, x) for layer, x in candidates
-                       if spine_fits(net, layer, x, low, high, ys, spines)), None)
-        if choice is None:
-            raise RuntimeError("no spine slot for " + net)
-        layer, x = choice
-        spines.append((net, layer, x, low, high, ys))
-        box(cell, layer, x - 0.165, low - 0.165, x + 0.165, high + 0.165)
-        for y in ys:
-            square(cell, "via2", x, y, 0.1)
-            square(cell, "met2", x, y, 0.185, 0.14)
-            if layer == "met4":
-                square(cell, "met3", x, y, 0.19, 0.32)
-                square(cell, "via3", x, y, 0.1)
-    return [(net, x, low, high) for net, _, x, low, high, _ in spines]
+def wire(cell, layer, points, width):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        half = width / 2
+        box(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def via2(cell, x, y):
+    square(cell, "met2", x, y, 0.185, 0.14)
+    square(cell, "via2", x, y, 0.1)
+    square(cell, "met3", x, y, 0.19, 0.32)
+
+
+def rail(cell, net, y, layer="met2", width=0.14):
+    box(cell, layer, SLICE_X1, y - width / 2, SLICE_X2, y + width / 2)
+    label(cell, layer, net, SLICE_X1 + 0.1, y)
+    label(cell, layer, net, SLICE_X2 - 0.1, y)
+
+
+def mirror(x):
+    return 2 * CELL_WIDTH - x
+
+
+def close_gaps(cell, layer, gap):
+    """Merge shapes of one layer closer than the layer's spacing."""
+    grow = int(round(gap / 2 / layout.dbu))
+    shapes = cell.shapes(index[layer])
+    region = db.Region(shapes).sized(grow, grow, 6).sized(-grow, -grow, 6).merged()
+    shapes.clear()
+    shapes.insert(region)
+
+
+# Column periphery: bit-line precharge and column mux
+
+BL_LINES = {"bl0": BL_X, "blb0": BLB_X - 0.50, "blb1": mirror(BLB_X - 0.50), "bl1": mirror(BL_X)}
+Y_PRE_B = -3.24
+Y_SEL0_B = -3.90
+Y_SEL1_B = -4.40
+Y_MUX_P = -5.40
+Y_MUX_N = -6.64
+Y_SEL0 = -7.00
+Y_SEL1 = -7.60
+Y_DL = -8.25
+MUX_END = Y_MUX_N + 0.32
+
+
+def draw_columns(cell):
+    # Spread the inner pair by half a pitch below the taps, to make room for the mux gates.
+    cell_lines = {"bl0": BL_X, "blb0": BLB_X, "blb1": mirror(BLB_X), "bl1": mirror(BL_X)}
+    for net, x in BL_LINES.items():
+        original = cell_lines[net]
+        box(cell, "met1", original - 0.115, -2.25 - 0.115, original + 0.115, 0.0)
+        wire(cell, "met1", [(original, -2.25), (x, -2.25)], 0.23)
+        box(cell, "met1", x - 0.115, MUX_END - 0.2, x + 0.115, -2.25)
+        label(cell, "met1", net, original, ROWS * CELL_HEIGHT / 2)
+
+    # precharge and equalize under the taps' vdd strip
+    for column in (0, 1):
+        def at(x):
+            return column_x(column, x)
+        bl, blb = ("bl0", "blb0") if column == 0 else ("bl1", "blb1")
+        xs = [at(1.69 + k * PITCH) for k in range(4)]
+        start = min(xs)
+        strip(cell, start, -2.92, [0.42] * 3, [0.15] * 3, ["vdd", bl, blb, "vdd"])
+        terminals = dict(zip(["vdd_a", bl, blb, "vdd_b"], xs))
+        for net in ("vdd_a", "vdd_b"):
+            contact(cell, terminals[net], -2.71, "li", "met1")
+            box(cell, "met1", terminals[net] - 0.13, -2.71, terminals[net] + 0.13, -1.90)
+        for net in (bl, blb):
+            contact(cell, terminals[net], -2.71, "li", "met2")
+            contact(cell, BL_LINES[net], -2.71, "met1", "met2")
+            wire(cell, "met2", [(terminals[net], -2.71), (BL_LINES[net], -2.71)], 0.26)
+        gates = [start + 0.25 + k * PITCH for k in range(3)]
+        for x in gates:
+            poly_path(cell, [(x, -2.92), (x, Y_PRE_B)])
+            box(cell, "poly", x - 0.135, Y_PRE_B - 0.165, x + 0.135, Y_PRE_B + 0.165)
+            square(cell, "licon", x, Y_PRE_B, 0.085)
+            square(cell, "li", x, Y_PRE_B, 0.085, 0.17)
+        box(cell, "npc", gates[0] - 0.185, Y_PRE_B - 0.185, gates[-1] + 0.185, Y_PRE_B + 0.185)
+        box(cell, "li", gates[0] - 0.085, Y_PRE_B - 0.085, gates[-1] + 0.085, Y_PRE_B + 0.085)
+        contact(cell, gates[1], Y_PRE_B, "li", "met2")
+        box(cell, "psdm", start - 0.27, -3.045, start + 1.77, -2.375)
+        box(cell, "nwell", min(at(1.28), at(3.60)), Y_MUX_P + 0.8, max(at(1.28), at(3.60)), -1.13)
+
+    # mux rows, pmos then nmos
+    for y, kind, selects, heights in ((Y_MUX_P, "p", ("sel0_b", "sel1_b"), (Y_SEL0_B, Y_SEL1_B)),
+                                     (Y_MUX_N, "n", ("sel0", "sel1"), (Y_SEL0, Y_SEL1))):
+        up = kind == "p"
+        edge = y + 0.64 + 0.13 if up else y - 0.13
+        strip(cell, BL_LINES["bl0"], y, [0.64], [0.15], ["bl0", "dl"])
+        strip(cell, BL_LINES["blb0"], y, [0.64] * 2, [0.15] * 2, ["blb0", "dlb", "blb1"], [1.01, 1.01])
+        strip(cell, mirror(BL_LINES["bl0"]) - PITCH, y, [0.64], [0.15], ["dl", "bl1"])
+        # Contact each gate out past the bit lines, since no met1 fits between a bit line and
+        # its neighbouring terminal.
+        for gate, pad, height in ((BL_X + 0.25, 1.45, heights[0]),
+                                  (BL_LINES["blb0"] + 0.505, 3.30, heights[0]),
+                                  (BL_LINES["blb1"] - 0.505, 6.46, heights[1]),
+                                  (mirror(BL_X) - 0.25, 8.20, heights[1])):
+            poly_path(cell, [(gate, edge), (gate, height), (pad, height)])
+            gate_contact(cell, pad, height, "met2")
+        for x in list(BL_LINES.values()) + [BL_X + PITCH, mirror(BL_X) - PITCH, BL_LINES["blb0"] + 1.01]:
+            contact(cell, x, y + 0.32, "li", "met1")
+        implant = "psdm" if up else "nsdm"
+        box(cell, implant, BL_X - 0.27, y - 0.125, mirror(BL_X) + 0.27, y + 0.765)
+        for net, height in zip(selects, heights):
+            rail(cell, net, height)
+    box(cell, "nwell", BL_X - 0.35, Y_MUX_P - 0.18, mirror(BL_X) + 0.35, Y_MUX_P + 1.0)
+
+    # data lines out of the mux
+    for x in (BL_X + PITCH, mirror(BL_X) - PITCH):
+        box(cell, "met1", x - 0.07, Y_DL, x + 0.07, Y_MUX_P + 0.32)
+        contact(cell, x, Y_DL, "met1", "met2")
+    wire(cell, "met2", [(BL_X + PITCH, Y_DL), (mirror(BL_X) - PITCH, Y_DL)], 0.14)
+    rail(cell, "pre_b", Y_PRE_B)
+
+    # Draw the neighbours' outer bit lines where the adjacent slices put theirs, as far down
+    # as the bit lines reach.
+    pitch = SLICE_RIGHT - SLICE_LEFT
+    for net, x in (("flank_l", mirror(BL_X) - pitch), ("flank_r", BL_X + pitch)):
+        box(cell, "met1", x - 0.115, MUX_END - 0.2, x + 0.115, ROWS * CELL_HEIGHT + 0.20)
+        label(cell, "met1", net, x, ROWS * CELL_HEIGHT / 2)
 
 
 # Write driver
 
-WRITE_INVERTER = {
-    # device: (type, width, length, (source, gate, drain))
-    "write_inv_p": ("p", 0.42, 0.15, ("vdd", "din", "write_din_b")),
-    "write_inv_n": ("n", 0.42, 0.15, ("vss", "din", "write_din_b")),
-}
+Y_WRITE = -9.99
+Y_WRITE_GATES = -8.83
+Y_WEN = -10.45
+Y_VSS_WRITE = -11.05
+Y_DATA = -11.45
+DIN_X = 1.65
+DL_X = 3.88
+DLB_X = mirror(DL_X)
 
 
-# Sense amplifier
+def draw_write_driver(cell):
+    # data lines down to the amplifier
+    contact(cell, DL_X, Y_DL, "met1", "met2")
+    box(cell, "met1", DL_X - 0.07, Y_DATA, DL_X + 0.07, Y_DL)
+    wire(cell, "met1", [(CELL_WIDTH, Y_MUX_P + 0.32), (CELL_WIDTH, -8.65), (DLB_X, -8.65), (DLB_X, Y_DATA)], 0.14)
 
-AMPLIFIER = {
-    # device: (type, width, length, (source, gate, drain))
-    "pre_dl": ("p", 0.64, 0.15, ("vdd", "pre_b", "dl")),
-    "pre_dlb": ("p", 0.64, 0.15, ("vdd", "pre_b", "dlb")),
-    "pre_equal": ("p", 0.42, 0.15, ("dlb", "pre_b", "dl")),
-    "nor_p1": ("p", 0.84, 0.15, ("vdd", "wen", "nor_mid")),
-    "nor_p2": ("p", 0.84, 0.15, ("nor_mid", "sae", "iso_b")),
-    "nor_n1": ("n", 0.84, 0.15, ("vss", "sae", "iso_b")),
-    "nor_n2": ("n", 0.42, 0.15, ("vss", "wen", "iso_b")),
-    "iso_n": ("n", 0.42, 0.15, ("vss", "iso_b", "iso")),
-    "iso_p": ("p", 0.84, 0.15, ("vdd", "iso_b", "iso")),
-    "iso_dl": ("p", 0.84, 0.15, ("latch", "iso", "dl")),
-    "iso_dlb": ("p", 0.84, 0.15, ("latch_b", "iso", "dlb")),
-    "latch_n": ("n", 2.0, 0.4, ("tail", "latch_b", "latch")),
-    "latch_n_b": ("n", 2.0, 0.4, ("tail", "latch", "latch_b")),
-    "latch_p": ("p", 0.84, 0.15, ("vdd", "latch_b", "latch")),
-    "latch_p_b": ("p", 0.84, 0.15, ("vdd", "latch", "latch_b")),
-    "tail": ("n", 2.0, 0.15, ("vss", "sae", "tail")),
-    "margin_inv_n": ("n", 0.42, 0.15, ("vss", "margin", "margin_b")),
-    "margin_inv_p": ("p", 0.42, 0.15, ("vdd", "margin", "margin_b")),
-    "din_inv_n": ("n", 0.42, 0.15, ("vss", "din", "din_b")),
-    "din_inv_p": ("p", 0.42, 0.15, ("vdd", "din", "din_b")),
-    "margin_one_en_p1": ("p", 0.84, 0.15, ("vdd", "margin_b", "margin_one_en_mid")),
-    "margin_one_en_p2": ("p", 0.84, 0.15, ("margin_one_en_mid", "din_b", "margin_one")),
-    "margin_one_en_n1": ("n", 0.42, 0.15, ("vss", "margin_b", "margin_one")),
-    "margin_one_en_n2": ("n", 0.42, 0.15, ("vss", "din_b", "margin_one")),
-    "margin_zero_en_p1": ("p", 0.84, 0.15, ("vdd", "margin_b", "margin_zero_en_mid")),
-    "margin_zero_en_p2": ("p", 0.84, 0.15, ("margin_zero_en_mid", "din", "margin_zero")),
-    "margin_zero_en_n1": ("n", 0.42, 0.15, ("vss", "margin_b", "margin_zero")),
-    "margin_zero_en_n2": ("n", 0.42, 0.15, ("vss", "din", "margin_zero")),
-    "margin_one_switch": ("n", 0.6, 0.15, ("margin_one_mid", "margin_one", "latch")),
-    "margin_one_leg": ("n", 0.6, 0.25, ("tail", "latch_b", "margin_one_mid")),
-    "margin_zero_switch": ("n", 0.6, 0.15, ("margin_zero_mid", "margin_zero", "latch_b")),
-    "margin_zero_leg": ("n", 0.6, 0.25, ("tail", "latch", "margin_zero_mid")),
-    "zero_p": ("p", 1.68, 0.15, ("vdd", "latch", "zero_mid")),
-    "zero_p_iso": ("p", 1.68, 0.15, ("zero_mid", "iso_b", "zero")),
-    "zero_n": ("n", 0.42, 0.15, ("vss", "latch", "zero")),
-    "zero_n_iso": ("n", 0.42, 0.15, ("vss", "iso_b", "zero")),
-    "one_p": ("p", 1.68, 0.15, ("vdd", "latch_b", "one_mid")),
-    "one_p_iso": ("p", 1.68, 0.15, ("one_mid", "iso_b", "one")),
-    "one_n": ("n", 0.42, 0.15, ("vss", "latch_b", "one")),
-    "one_n_iso": ("n", 0.42, 0.15, ("vss", "iso_b", "one")),
-    "set_n": ("n", 1.26, 0.15, ("vss", "one", "set_b")),
-    "set_p": ("p", 0.42, 0.15, ("vdd", "one", "set_b")),
-    "drive_n": ("n", 2.0, 0.15, ("vss", "zero", "q")),
-    "drive_p": ("p", 4.0, 0.15, ("vdd", "set_b", "q")),
-    "hold_n": ("n", 0.42, 0.15, ("vss", "q", "hold_b")),
-    "hold_p": ("p", 0.42, 0.15, ("vdd", "q", "hold_b")),
-    "hold_b_n": ("n", 0.42, 1.0, ("vss", "hold_b", "q")),
-    "hold_b_p": ("p", 0.42, 1.0, ("vdd", "hold_b", "q")),
-}
-STRIPS = {
-    # Devices that share a node are drawn on one diffusion, in the order of their nodes.
-    # strip: (type, width, gate lengths, nodes and gates in turn)
-    "precharge": ("p", 0.42, (0.15,) * 6,
-                  ("vdd", "pre_b", "bl0", "pre_b", "blb0", "pre_b", "vdd", "pre_b", "blb1", "pre_b", "bl1",
-                   "pre_b", "vdd")),
-    "mux_p_dl": ("p", 0.64, (0.15, 0.15), ("bl0", "sel0_b", "dl", "sel1_b", "bl1")),
-    "mux_p_dlb": ("p", 0.64, (0.15, 0.15), ("blb0", "sel0_b", "dlb", "sel1_b", "blb1")),
-    "mux_n_dl": ("n", 0.64, (0.15, 0.15), ("bl0", "sel0", "dl", "sel1", "bl1")),
-    "mux_n_dlb": ("n", 0.64, (0.15, 0.15), ("blb0", "sel0", "dlb", "sel1", "blb1")),
-    "write_dl": ("n", 0.84, (0.15, 0.15), ("dl", "wen", None, "write_din_b", "vss")),
-    "write_dlb": ("n", 0.84, (0.15, 0.15), ("vss", "din", None, "wen", "dlb")),
-    "pre_data": ("p", 0.64, (0.15, 0.15), ("dl", "pre_b", "vdd", "pre_b", "dlb")),
-    "iso_latch_p": ("p", 0.84, (0.15,) * 4,
-                    ("dl", "iso", "latch", "latch_b", "vdd", "latch", "latch_b", "iso", "dlb")),
-    "zero_p": ("p", 1.68, (0.15, 0.15), ("vdd", "latch", None, "iso_b", "zero")),
-    "one_p": ("p", 1.68, (0.15, 0.15), ("one", "iso_b", None, "latch_b", "vdd")),
-    "zero_n": ("n", 0.42, (0.15, 0.15), ("vss", "latch", "zero", "iso_b", "vss")),
-    "one_n": ("n", 0.42, (0.15, 0.15), ("vss", "iso_b", "one", "latch_b", "vss")),
-    "margin_one_legs": ("n", 0.6, (0.15, 0.25), ("latch", "margin_one", None, "latch_b", "tail")),
-    "margin_zero_legs": ("n", 0.6, (0.25, 0.15), ("tail", "latch", None, "margin_zero", "latch_b")),
-    "nor_p": ("p", 0.84, (0.15, 0.15), ("vdd", "wen", None, "sae", "iso_b")),
-    "margin_one_en_p": ("p", 0.84, (0.15, 0.15), ("vdd", "margin_b", None, "din_b", "margin_one")),
-    "margin_zero_en_p": ("p", 0.84, (0.15, 0.15), ("margin_zero", "din", None, "margin_b", "vdd")),
-    "margin_one_en_n": ("n", 0.42, (0.15, 0.15), ("vss", "margin_b", "margin_one", "din_b", "vss")),
-    "margin_zero_en_n": ("n", 0.42, (0.15, 0.15), ("vss", "din", "margin_zero", "margin_b", "vss")),
-}
-PERIPHERY_ROWS = [
-    # Rows pair up around a channel. The lower row of a pair may be shuffled to clear the
-    # stubs from above, so the latch pair and the margin legs sit in upper rows.
-    ("p", ["precharge", "write_inv_p"]),
-    ("p", ["mux_p_dl", "mux_p_dlb", "pre_data", "pre_equal"]),
-    ("n", ["mux_n_dl", "mux_n_dlb", "write_dl", "write_dlb"]),
-    ("n", ["write_inv_n"]),
-    ("n", ["latch pair"]),
-    ("p", ["zero_p", "iso_latch_p", "one_p"]),
-    ("n", ["margin_one_legs", "tail", "margin_zero_legs"]),
-    ("n", ["zero_n", "one_n", "nor_n1", "nor_n2", "iso_n"]),
-    ("p", ["nor_p", "iso_p", "margin_one_en_p", "margin_zero_en_p", "margin_inv_p"]),
-    ("p", ["din_inv_p", "set_p", "hold_p", "hold_b_p", "drive_p"]),
-    ("n", ["margin_one_en_n", "margin_zero_en_n", "margin_inv_n", "din_inv_n", "set_n"]),
-    ("n", ["drive_n", "hold_n", "hold_b_n"]),
-]
+    # two stacks and the din inverter
+    strip(cell, DL_X - 1.0, Y_WRITE, [0.84] * 2, [0.15] * 2, ["vss", None, "dl"])
+    strip(cell, DLB_X, Y_WRITE, [0.84] * 2, [0.15] * 2, ["dlb", None, "vss"])
+    strip(cell, 0.38, Y_WRITE + 0.42, [0.42], [0.15], ["write_din_b", "vss"], [0.75])
+    box(cell, "nsdm", 0.38 - 0.27, Y_WRITE - 0.125, DLB_X + 1.27, Y_WRITE + 0.965)
+    for x in (DL_X, DLB_X):
+        contact(cell, x, Y_WRITE + 0.42, "li", "met1")
+    for x in (DL_X - 1.0, DLB_X + 1.0, 1.13):
+        y = Y_WRITE + 0.24 if x != 1.13 else Y_WRITE + 0.63
+        contact(cell, x, y, "li", "met1")
+        box(cell, "met1", x - 0.07, Y_VSS_WRITE, x + 0.07, y)
+        contact(cell, x, Y_VSS_WRITE, "met1", "met2")
+
+    # gates: data above, enable below
+    for x, net in ((DL_X - 0.75, "write_din_b"), (DLB_X + 0.75, "din")):
+        poly_path(cell, [(x, Y_WRITE + 0.84), (x, Y_WRITE_GATES)])
+        gate_contact(cell, x, Y_WRITE_GATES, "met1" if net == "write_din_b" else "met2")
+    for x, pad in ((DL_X - 0.25, 2.40), (DLB_X + 0.25, mirror(2.40))):
+        poly_path(cell, [(x, Y_WRITE), (x, Y_WEN), (pad, Y_WEN)])
+        gate_contact(cell, pad, Y_WEN, "met2")
+
+    # din inverter output to its stack
+    contact(cell, 0.38, Y_WRITE + 0.63, "li", "met1")
+    contact(cell, 0.38, Y_AMP_P + 0.21, "li", "met1")
+    wire(cell, "met1", [(0.38, Y_AMP_P + 0.21), (0.38, Y_WRITE_GATES), (DL_X - 0.75, Y_WRITE_GATES)], 0.14)
+
+    # din from the bottom edge on met3
+    poly_path(cell, [(0.755, Y_AMP_P + 0.42), (0.755, Y_WRITE + 0.42)])
+    poly_path(cell, [(0.755, -10.0), (DIN_X, -10.0)])
+    gate_contact(cell, DIN_X, -10.0, "met2")
+    via2(cell, DIN_X, -10.0)
+    via2(cell, DIN_X, Y_WRITE_GATES)
+    wire(cell, "met2", [(DIN_X, Y_WRITE_GATES), (DLB_X + 0.75, Y_WRITE_GATES)], 0.14)
+
+    # substrate tap
+    box(cell, "tap", 8.055, Y_WRITE + 0.42, 8.345, Y_WRITE + 0.84)
+    box(cell, "psdm", 7.93, Y_WRITE + 0.295, 8.47, Y_WRITE + 0.965)
+    contact(cell, 8.2, Y_WRITE + 0.63, "diff", "met1")
+    box(cell, "met1", 8.2 - 0.07, Y_VSS_WRITE, 8.2 + 0.07, Y_WRITE + 0.63)
+    contact(cell, 8.2, Y_VSS_WRITE, "met1", "met2")
+
+    rail(cell, "wen", Y_WEN)
+    rail(cell, "vss", Y_VSS_WRITE)
 
 
-def amplifier_devices(names):
-    devices = []
-    for name in names:
-        if name == "latch pair":
-            devices += latch_pair()
-        else:
-            _, w, l, nets = {**AMPLIFIER, **STRIPS, **WRITE_INVERTER}[name]
-            devices.append((name, w, l, nets))
-    return devices
+# Amplifier: isolation, latch pmos and data-line precharge
+
+Y_AMP_P = -12.69
+Y_PRE_BAR = -11.43
+Y_AMP_P_GATES = -13.01
+Y_ISO = -13.20
+Y_LATCH = -13.85
+Y_LATCH_B = -14.35
+Y_VDD_AMP = Y_AMP_P + 0.42
 
 
-def latch_pair():
-    """Split the latch NMOS into halves placed ABBA, mirrored, between two dummies."""
-    _, w, l, (source, gate, drain) = AMPLIFIER["latch_n"]
-    _, w_b, l_b, (source_b, gate_b, drain_b) = AMPLIFIER["latch_n_b"]
-    dummy = ("latch_dummy", w / 2, l, ("vss", "vss", "vss"))
-    return [dummy,
-            ("latch_n_1", w / 2, l, (source, gate, drain)),
-            ("latch_n_b_1", w_b / 2, l_b, (source_b, gate_b, drain_b)),
-            ("latch_n_b_2", w_b / 2, l_b, (drain_b, gate_b, source_b)),
-            ("latch_n_2", w / 2, l, (drain, gate, source)),
-            dummy]
+def draw_amplifier_top(cell):
+    strip(cell, 0.38, Y_AMP_P, [0.42, 0.64, 0.84, 0.84], [0.15] * 4,
+          ["write_din_b", "vdd", "dl", "latch", "vdd"], [0.75] * 4)
+    strip(cell, 4.505, Y_AMP_P, [0.42], [0.15], ["dl", "dlb"], [0.75])
+    strip(cell, 6.38, Y_AMP_P, [0.84, 0.84, 0.64], [0.15] * 3, ["vdd", "latch_b", "dlb", "vdd"], [0.75] * 3)
+    box(cell, "psdm", 0.38 - 0.27, Y_AMP_P - 0.125, 8.90, Y_AMP_P + 0.965)
+    box(cell, "nwell", -0.3, Y_AMP_P - 0.18, 9.55, Y_WRITE - 0.35)
+
+    # well tap
+    box(cell, "tap", 9.055, Y_AMP_P + 0.21, 9.345, Y_AMP_P + 0.63)
+    box(cell, "nsdm", 8.93, Y_AMP_P + 0.085, 9.47, Y_AMP_P + 0.755)
+    contact(cell, 9.2, Y_VDD_AMP, "diff", "met2")
+
+    # supply through the row
+    for x in (1.13, 3.38, 6.38, 8.63):
+        contact(cell, x, Y_VDD_AMP, "li", "met2")
+    rail(cell, "vdd", Y_VDD_AMP)
+
+    # data lines into the row
+    for x, y in ((1.88, Y_AMP_P + 0.50), (4.505, Y_AMP_P + 0.21), (5.255, Y_AMP_P + 0.21), (7.88, Y_AMP_P + 0.50)):
+        contact(cell, x, y, "li", "met1")
+        box(cell, "met1", x - 0.07, y, x + 0.07, Y_DATA)
+    wire(cell, "met1", [(1.88, Y_DATA), (4.505, Y_DATA)], 0.14)
+    wire(cell, "met1", [(5.255, Y_DATA), (7.88, Y_DATA)], 0.14)
+
+    # precharge gates joined on poly above the row
+    for x in (1.505, 4.88, 8.255):
+        poly_path(cell, [(x, Y_AMP_P + 0.4), (x, Y_PRE_BAR)])
+    poly_path(cell, [(1.505, Y_PRE_BAR), (8.255, Y_PRE_BAR)])
+    gate_contact(cell, CELL_WIDTH, Y_PRE_BAR, "met2")
+    via2(cell, CELL_WIDTH, Y_PRE_BAR)
+    via2(cell, CELL_WIDTH, Y_PRE_B)
+    box(cell, "met3", CELL_WIDTH - 0.15, Y_PRE_BAR, CELL_WIDTH + 0.15, Y_PRE_B)
+
+    # isolation and cross-coupled gates below the row
+    for x in (2.255, 3.005, 6.755, 7.505):
+        poly_path(cell, [(x, Y_AMP_P), (x, Y_AMP_P_GATES)])
+        gate_contact(cell, x, Y_AMP_P_GATES, "met1")
+    for x in (2.255, 7.505):
+        box(cell, "met1", x - 0.07, Y_ISO, x + 0.07, Y_AMP_P_GATES)
+        contact(cell, x, Y_ISO, "met1", "met2")
+    wire(cell, "met2", [(2.255, Y_ISO), (7.505, Y_ISO)], 0.14)
+
+    # latch nodes from the row
+    for x, y in ((2.63, Y_LATCH), (7.13, Y_LATCH_B)):
+        contact(cell, x, Y_AMP_P + 0.24, "li", "met1")
+        box(cell, "met1", x - 0.07, y, x + 0.07, Y_AMP_P + 0.24)
+        contact(cell, x, y, "met1", "met2")
+    box(cell, "met1", 6.755 - 0.07, Y_LATCH, 6.755 + 0.07, Y_AMP_P_GATES)
+    box(cell, "met1", 3.005 - 0.07, Y_LATCH_B, 3.005 + 0.07, Y_AMP_P_GATES)
+
+
+# Amplifier: latch nmos, common centroid with dummies
+
+Y_LATCH_N = -15.80
+Y_LATCH_N_GATES = -14.40
+Y_VSS_LATCH = Y_LATCH_N + 0.50
+Y_DUMMY_GATES = Y_LATCH_N - 0.32
+Y_VSS_TAIL = -18.45
+
+
+def draw_latch(cell):
+    pitch = [0.75]
+    strip(cell, 0.195, Y_LATCH_N, [1.0], [0.4], ["vss", "vss"], pitch)
+    strip(cell, 1.505, Y_LATCH_N, [1.0], [0.4], ["tail", "latch"], pitch)
+    strip(cell, 3.755, Y_LATCH_N, [1.0] * 2, [0.4] * 2, ["latch_b", "tail", "latch_b"], pitch * 2)
+    strip(cell, 6.755, Y_LATCH_N, [1.0], [0.4], ["latch", "tail"], pitch)
+    strip(cell, 8.065, Y_LATCH_N, [1.0], [0.4], ["vss", "vss"], pitch)
+    box(cell, "nsdm", 0.195 - 0.27, Y_LATCH_N - 0.125, 8.815 + 0.27, Y_LATCH_N + 1.125)
+
+    # dummies tied to vss
+    for left, outer in ((0.195, 0.195), (8.065, 8.815)):
+        for x in (left, left + 0.75):
+            box(cell, "li", x - 0.085, Y_DUMMY_GATES, x + 0.085, Y_LATCH_N + 0.2)
+        contact(cell, outer, Y_VSS_LATCH, "li", "met1")
+        box(cell, "met1", outer - 0.07, Y_VSS_TAIL, outer + 0.07, Y_VSS_LATCH)
+        contact(cell, outer, Y_VSS_TAIL, "met1", "met2")
+        poly_path(cell, [(left + 0.375, Y_LATCH_N), (left + 0.375, Y_DUMMY_GATES)], 0.4)
+        gate_contact(cell, left + 0.375, Y_DUMMY_GATES, "li", 0.4)
+        box(cell, "li", left - 0.085, Y_DUMMY_GATES - 0.085, left + 0.835, Y_DUMMY_GATES + 0.085)
+
+    # drains up to the latch lines
+    top = Y_LATCH_N + 0.86
+    for x, y in ((2.255, Y_LATCH), (6.755, Y_LATCH), (3.755, Y_LATCH_B), (5.255, Y_LATCH_B)):
+        contact(cell, x, top, "li", "met1")
+        box(cell, "met1", x - 0.07, top, x + 0.07, y)
+        contact(cell, x, y, "met1", "met2")
+    box(cell, "met1", 2.255, Y_LATCH - 0.175, 2.63, Y_LATCH + 0.175)
+    box(cell, "met2", 2.255, Y_LATCH - 0.16, 2.63, Y_LATCH + 0.16)
+
+    # gates: the A halves on latch_b, the B halves joined on latch
+    for x in (1.88, 7.13):
+        poly_path(cell, [(x, Y_LATCH_N + 1.0), (x, Y_LATCH_N_GATES)], 0.4)
+        gate_contact(cell, x, Y_LATCH_N_GATES, "met1", 0.4)
+        box(cell, "met1", x - 0.07, Y_LATCH_N_GATES, x + 0.07, Y_LATCH_B)
+        contact(cell, x, Y_LATCH_B, "met1", "met2")
+    for x in (4.13, 4.88):
+        poly_path(cell, [(x, Y_LATCH_N + 1.0), (x, Y_LATCH_N_GATES)], 0.4)
+    poly_path(cell, [(4.13, Y_LATCH_N_GATES), (4.88, Y_LATCH_N_GATES)], 0.33)
+    gate_contact(cell, 4.505, Y_LATCH_N_GATES, "met1")
+    box(cell, "met1", 4.505 - 0.07, Y_LATCH, 4.505 + 0.07, Y_LATCH_N_GATES)
+    contact(cell, 4.505, Y_LATCH, "met1", "met2")
+    wire(cell, "met2", [(2.255, Y_LATCH), (6.755, Y_LATCH)], 0.14)
+    wire(cell, "met2", [(1.88, Y_LATCH_B), (7.13, Y_LATCH_B)], 0.14)
+
+    # latch nodes through the row to the legs
+    contact(cell, 6.005, Y_LATCH, "met1", "met2")
+    box(cell, "met1", 6.005 - 0.07, Y_LATCH_N - 0.6, 6.005 + 0.07, Y_LATCH)
+    box(cell, "met1", 3.005 - 0.07, Y_LATCH_N - 0.6, 3.005 + 0.07, Y_LATCH_B)
+    contact(cell, 3.005, Y_LATCH_B, "met1", "met2")
+
+
+# Amplifier: tail and margin legs
+
+Y_TAIL = -16.90
+Y_LATCH_LOW = -16.40
+Y_LATCH_B_LOW = -17.40
+Y_LEGS_TOP = -17.95
+Y_LEG_GATES = Y_LEGS_TOP + 0.35
+Y_MARGIN_GATES = -19.10
+MARGIN_ONE_X = 2.01
+MARGIN_ZERO_X = 7.00
+Y_SAE = -19.35
+
+
+def centroid_mirror(x):
+    return 9.01 - x
+
+
+def draw_tail(cell):
+    # legs beside the tail, mirrored about the latch pair's centroid
+    strip(cell, 1.13, Y_LEGS_TOP - 0.6, [0.6] * 2, [0.15, 0.25], ["latch", None, "tail"], [0.75, 0.65])
+    strip(cell, centroid_mirror(2.53), Y_LEGS_TOP - 0.6, [0.6] * 2, [0.25, 0.15], ["tail", None, "latch_b"], [0.65, 0.75])
+    strip(cell, 3.755, Y_LEGS_TOP - 1.0, [1.0] * 2, [0.15] * 2, ["vss", "tail", "vss"], [0.75, 0.75])
+    box(cell, "nsdm", 1.13 - 0.27, Y_LEGS_TOP - 1.125, centroid_mirror(1.13) + 0.27, Y_LEGS_TOP + 0.125)
+
+    # tails onto one line
+    for x in (1.505, 7.505):
+        box(cell, "met1", x - 0.07, Y_TAIL, x + 0.07, Y_LATCH_N + 0.14)
+        contact(cell, x, Y_LATCH_N + 0.14, "li", "met1")
+        contact(cell, x, Y_TAIL, "met1", "met2")
+    contact(cell, 4.505, Y_LATCH_N + 0.14, "li", "met1")
+    contact(cell, 4.505, Y_LEGS_TOP - 0.14, "li", "met1")
+    box(cell, "met1", 4.505 - 0.07, Y_LEGS_TOP - 0.14, 4.505 + 0.07, Y_LATCH_N + 0.14)
+    contact(cell, 4.505, Y_TAIL, "met1", "met2")
+    for x in (2.53, centroid_mirror(2.53)):
+        contact(cell, x, Y_LEGS_TOP - 0.30, "li", "met1")
+        box(cell, "met1", x - 0.07, Y_LEGS_TOP - 0.30, x + 0.07, Y_TAIL)
+        contact(cell, x, Y_TAIL, "met1", "met2")
+    wire(cell, "met2", [(1.505, Y_TAIL), (7.505, Y_TAIL)], 0.14)
+
+    # latch nodes to the legs, equal lengths on both sides
+    contact(cell, 6.005, Y_LATCH_LOW, "met1", "met2")
+    contact(cell, 3.005, Y_LATCH_B_LOW, "met1", "met2")
+    for x, y in ((1.13, Y_LATCH_LOW), (centroid_mirror(1.13), Y_LATCH_B_LOW)):
+        contact(cell, x, Y_LEGS_TOP - 0.30, "li", "met1")
+        box(cell, "met1", x - 0.07, Y_LEGS_TOP - 0.30, x + 0.07, y)
+        contact(cell, x, y, "met1", "met2")
+    for gate, x, y in ((2.205, 1.93, Y_LATCH_B_LOW), (centroid_mirror(2.205), centroid_mirror(1.93), Y_LATCH_LOW)):
+        poly_path(cell, [(gate, Y_LEGS_TOP), (gate, Y_LEG_GATES)], 0.25)
+        box(cell, "poly", x, Y_LEG_GATES - 0.165, gate, Y_LEG_GATES + 0.165)
+        gate_contact(cell, x, Y_LEG_GATES, "met1")
+        box(cell, "met1", x - 0.07, Y_LEG_GATES, x + 0.07, y)
+        contact(cell, x, y, "met1", "met2")
+    wire(cell, "met2", [(1.13, Y_LATCH_LOW), (centroid_mirror(1.93), Y_LATCH_LOW)], 0.14)
+    wire(cell, "met2", [(1.93, Y_LATCH_B_LOW), (centroid_mirror(1.13), Y_LATCH_B_LOW)], 0.14)
+
+    # tail supply and enable
+    for x in (3.755, 5.255):
+        contact(cell, x, Y_VSS_TAIL, "li", "met2")
+    rail(cell, "vss", Y_VSS_TAIL)
+    for x in (4.13, 4.88):
+        poly_path(cell, [(x, Y_LEGS_TOP - 1.0), (x, Y_SAE)])
+    box(cell, "poly", 4.13 - 0.075, Y_SAE - 0.165, 4.88 + 0.075, Y_SAE + 0.165)
+    gate_contact(cell, 4.505, Y_SAE, "met2")
+    rail(cell, "sae", Y_SAE)
+
+    # switch gates below the legs
+    for x, pad in ((1.505, MARGIN_ONE_X), (centroid_mirror(1.505), MARGIN_ZERO_X)):
+        poly_path(cell, [(x, Y_LEGS_TOP - 0.6), (x, Y_MARGIN_GATES), (pad, Y_MARGIN_GATES)])
+        gate_contact(cell, pad, Y_MARGIN_GATES, "met1")
+
+
+# Output sensing gates and the iso_b gate
+
+Y_A_TOP = -19.70
+Y_VDD_A = -20.00
+Y_ISO_B = -21.00
+Y_A_GATES = -21.72
+Y_A_N_TOP = -22.05
+Y_VSS_A = -22.26
+Y_A_JOG = -22.85
+ISO_X = 9.88
+WEN_X = 8.755
+ZERO_X = 6.55
+
+
+def tap_pair(cell, x, y_vdd, y_vss):
+    """Place a well tap on a vdd rail and a substrate tap on a vss rail."""
+    for y, implant in ((y_vdd, "nsdm"), (y_vss, "psdm")):
+        box(cell, "tap", x - 0.145, y - 0.21, x + 0.145, y + 0.21)
+        box(cell, implant, x - 0.27, y - 0.335, x + 0.27, y + 0.335)
+        contact(cell, x, y, "diff", "met2")
+
+
+def draw_sensing(cell):
+    strip(cell, 2.63, Y_A_TOP, [1.68] * 2, [0.15] * 2, ["vdd", None, "one"], [0.75] * 2, top=True)
+    strip(cell, 4.88, Y_A_TOP, [1.68] * 2, [0.15] * 2, ["zero", None, "vdd"], [0.75] * 2, top=True)
+    strip(cell, 7.63, Y_A_TOP, [0.84] * 3, [0.15] * 3, ["iso_b", None, "vdd", "iso"], [0.75] * 3, top=True)
+    strip(cell, 2.63, Y_A_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "one", "vss"], [0.75] * 2, top=True)
+    strip(cell, 4.88, Y_A_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "zero", "vss"], [0.75] * 2, top=True)
+    strip(cell, 7.63, Y_A_N_TOP, [0.84, 0.42, 0.42], [0.15] * 3, ["vss", "iso_b", "vss", "iso"], [0.75] * 3,
+          top=True)
+    box(cell, "psdm", 2.36, Y_A_TOP - 1.805, ISO_X + 0.27, Y_A_TOP + 0.125)
+    box(cell, "nsdm", 2.36, Y_A_N_TOP - 0.965, ISO_X + 0.27, Y_A_N_TOP + 0.125)
+    box(cell, "nwell", 0.6, Y_A_TOP - 1.86, ISO_X + 0.33, -19.40)
+    tap_pair(cell, 1.0, Y_VDD_A, Y_VSS_A)
+
+    # gates through the gap between the rows
+    for x in (3.005, 3.755, 5.255, 6.005):
+        poly_path(cell, [(x, Y_A_TOP - 1.68), (x, Y_A_N_TOP)])
+    for x in (8.005, 8.755, 9.505):
+        poly_path(cell, [(x, Y_A_TOP - 0.84), (x, Y_A_N_TOP)])
+    box(cell, "poly", 3.755 - 0.075, Y_A_GATES - 0.165, 5.255 + 0.075, Y_A_GATES + 0.165)
+    for x in (3.005, 4.505, 6.005, 9.505):
+        gate_contact(cell, x, Y_A_GATES, "met1")
+    poly_path(cell, [(8.005, Y_A_TOP), (8.005, Y_SAE)])
+    gate_contact(cell, 8.005, Y_SAE, "met2")
+    gate_contact(cell, WEN_X, Y_A_GATES, "met2")
+    via2(cell, WEN_X, Y_A_GATES)
+    via2(cell, WEN_X, Y_WEN)
+    box(cell, "met3", WEN_X - 0.15, Y_A_GATES, WEN_X + 0.15, Y_WEN)
+
+    # latch nodes down to their sensing gates
+    box(cell, "met1", 3.005 - 0.07, Y_A_GATES, 3.005 + 0.07, Y_LATCH_N - 0.6)
+    box(cell, "met1", 6.005 - 0.07, Y_A_GATES, 6.005 + 0.07, Y_LATCH_N - 0.6)
+
+    # supplies
+    for x in (2.63, 6.38, 9.13):
+        contact(cell, x, Y_VDD_A, "li", "met2")
+    for x in (2.63, 4.13, 4.88, 6.38, 7.63, 9.13):
+        contact(cell, x, Y_VSS_A, "li", "met2")
+    rail(cell, "vdd", Y_VDD_A)
+    rail(cell, "vss", Y_VSS_A)
+
+    # iso_b to the sensing gates and the iso inverter
+    contact(cell, 7.63, Y_A_TOP - 0.6, "li", "met1")
+    contact(cell, 8.38, Y_VSS_A, "li", "met1")
+    wire(cell, "met1", [(7.63, Y_A_TOP - 0.6), (7.63, Y_A_GATES), (8.38, Y_A_GATES), (8.38, Y_VSS_A)], 0.14)
+    for x in (4.505, 9.505):
+        box(cell, "met1", x - 0.07, Y_A_GATES, x + 0.07, Y_ISO_B)
+    for x in (4.505, 7.63, 9.505):
+        contact(cell, x, Y_ISO_B, "met1", "met2")
+    wire(cell, "met2", [(4.505, Y_ISO_B), (9.505, Y_ISO_B)], 0.14)
+
+    # iso up to the isolation gates
+    contact(cell, ISO_X, Y_A_TOP - 0.6, "li", "met1")
+    contact(cell, ISO_X, Y_VSS_A, "li", "met1")
+    box(cell, "met1", ISO_X - 0.07, Y_VSS_A, ISO_X + 0.07, Y_ISO)
+    contact(cell, ISO_X, Y_ISO, "met1", "met2")
+    wire(cell, "met2", [(7.505, Y_ISO), (ISO_X, Y_ISO)], 0.14)
+
+    # one and zero outputs
+    contact(cell, 4.13, Y_A_TOP - 0.66, "li", "met1")
+    contact(cell, 3.38, Y_VSS_A, "li", "met1")
+    wire(cell, "met1", [(4.13, Y_A_TOP - 0.66), (4.13, Y_A_GATES), (3.38, Y_A_GATES), (3.38, -23.09),
+                        (5.385, -23.09)], 0.14)
+    contact(cell, 4.88, Y_A_TOP - 0.66, "li", "met1")
+    contact(cell, 5.63, Y_VSS_A, "li", "met1")
+    wire(cell, "met1", [(4.88, Y_A_TOP - 0.66), (4.88, Y_A_GATES), (5.63, Y_A_GATES), (5.63, Y_A_JOG),
+                        (ZERO_X, Y_A_JOG)], 0.14)
+    contact(cell, ZERO_X, Y_A_JOG, "met1", "met2")
+    via2(cell, ZERO_X, Y_A_JOG)
+
+
+# Margin enables, din and margin inverters, set inverter
+
+Y_B_TOP = -23.80
+Y_B_ABOVE = -23.48
+Y_VDD_B = -24.01
+Y_B_GATES = -24.96
+Y_B_N_TOP = -25.30
+Y_VSS_B = -25.51
+Y_MARGIN = -26.04
+
+
+def draw_margin_logic(cell):
+    strip(cell, 0.51, Y_B_TOP, [0.84] * 2, [0.15] * 2, ["vdd", None, "margin_one"], [0.75] * 2, top=True)
+    strip(cell, 2.76, Y_B_TOP, [0.42] * 2, [0.15] * 2, ["din_b", "vdd", "margin_b"], [0.75] * 2, top=True)
+    strip(cell, 5.01, Y_B_TOP, [0.42], [0.15], ["vdd", "set_b"], [0.75], top=True)
+    strip(cell, 7.00, Y_B_TOP, [0.84] * 2, [0.15] * 2, ["margin_zero", None, "vdd"], [0.75] * 2, top=True)
+    strip(cell, 0.51, Y_B_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "margin_one", "vss"], [0.75] * 2, top=True)
+    strip(cell, 2.76, Y_B_N_TOP, [0.42] * 2, [0.15] * 2, ["din_b", "vss", "margin_b"], [0.75] * 2, top=True)
+    strip(cell, 5.01, Y_B_N_TOP, [1.26], [0.15], ["vss", "set_b"], [0.75], top=True)
+    strip(cell, 7.00, Y_B_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "margin_zero", "vss"], [0.75] * 2, top=True)
+    box(cell, "psdm", 0.24, Y_B_TOP - 0.965, 8.77, Y_B_TOP + 0.125)
+    box(cell, "nsdm", 0.24, Y_B_N_TOP - 1.385, 8.77, Y_B_N_TOP + 0.125)
+    box(cell, "nwell", 0.05, Y_B_TOP - 1.02, 9.65, -23.30)
+    tap_pair(cell, 9.3, Y_VDD_B, Y_VSS_B)
+
+    # gates through the gap
+    for x, bottom in ((0.885, 0.84), (1.635, 0.84), (3.135, 0.42), (3.885, 0.42), (5.385, 0.42),
+                      (7.375, 0.84), (8.125, 0.84)):
+        poly_path(cell, [(x, Y_B_TOP - bottom), (x, Y_B_N_TOP)])
+    for x in (0.885, 8.125):
+        gate_contact(cell, x, Y_B_GATES, "met2")
+    gate_contact(cell, 5.385, Y_B_GATES, "met1")
+    for x in (3.135, 7.375):
+        poly_path(cell, [(x, Y_B_TOP), (x, Y_B_ABOVE)])
+        gate_contact(cell, x, Y_B_ABOVE, "met2")
+    via2(cell, DIN_X, Y_B_ABOVE)
+    wire(cell, "met2", [(DIN_X, Y_B_ABOVE), (7.375, Y_B_ABOVE)], 0.26)
+    poly_path(cell, [(1.635, Y_B_N_TOP - 0.42), (1.635, Y_MARGIN)])
+    gate_contact(cell, 1.635, Y_MARGIN, "met1")
+    poly_path(cell, [(3.885, Y_B_N_TOP - 0.42), (3.885, Y_MARGIN)])
+    gate_contact(cell, 3.885, Y_MARGIN, "met2")
+    rail(cell, "margin", Y_MARGIN)
+
+    # one down to the set inverter
+    box(cell, "met1", 5.385 - 0.07, Y_B_GATES, 5.385 + 0.07, -23.09)
+
+    # supplies
+    for x in (0.51, 3.51, 5.01, 8.5):
+        contact(cell, x, Y_VDD_B, "li", "met2")
+    for x in (0.51, 2.01, 3.51, 5.01, 7.0, 8.5):
+        contact(cell, x, Y_VSS_B, "li", "met2")
+    rail(cell, "vdd", Y_VDD_B)
+    rail(cell, "vss", Y_VSS_B)
+
+    # enables up to the switch gates
+    for x_p, x_n in ((MARGIN_ONE_X, 1.26), (MARGIN_ZERO_X, 7.75)):
+        contact(cell, x_p, Y_B_TOP - 0.6, "li", "met1")
+        contact(cell, x_n, Y_VSS_B, "li", "met1")
+        wire(cell, "met1", [(x_p, Y_MARGIN_GATES), (x_p, Y_B_GATES), (x_n, Y_B_GATES), (x_n, Y_VSS_B)], 0.14)
+
+    # inverter outputs
+    for x in (2.76, 4.26):
+        contact(cell, x, Y_B_TOP - 0.21, "li", "met1")
+        contact(cell, x, Y_VSS_B, "li", "met1")
+    wire(cell, "met1", [(2.76, Y_B_TOP - 0.21), (2.76, Y_MARGIN), (1.635, Y_MARGIN)], 0.14)
+    box(cell, "met1", 4.26 - 0.07, Y_VSS_B, 4.26 + 0.07, Y_B_TOP - 0.21)
+    contact(cell, 4.26, Y_B_GATES, "met1", "met2")
+    wire(cell, "met2", [(0.885, Y_B_GATES), (8.125, Y_B_GATES)], 0.14)
+
+    # set_b down to the q pull-up
+    contact(cell, 5.76, Y_B_TOP - 0.21, "li", "met1")
+    contact(cell, 5.76, Y_VSS_B, "li", "met1")
+
+
+# q driver and keeper
+
+Y_C_TOP = -27.45
+Y_C_ABOVE = -27.10
+Y_VDD_C = -27.66
+Y_C_GAP = -28.71
+Y_C_N_TOP = -28.97
+Y_VSS_C = -29.18
+Y_C_BELOW = -30.32
+Y_BOTTOM = -30.70
+Q_X = 4.63
+
+
+def draw_output(cell):
+    strip(cell, 1.78, Y_C_TOP, [0.42] * 2, [0.15, 1.0], ["hold_b", "vdd", "q"], [0.75, 1.35], top=True)
+    strip(cell, Q_X, Y_C_TOP, [1.0] * 4, [0.15] * 4, ["q", "vdd", "q", "vdd", "q"], [0.75] * 4, top=True)
+    strip(cell, 1.78, Y_C_N_TOP, [0.42] * 2, [0.15, 1.0], ["hold_b", "vss", "q"], [0.75, 1.35], top=True)
+    strip(cell, Q_X, Y_C_N_TOP, [1.0] * 2, [0.15] * 2, ["q", "vss", "q"], [0.75] * 2, top=True)
+    box(cell, "psdm", 1.51, Y_C_TOP - 1.125, 7.90, Y_C_TOP + 0.125)
+    box(cell, "nsdm", 1.51, Y_C_N_TOP - 1.125, 7.90, Y_C_N_TOP + 0.125)
+    box(cell, "nwell", 1.45, Y_C_TOP - 1.18, 8.95, -26.95)
+    tap_pair(cell, 8.5, Y_VDD_C, Y_VSS_C)
+
+    # keeper gates shared by both rows
+    for x, length in ((2.155, 0.15), (3.205, 1.0)):
+        poly_path(cell, [(x, Y_C_TOP - 0.42), (x, Y_C_N_TOP)], length)
+    poly_path(cell, [(3.205, Y_C_TOP), (3.205, Y_C_ABOVE)], 1.0)
+    gate_contact(cell, 3.205, Y_C_ABOVE, "met1", 1.0)
+    poly_path(cell, [(2.155, Y_C_N_TOP - 0.42), (2.155, Y_C_BELOW)])
+    gate_contact(cell, 2.155, Y_C_BELOW, "met1")
+
+    # pull-up gates on set_b, pull-down gates on zero
+    for x in (5.005, 5.755, 6.505, 7.255):
+        poly_path(cell, [(x, Y_C_TOP), (x, Y_C_ABOVE)])
+    box(cell, "poly", 5.005 - 0.075, Y_C_ABOVE - 0.165, 7.255 + 0.075, Y_C_ABOVE + 0.165)
+    gate_contact(cell, 5.76, Y_C_ABOVE, "met1")
+    box(cell, "met1", 5.76 - 0.07, Y_C_ABOVE, 5.76 + 0.07, Y_B_TOP - 0.21)
+    for x in (5.005, 5.755):
+        poly_path(cell, [(x, Y_C_N_TOP - 1.0), (x, Y_C_BELOW)])
+    box(cell, "poly", 5.005 - 0.075, Y_C_BELOW - 0.165, ZERO_X + 0.135, Y_C_BELOW + 0.165)
+    gate_contact(cell, ZERO_X, Y_C_BELOW, "met2")
+    via2(cell, ZERO_X, Y_C_BELOW)
+    box(cell, "met3", ZERO_X - 0.15, Y_C_BELOW, ZERO_X + 0.15, Y_A_JOG)
+
+    # supplies
+    for x in (2.53, 5.38, 6.88):
+        contact(cell, x, Y_VDD_C, "li", "met2")
+    for x in (2.53, 5.38):
+        contact(cell, x, Y_VSS_C, "li", "met2")
+    rail(cell, "vdd", Y_VDD_C)
+    rail(cell, "vss", Y_VSS_C)
+
+    # q joins both rows and leaves at the bottom edge
+    for x in (3.88, Q_X, 6.13, 7.63):
+        contact(cell, x, Y_C_TOP - 0.21, "li", "met1")
+        box(cell, "met1", x - 0.07, Y_C_GAP, x + 0.07, Y_C_TOP - 0.21)
+    for x in (3.88, Q_X, 6.13):
+        contact(cell, x, Y_C_N_TOP - 0.21, "li", "met1")
+        box(cell, "met1", x - 0.07, Y_C_N_TOP - 0.21, x + 0.07, Y_C_GAP)
+    wire(cell, "met1", [(3.88, Y_C_GAP), (7.63, Y_C_GAP)], 0.14)
+    wire(cell, "met1", [(3.88, Y_C_N_TOP - 0.21), (3.88, Y_C_BELOW), (2.155, Y_C_BELOW)], 0.14)
+    box(cell, "met1", Q_X - 0.07, Y_BOTTOM, Q_X + 0.07, Y_C_N_TOP - 0.21)
+    label(cell, "met1", "q", Q_X, Y_BOTTOM + 0.1)
+
+    # hold_b to the keeper gate
+    for y in (Y_C_TOP - 0.21, Y_C_N_TOP - 0.21):
+        contact(cell, 1.78, y, "li", "met1")
+    wire(cell, "met1", [(1.78, Y_C_N_TOP - 0.21), (1.78, Y_C_ABOVE), (3.205, Y_C_ABOVE)], 0.14)
+
+    # din enters at the bottom edge
+    box(cell, "met3", DIN_X - 0.15, Y_BOTTOM, DIN_X + 0.15, Y_WRITE_GATES)
+    label(cell, "met3", "din", DIN_X, Y_BOTTOM + 0.1)
+
+    # join the supply rails at the edges
+    array_vss = [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)] + [ROWS * CELL_HEIGHT + 1.35]
+    for x, net, rails in ((-0.05, "vss", [-1.35, Y_VSS_WRITE, Y_VSS_TAIL, Y_VSS_A, Y_VSS_B, Y_VSS_C]
+                           + array_vss),
+                          (9.80, "vdd", (-1.85, Y_VDD_AMP, Y_VDD_A, Y_VDD_B, Y_VDD_C))):
+        for y in rails:
+            via2(cell, x, y)
+        box(cell, "met3", x - 0.15, min(rails), x + 0.15, max(rails))
 
 
 # Slice
-
-PORTS = ["pre_b", "sel0", "sel0_b", "sel1", "sel1_b", "wen", "din", "sae", "margin", "q", "vdd", "vss"]
-
-
-def periphery_rows():
-    return [(kind, amplifier_devices(names)) for kind, names in PERIPHERY_ROWS]
-
 
 def draw_slice():
     top = layout.create_cell("slice")
     bitcell = draw_bitcell()
     taps = draw_taps()
     draw_array(top, bitcell, taps)
-    array_top = ROWS * CELL_HEIGHT
-
-    # bit lines onto their spines
-    extra = {"vss": [-1.35, array_top + 1.35] + [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)],
-             "vdd": [-1.85]}
-    fixed = {}
-    for column in (0, 1):
-        for net, x, spine in (("bl%d" % column, BL_X, BL_X), ("blb%d" % column, BLB_X, BLB_X - SPINE_PITCH)):
-            x, spine = column_x(column, x), column_x(column, spine)
-            box(top, "met1", x - 0.115, -0.72, x + 0.115, 0.0)
-            contact(top, x, -0.55, "met1", "met2")
-            box(top, "met2", min(x, spine), -0.62, max(x, spine), -0.48)
-            extra[net] = [-0.55]
-            fixed[net] = spine
-            label(top, "met1", net, x, array_top / 2)
-    y = -2.25
-
-    # rows in pairs around shared channels
-    channels = []
-    rows = periphery_rows()
-    previous = None
-    for pair in range(0, len(rows), 2):
-        channel = Channel()
-        kind, devices = rows[pair]
-        y_row = draw_row(top, devices, y - 1.0, kind, channel, SLICE_LEFT + 0.1)
-        if kind == "p" and previous is not None:
-            box(top, "nwell", SLICE_LEFT - 0.08, y_row, SLICE_RIGHT - 0.05, previous)
-        previous = y_row if kind == "p" else None
-        y = y_row - 0.62
-        if pair + 1 < len(rows):
-            kind, devices = rows[pair + 1]
-            nets = {net for _, net, _, _ in channel.terminals}
-            nets |= {net for _, _, _, terminals in devices for net in terminals}
-            nets.add("vdd" if kind == "p" else "vss")
-            y_top = y - (len(nets) - 1) * TRACK_PITCH - 0.26 - 0.62
-            devices = arrange_facing(channel.terminals, devices, kind)
-            y_bottom = draw_row(top, devices, y_top, kind, channel, SLICE_LEFT + 0.1, up=True)
-            if kind == "p" and previous is not None:
-                box(top, "nwell", SLICE_LEFT - 0.08, y_top, SLICE_RIGHT - 0.05, previous)
-            previous = y_bottom if kind == "p" else None
-            draw_channel(top, channel, y)
-            y = y_bottom
-        else:
-            y = draw_channel(top, channel, y)
-        channels.append(channel)
-
-    # spines and tracks
-    slots = [round(SLICE_LEFT + 0.2 + k * SPINE_PITCH, 3) for k in range(16)]
-    spines = place_spines(top, channels, extra, fixed, slots)
-    draw_tracks(top, channels, spines)
-
-    # Draw the neighbours' bit lines where the adjacent slices put theirs, down to the
-    # lowest bit-line track.
-    pitch = SLICE_RIGHT - SLICE_LEFT
-    line_bottom = min(channel.tracks[net] for channel in channels for net in channel.tracks if net.startswith("bl"))
-    for net, x in (("flank_l", column_x(1, BL_X) - pitch), ("flank_r", BL_X + pitch)):
-        box(top, "met1", x - 0.115, line_bottom, x + 0.115, array_top + 0.20)
-        label(top, "met1", net, x, array_top / 2)
-
-    # port labels
-    for net in PORTS:
-        for channel in channels:
-            if net in channel.tracks:
-                xs = [x for x, n, _, _ in channel.terminals if n == net]
-                label(top, "met2", net, min(xs), channel.tracks[net])
-                break
+    draw_columns(top)
+    draw_write_driver(top)
+    draw_amplifier_top(top)
+    draw_latch(top)
+    draw_tail(top)
+    draw_sensing(top)
+    draw_margin_logic(top)
+    draw_output(top)
+    for layer, gap in (("npc", 0.27), ("nwell", 1.27)):
+        close_gaps(top, layer, gap)
     return top
 
 
