@@ -335,10 +335,15 @@ Between reads ``q`` is held by a weak keeper instead of a set-reset latch. The
 NOR sensing gates drive the ``q`` pull-down and, through one inverter, the
 pull-up while ``iso_b`` is low, and the keeper holds the level after them.
 
-The periphery of the drawn slice is wired by the script onto one metal 2 track per
-net in the channel beside each row, joined across channels on metal 3 and metal 4.
-It is 63 um tall under a 22 um array, and its nodes carry the extracted wiring
-listed below, which costs access time and read energy.
+The periphery of the drawn slice is drawn by hand under its two columns, at their
+pitch, in rows that follow the signal down from the array: bit-line precharge, the
+mux's PMOS and NMOS, the write driver, the data-line precharge with the isolation and
+latch PMOS, the latch NMOS as a common centroid between dummies, the tail with the
+margin legs, and three rows of gates for sensing, the margin enables and the ``q``
+driver with its keeper. Every control input and supply is a horizontal rail across
+the slice's full width, and ``din`` and ``q`` leave at the bottom edge. The periphery
+is 28.7 um tall under a 22 um array, against 63 um in the first drawing, whose
+extracted figures are the ones listed below.
 
 Capacitances after extraction
 -----------------------------

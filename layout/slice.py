@@ -434,8 +434,7 @@ def draw_write_driver(cell):
     box(cell, "nsdm", 0.38 - 0.27, Y_WRITE - 0.125, DLB_X + 1.27, Y_WRITE + 0.965)
     for x in (DL_X, DLB_X):
         contact(cell, x, Y_WRITE + 0.42, "li", "met1")
-    for x in (DL_X - 1.0, DLB_X + 1.0, 1.13):
-        y = Y_WRITE + 0.24 if x != 1.13 else Y_WRITE + 0.63
+    for x, y in ((DL_X - 1.0, Y_WRITE + 0.24), (DLB_X + 1.0, Y_WRITE + 0.24), (1.13, Y_WRITE + 0.63)):
         contact(cell, x, y, "li", "met1")
         box(cell, "met1", x - 0.07, Y_VSS_WRITE, x + 0.07, y)
         contact(cell, x, Y_VSS_WRITE, "met1", "met2")
@@ -453,7 +452,7 @@ def draw_write_driver(cell):
     contact(cell, 0.38, Y_AMP_P + 0.21, "li", "met1")
     wire(cell, "met1", [(0.38, Y_AMP_P + 0.21), (0.38, Y_WRITE_GATES), (DL_X - 0.75, Y_WRITE_GATES)], 0.14)
 
-    # din from the bottom edge on met3
+    # din to the inverter and the dlb stack
     poly_path(cell, [(0.755, Y_AMP_P + 0.42), (0.755, Y_WRITE + 0.42)])
     poly_path(cell, [(0.755, -10.0), (DIN_X, -10.0)])
     gate_contact(cell, DIN_X, -10.0, "met2")
@@ -477,9 +476,9 @@ def draw_write_driver(cell):
 Y_AMP_P = -12.69
 Y_PRE_BAR = -11.43
 Y_AMP_P_GATES = -13.01
-Y_ISO = -13.20
-Y_LATCH = -13.85
-Y_LATCH_B = -14.35
+Y_LATCH = -13.50
+Y_ISO = -14.00
+Y_LATCH_B = -14.50
 Y_VDD_AMP = Y_AMP_P + 0.42
 
 
@@ -527,18 +526,21 @@ def draw_amplifier_top(cell):
     wire(cell, "met2", [(2.255, Y_ISO), (7.505, Y_ISO)], 0.14)
 
     # latch nodes from the row
-    for x, y in ((2.63, Y_LATCH), (7.13, Y_LATCH_B)):
+    for x, y, bottom in ((2.63, Y_LATCH, Y_A1_JOG), (7.13, Y_LATCH_B, Y_LATCH_B)):
         contact(cell, x, Y_AMP_P + 0.24, "li", "met1")
-        box(cell, "met1", x - 0.07, y, x + 0.07, Y_AMP_P + 0.24)
+        box(cell, "met1", x - 0.07, bottom, x + 0.07, Y_AMP_P + 0.24)
         contact(cell, x, y, "met1", "met2")
     box(cell, "met1", 6.755 - 0.07, Y_LATCH, 6.755 + 0.07, Y_AMP_P_GATES)
     box(cell, "met1", 3.005 - 0.07, Y_LATCH_B, 3.005 + 0.07, Y_AMP_P_GATES)
+    contact(cell, 3.005, Y_LATCH_B, "met1", "met2")
 
 
 # Amplifier: latch nmos, common centroid with dummies
 
 Y_LATCH_N = -15.80
 Y_LATCH_N_GATES = -14.40
+Y_A_HALF_GATES = -14.48
+Y_A1_JOG = -14.70
 Y_VSS_LATCH = Y_LATCH_N + 0.50
 Y_DUMMY_GATES = Y_LATCH_N - 0.32
 Y_VSS_TAIL = -18.45
@@ -554,30 +556,32 @@ def draw_latch(cell):
     box(cell, "nsdm", 0.195 - 0.27, Y_LATCH_N - 0.125, 8.815 + 0.27, Y_LATCH_N + 1.125)
 
     # dummies tied to vss
-    for left, outer in ((0.195, 0.195), (8.065, 8.815)):
+    for left, outer, drop in ((0.195, 0.195, 0.195), (8.065, 8.815, 9.20)):
         for x in (left, left + 0.75):
             box(cell, "li", x - 0.085, Y_DUMMY_GATES, x + 0.085, Y_LATCH_N + 0.2)
         contact(cell, outer, Y_VSS_LATCH, "li", "met1")
-        box(cell, "met1", outer - 0.07, Y_VSS_TAIL, outer + 0.07, Y_VSS_LATCH)
-        contact(cell, outer, Y_VSS_TAIL, "met1", "met2")
+        wire(cell, "met1", [(outer, Y_VSS_LATCH), (drop, Y_VSS_LATCH), (drop, Y_VSS_TAIL)], 0.14)
+        contact(cell, drop, Y_VSS_TAIL, "met1", "met2")
         poly_path(cell, [(left + 0.375, Y_LATCH_N), (left + 0.375, Y_DUMMY_GATES)], 0.4)
         gate_contact(cell, left + 0.375, Y_DUMMY_GATES, "li", 0.4)
         box(cell, "li", left - 0.085, Y_DUMMY_GATES - 0.085, left + 0.835, Y_DUMMY_GATES + 0.085)
 
     # drains up to the latch lines
     top = Y_LATCH_N + 0.86
-    for x, y in ((2.255, Y_LATCH), (6.755, Y_LATCH), (3.755, Y_LATCH_B), (5.255, Y_LATCH_B)):
+    for x, y, half in ((6.755, Y_LATCH, 0.07), (3.755, Y_LATCH_B, 0.13), (5.255, Y_LATCH_B, 0.13)):
         contact(cell, x, top, "li", "met1")
-        box(cell, "met1", x - 0.07, top, x + 0.07, y)
+        box(cell, "met1", x - half, top, x + half, y)
         contact(cell, x, y, "met1", "met2")
-    box(cell, "met1", 2.255, Y_LATCH - 0.175, 2.63, Y_LATCH + 0.175)
-    box(cell, "met2", 2.255, Y_LATCH - 0.16, 2.63, Y_LATCH + 0.16)
+
+    # The left half's drain joins latch under the iso line, which runs between the two
+    # latch lines so that it kicks both nodes alike when it rises.
+    contact(cell, 2.255, top, "li", "met1")
+    wire(cell, "met1", [(2.255, top), (2.255, Y_A1_JOG), (2.63, Y_A1_JOG)], 0.14)
 
     # gates: the A halves on latch_b, the B halves joined on latch
     for x in (1.88, 7.13):
-        poly_path(cell, [(x, Y_LATCH_N + 1.0), (x, Y_LATCH_N_GATES)], 0.4)
-        gate_contact(cell, x, Y_LATCH_N_GATES, "met1", 0.4)
-        box(cell, "met1", x - 0.07, Y_LATCH_N_GATES, x + 0.07, Y_LATCH_B)
+        poly_path(cell, [(x, Y_LATCH_N + 1.0), (x, Y_A_HALF_GATES)], 0.4)
+        gate_contact(cell, x, Y_A_HALF_GATES, "met1", 0.4)
         contact(cell, x, Y_LATCH_B, "met1", "met2")
     for x in (4.13, 4.88):
         poly_path(cell, [(x, Y_LATCH_N + 1.0), (x, Y_LATCH_N_GATES)], 0.4)
@@ -585,23 +589,16 @@ def draw_latch(cell):
     gate_contact(cell, 4.505, Y_LATCH_N_GATES, "met1")
     box(cell, "met1", 4.505 - 0.07, Y_LATCH, 4.505 + 0.07, Y_LATCH_N_GATES)
     contact(cell, 4.505, Y_LATCH, "met1", "met2")
-    wire(cell, "met2", [(2.255, Y_LATCH), (6.755, Y_LATCH)], 0.14)
+    wire(cell, "met2", [(2.63, Y_LATCH), (6.755, Y_LATCH)], 0.14)
     wire(cell, "met2", [(1.88, Y_LATCH_B), (7.13, Y_LATCH_B)], 0.14)
-
-    # latch nodes through the row to the legs
-    contact(cell, 6.005, Y_LATCH, "met1", "met2")
-    box(cell, "met1", 6.005 - 0.07, Y_LATCH_N - 0.6, 6.005 + 0.07, Y_LATCH)
-    box(cell, "met1", 3.005 - 0.07, Y_LATCH_N - 0.6, 3.005 + 0.07, Y_LATCH_B)
-    contact(cell, 3.005, Y_LATCH_B, "met1", "met2")
 
 
 # Amplifier: tail and margin legs
 
 Y_TAIL = -16.90
-Y_LATCH_LOW = -16.40
-Y_LATCH_B_LOW = -17.40
+Y_LEG_JOGS = -16.40
 Y_LEGS_TOP = -17.95
-Y_LEG_GATES = Y_LEGS_TOP + 0.35
+Y_LEG_GATES = Y_LEGS_TOP + 0.45
 Y_MARGIN_GATES = -19.10
 MARGIN_ONE_X = 2.01
 MARGIN_ZERO_X = 7.00
@@ -613,11 +610,13 @@ def centroid_mirror(x):
 
 
 def draw_tail(cell):
-    # legs beside the tail, mirrored about the latch pair's centroid
-    strip(cell, 1.13, Y_LEGS_TOP - 0.6, [0.6] * 2, [0.15, 0.25], ["latch", None, "tail"], [0.75, 0.65])
-    strip(cell, centroid_mirror(2.53), Y_LEGS_TOP - 0.6, [0.6] * 2, [0.25, 0.15], ["tail", None, "latch_b"], [0.65, 0.75])
+    # Each leg's switch sits straight under the latch node it pulls, the margin_one leg
+    # under a drain of xlatch_n and the margin_zero leg under a gate of xlatch_n, which is
+    # on latch_b, so that neither node needs a line of its own below the latch row.
+    strip(cell, 0.855, Y_LEGS_TOP - 0.6, [0.6] * 2, [0.25, 0.15], ["tail", None, "latch"], [0.65, 0.75])
+    strip(cell, 7.13, Y_LEGS_TOP - 0.6, [0.6] * 2, [0.15, 0.25], ["latch_b", None, "tail"], [0.75, 0.65])
     strip(cell, 3.755, Y_LEGS_TOP - 1.0, [1.0] * 2, [0.15] * 2, ["vss", "tail", "vss"], [0.75, 0.75])
-    box(cell, "nsdm", 1.13 - 0.27, Y_LEGS_TOP - 1.125, centroid_mirror(1.13) + 0.27, Y_LEGS_TOP + 0.125)
+    box(cell, "nsdm", 0.855 - 0.27, Y_LEGS_TOP - 1.125, 8.53 + 0.27, Y_LEGS_TOP + 0.125)
 
     # tails onto one line
     for x in (1.505, 7.505):
@@ -628,27 +627,33 @@ def draw_tail(cell):
     contact(cell, 4.505, Y_LEGS_TOP - 0.14, "li", "met1")
     box(cell, "met1", 4.505 - 0.07, Y_LEGS_TOP - 0.14, 4.505 + 0.07, Y_LATCH_N + 0.14)
     contact(cell, 4.505, Y_TAIL, "met1", "met2")
-    for x in (2.53, centroid_mirror(2.53)):
+    for x in (0.855, 8.53):
         contact(cell, x, Y_LEGS_TOP - 0.30, "li", "met1")
         box(cell, "met1", x - 0.07, Y_LEGS_TOP - 0.30, x + 0.07, Y_TAIL)
         contact(cell, x, Y_TAIL, "met1", "met2")
-    wire(cell, "met2", [(1.505, Y_TAIL), (7.505, Y_TAIL)], 0.14)
+    wire(cell, "met2", [(0.855, Y_TAIL), (8.53, Y_TAIL)], 0.14)
 
-    # latch nodes to the legs, equal lengths on both sides
-    contact(cell, 6.005, Y_LATCH_LOW, "met1", "met2")
-    contact(cell, 3.005, Y_LATCH_B_LOW, "met1", "met2")
-    for x, y in ((1.13, Y_LATCH_LOW), (centroid_mirror(1.13), Y_LATCH_B_LOW)):
+    # leg drains straight down from the latch row
+    for x in (2.255, 7.13):
         contact(cell, x, Y_LEGS_TOP - 0.30, "li", "met1")
-        box(cell, "met1", x - 0.07, Y_LEGS_TOP - 0.30, x + 0.07, y)
-        contact(cell, x, y, "met1", "met2")
-    for gate, x, y in ((2.205, 1.93, Y_LATCH_B_LOW), (centroid_mirror(2.205), centroid_mirror(1.93), Y_LATCH_LOW)):
+        box(cell, "met1", x - 0.07, Y_LEGS_TOP - 0.30, x + 0.07, Y_LATCH_N_GATES)
+    contact(cell, 2.255, Y_LATCH_N + 0.14, "li", "met1")
+
+    # leg gates from the other node
+    box(cell, "met1", 1.88 - 0.07, Y_LEG_GATES, 1.88 + 0.07, Y_LATCH_N_GATES)
+    wire(cell, "met1", [(1.88, Y_LEG_GATES), (1.50, Y_LEG_GATES)], 0.14)
+    contact(cell, 6.755, Y_LATCH_N + 0.14, "li", "met1")
+    box(cell, "met1", 6.755 - 0.07, Y_LEG_JOGS, 6.755 + 0.07, Y_LATCH_N + 0.14)
+    for x in (1.88, 3.005, 6.005, 6.755, 7.885):
+        contact(cell, x, Y_LEG_JOGS, "met1", "met2")
+    wire(cell, "met2", [(1.88, Y_LEG_JOGS), (3.005, Y_LEG_JOGS)], 0.14)
+    wire(cell, "met2", [(6.005, Y_LEG_JOGS), (7.885, Y_LEG_JOGS)], 0.14)
+    box(cell, "met1", 7.885 - 0.07, Y_LEG_GATES, 7.885 + 0.07, Y_LEG_JOGS)
+    for gate, x in ((1.18, 1.50), (8.205, 7.885)):
         poly_path(cell, [(gate, Y_LEGS_TOP), (gate, Y_LEG_GATES)], 0.25)
-        box(cell, "poly", x, Y_LEG_GATES - 0.165, gate, Y_LEG_GATES + 0.165)
+        box(cell, "poly", min(gate - 0.125, x - 0.135), Y_LEG_GATES - 0.165, max(gate + 0.125, x + 0.135),
+            Y_LEG_GATES + 0.165)
         gate_contact(cell, x, Y_LEG_GATES, "met1")
-        box(cell, "met1", x - 0.07, Y_LEG_GATES, x + 0.07, y)
-        contact(cell, x, y, "met1", "met2")
-    wire(cell, "met2", [(1.13, Y_LATCH_LOW), (centroid_mirror(1.93), Y_LATCH_LOW)], 0.14)
-    wire(cell, "met2", [(1.93, Y_LATCH_B_LOW), (centroid_mirror(1.13), Y_LATCH_B_LOW)], 0.14)
 
     # tail supply and enable
     for x in (3.755, 5.255):
@@ -661,7 +666,7 @@ def draw_tail(cell):
     rail(cell, "sae", Y_SAE)
 
     # switch gates below the legs
-    for x, pad in ((1.505, MARGIN_ONE_X), (centroid_mirror(1.505), MARGIN_ZERO_X)):
+    for x, pad in ((1.88, MARGIN_ONE_X), (7.505, MARGIN_ZERO_X)):
         poly_path(cell, [(x, Y_LEGS_TOP - 0.6), (x, Y_MARGIN_GATES), (pad, Y_MARGIN_GATES)])
         gate_contact(cell, pad, Y_MARGIN_GATES, "met1")
 
@@ -717,8 +722,8 @@ def draw_sensing(cell):
     box(cell, "met3", WEN_X - 0.15, Y_A_GATES, WEN_X + 0.15, Y_WEN)
 
     # latch nodes down to their sensing gates
-    box(cell, "met1", 3.005 - 0.07, Y_A_GATES, 3.005 + 0.07, Y_LATCH_N - 0.6)
-    box(cell, "met1", 6.005 - 0.07, Y_A_GATES, 6.005 + 0.07, Y_LATCH_N - 0.6)
+    for x in (3.005, 6.005):
+        box(cell, "met1", x - 0.07, Y_A_GATES, x + 0.07, Y_LEG_JOGS)
 
     # supplies
     for x in (2.63, 6.38, 9.13):
