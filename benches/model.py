@@ -495,7 +495,8 @@ def fit_resolve(delays, vdd, offset_mv):
 # Front end: control, predecoder and delay line, the slices stood in by their pin
 # capacitance
 def frontend_sequence():
-    cycles = [stimulus.Cycle("idle")]
+    # Take the word line's edge from a write of row 15, which kill never ends
+    cycles = [stimulus.Cycle("idle"), stimulus.Cycle("write", 31, 0xFF)]
     for n, code in enumerate(stimulus.TRIM_ORDER):
         word = 31 if n % 2 == 0 else 30
         cycles.append(stimulus.Cycle("read", word, 0xFF if word == 31 else 0x00, trim=code))
@@ -555,25 +556,29 @@ def frontend_figures(data, cycles, vdd):
     t50 = None
     wl_rise = None
     for k, cycle in enumerate(cycles):
-        if cycle.kind != "read":
+        if cycle.kind == "idle":
             continue
         edge = measure.clock_edge(data, cycles, k, vdd)
         _, end = measure.period_window(cycles, k)
-        sae = measure.first_crossing(t, measure.column(data, "v(sae)"), vdd / 2, True, edge, end,
-                                     f"sae in period {k}")
-        if cycle.trim in times:
-            raise MeasureError(f"code {cycle.trim} is read twice")
-        times[cycle.trim] = (sae - edge) * 1e9
-        if cycle.trim == 7:
-            wl = measure.first_crossing(t, measure.column(data, "v(wl15)"), vdd / 2, True, edge, end,
-                                        f"wl15 in period {k}")
-            t50 = (wl - edge) * 1e9
+        if cycle.kind == "write":
+            if cycle.word >> 1 != 15 or t50 is not None:
+                raise MeasureError("the front end takes its word line from one write of row 15")
             wl_wave = measure.column(data, "v(wl15)")
+            t50 = (measure.first_crossing(t, wl_wave, vdd / 2, True, edge, end,
+                                          f"wl15 in period {k}") - edge) * 1e9
             low = measure.first_crossing(t, wl_wave, 0.1 * vdd, True, edge, end,
                                          f"wl15 at 10 % in period {k}")
             high = measure.first_crossing(t, wl_wave, 0.9 * vdd, True, edge, end,
                                           f"wl15 at 90 % in period {k}")
             wl_rise = (high - low) * 1e9
+            continue
+        sae = measure.first_crossing(t, measure.column(data, "v(sae)"), vdd / 2, True, edge, end,
+                                     f"sae in period {k}")
+        if cycle.trim in times:
+            raise MeasureError(f"code {cycle.trim} is read twice")
+        times[cycle.trim] = (sae - edge) * 1e9
+    if t50 is None:
+        raise MeasureError("no write of row 15 for the word line's edge")
     if sorted(times) != list(range(8)):
         raise MeasureError(f"codes read: {sorted(times)}, not 0 to 7")
     figures = {"t50_ns": t50, "wl_rise_ns": wl_rise}

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import measure  # noqa: E402
 import model  # noqa: E402
+import stimulus  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -306,6 +307,7 @@ def frontend_data(t50, times):
         clk = np.where(window, ramp(t, rise - 50e-12, 0, VDD, 100e-12), clk)
         if cycle.kind == "read":
             sae = np.where(window, ramp(t, rise + times[cycle.trim] * 1e-9 - 25e-12, 0, VDD), sae)
+        if cycle.kind != "idle":
             wl = np.where(window, ramp(t, rise + t50 * 1e-9 - 25e-12, 0, VDD), wl)
     return {"time": t, "v(clk)": clk, "v(vdd)": np.full_like(t, VDD), "v(sae)": sae, "v(wl15)": wl}, cycles
 
@@ -337,6 +339,25 @@ def test_frontend_codes_are_not_swapped():
 def test_frontend_with_no_word_line_fails():
     data, cycles = frontend_data(0.49, {code: 0.5 for code in range(8)})
     data["v(wl15)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        model.frontend_figures(data, cycles, VDD)
+
+
+def test_frontend_word_line_from_the_write():
+    times = {code: 0.40 + 0.08 * code for code in range(8)}
+    data, cycles = frontend_data(0.49, times)
+    # A read's word line cut short by kill must not move t50, taken from the write
+    for k, cycle in enumerate(cycles):
+        if cycle.kind == "read":
+            rise, end = measure.period_window(cycles, k)
+            window = (data["time"] >= rise) & (data["time"] < end - 1e-9)
+            data["v(wl15)"] = np.where(window, 0.0, data["v(wl15)"])
+    assert model.frontend_figures(data, cycles, VDD)["t50_ns"] == pytest.approx(0.49, abs=0.002)
+
+
+def test_frontend_with_no_write_fails():
+    data, cycles = frontend_data(0.49, {code: 0.5 for code in range(8)})
+    cycles[1] = stimulus.Cycle("idle")
     with pytest.raises(MeasureError):
         model.frontend_figures(data, cycles, VDD)
 
