@@ -13,7 +13,7 @@ RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 # Parallel runs: a macro run holds about 2.2 GB, so at most 8 on 23 GB
 JOBS      ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch datasheet-runs plots results hold clean
+.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch datasheet-runs plots results hold step-reference clean
 
 # Write and read the macro at tt, print errors and access time
 all: tools gds cosim
@@ -78,6 +78,14 @@ hold: tools gds
 # Access at every corner and both temperatures, outside CI, for the datasheet
 datasheet-runs: tools gds
 	signoff sim -j $(JOBS) $(CONFIG) access --corner tt,ff,sf,fs --at temp=-40,85 --out build/datasheet/access
+
+# Timing benches at a 10 ps maximum step against their own step control, outside CI
+STEP_BENCHES ?= trim diff access
+step-reference: tools gds
+	$(PYTHON) benches/step_variant.py --step 10 --trtol 1 --minutes 300 --bench $(STEP_BENCHES) --out build/step/reference
+	signoff sim -j 2 build/step/reference/sram32x8.toml $(STEP_BENCHES) --corner $(CORNER) --out build/step/reference/run
+	signoff sim -j 2 $(CONFIG) $(STEP_BENCHES) --corner $(CORNER) --out build/step/chosen
+	$(PYTHON) benches/convergence.py build/step/reference/run build/step/chosen $(STEP_BENCHES) --corner $(CORNER)
 
 # Datasheet plots from a finished signoff run and the runs above
 SOURCE ?= the signoff runs in build/signoff and build/datasheet

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Copies of func and testmode at other step control, for convergence runs."""
+"""Copies of the macro benches at other step control, for convergence runs."""
 
 import argparse
 import os
@@ -14,6 +14,10 @@ CONFIG = os.path.join(ROOT, "signoff", "sram32x8.toml")
 TRAN = re.compile(r"^\.tran 10p (\S+) 0 \S+$", re.M)
 TRTOL = re.compile(r"^\.options trtol=\S+$", re.M)
 XTRTOL = re.compile(r"^set xtrtol=\S+\n", re.M)
+# Benches whose step control lives in the deck rather than in the stimulus
+DECK_STEP = ("testmode",)
+CHOICES = tuple(stimulus.SEQUENCES) + DECK_STEP
+DEFAULT_BENCHES = ("func", "testmode")
 
 
 def with_step(text, what, step_ps, trtol):
@@ -39,53 +43,81 @@ def deck_text(bench):
     return deck.replace(".include macro.inc", f".include {BENCHES}/macro.inc")
 
 
-def write_config(folder, minutes):
-    # Point func and testmode at the copies, and leave every other bench as it is
+def variant_texts(bench, step_ps, trtol, loose=None):
+    """{name in the folder: text} of one bench's copy at the given step control. A
+    bench that switches trtol between its read phases takes loose outside them, and
+    trtol throughout when loose is None."""
+    if bench in DECK_STEP:
+        if loose is not None:
+            raise SystemExit(f"step_variant: {bench} has one trtol for the whole run")
+        return {f"{bench}.sp": with_step(deck_text(bench), f"benches/{bench}.sp", step_ps, trtol)}
+    if loose is not None and bench not in stimulus.LOOSE_TRTOL:
+        raise SystemExit(f"step_variant: {bench} has no read phases of its own step control")
+
+    # The stimulus holds the step control, so it is written beside the deck
+    text = stimulus.stimulus_text(bench, step_ps, trtol, trtol if loose is None else loose)
+    return {f"stim/{bench}.inc": text, f"{bench}.sp": deck_text(bench)}
+
+
+def write_config(folder, benches, minutes):
+    # Point the chosen benches at the copies, and leave every other bench as it is
     with open(CONFIG) as handle:
-        text = handle.read()
-    for bench in ("func", "testmode"):
-        block = re.compile(rf'(deck = )"benches/{bench}\.sp"(\n[^\[]*?minutes = )\S+')
-        if not block.search(text):
-            raise SystemExit(f"step_variant: {CONFIG} has no deck and minutes for {bench}")
+        blocks = re.split(r"(?=^\[)", handle.read(), flags=re.M)
+    found = set()
+    for index, block in enumerate(blocks):
+        name = re.search(r'^name = "(\w+)"$', block, re.M)
+        if not block.startswith("[[bench]]") or not name or name[1] not in benches:
+            continue
+        bench = name[1]
         deck = os.path.relpath(os.path.join(folder, f"{bench}.sp"), ROOT)
-        text = block.sub(rf'\1"{deck}"\g<2>{minutes:g}', text)
-    with open(os.path.join(folder, "sram32x8.toml"), "w") as handle:
-        handle.write(text)
+        block, count = re.subn(rf'^deck = "benches/{bench}\.sp"$', f'deck = "{deck}"', block, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"step_variant: {CONFIG} has no deck benches/{bench}.sp for {bench}")
+
+        # Give the slow reference runs room
+        block = re.sub(r"^minutes = \S+\n", "", block, flags=re.M)
+        block = re.sub(r"^(deck = .*\n)", rf"\1minutes = {minutes:g}\n", block, flags=re.M)
+        blocks[index] = block
+        found.add(bench)
+    if missing := set(benches) - found:
+        raise SystemExit(f"step_variant: {CONFIG} has no bench {', '.join(sorted(missing))}")
+    path = os.path.join(folder, "sram32x8.toml")
+    with open(path, "w") as handle:
+        handle.write("".join(blocks))
+    return path
+
+
+def write_variant(folder, benches, step_ps, trtol, minutes, loose=None):
+    """Write the copies and their configuration into folder, and return its path."""
+    folder = os.path.abspath(folder)
+    if not folder.startswith(os.path.join(ROOT, "build") + os.sep):
+        raise SystemExit("step_variant: the copies belong under build/")
+    os.makedirs(os.path.join(folder, "stim"), exist_ok=True)
+    for bench in benches:
+        for name, text in variant_texts(bench, step_ps, trtol, loose).items():
+            path = os.path.join(folder, name)
+            with open(path, "w") as handle:
+                handle.write(text)
+            print(f"wrote {os.path.relpath(path, ROOT)}")
+    config = write_config(folder, benches, minutes)
+    print(f"wrote {os.path.relpath(config, ROOT)}")
+    return config
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", type=float, required=True, help="maximum step in ps")
     parser.add_argument("--trtol", type=float, required=True)
+    parser.add_argument("--loose", type=float,
+                        help="trtol outside the read phases of a bench that switches it (default: --trtol)")
+    parser.add_argument("--bench", nargs="+", choices=CHOICES, default=list(DEFAULT_BENCHES))
     parser.add_argument("--minutes", type=float, default=75, help="time-out of each run")
     parser.add_argument("--out", help="folder under build/ (default build/step/<step>ps_trtol<trtol>)")
     args = parser.parse_args(argv)
-    folder = os.path.abspath(args.out or os.path.join(
-        ROOT, "build", "step", f"{args.step:g}ps_trtol{args.trtol:g}"))
-    if not folder.startswith(os.path.join(ROOT, "build") + os.sep):
-        raise SystemExit("step_variant: the copies belong under build/")
-    os.makedirs(folder, exist_ok=True)
-
-    # Write func's stimulus, which holds its step control, beside its deck
-    texts = {
-        "stim/func.inc": with_step(stimulus.stimulus_text("func"), "func's stimulus",
-                                   args.step, args.trtol),
-        "func.sp": deck_text("func"),
-        "testmode.sp": with_step(deck_text("testmode"), "benches/testmode.sp",
-                                 args.step, args.trtol),
-    }
-    os.makedirs(os.path.join(folder, "stim"), exist_ok=True)
-    for name, text in texts.items():
-        path = os.path.join(folder, name)
-        with open(path, "w") as handle:
-            handle.write(text)
-        print(f"wrote {os.path.relpath(path, ROOT)}")
-
-    # Write the configuration that runs the copies
-    write_config(folder, args.minutes)
-    config = os.path.relpath(os.path.join(folder, "sram32x8.toml"), ROOT)
-    print(f"wrote {config}")
-    print(f"run it with: signoff sim {config} func --corner tt")
+    folder = args.out or os.path.join(ROOT, "build", "step", f"{args.step:g}ps_trtol{args.trtol:g}")
+    config = write_variant(folder, args.bench, args.step, args.trtol, args.minutes, args.loose)
+    config = os.path.relpath(config, ROOT)
+    print(f"run it with: signoff sim {config} {args.bench[0]} --corner tt")
     return 0
 
 

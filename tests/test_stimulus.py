@@ -3,6 +3,8 @@
 import os
 import sys
 
+import pytest
+
 HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
@@ -37,3 +39,33 @@ def test_launch_lands_after_the_rising_edge():
     for time, _ in stimulus.pwl_points(levels, hold.period_ns, hold.launch_ns)[1::2]:
         phase = (time % hold.period_ns) / hold.period_ns
         assert 0.5 < phase < 1.0
+
+
+def test_read_phases_open_before_each_read_and_close_at_its_fall():
+    cycles = stimulus.trim_sequence()
+    phases = stimulus.read_phases(cycles)
+    assert len(phases) == 8
+    # The first read is period 3 of 10 ns: clk rises at 35 ns and falls at 40 ns
+    assert phases[0] == pytest.approx((35.0 - stimulus.READ_LEAD_NS, 40.0))
+    assert phases[-1][1] == pytest.approx(len(cycles) * cycles.period_ns)
+
+
+def test_phase_control_alternates_in_time_order():
+    cycles = stimulus.trim_sequence()
+    lines = stimulus.phase_control(cycles, 0.2, 7)
+    stops = [float(line.split("= ")[1].rstrip("n")) for line in lines if line.startswith("stop")]
+    values = [line for line in lines if line.startswith("option")]
+    # No switch at the end of the run, so 8 reads give 15 switches
+    assert len(stops) == len(values) == 15
+    assert stops == sorted(stops) and stops[-1] < len(cycles) * cycles.period_ns
+    assert values[0::2] == ["option trtol=0.2"] * 8 and values[1::2] == ["option trtol=7"] * 7
+    assert lines.index("run") == len(stops) + 1 and lines.count("resume") == 15
+
+
+def test_only_phased_benches_run_their_own_transient():
+    for name in stimulus.SEQUENCES:
+        text = stimulus.stimulus_text(name)
+        assert ("\nrun\n" in text) == (name in stimulus.LOOSE_TRTOL)
+        with open(os.path.join(HERE, "..", "benches", f"{name}.sp")) as handle:
+            deck = handle.read()
+        assert ("\nrun\n" in deck) != (name in stimulus.LOOSE_TRTOL)
