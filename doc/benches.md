@@ -152,14 +152,25 @@ step on this macro, so the printed figures follow the maximum step. Each bench's
 control was therefore chosen against a run at a 10 ps maximum step at the same corner.
 A timing figure must fall within 1 % of that run, a voltage within 5 mV, and a bench
 that judges only bits must read the same bits. The settings live in
-`STEP_CONTROL` of `benches/stimulus.py` and in `benches/testmode.sp`.
+`STEP_CONTROL` and `LOOSE_TRTOL` of `benches/stimulus.py` and in `benches/testmode.sp`.
 
-| Bench | Maximum step | trtol |
-|---|---|---|
-| access, diff, trim | 200 ps | 0.2 |
-| energy | 200 ps | 1 |
-| func | 200 ps | 7 |
-| testmode | 200 ps | 4 (also set as `xtrtol`) |
+| Bench | Maximum step | trtol in a read | trtol elsewhere |
+|---|---|---|---|
+| diff, trim | 1 ns | 0.2 | 7 |
+| access | 200 ps | 0.2 | 0.2 |
+| energy | 200 ps | 1 | 1 |
+| func | 200 ps | 7 | 7 |
+| testmode | 200 ps | 4 (also set as `xtrtol`) | 4 |
+
+A read here is the clock's high phase of a read cycle, from 0.2 ns before the rising
+edge to the falling edge. diff and trim measure nothing outside it, so their idle
+cycles, writes and precharges run at `trtol=7`. ngspice applies an option that is
+changed at a stop when the run resumes, so `benches/stimulus.py` writes a control
+section into the stimulus files of these two benches that stops the transient at each
+boundary, sets `trtol` and resumes. Their decks therefore have no `run` command of
+their own. access keeps one `trtol` for the whole run, because `v_bl_min` comes about
+0.45 ns after the clock falls, when the emptied bit line is pulled below ground (see
+the pairs below).
 
 ngspice lowers any `trtol` above 1 to 1 in a deck that holds XSPICE devices, and prints
 `Reducing trtol to 1 for xspice 'A' devices`, unless the control variable `xtrtol` is
@@ -191,6 +202,73 @@ late) and `dv_code4_mv` 23 to 30 mV high, and diff at 200 ps gave 957.7 mV (37.6
 high), because the starved stages' slow ramps escape a loose error control whatever
 the maximum step. func at `trtol=1` wrote 18,961 points against 14,382 at `trtol=2`
 for the same bits, and `method=gear` wrote 26,467.
+
+### Read phases of diff and trim
+
+The pairs below were run with `signoff sim ... --corner tt` on the netlists of commit
+5fdbadf (the extracted slice before the periphery was redrawn). Time points are those
+that ngspice counted, rejected steps included, and CPU times are analysis times while
+three to six other macro runs shared the eight cores, so they vary by about 15 %.
+
+| Bench | Step control | Points | Time points | CPU (s) | Largest difference from the 10 ps run |
+|---|---|---|---|---|---|
+| trim | 10 ps, `trtol=1` | 11,143 | 11,155 | 532 | |
+| trim | 200 ps, `trtol=0.2` (before) | 3,039 | 4,033 | 192 | `dv_code7_mv` +1.2 mV |
+| trim | 200 ps, `trtol=0.5` | 2,213 | 2,848 | 161 | `dv_code7_mv` +13.1 mV, `dv_code6_mv` +5.9 mV |
+| trim | 200 ps, 0.3 in a read, 7 elsewhere | 1,753 | 2,186 | 118 | `dv_code7_mv` +6.9 mV |
+| trim | 200 ps, 0.2 in a read, 7 elsewhere | 1,936 | 2,446 | 137 | `dv_code7_mv` +2.7 mV |
+| trim | 1 ns, 0.2 in a read, 7 elsewhere (chosen) | 1,692 | 2,214 | 105 | `dv_code7_mv` +2.9 mV |
+| diff | 10 ps, `trtol=1` | 13,163 | 13,171 | 597 | |
+| diff | 200 ps, `trtol=0.2` (before) | 3,373 | 4,527 | 225 | `dv1_mv` -0.4 mV |
+| diff | 200 ps, 0.2 in a read, 7 elsewhere | 1,563 | 1,886 | 113 | `dv1_mv` +0.8 mV |
+| diff | 1 ns, 0.2 in a read, 7 elsewhere (chosen) | 1,275 | 1,609 | 107 | `dv_mv` +0.6 mV |
+| access, -40 C | 10 ps, `trtol=1` | 6,086 | 6,092 | 276 | |
+| access, -40 C | 200 ps, 0.2 in a read, 7 elsewhere | 894 | 1,114 | 62 | `v_bl_min` +10.7 mV |
+
+In the chosen trim run every `t_sae<k>_ns` and `t50_ns` lay within 0.15 % of the 10 ps
+run, `slow_ratio` within 0.03 % and `fast_margin_ps` within 0.9 ps. `dv_code7_mv`
+binds, because the data lines part fastest at code 7, so 5 mV there is about 2 ps of
+sense enable. A looser `trtol` in the reads fails it first. Outside the reads, a 1 ns
+maximum step cost nothing in accuracy and saved the quiet stretches' points.
+
+Two more trials of the trim bench gave little. A 5 ns period wrote 3,767 time points
+against 4,033, because the points sit on the edges and not in the quiet half periods,
+and the data lines were still 6 mV below their precharged level at the next rising
+edge at tt, which moved `dv_code4_mv` by 3.3 mV. `.options bypass=1` wrote 4,050 time
+points and saved no time beyond the noise of a shared machine. The trim bench keeps its
+10 ns period.
+
+### Redoing the pairs
+
+You can redo the pairs of trim, diff and access at one corner with one command:
+
+```
+make step-reference CORNER=tt
+```
+
+It writes 10 ps copies of the benches with `benches/step_variant.py` into
+`build/step/reference`, runs them and the benches as committed, two runs at a time,
+and prints each figure of both runs with its difference, the allowed difference and
+each run's points and CPU time through `benches/convergence.py`. It exits non-zero
+when a figure falls outside the rule. A time may move by 1 % and a voltage by 5 mV.
+`fast_margin_ps` may move by 1 % of `t50_ns`, `wl_fall_after_sae_ns` by 1 % of
+`t_access_ns`, and counts and flags not at all. Set `STEP_BENCHES` to run fewer
+benches. At tt the 10 ps runs take about 28 CPU minutes in all, and the whole target
+about 18 minutes of wall time.
+
+To try other settings, write copies and run them beside the committed benches:
+
+```
+python3 benches/step_variant.py --step 200 --trtol 0.3 --loose 7 --bench trim --out build/step/try
+signoff sim -j 2 build/step/try/sram32x8.toml trim --corner tt --out build/step/try/run
+python3 benches/convergence.py build/step/reference/run build/step/try/run trim
+```
+
+`--loose` sets the `trtol` outside the reads of a bench in `LOOSE_TRTOL`. Without it a
+copy holds `--trtol` for the whole run. Always pass `-j` to `signoff sim`, because the
+access bench runs at two temperatures and `signoff sim` otherwise starts them together.
+
+### testmode
 
 testmode was checked on a later netlist, the macro with the first drawn slice and the
 final delay line (before the periphery's shared diffusions). At tt a run at a 10 ps
@@ -298,6 +376,39 @@ took the two benches from 193 CPU minutes in the CI run of c41baa1 to 116.
 
 Every macro run holds about 2.2 GB of memory, so `make test` passes `-j` with the
 machine's core count capped at 8 (about 18 GB), and nothing else should run beside CI.
+
+### Fault phase
+
+signoff plants each fault in a copy of the project and reruns the fault's row there,
+once every other check has finished. The copy is small, because a run folder of
+`build/` (one that holds `.signoff`) is copied as its `report.json` alone, so the
+waveforms of the run in progress stay behind. The three faults run side by side, and
+each rerun gets the run's cores divided by the number of faults, two of eight. The trim
+fault reruns trim at five corners two at a time, so the phase lasts about three trim
+runs. The model fault's reruns of march (0.7 to 0.8 minutes a corner) and the logic
+fault end well before it.
+
+The trim fault alone was measured with `signoff run build/faults/sram32x8.toml --only
+faults -j 2`, where the configuration is a copy of the macro's with the other two
+faults left out, on the committed trim bench while five other macro runs shared the
+machine. The patch was
+applied 2 s after the start, and the faulted trim runs took 490 s of wall time, with
+2,125 to 2,457 time points and 146 to 200 s of CPU each, and every corner read
+`monotonic` = 0. Note that `--only faults` then reruns the whole specification without
+the fault, because the run has no results of its own to compare with, so stop it once
+the faulted runs have ended. In CI the specification's results are already there.
+
+| Phase of the trim fault | Before | Now |
+|---|---|---|
+| Copy and patch | not measured | 2 s |
+| trim a corner, time points | 3,981 to 4,489 | 2,125 to 2,457 |
+| trim a corner, CPU (min) | 3.8 to 4.6 | 2.4 to 3.3 |
+| Faulted reruns, five corners two at a time (min) | 11.4 (CI) | 8.2 (beside five other runs) |
+
+The fault phase therefore falls from 11.4 to about 6.5 minutes, on a machine that
+runs nothing else, and not to the 4 minutes aimed at. Three trim runs of at most 80 s
+would be needed, about half of what the bench now writes, and nearly 70 % of its time
+points lie in the reads at `trtol=0.2`, which `dv_code7_mv` needs.
 
 ## Read energy by block
 
