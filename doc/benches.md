@@ -323,6 +323,13 @@ dominate. A 400 ps maximum step read 0 errors at ss, tt and fs with 5 to 10 % fe
 time points (9,694, 9,545 and 9,591), about 5 CPU minutes of CI in all. It was not run
 at ff and sf, and func keeps the 200 ps of the other benches.
 
+A 1 ns maximum step was tried later on the netlists of commit 5fdbadf, beside four to
+six other macro runs. func read 0 errors at tt and ss with 9,205 and 9,553 time
+points, against 10,624 at 200 ps at tt in the same session, but took 779 and 880 s of
+CPU against 744 s, because the longer steps need more iterations each. testmode at ss
+reported code 4, fail_code 2, no flag and `errors_at_code` 0 with 7,988 time points
+and 586 s. Neither saving is worth the smaller margin, so both benches keep 200 ps.
+
 The chosen settings gave the same bits at every corner:
 
 | Corner | func errors | func time points | func CPU (s) | testmode code, fail_code | testmode time points | testmode CPU (s) |
@@ -373,6 +380,13 @@ with two cores would take about 110 minutes, inside CI's 120-minute limit. The w
 is 2.8 minutes over the 35-minute aim, which stays listed in `signoff/pending` as
 `ci-time`. The step control of func (`trtol=7`) and testmode (`trtol=4`, with `xtrtol`)
 took the two benches from 193 CPU minutes in the CI run of c41baa1 to 116.
+
+The read phases of diff and trim (Step control) cut their time points at tt by 64 and
+45 % and their CPU time by about half. Scaled from the CI run above, the specification's
+rows fall from about 203 to about 183 CPU minutes, and the trim fault's reruns from
+about 21 to 12, so CI saves about 30 CPU minutes in all. The specification phase's
+wall time hardly moves, because func and testmode set it, and the fault phase falls by
+about 5 minutes (below). These estimates await the next CI run.
 
 Every macro run holds about 2.2 GB of memory, so `make test` passes `-j` with the
 machine's core count capped at 8 (about 18 GB), and nothing else should run beside CI.
