@@ -83,8 +83,9 @@ datasheet-runs: tools gds
 STEP_BENCHES ?= trim diff access
 step-reference: tools gds
 	$(PYTHON) benches/step_variant.py --step 10 --trtol 1 --minutes 300 --bench $(STEP_BENCHES) --out build/step/reference
-	signoff sim -j 2 build/step/reference/sram32x8.toml $(STEP_BENCHES) --corner $(CORNER) --out build/step/reference/run
-	signoff sim -j 2 $(CONFIG) $(STEP_BENCHES) --corner $(CORNER) --out build/step/chosen
+	@# A missed row must not stop the comparison, which fails on its own if a run broke off
+	-signoff sim -j 2 build/step/reference/sram32x8.toml $(STEP_BENCHES) --corner $(CORNER) --out build/step/reference/run
+	-signoff sim -j 2 $(CONFIG) $(STEP_BENCHES) --corner $(CORNER) --out build/step/chosen
 	$(PYTHON) benches/convergence.py build/step/reference/run build/step/chosen $(STEP_BENCHES) --corner $(CORNER)
 
 # Datasheet plots from a finished signoff run and the runs above

@@ -37,12 +37,13 @@ def cost(folder):
             text = handle.read()
     except OSError as error:
         raise measure.MeasureError(f"cannot read the log in {folder}: {error}") from error
-    found = [re.search(pattern, text) for pattern in
+    # Take the last report of each, in case a resumed run prints more than one
+    found = [re.findall(pattern, text) for pattern in
              (r"No\. of Data Rows : (\d+)", r"Transient timepoints = (\d+)",
               r"Total analysis time \(seconds\) = ([\d.]+)")]
     if not all(found):
         raise measure.MeasureError(f"{folder}/run.log lacks the points or the analysis time")
-    return int(found[0][1]), int(found[1][1]), float(found[2][1])
+    return int(found[0][-1]), int(found[1][-1]), float(found[2][-1])
 
 
 def points(run, bench, corner):
