@@ -225,7 +225,14 @@ three to six other macro runs shared the eight cores, so they vary by about 15 %
 | access, -40 C | 10 ps, `trtol=1` | 6,086 | 6,092 | 276 | |
 | access, -40 C | 200 ps, 0.2 in a read, 7 elsewhere | 894 | 1,114 | 62 | `v_bl_min` +10.7 mV |
 
-In the chosen trim run every `t_sae<k>_ns` and `t50_ns` lay within 0.15 % of the 10 ps
+At ss the trim bench was run the same way. The 10 ps run wrote 11,158 time points in
+613 s, the former settings 4,523 in 239 s and the chosen ones 2,467 in 188 s, and
+`dv_code7_mv` came 4.3 and 4.2 mV above the 10 ps run. Every other figure moved by less
+than 1.2 mV or 0.15 %. The margin on `dv_code7_mv` at ss is therefore small with or
+without the read phases, so a netlist that moves the sense enable must rerun that pair
+first.
+
+In the chosen trim run at tt every `t_sae<k>_ns` and `t50_ns` lay within 0.15 % of the 10 ps
 run, `slow_ratio` within 0.03 % and `fast_margin_ps` within 0.9 ps. `dv_code7_mv`
 binds, because the data lines part fastest at code 7, so 5 mV there is about 2 ps of
 sense enable. A looser `trtol` in the reads fails it first. Outside the reads, a 1 ns
