@@ -12,10 +12,10 @@ xstarve_n sn on vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.18 as=0.348 pd
 * at sf. Its stages are starved less, so code 4 stays near four steps and code 7
 * near 1.36 times code 4 at every corner.
 .subckt sae_delay_stage_wide in out on on_b vdd vss
-xstarve_p sp on_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.54 as=1.044 pd=7.5 ps=7.78 $ 1.5 times the short stage
+xstarve_p sp on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.35 ad=0.405 as=0.783 pd=5.7 ps=5.98 $ 1.12 times the short stage
 xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall
 xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ minimum, light stage input
-xstarve_n sn on vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.27 as=0.522 pd=3.8 ps=4.08 $ 1.5 times the short stage
+xstarve_n sn on vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.35 ad=0.2025 as=0.3915 pd=3.0 ps=3.28 $ 1.12 times the short stage
 .ends
 
 .subckt sae_delay start trim0 trim1 trim2 pre_b sae kill vdd vss

@@ -146,6 +146,92 @@ spines coupled more into one latch node than into the other, about 16 mV per fF 
 difference. Keeping other spines three pitches from the latch spines brought the
 offset with no mismatch to -2.2 mV at tt, but the two nodes still differ by 0.9 fF.
 
+## Hand-drawn periphery
+
+The periphery was redrawn by hand in pitch-matched rows, 28.7 um tall instead of 63 um.
+These failures were met on the way.
+
+**npc too close to the select contacts.** The precharge gate-contact bar sat 0.19 um from
+the select contacts, and KLayout's default corner cutting in the merge left 10 nm slivers.
+The select rails moved down 0.1 um, and npc shapes are merged with square corners.
+
+**N diffusion 0.31 um from the amplifier's nwell.** The nwell top was lowered.
+
+**The amplifier's PMOS row had no well tap** (nwell.4, LU.3). A tap now sits on the row's
+vdd rail.
+
+**Poly notches.** 0.15 um stubs onto the 0.4 um latch gates left notches. The stubs are
+now as wide as the gate.
+
+**li at 0.155 um.** The latch half's gate-bar contact sat too close to the tail contact,
+and moved 0.05 um away.
+
+**Metal 1 and 2 notches** between via pads of one net were filled, or the pads merged
+into one contact.
+
+**Margin legs off their grid.** Equal pitches around an uncontacted middle node put the
+gates in the wrong place. The pitch is now set gate by gate.
+
+**A leg gate's pad 0.17 um from the switch gate.** The contact moved out, and the jog is
+an exact box, because a path's square end reached the neighbour.
+
+**64 cell sources on a loose vss in LVS.** The array's vss straps had been joined only
+through the old spine. A metal 3 strap at the left edge now joins every vss rail and
+strap, and one at the right joins the vdd rails.
+
+**The write driver's din inverter was not wired.** Its PMOS gate had no poly from the din
+contact and its output no contact. Both were added.
+
+**-20 mV of systematic offset.** The iso line ran beside the latch line only (0.50 fF to
+`latch` against 0.20 fF to `latch_b`). It now runs between the two latch lines.
+
+**Unequal latch nodes.** A second pair of latch lines below the latch row left the nodes
+at 6.04 and 5.65 fF. Each margin leg now sits under the latch node that it pulls, which
+removed those lines and gave 5.60 and 5.67 fF.
+
+## Word-line end
+
+**A header alone ended the word line too slowly.** A shared supply PMOS on the row
+drivers, turned off by kill, kept its charge and fed the word line through the selected
+pull-up, so the line fell 0.12 to 0.15 ns after sae at tt. The supply is now driven low by
+a small inverter, each row has a 1.2 um kill NMOS, and kill is set by a 9 um device.
+
+**kill taken straight from sae would let the row rise again.** sae falls with clk one
+stage before the row gates turn the drivers off. kill is therefore held, set by sae_b and
+cleared only when pre_b falls.
+
+**The trim fault would have stopped the delay line.** With each segment's starving devices
+gated by its trim bit, swapping only the mux bits passes a dead segment and sae never
+fires. The planted fault swaps the segments' gating bits as well, as a designer's slip in
+the trim wiring would.
+
+**The model's planted fault stopped the model bench instead of failing March C-.** With the
+4-step segment bypassed, code 7 fired as code 3, kill ended the front end's word line
+before 90 % of its swing, and its rise could not be measured, which is an error and no
+catch. The front end now takes t50 and the word line's rise from a write of row 15, which
+kill never ends.
+
+**The 4-step segment was half a step short.** With the bypassed segments no longer
+switching, code 4 came only 46 ps after code 3 at tt against a 91 ps step, and at ff the
+data lines held less at code 4 than at code 3. The 4-step segment's starving devices were
+narrowed from 1.5 to 1.12 times the short stage's.
+
+**energy_split.py stopped on the extracted slice.** It probed amplifier groups that a flat
+extracted slice does not have. With a flat slice it now splits the macro's blocks only.
+
+## Bench step control
+
+**Phased step control broke the access bench.** `v_bl_min` falls about 0.45 ns after the
+clock falls, when an emptied bit line undershoots, which lies in the loose phase. access
+keeps one `trtol` for the whole run.
+
+**A 5 ns trim period left the data lines short of precharge.** Precharge takes about 3 ns
+after the clock falls at tt, so the next read started 6 mV low. The trim bench keeps its
+10 ns period.
+
+**A 1 ns maximum step cost func and testmode more CPU.** The longer steps need more
+iterations each, so 7 to 13 % fewer points saved nothing. Both keep 200 ps.
+
 ## Model
 
 **The model's differential was twice the transistors'.** With the cell's resistance
