@@ -327,8 +327,10 @@ Y_SEL1_B = -4.40
 Y_MUX_P = -5.40
 Y_MUX_N = -6.64
 Y_SEL0 = -7.00
-Y_SEL1 = -7.60
-Y_DL = -8.25
+Y_SEL1 = -7.45
+Y_DL = -8.36
+Y_DLB_RUN = -7.95
+DLB_RUN_EXTRA = 1.4
 MUX_END = Y_MUX_N + 0.32
 
 
@@ -397,7 +399,7 @@ def draw_columns(cell):
     # data lines out of the mux
     for x in (BL_X + PITCH, mirror(BL_X) - PITCH):
         box(cell, "met1", x - 0.07, Y_DL, x + 0.07, Y_MUX_P + 0.32)
-        contact(cell, x, Y_DL, "met1", "met2")
+        contact(cell, x, Y_DL, "met1", "met2", along="x")
     wire(cell, "met2", [(BL_X + PITCH, Y_DL), (mirror(BL_X) - PITCH, Y_DL)], 0.14)
     rail(cell, "pre_b", Y_PRE_B)
 
@@ -423,9 +425,14 @@ DLB_X = mirror(DL_X)
 
 def draw_write_driver(cell):
     # data lines down to the amplifier
-    contact(cell, DL_X, Y_DL, "met1", "met2")
+    contact(cell, DL_X, Y_DL, "met1", "met2", along="x")
     box(cell, "met1", DL_X - 0.07, Y_DATA, DL_X + 0.07, Y_DL)
-    wire(cell, "met1", [(CELL_WIDTH, Y_MUX_P + 0.32), (CELL_WIDTH, -8.65), (DLB_X, -8.65), (DLB_X, Y_DATA)], 0.14)
+    wire(cell, "met1", [(CELL_WIDTH, Y_MUX_P + 0.32), (CELL_WIDTH, Y_DLB_RUN), (DLB_X, Y_DLB_RUN), (DLB_X, Y_DATA)], 0.14)
+
+    # Run dlb over the dl join for its full length, so that the two lines carry the same
+    # wire and the amplifier sees no offset from the join.
+    contact(cell, CELL_WIDTH, Y_DLB_RUN, "met1", "met2", along="x")
+    wire(cell, "met2", [(BL_X + PITCH - DLB_RUN_EXTRA, Y_DLB_RUN), (mirror(BL_X) - PITCH + DLB_RUN_EXTRA, Y_DLB_RUN)], 0.14)
 
     # two stacks and the din inverter
     strip(cell, DL_X - 1.0, Y_WRITE, [0.84] * 2, [0.15] * 2, ["vss", None, "dl"])
@@ -600,6 +607,9 @@ Y_LEG_JOGS = -16.40
 Y_LEGS_TOP = -17.95
 Y_LEG_GATES = Y_LEGS_TOP + 0.45
 Y_MARGIN_GATES = -19.10
+Y_LATCH_STUB = -17.27
+Y_LATCH_STUB_VIA = -17.35
+LATCH_STUB_END = 3.2
 MARGIN_ONE_X = 2.01
 MARGIN_ZERO_X = 7.00
 Y_SAE = -19.35
@@ -649,6 +659,11 @@ def draw_tail(cell):
     wire(cell, "met2", [(1.88, Y_LEG_JOGS), (3.005, Y_LEG_JOGS)], 0.14)
     wire(cell, "met2", [(6.005, Y_LEG_JOGS), (7.885, Y_LEG_JOGS)], 0.14)
     box(cell, "met1", 7.885 - 0.07, Y_LEG_GATES, 7.885 + 0.07, Y_LEG_JOGS)
+
+    # Run a latch stub along the tail line. latch_b meets tail beside the A halves' tail drops,
+    # and the tail's fall at sae would otherwise pull latch_b down first.
+    contact(cell, 7.885, Y_LATCH_STUB_VIA, "met1", "met2", along="x")
+    wire(cell, "met2", [(7.885, Y_LATCH_STUB_VIA), (7.885, Y_LATCH_STUB), (LATCH_STUB_END, Y_LATCH_STUB)], 0.14)
     for gate, x in ((1.18, 1.50), (8.205, 7.885)):
         poly_path(cell, [(gate, Y_LEGS_TOP), (gate, Y_LEG_GATES)], 0.25)
         box(cell, "poly", min(gate - 0.125, x - 0.135), Y_LEG_GATES - 0.165, max(gate + 0.125, x + 0.135),
