@@ -452,6 +452,42 @@ access bench gives `sae_to_q_ns` = 0.459 ns at -40 C and 0.451 ns at 85 C (run
 27 C with `wl_fall_after_sae_ns` = 0.211 ns (run `build/run/model_tt`). These runs used
 the design of commit 725fdcd.
 
+### The hand-drawn periphery
+
+The hand-drawn periphery (commit 16204ad) cut the slice's wiring to 192.5 fJ a read at
+tt, and the balanced slice (commit 752dc61) takes 197.5 fJ. The pin gave 5.248 and
+5.277 pJ a read in the same two runs (`build/run/energy_tt` and `build/run/energy_c`).
+The balanced slice runs `dlb` along the `dl` join for its whole length and adds a
+`latch` stub along the tail line, so `dlb` and `latch` carry more wire than before.
+
+| Net | Wire before (fF) | Wire after (fF) | Before (fJ a read) | After (fJ a read) |
+|---|---|---|---|---|
+| pre_b | 5.54 | 5.56 | 16.45 | 16.47 |
+| bl1 | 6.62 | 6.62 | 15.58 | 15.52 |
+| bl0 | 6.79 | 6.79 | 12.49 | 12.48 |
+| xsenseamp_latch | 5.60 | 6.41 | 10.52 | 11.77 |
+| xsenseamp_iso | 3.38 | 3.38 | 10.50 | 10.50 |
+| xsenseamp_latch_b | 5.67 | 5.69 | 10.40 | 10.47 |
+| blb0 | 6.33 | 6.33 | 9.82 | 9.51 |
+| sae | 2.66 | 2.66 | 8.37 | 8.37 |
+| xsenseamp_iso_b | 2.76 | 2.76 | 8.01 | 8.03 |
+| dl | 3.88 | 4.19 | 6.43 | 6.49 |
+| dlb | 2.06 | 3.92 | 3.65 | 6.60 |
+| sel0_b | 2.90 | 2.90 | 6.28 | 6.27 |
+| sel1 | 2.61 | 2.95 | 4.97 | 5.63 |
+| xsenseamp_tail | 3.27 | 3.58 | 5.12 | 5.23 |
+| Slice total, each capacitor once | 161.3 | 163.3 | 192.5 | 197.5 |
+
+Most of the amplifier's offset with no mismatch came from the latch nodes, not the
+data lines. In the model bench's threshold deck at tt, 0.5 fF added to `dl` moves
+the offset by -1.3 mV and 0.5 fF on `latch` by -11.7 mV, while 0.2 fF between
+`latch` and the tail moves it by +5.0 mV. The tail falls ahead of the latch nodes when
+sae rises, so its coupling acts as a negative load of about the same size. `latch_b`
+met the tail beside the A halves' tail drops (0.91 fF against 0.73 fF), and that
+alone was worth about -7 mV. With the stub, `latch` carries 0.7 fF more wire than
+`latch_b` but the same load once the tail's share is taken off, and `OFFSET_MV` is
+-0.8 mV (run `build/run/model_c`), against -11.7 mV before.
+
 ## Test-mode logic bench
 
 `benches/logic_tb.sv` runs the test-mode controller around the timed model in Icarus,
