@@ -598,6 +598,22 @@ FATAL = re.compile(r"(?i)^\s*(error|fatal|warning)\b|\bfailed\b|singular matrix|
                    r"aborted|no such command|not a valid .* line|undefined parameter|unable to open|"
                    r"too (few|many) parameters")
 
+# A failed first method of the operating point is harmless once a later one completes
+GMIN_RETRY = re.compile(r"(?i)^\s*warning: dynamic gmin stepping failed\s*$")
+OP_FOUND = re.compile(r"(?i)^\s*note: (true gmin|source) stepping completed\s*$")
+
+
+def fatal_lines(log):
+    """Lines of an ngspice log that void the run."""
+    lines = [line.strip() for line in log.splitlines()]
+    bad = []
+    for k, line in enumerate(lines):
+        if GMIN_RETRY.match(line) and any(OP_FOUND.match(later) for later in lines[k + 1:]):
+            continue
+        if FATAL.search(line):
+            bad.append(line)
+    return bad
+
 
 def run_spice(folder, name, text):
     """Run one deck in folder and return its log, failing on any error."""
@@ -613,7 +629,7 @@ def run_spice(folder, name, text):
     print(f"cpu: {name} deck {spent:.1f} s, user and system time of ngspice", flush=True)
     if code != 0:
         raise BenchError(f"ngspice ended with code {code} on {name}.sp; see {log_path}")
-    bad = [line.strip() for line in log.splitlines() if FATAL.search(line)]
+    bad = fatal_lines(log)
     if bad:
         raise BenchError(f"{name}.sp: {bad[0]}; see {log_path}")
     return log, spent

@@ -527,3 +527,22 @@ def test_model_prints_transistor_access_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["transistor_access_ns"]) == 1.25
     assert float(printed["wl_fall_after_sae_ns"]) == 0.31
     assert float(printed["sae_to_q_ns"]) == 0.47
+
+
+# ngspice log checks
+
+def test_gmin_retry_that_completes_is_not_fatal():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert model.fatal_lines(log) == []
+
+
+def test_gmin_retry_with_no_operating_point_is_fatal():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
+    assert len(model.fatal_lines(log)) == 2
+
+
+def test_other_warnings_stay_fatal():
+    log = "Note: True gmin stepping completed\nWarning: unrecognized parameter (foo) - ignored\n"
+    assert model.fatal_lines(log) == ["Warning: unrecognized parameter (foo) - ignored"]
