@@ -7,7 +7,9 @@ failing case, and the plan was fixed before the circuits were drawn up. A second
 reading of the plan added the cases S1 and S2. The first transistor cut was then
 read as netlists and waveforms (R13 to R18), and the revised plan had one fresh
 reviewer (R19 to R23). The test-mode controller's sampled read check, which closed
-its setup time in the routed flow, had one fresh reviewer too (R24 to R28).
+its setup time in the routed flow, had one fresh reviewer too (R24 to R28). The
+macro with the first drawn slice was read as netlists, layout and waveforms (R29 to
+R35), and the revised budgets had one fresh reviewer (R36 to R40).
 
 The last column names the run that covers each finding and says whether it passed.
 Unless a row says otherwise, the figures come from the macro with the drawn slice
@@ -196,7 +198,8 @@ of the same netlists, named in ``doc/benches.md``.
        After the fix (the margin legs with the first cut's delay line, schematic
        slice): code 7, fail_code 5, ``errors_at_code`` 0. Passed. On the final
        netlist with the extracted slice (``signoff sim ... testmode --corner
-       tt`` on a patched copy of commit 1b5ea64) the weak slice fails up to code
+       tt`` on patched copies of commits 1b5ea64 and 5eae92a, the latter with the hand-drawn
+       periphery and the word line ended at the row drivers) the weak slice fails up to code
        6, so the search reports code 7 with ``guard_lost`` raised, and code 7
        reads the stripe with no error (``stripe_errors`` 0); ``errors_at_code``
        prints 255 by the bench's rule for a lost guard step. The patch is far stronger than the 40 mV
@@ -308,6 +311,107 @@ of the same netlists, named in ``doc/benches.md``.
        fast corner, no routing violation. ``logic`` checks the trim pins at every
        edge in normal mode. ``testmode@tt`` on the new controller reported code 4,
        ``fail_code`` 2, ``errors_at_code`` 0 and ``fail_repeats`` 1. Passed.
+   * - R29
+     - Read energy was 6.80 pJ and listed as out of reach after three attempts. The
+       extracted slice's wiring alone took 3.2 pJ a read (0.40 pJ a slice), more than
+       the 3.0 pJ limit, with the amplifier's inner nets on 5 to 22 fF of wire each.
+     - high
+     - A periphery drawn by hand, 28.7 um tall, with a wire budget per net, and an
+       energy budget per block from a load list.
+     - ``benches/energy_map.py`` before and after (``doc/benches.md``): 397 fJ a slice
+       before, 172.7 fJ after. ``energy@tt``: 4.85 pJ. Not met: the row stays in
+       ``signoff/pending`` with its six attempts.
+   * - R30
+     - The bit lines swung about ten times what the sense needs, and the data line
+       with the latch behind it held 35 fF, so ``sae`` waited for it.
+     - high
+     - Csa at 20 fF or less from the compact periphery, and the trim placed again.
+     - ``model@tt``: ``c_sa_ff`` 23.4 (budget 20, not met). ``energy@tt``:
+       ``bl_swing_selected_v`` 1.04 and ``bl_swing_unselected_v`` 1.68,
+       against 1.36 and 1.83 before. Partly met.
+   * - R31
+     - ``sae`` to ``q`` took 0.73 ns at ss, -40 C, through four gates on wires of 7 to
+       13 fF.
+     - medium
+     - The output path on the compact periphery's short wires, its time printed.
+     - ``access@ss``: ``sae_to_q_ns`` 0.420 at -40 C and 0.382 at 85 C. Met
+       against the 0.40 ns budget: not met at -40 C by 0.02 ns, met at 85 C.
+   * - R32
+     - The row drivers sized for the drawn word line added 0.56 pJ, more than the
+       word line's own CV².
+     - medium
+     - Predecoder, drivers and one word line within 0.25 pJ, with their split.
+     - ``benches/energy_split.py`` on ``energy@tt``: 0.39 pJ (not met). The load
+       list in ``doc/benches.md`` shows no fight: the measured energy is below the sum
+       of the block's CV·ΔV. The 0.56 pJ had gone into longer cell conduction, since
+       the larger drivers ended the word line later. Not met.
+   * - R33
+     - The periphery was placed by a randomised search and routed on tracks and
+       spines, and its pins ran vertically through it, so slices could not abut.
+     - medium
+     - Hand placement with every coordinate in the script, and each control input a
+       rail across the slice's width, labelled at both edges.
+     - Reading ``layout/slice.py``: no search, track or spine remains. The slice is
+       11.81 x 54.94 um with a 28.7 um periphery. Per-net wire against the Layout
+       budgets in ``doc/benches.md``: dl, dlb, sae, the selects and every inner net
+       but iso and tail within budget; latch (6.41 fF), latch_b (5.69), pre_b (5.56),
+       wen (4.89), iso (3.38) and tail (3.58) over. Partly met.
+   * - R34
+     - No document said that the macro has no feedback amplifier and no self-biased
+       block.
+     - low
+     - The datasheet says so, with the reason.
+     - Reading ``doc/datasheet.md`` (Operation). Done.
+   * - R35
+     - The bit lines overshoot vdd when ``pre_b`` rises, and dip below ground at ss.
+     - low
+     - Kept in view, with ``v_bl_min`` printed.
+     - ``access@ss``: ``v_bl_min`` 0.157 V at -40 C. With the word line ended at
+       ``sae`` no line empties in a read. Passed.
+   * - R36
+     - The cells conduct about 1.73 pJ for each ns that the word line is on, whatever
+       the line capacitance, so the word line must fall at ``sae``.
+     - high
+     - The end is taken at each row driver: ``kill`` rises with ``sae`` in the delay
+       line, pulls the drivers' shared supply low and turns on a kill NMOS on every
+       word line.
+     - ``model@tt``: ``wl_fall_after_sae_ns`` 0.064 (budget 0.07). ``access@ss``:
+       0.092 at -40 C and 0.100 at 85 C (budget 0.15). Passed.
+   * - R37
+     - Through the control block the end path is three gates and two long wires, 0.25
+       to 0.4 ns at ss.
+     - medium
+     - The one-gate end of R36, which never passes through the control block.
+     - As R36. Before it, ``wl_fall_after_sae_ns`` was 0.295 ns at ss. Passed.
+   * - R38
+     - With Csa at 20 fF the data lines rise at 0.9 to 1.2 V/ns at ss, so the signal
+       needs 0.22 to 0.30 ns after t50 there, not 0.20 ns.
+     - high
+     - t50 to ``sae`` budgeted at 0.30 ns at ss, access at 1.50 ns.
+     - ``trim`` at every corner: code 4 leaves 221 mV at sf (the weakest corner)
+       and 356 mV at ff, code 0 comes at least 61 ps before t50, and the
+       slowest code is at least 1.34 times code 4. ``diff`` at least 203.7 mV.
+       ``testmode`` at ff did not repeat its failing code (listed in
+       ``signoff/pending``). Not met: t50 to ``sae`` at ss, -40 C is 0.45 ns, because the data lines at
+       ss rise more slowly than the plan's figure, and access at ss is 1.609 ns
+       against the 1.50 ns aim (the limit is 4.0 ns and the stretch goal 2.5 ns, both met).
+   * - R39
+     - The control's and the delay line's budgets were smaller than the loads that
+       they switch.
+     - medium
+     - Control 0.80 pJ, delay line with ``sae`` 0.35 pJ, from a load list per net.
+     - Block split of ``energy@tt``: control 1.22 pJ, delay line 0.69 pJ,
+       against 0.80 and 0.35. The load lists in ``doc/benches.md`` put most of the
+       excess on the slices' own loads (``pre_b``, the selects, ``sae``) and on
+       ``kill``. Not met.
+   * - R40
+     - CI took 40.3 minutes, and 240 CPU minutes would leave no slack on a 2-core
+       machine.
+     - medium
+     - Spec rows at or below 160 CPU minutes, faults at or below 4 minutes, about
+       200 CPU minutes in all.
+     - The ``.ci/run`` of commit 5eae92a: 2,093 s (34.9 minutes) of wall time and 188 CPU minutes, of which the spec rows took 1,590 s and the faults 376 s. The trim and diff benches run their
+       tight step control only in the reads, which halved their points. The CPU time meets its aim, the wall time meets 35 minutes but not the 30-minute aim, and the fault phase misses 4 minutes, so ``ci-time`` stays listed.
 
 Departures from the plan
 ------------------------

@@ -30,63 +30,67 @@ bit-line coupling through a 3-bit trim.
 The rows are run by `signoff run signoff/sram32x8.toml` and `signoff run
 signoff/slice.toml` in CI at the corners tt (1.80 V, 27 C), ss (1.62 V, -40 C, and
 85 C for access), ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs (1.98 V, -40 C). Every
-figure below is from the `.ci/run` of commit d775d3f, which ended SIGNOFF PASS for the slice and
-SIGNOFF OPEN (the energy row alone is open) for the macro. Transistor figures are from the whole macro with the drawn
-slice extracted from `layout/slice.py` (capacitance only) and the control, predecoder
-and delay line as schematics with estimated `cw_*` wire loads. The margin is the
-distance from the worst figure to its limit.
+figure below is from the `.ci/run` of commit 5eae92a on a clean clone, unless it says
+otherwise. That run ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro:
+the model and March C- benches stopped at ff on a harmless operating-point warning,
+which is now accepted once ngspice finds the operating point by its next method
+(`model` and `march` at ff then gave the figures below, run `build/run/modelmarch_ff`),
+and `testmode` at ff did not repeat its failing code, which is listed. Transistor
+figures are from the whole macro with the drawn slice extracted from `layout/slice.py`
+(capacitance only) and the control, predecoder and delay line as schematics with
+estimated `cw_*` wire loads.
 
-The drawn slice has zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, and its LVS matches (`doc/slice_layout.png`). Antenna and density rules are not
-run on it. Every planted fault is caught: trim bits 1 and 2 swapped (fails
-`trim_monotonic`), the 4-step segment's mux tied to bypass (fails `model_march`), the
-controller's guard step dropped (fails `logic_bench`) and a missing contact on one
-latch device (fails `lvs`).
+The slice is drawn by hand in pitch-matched rows, 11.81 x 54.94 um (20.3 um2 a bit,
+against 33 um2 before), with a 28.7 um periphery under its 22 um array. It has zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches
+(`doc/slice_layout.png`). Antenna and density rules are not run on it. A read's word
+line now ends at the row drivers as `sae` fires, 0.09 ns after it at ss.
 
-| Row | Limit | Worst | Worst at | Margin | Source | Status |
-|---|---|---|---|---|---|---|
-| Write and read, checkerboard and inverse, 32 words | 0 bit errors | 0 at every corner | - | - | transistors | met |
-| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.881 ns | ss, -40 C | 2.12 ns (0.62 ns to the stretch goal) | transistors | met, stretch met |
-| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 204.0 mV | sf | 84 mV (24 mV over the stretch goal) | transistors | met, stretch met |
-| Sense-amplifier offset sigma, 50 fixed-seed samples | at most 12 mV | 8.65 mV | tt (the only corner run) | 3.35 mV | transistors, extracted slice alone | met |
-| Trim monotonic | every code later than the one below | yes at every corner | - | - | transistors | met |
-| Slowest code against the default code | at least 1.3 | 1.337 | sf | 0.037 | transistors | met |
-| Word line at half swing less sense enable at code 0 | at least 0 ps | 56.6 ps | fs | 56.6 ps | transistors | met |
-| Energy per 8-bit read | at most 3.0 pJ | 6.80 pJ | tt | 3.80 pJ over | transistors | not met, listed |
-| Test mode: errors at the reported code | 0 bits | 0 at every corner | - | - | transistors and controller RTL | met |
-| Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | - | transistors and controller RTL | met |
-| Model against transistors on access | within 10 % | 0.25 % | ss | 9.75 % | model and transistors | met |
-| March C- on the model | 0 bits | 0 at every corner | - | - | model | met |
-| Test-mode logic bench around the model | 0 failures | 0 | - | - | controller RTL and model | met |
-| Reset test of the controller in Icarus | 0 unknown outputs | 0 | - | - | controller RTL | met |
-| Routed controller, slow and fast, 5 % derate | slack at least 0 ns, 0 routing violations | setup 0.045 ns, hold 0.184 ns, 0 violations | slow (setup), fast (hold) | 0.045 ns | routed controller | met |
+| Row | Limit | Worst | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| Write and read, checkerboard and inverse, 32 words | 0 bit errors | 0 at every corner | - | transistors | met |
+| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.609 ns | ss, -40 C | transistors | met, stretch met |
+| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 203.7 mV | sf | transistors | met, stretch met |
+| Sense-amplifier offset sigma, 50 fixed-seed samples | at most 12 mV | 9.53 mV | tt | transistors, extracted slice alone | met |
+| Trim monotonic | every code later than the one below | yes at every corner | - | transistors | met |
+| Slowest code against the default code | at least 1.3 | 1.340 | sf | transistors | met |
+| Word line at half swing less sense enable at code 0 | at least 0 ps | 61.3 ps | fs | transistors | met |
+| Energy per 8-bit read | at most 3.0 pJ | 4.85 pJ | tt | transistors | not met, listed |
+| Test mode: errors at the reported code | 0 bits | 0 at every corner | - | transistors and controller RTL | met |
+| Test mode: the failing code fails again | 1 (yes) | 0 at ff, 1 elsewhere | ff | transistors and controller RTL | not met at ff, listed |
+| Model against transistors on access | within 10 % | 1.20 % | fs | model and transistors | met (ff from the rerun) |
+| March C- on the model | 0 bits | 0 at every corner | - | model | met (ff from the rerun) |
+| Test-mode logic bench around the model | 0 failures | 0 | - | controller RTL and model | met |
+| Reset test of the controller in Icarus | 0 unknown outputs | 0 | - | controller RTL | met |
+| Routed controller, slow and fast, 5 % derate | slack at least 0 ns, 0 violations | setup 0.045 ns, hold 0.184 ns, 0 violations | slow, fast | routed controller | met |
 
-The trim places code 4 where a row-15 read leaves 216 mV (sf) to 256 mV (ff) on the
-data lines, with code 0 at 1.2 mV at most. Access at ss is 1.881 ns at -40 C and
-1.761 ns at 85 C. The test mode reports code 4, the default, and fails at code 2
-at every corner, and the reported code reads the stripe with no error. Every row at
-every corner is in `doc/datasheet_results.md`, the crossings in `doc/crossings.md`,
-and the bench settings and CPU times in `doc/benches.md`.
+The planted faults: trim bits 1 and 2 swapped fails `trim_monotonic`, the controller's
+guard step dropped fails `logic_bench`, and a missing contact on one latch device fails
+`lvs`. The 4-step segment tied to bypass could not be judged in that run, because
+`model_march` had stopped at ff without it. On the mended bench, `march` at tt on a
+patched copy reads 1,280 wrong bits with it (0 without), so it is caught again.
 
-A fixed-seed mismatch run of the stripe read at sf, 10 samples outside CI (`make
-mismatch`), gave a worst usable differential of 137.7 mV against the 120 mV limit, with
-a sigma of 16.3 mV over the samples. The extracted bit line holds 13.0 fF to ground and
-0.88 fF to its larger neighbour at tt (`signoff sim signoff/slice.toml cap`).
+Read energy is 4.85 pJ at tt against 3.0 pJ, from 6.80 pJ. By block (pJ, with the
+drawn wiring inside each): control 1.22, predecoder and word line 0.39, delay line with
+`sae` and `kill` 0.69, slices 2.55. The slice's wiring takes 173 fJ a slice a read,
+against 397 fJ before. The bit lines still swing 1.04 V (selected) and 1.68 V
+(unselected) at code 4. The row stays in `signoff/pending` with six recorded attempts,
+and `doc/benches.md` has the energy map before and after and the block split.
 
-Read energy is 6.80 pJ at tt against 3.0 pJ. The schematic macro took 4.06 pJ, the
-macro with the drawn slice extracted 6.24 pJ, and 6.80 pJ once the row drivers were
-sized for the drawn word line. The drawn amplifier's wiring, 5 to 13 fF on each node,
-is the main difference. The row stays in `signoff/pending` with its three attempts.
+The trim places code 4 where a row-15 read leaves 221 mV (sf) to 356 mV (ff) on the data
+lines. Access at ss is 1.609 ns at -40 C and 1.526 ns at 85 C, with `sae` to `q` 0.42 ns.
+The test mode reports code 4 and fails at code 2 at every corner. On the final netlist,
+the step-control pair of testmode at tt (10 ps maximum step against CI's `trtol=4`)
+gave the same code 4 and fail_code 2 (run `build/run/testmode_ref10`), and the S1 case
+with `tests/cases/s1_weak_zero_slice3.patch` at tt reported code 7 with `guard_lost`
+and read the stripe with no error. Every row at every corner is in
+`doc/datasheet_results.md` and the bench settings and CPU times in `doc/benches.md`.
+Not rerun on the final netlist: `make mismatch`, `make crossings` and `make hold`, so
+`doc/crossings.md` still gives the figures of the first drawn slice.
+
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`,
-which CI prints.
-
-`signoff run --release signoff/slice.toml` ended SIGNOFF PASS (run by hand on the
-netlists of this CI run). The release check of `signoff/sram32x8.toml` was not run,
-because the binding energy row is still open.
-
-The datasheet, `doc/datasheet.md`, is the user guide: pins, timing, the trim, the test
-mode, the model, and the results of every row at every corner with the source of each
-figure (`doc/datasheet_results.md`).
+which CI prints. The release check was not run. The datasheet, `doc/datasheet.md`, is
+the user guide.
 
 ## Using the macro
 

@@ -656,6 +656,53 @@ alone was worth about -7 mV. With the stub, `latch` carries 0.7 fF more wire tha
 `latch_b` but the same load once the tail's share is taken off, and `OFFSET_MV` is
 -0.8 mV (run `build/run/model_c`), against -11.7 mV before.
 
+### Final netlist
+
+The table gives the energy bench at tt on the final netlists (the balanced slice, the
+word-line end at the row drivers and the re-placed trim), split by
+`benches/energy_split.py` and mapped by `benches/energy_map.py` (run
+`build/run/energy_fin`, commit 5eae92a). The pin gave 4.852 pJ a read, against the
+specification's 3.0 pJ.
+
+| Block | Budget (pJ) | First drawn slice (pJ) | Final (pJ) |
+|---|---|---|---|
+| Control | 0.80 | 1.52 | 1.22 |
+| Predecoder, drivers and one word line | 0.25 | 0.38 | 0.39 |
+| Delay line, `sae` and `kill` | 0.35 | 0.65 | 0.69 |
+| Slices, with the bit and data lines, amplifiers and `q` drivers | 1.21 | 4.21 | 2.55 |
+| Total | 2.61 | 6.76 | 4.85 |
+
+The slice's wiring takes 172.7 fJ a read (1.38 pJ for eight slices) against 397 fJ
+before and a plan of 60 fJ. Its largest nets are `pre_b` (15.8 fJ), `blb0` (12.1),
+`latch` (12.0), `bl1` (11.2), `latch_b` (10.8), `iso` (10.5), `sae` (8.3) and `iso_b`
+(8.1). The bit lines still swing 1.04 V (selected) and 1.68 V (unselected) in a read
+at code 4, since the cells conduct from the word line's rise until 0.06 ns after
+`sae`, about 0.4 ns at tt. Schematic runs of the same netlists with no slice wiring
+took 3.72 pJ, of which the slices took 1.89 pJ (bit-line precharge and mux 0.40,
+data-line and latch precharge 0.40, isolation 0.26, latch 0.13, sensing 0.15, set
+inverter 0.08, keeper 0.06, `q` drivers with their loads 0.41), the control 0.88, the
+predecoder 0.32 and the delay line 0.62 (run `build/run/energy_sch`).
+
+Extracted wire of the final slice 0 against the plan's budget, in fF:
+
+| Net | Wire | Budget |
+|---|---|---|
+| dl, dlb | 4.19, 3.92 | 4 each |
+| latch, latch_b | 6.41, 5.69 | 4 each, equal within 0.3 |
+| iso, iso_b, tail | 3.38, 2.76, 3.58 | 3 each |
+| zero, one, set_b, hold_b, q | 2.66, 1.71, 1.48, 1.43, 2.53 | 3 each |
+| pre_b, wen | 5.56, 4.89 | 3 each |
+| sae, margin | 2.66, 2.09 | 3 each |
+| sel0, sel0_b, sel1, sel1_b | 2.40, 2.90, 2.95, 2.44 | 3 each |
+| Csa (model bench) | 23.4 | 20 |
+
+`latch` carries 0.7 fF more wire than `latch_b` because of the stub that balances the
+tail's coupling, so the two nodes see the same load and the offset with no mismatch is
+-0.8 mV. pre_b, wen, the latch nodes, iso and tail stay over their budgets, because
+their drops run between rows (pre_b's 8.2 um metal 3 drop to the data-line precharge,
+iso's 8.3 um drop from the sensing row, the latch nodes' runs down to the sensing
+gates). A periphery that stacks those rows beside each other is the open step.
+
 ## Test-mode logic bench
 
 `benches/logic_tb.sv` runs the test-mode controller around the timed model in Icarus,

@@ -3,7 +3,7 @@
 sram32x8 is a synchronous single-port SRAM of 32 words by 8 bits for sky130
 microcontrollers. It is built from the project's own 6T cells in 16 rows by 16
 columns, with a 2:1 column mux that gives the 8-bit word. It runs from 1.62 to 1.98 V
-over -40 to 85 C. A read returns data at `q` within 1.9 ns of the rising clock edge
+over -40 to 85 C. A read returns data at `q` within 1.7 ns of the rising clock edge
 at the slowest corner. A 3-bit trim on pins sets the sense-enable time, and a
 test-mode controller finds the right code on each die under worst-case bit-line
 coupling.
@@ -13,17 +13,17 @@ coupling.
 | Organisation | 32 words x 8 bits, 16 rows x 16 columns, 2:1 column mux |
 | Supply | 1.62 to 1.98 V, one supply `vdd` |
 | Temperature | -40 to 85 C |
-| Read access, clock edge to `q` | 0.84 ns (ff, -40 C) to 1.88 ns (ss, -40 C) |
+| Read access, clock edge to `q` | 1.61 ns at ss, -40 C (the other corners in Timing) |
 | Clock period | 7 ns tested for writes, reads and the test mode, 10 ns for access and energy |
-| Read energy at tt | 6.80 pJ per 8-bit read (the specification's limit of 3.0 pJ is not met) |
+| Read energy at tt | 4.85 pJ per 8-bit read (the specification's limit of 3.0 pJ is not met) |
 | Sense-enable trim | 8 codes, 0 fastest, 4 default, 7 slowest |
-| Drawn core | one output bit's slice, 11.81 um x 89.3 um (array and sense periphery) |
+| Drawn core | one output bit's slice, 11.81 um x 54.94 um (array and sense periphery), 20.3 um2 a bit |
 
 Every figure in this datasheet is from transistor-level simulation of the whole macro
 in ngspice, with the drawn slice extracted from its layout (capacitance only) and the
 control block, predecoder and delay line as schematics with estimated wire loads,
 unless it says it comes from the model or from the controller's logic. The run that
-made each figure is named with it. The `.ci/run` of commit d775d3f is the CI run of the sign-off configuration
+made each figure is named with it. The `.ci/run` of commit 5eae92a is the CI run of the sign-off configuration
 on a clean clone, and `make datasheet-runs` runs the access bench at the corners that
 CI leaves out.
 
@@ -53,13 +53,18 @@ the latches close and the access runs.
 
 - **Read** (`ce` high, `we` low): the selected word line rises, the sense-enable delay
   line fires `sae` after the time that `trim` sets, each amplifier resolves, and `q`
-  changes within the access time. `sae` also ends the word line, which limits the
-  bit-line swing.
+  changes within the access time. The word line ends at the row drivers as `sae`
+  fires, which limits the bit-line swing.
 - **Write** (`ce` and `we` high): the write drivers pull one line of each selected pair
   low, and the word line stays high until `clk` falls. `q` keeps the last read.
 - **Idle** (`ce` low): nothing changes, and `q` keeps the last read.
 
 `q` is unknown after power-up until the first read.
+
+The macro holds no feedback amplifier and no self-biased block, so no stability or
+start-up figure applies. The sense amplifier is a clocked latch, and the delay line's
+current-starved stages have their starving gates at the rails or at the trim pins'
+levels, with no bias generator.
 
 ```
                 falling                rising                 falling
@@ -104,17 +109,17 @@ default code and a 10 ns period. The ss figures come from the `.ci/run` of commi
 
 The clock's high phase must hold the read at code 7 and the amplifier's resolve, and
 its low phase the precharge. At ss, -40 C, `sae` at code 7 comes 1.57 ns after the
-clock edge (trim bench in the `.ci/run` of commit d775d3f). The write and read bench (`func`) runs at a 7 ns
+clock edge (trim bench in the `.ci/run` of commit 5eae92a). The write and read bench (`func`) runs at a 7 ns
 period, 3.5 ns a phase, with no error at every corner, and no shorter period is
 tested.
 
 Read energy is the mean energy drawn from `vdd` over a clock period in four reads
 whose data alternate between 0x55 and 0xAA, so every `q` toggles, at tt and a 10 ns
-period (energy bench in the `.ci/run` of commit d775d3f).
+period (energy bench in the `.ci/run` of commit 5eae92a).
 
 ![Read access at each corner and both temperatures (ss from the `.ci/run` of commit d775d3f, the others from make datasheet-runs; extracted slice)](datasheet_access.png)
 
-![One read of 0xFF after 0x00 at ss, -40 C (access bench in the `.ci/run` of commit d775d3f; extracted slice)](datasheet_read.png)
+![One read of 0xFF after 0x00 at ss, -40 C (access bench in the `.ci/run` of commit 5eae92a; extracted slice)](datasheet_read.png)
 
 ## Sense-enable trim
 
@@ -126,17 +131,19 @@ Codes 0 to 2 leave too little signal for a reliable read, and codes 5 to 7 cost 
 time and energy. Use code 4 unless the test mode reports another.
 
 The table gives the time from the clock edge to `sae` at each code, and the selected
-word line's half swing (t50), from the trim bench in the `.ci/run` of commit d775d3f.
+word line's half swing (t50), from the trim bench in the `.ci/run` of commit 5eae92a.
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | t50 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.414 | 0.496 | 0.600 | 0.683 | 0.739 | 0.821 | 0.919 | 1.000 | 0.486 |
-| ss | 0.620 | 0.757 | 0.913 | 1.052 | 1.155 | 1.293 | 1.435 | 1.572 | 0.732 |
-| ff | 0.317 | 0.376 | 0.455 | 0.514 | 0.552 | 0.611 | 0.688 | 0.746 | 0.380 |
-| sf | 0.546 | 0.662 | 0.775 | 0.894 | 0.985 | 1.102 | 1.202 | 1.317 | 0.666 |
-| fs | 0.338 | 0.405 | 0.493 | 0.560 | 0.608 | 0.674 | 0.759 | 0.824 | 0.395 |
+| tt | 0.410 | 0.505 | 0.594 | 0.686 | 0.768 | 0.861 | 0.950 | 1.042 | 0.487 |
+| ss | 0.621 | 0.775 | 0.901 | 1.049 | 1.209 | 1.363 | 1.489 | 1.636 | 0.761 |
+| ff | 0.312 | 0.380 | 0.450 | 0.519 | 0.571 | 0.639 | 0.709 | 0.776 | 0.375 |
+| sf | 0.542 | 0.669 | 0.764 | 0.889 | 1.024 | 1.150 | 1.252 | 1.372 | 0.710 |
+| fs | 0.334 | 0.411 | 0.487 | 0.562 | 0.629 | 0.704 | 0.779 | 0.854 | 0.396 |
 
-![Sense-enable time and data-line differential of a row-15 read against code (trim bench in the `.ci/run` of commit d775d3f; extracted slice)](datasheet_trim.png)
+Code 4 leaves 221 mV (sf) to 356 mV (ff) on the data lines in a row-15 read.
+
+![Sense-enable time and data-line differential of a row-15 read against code (trim bench in the `.ci/run` of commit 5eae92a; extracted slice)](datasheet_trim.png)
 
 ## Test mode
 
@@ -244,7 +251,7 @@ a limit.
 
 ## Results
 
-Every row of the specification is judged by `signoff run` in the `.ci/run` of commit d775d3f at the five
+Every row of the specification is judged by `signoff run` in the `.ci/run` of commit 5eae92a at the five
 corners below. `doc/datasheet_results.md` gives each row's figure at every corner
 with its source, and is generated by `scripts/datasheet_table.py` from that run's
 values (`make results`). Offset sigma is judged at tt alone, over 50 fixed-seed
@@ -259,14 +266,14 @@ mismatch samples of the extracted slice, and the access rows at ss alone, at -40
 | sf | sf | 1.62 | -40 | typical |
 | fs | fs | 1.98 | -40 | typical |
 
-Every binding row is met except read energy, which is 6.80 pJ at tt against the
-specification's 3.0 pJ. The schematic macro took 4.06 pJ, the macro with the drawn
-slice extracted 6.24 pJ, and 6.80 pJ once the row drivers were sized for the drawn
-word line. The drawn amplifier's wiring, 5 to 13 fF on each node, is the main
-difference between the schematic and the extraction. The row stays open after three
-recorded attempts.
+Every binding row is met except two, both listed in `signoff/pending`. Read energy
+is 4.85 pJ at tt against the specification's 3.0 pJ. The test mode's failing code
+did not fail again at ff, where code 2 leaves about as much signal as the built-in
+offset. In that run the model and March C- benches stopped at ff on an operating-point
+warning that is now accepted once ngspice finds the point by its next method, and a
+rerun at ff gave their figures (run `build/run/modelmarch_ff`).
 
-![Amplifier offset over 50 fixed-seed mismatch samples at tt (offset bench of the extracted slice in the `.ci/run` of commit d775d3f)](datasheet_offset.png)
+![Amplifier offset over 50 fixed-seed mismatch samples at tt (offset bench of the extracted slice in the `.ci/run` of commit 5eae92a)](datasheet_offset.png)
 
 ![The drawn slice](slice_layout.png)
 

@@ -146,6 +146,18 @@ spines coupled more into one latch node than into the other, about 16 mV per fF 
 difference. Keeping other spines three pitches from the latch spines brought the
 offset with no mismatch to -2.2 mV at tt, but the two nodes still differ by 0.9 fF.
 
+## Read energy
+
+**Read energy was declared out of reach on attempts at one design.** After three
+attempts at 6.80 pJ the row was listed as beyond the architecture. The claim rested on
+tries of one drawn periphery and no floor, since no load list of the architecture's
+own nets was made. An energy map of the extracted slice (`benches/energy_map.py`) then
+put 3.2 pJ a read in the drawn wiring alone, and the bit lines were found swinging
+about ten times what the sense needs because the word line ended three gates and two
+long wires after `sae`. The plan's load list gives 2.61 pJ. The periphery was redrawn
+by hand, the word line now ends at the row drivers, and the row stays open at 4.85 pJ
+with six recorded attempts and no claim of a floor.
+
 ## Hand-drawn periphery
 
 The periphery was redrawn by hand in pitch-matched rows, 28.7 um tall instead of 63 um.
