@@ -13,7 +13,7 @@ coupling.
 | Organisation | 32 words x 8 bits, 16 rows x 16 columns, 2:1 column mux |
 | Supply | 1.62 to 1.98 V, one supply `vdd` |
 | Temperature | -40 to 85 C |
-| Read access, clock edge to `q` | 1.61 ns at ss, -40 C (the other corners in Timing) |
+| Read access, clock edge to `q` | 0.72 ns (ff, -40 C) to 1.61 ns (ss, -40 C) |
 | Clock period | 7 ns tested for writes, reads and the test mode, 10 ns for access and energy |
 | Read energy at tt | 4.85 pJ per 8-bit read (the specification's limit of 3.0 pJ is not met) |
 | Sense-enable trim | 8 codes, 0 fastest, 4 default, 7 slowest |
@@ -96,16 +96,16 @@ input of a `sky130_fd_sc_hd__dfxtp_1`.
 
 Access is the time from the rising edge of `clk` at 50 % to the last `q` at 50 %,
 the worst of 16 edges over reads of row 15 that toggle every `q` both ways, at the
-default code and a 10 ns period. The ss figures come from the `.ci/run` of commit d775d3f, the others from
-`make datasheet-runs` at commit 0c2e65a, whose netlists are those of the `.ci/run` of commit d775d3f.
+default code and a 10 ns period. The ss figures come from the `.ci/run` of commit 5eae92a, the others from
+`make datasheet-runs` on the same netlists.
 
 | Corner | Process | vdd (V) | Access at -40 C (ns) | Access at 85 C (ns) |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 1.186 | 1.200 |
-| ss | ss | 1.62 | 1.881 | 1.761 |
-| ff | ff | 1.98 | 0.842 | 0.888 |
-| sf | sf | 1.62 | 1.641 | 1.463 |
-| fs | fs | 1.98 | 0.970 | 1.047 |
+| tt | tt | 1.80 | 1.011 | 1.032 |
+| ss | ss | 1.62 | 1.609 | 1.526 |
+| ff | ff | 1.98 | 0.717 | 0.758 |
+| sf | sf | 1.62 | 1.393 | 1.252 |
+| fs | fs | 1.98 | 0.831 | 0.903 |
 
 The clock's high phase must hold the read at code 7 and the amplifier's resolve, and
 its low phase the precharge. At ss, -40 C, `sae` at code 7 comes 1.57 ns after the
@@ -117,7 +117,7 @@ Read energy is the mean energy drawn from `vdd` over a clock period in four read
 whose data alternate between 0x55 and 0xAA, so every `q` toggles, at tt and a 10 ns
 period (energy bench in the `.ci/run` of commit 5eae92a).
 
-![Read access at each corner and both temperatures (ss from the `.ci/run` of commit d775d3f, the others from make datasheet-runs; extracted slice)](datasheet_access.png)
+![Read access at each corner and both temperatures (ss from the `.ci/run` of commit 5eae92a, the others from make datasheet-runs; extracted slice)](datasheet_access.png)
 
 ![One read of 0xFF after 0x00 at ss, -40 C (access bench in the `.ci/run` of commit 5eae92a; extracted slice)](datasheet_read.png)
 
@@ -185,11 +185,13 @@ non-volatile trim and drive `trim_in` with it in normal mode.
 
 The testmode bench runs the controller through d_cosim with the transistor macro at
 every corner. With no mismatch it reports code 4 and fails at code 2, and the stripe
-then reads with no error at code 4 with `margin` low (the `.ci/run` of commit d775d3f).
+then reads with no error at code 4 with `margin` low (the `.ci/run` of commit 5eae92a).
+At ff the repeat read at code 2 passed, because code 2 leaves about as much signal as
+the built-in offset there, so `fail_repeats` was 0 (listed in `signoff/pending`).
 
 The controller is routed on sky130hd by the kit's stock OpenROAD flow at a 7 ns clock.
 At the slow and fast library corners with a 5 % derate its worst setup slack is
-0.045 ns and its worst hold slack 0.184 ns, with no routing violation (the `.ci/run` of commit d775d3f). The
+0.045 ns and its worst hold slack 0.184 ns, with no routing violation (the `.ci/run` of commit 5eae92a). The
 constraints take the macro's `q` as valid 2.5 ns after the rising edge, your inputs as
 launched 0.5 to 1.4 ns after the rising edge, and the controller's outputs as due at
 the macro 1.0 ns before the rising edge (doc/flow.md).
