@@ -137,6 +137,7 @@ macro simulation, so `make test` caps signoff's parallel runs at 8 (`JOBS`).
 | `make crossings` | Runs access and diff, and the slice's margin and capacitance benches, at the crossings of the ranges (outside CI) |
 | `make mismatch` | Runs diff with 10 fixed-seed mismatch samples at sf (outside CI) |
 | `make hold` | Runs func at ss, ff and fs with every input changed 0.5 ns after the rising edge (outside CI) |
+| `make step-reference CORNER=tt` | Runs trim, diff and access at a 10 ps maximum step beside the committed settings and compares them by the convergence rule (outside CI) |
 | `make datasheet-runs` | Runs access at tt, ff, sf and fs at -40 and 85 C for the datasheet (outside CI) |
 | `make plots` | Draws the datasheet's plots from a finished `make signoff` and `make datasheet-runs` |
 
