@@ -10,7 +10,7 @@ xstarve_n sn on vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.18 as=0.348 pd
 * The 4-step segment drives its transmission gate and the reset gate, which
 * costs it more per step than the tri-state muxes cost the short segments, most
 * at sf. Its stages are starved less, so code 4 stays near four steps and code 7
-* near 1.36 times code 4 at every corner.
+* at 1.34 to 1.36 times code 4 at every corner.
 .subckt sae_delay_stage_wide in out on on_b vdd vss
 xstarve_p sp on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.35 ad=0.405 as=0.783 pd=5.7 ps=5.98 $ 1.12 times the short stage
 xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall
