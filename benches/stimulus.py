@@ -20,6 +20,7 @@ STEP_CONTROL = {
     "trim": (1000, 0.2),
     "energy": (200, 1),
     "func_hold": (200, 2),
+    "band": (1000, 0.2),
 }
 # A bench listed here keeps its STEP_CONTROL trtol only while the clock is high in
 # a read, from READ_LEAD_NS before the rising edge, and runs its idle cycles, writes
@@ -27,6 +28,7 @@ STEP_CONTROL = {
 LOOSE_TRTOL = {
     "diff": 7,
     "trim": 7,
+    "band": 7,
 }
 READ_LEAD_NS = 0.2
 DEFAULT_TRIM = 4
@@ -127,6 +129,20 @@ def trim_sequence():
     return Sequence(cycles)
 
 
+# Words of the band reads: both columns of row 12 (1s, then 0s) and of row 15 (0s, then 1s)
+BAND_WORDS = (24, 25, 30, 31)
+
+
+def band_sequence():
+    # Column stripe in rows 12 to 15, then four reads at each code from code 7 down
+    words = stripe_words()
+    cycles = [Cycle("idle")]
+    cycles += [Cycle("write", w, d) for w, d in sorted(words.items())]
+    for code in TRIM_ORDER:
+        cycles += [Cycle("read", w, words[w], trim=code) for w in BAND_WORDS]
+    return Sequence(cycles)
+
+
 def energy_sequence():
     cycles = [Cycle("idle"), Cycle("write", 10, 0x55), Cycle("write", 21, 0xAA)]
     cycles += [Cycle("read", 21, 0xAA)]
@@ -142,6 +158,7 @@ SEQUENCES = {
     "trim": trim_sequence,
     "energy": energy_sequence,
     "func_hold": func_hold_sequence,
+    "band": band_sequence,
 }
 
 

@@ -69,3 +69,38 @@ def test_only_phased_benches_run_their_own_transient():
         with open(os.path.join(HERE, "..", "benches", f"{name}.sp")) as handle:
             deck = handle.read()
         assert ("\nrun\n" in deck) != (name in stimulus.LOOSE_TRTOL)
+
+
+def test_band_writes_the_stripe_before_any_read():
+    print("stimulus: band writes rows 12 to 15 as the diff bench does")
+    cycles = stimulus.band_sequence()
+    writes = [(c.word, c.data) for c in cycles if c.kind == "write"]
+    assert writes == sorted(stimulus.stripe_words().items())
+    assert [w for w, _ in writes] == list(range(24, 32))
+    first_read = next(k for k, c in enumerate(cycles) if c.kind == "read")
+    assert all(c.kind != "write" for c in cycles[first_read:])
+
+
+def test_band_reads_both_values_in_both_columns_at_every_code():
+    print("stimulus: band reads words 24, 25, 30 and 31 at each code from 7 down")
+    cycles = stimulus.band_sequence()
+    reads = [(c.trim, c.word, c.data, c.margin) for c in cycles if c.kind == "read"]
+    expected = [(code, word, data, 0) for code in (7, 6, 5, 4, 3, 2, 1, 0)
+                for word, data in ((24, 0xFF), (25, 0x00), (30, 0x00), (31, 0xFF))]
+    assert reads == expected
+    # Each read expects what the stripe wrote there
+    words = stimulus.stripe_words()
+    assert all(words[word] == data for _, word, data, _ in reads)
+
+
+def test_band_runs_as_trim_does():
+    print("stimulus: band keeps the period and step control of trim")
+    cycles = stimulus.band_sequence()
+    assert cycles.period_ns == stimulus.PERIOD_NS == 10.0 and cycles.launch_ns is None
+    assert stimulus.STEP_CONTROL["band"] == (1000, 0.2)
+    assert stimulus.LOOSE_TRTOL["band"] == 7
+    text = stimulus.stimulus_text("band")
+    assert ".options trtol=7\n.tran 10p 410n 0 1000p\n" in text
+    # 32 reads switch to the tight trtol and back, except at the end of the run
+    assert text.count("option trtol=0.2\n") == 32 and text.count("option trtol=7\n") == 31
+    assert "r_clk src_clk clk 500\n" in text
