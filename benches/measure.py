@@ -321,6 +321,51 @@ def energy_figures(data, cycles):
     return figures
 
 
+BAND_READS_PER_CODE = 4
+
+
+def band_figures(data, cycles):
+    """Smallest signed stripe differential of each code over both data values in both
+    columns, and the code's sae time from the clock edge."""
+    vdd = supply(data)
+    reads = {}
+    for k, cycle in read_cycles(cycles):
+        if cycle.margin:
+            raise MeasureError(f"the read in period {k} has margin high")
+        reads.setdefault(cycle.trim, []).append(k)
+
+    # Check the reads of each code
+    if sorted(reads) != list(range(8)):
+        raise MeasureError(f"codes read: {sorted(reads)}, not 0 to 7")
+    for code, periods in reads.items():
+        if len(periods) != BAND_READS_PER_CODE:
+            raise MeasureError(f"code {code} is read {len(periods)} times, "
+                               f"not {BAND_READS_PER_CODE}")
+        columns = {cycles[k].word & 1 for k in periods}
+        if columns != {0, 1}:
+            raise MeasureError(f"code {code} reads column {columns.pop()} only")
+
+    # Take the worst slice of every read, by data value
+    figures = {}
+    for code in sorted(reads, reverse=True):
+        worst = {0: [], 1: []}
+        delays = []
+        for k in reads[code]:
+            edge = clock_edge(data, cycles, k, vdd)
+            delays.append(sae_rise(data, cycles, k, vdd, start=edge) - edge)
+            for polarity, value in read_differentials(data, cycles, k, vdd):
+                worst[polarity].append(value)
+        for polarity in (0, 1):
+            if not worst[polarity]:
+                raise MeasureError(f"code {code} has no read of a {polarity}")
+        figures[f"dv_code{code}_mv"] = min(worst[0] + worst[1]) * 1e3
+        figures[f"dv1_code{code}_mv"] = min(worst[1]) * 1e3
+        figures[f"dv0_code{code}_mv"] = min(worst[0]) * 1e3
+        # Report the latest sae of the four reads
+        figures[f"t_sae{code}_ns"] = max(delays) * 1e9
+    return figures
+
+
 # The harness shows pages 1, 2 and 3 for two periods each once its phases are over,
 # then blanks the page bits (benches/testmode_harness.sv)
 PAGE_CYCLES = 2
@@ -393,6 +438,7 @@ BENCHES = {
     "diff": diff_figures,
     "trim": trim_figures,
     "energy": energy_figures,
+    "band": band_figures,
     "testmode": testmode_figures,
 }
 
