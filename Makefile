@@ -13,7 +13,7 @@ RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 # Parallel runs: a macro run holds about 2.2 GB, so at most 8 on 23 GB
 JOBS      ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch datasheet-runs plots results hold step-reference clean
+.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch band datasheet-runs plots results hold step-reference clean
 
 # Write and read the macro at tt, print errors and access time
 all: tools gds cosim
@@ -70,6 +70,13 @@ crossings: tools gds
 
 mismatch: tools gds
 	signoff sim -j $(JOBS) benches/mismatch.toml diff --out build/mismatch
+
+# Stripe differential of every code against the test mode's thresholds, outside CI
+BAND_JOBS := $(shell n=$(JOBS); [ $$n -gt 5 ] && n=5; echo $$n)
+band: tools gds
+	@# A missed row of the model bench must not stop the table, which fails on its own if a run broke off
+	-signoff sim -j $(BAND_JOBS) benches/band.toml band model --corner tt,ss,ff,sf,fs --out build/band
+	$(PYTHON) scripts/band_table.py build/band
 
 # func with every input launched 0.5 ns after the rising edge, outside CI
 hold: tools gds
