@@ -13,7 +13,7 @@ RUNS      := $(filter-out $(LIMITS),$(CONFIGS))
 # Parallel runs: a macro run holds about 2.2 GB, so at most 8 on 23 GB
 JOBS      ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch band datasheet-runs plots results hold step-reference clean
+.PHONY: all tools gds stim cosim sim sim-args test unit signoff pending crossings mismatch weak-read band datasheet-runs plots results hold step-reference clean
 
 # Write and read the macro at tt, print errors and access time
 all: tools gds cosim
@@ -70,6 +70,10 @@ crossings: tools gds
 
 mismatch: tools gds
 	signoff sim -j $(JOBS) benches/mismatch.toml diff --out build/mismatch
+
+# Rerun the worst sample of build/mismatch and name its weak device, outside CI
+weak-read: tools
+	$(PYTHON) scripts/weak_read.py build/mismatch
 
 # Stripe differential of every code against the test mode's thresholds, outside CI
 BAND_JOBS := $(shell n=$(JOBS); [ $$n -gt 5 ] && n=5; echo $$n)

@@ -33,6 +33,19 @@ and `code` equal to `fail_code + 2`, so a search that found no failing code, or 
 its guard step, cannot pass the row. `stripe_errors` gives the read errors at `code`
 alone.
 
+`make mismatch` writes one folder per mismatch sample of diff into `build/mismatch`
+(`spec/diff/sf_sample_<n>`, each with its deck `run.sp`, the seed in its `.option` line,
+`run.log` and the figures in `post.log`). When a sample reads weak, run `make weak-read`.
+`scripts/weak_read.py` reruns the sample with the smallest `dv_mv` from a copy of its own
+folder in `build/mismatch/weak_read`, with `SPICE_USERINIT_DIR` set to
+`build/mismatch/spice`, and also saves the selected bit lines and the threshold and drain
+current of the read cell's four NFETs in the weak slice and in the slice of the same read
+whose differential is the median of the others. It prints the read, the slice, the loss
+of each bit line at `sae` and each device's threshold beside the neighbour's, and names
+the access or pull-down device on the falling line whose threshold rose most. The script
+fails if the rerun's `dv_mv` is more than 1 mV from the sample's, because the rerun is
+then another sample. The rerun is one macro run of about 3 CPU minutes at sf.
+
 ## Model
 
 `rtl/sram32x8_model.sv` is the macro's timed real-number model. `benches/model.py`
