@@ -69,7 +69,7 @@ crossings: tools gds
 	signoff sim -j $(JOBS) benches/crossings_slice.toml margin cap --corner ff_lowvdd,ff_rc_high,ss_rc_low,ss --out build/crossings_slice
 
 mismatch: tools gds
-	signoff sim -j $(JOBS) benches/mismatch.toml diff --out build/mismatch
+	signoff sim -j $(JOBS) benches/mismatch.toml diff --corner sf --out build/mismatch
 
 # Rerun the worst sample of build/mismatch and name its weak device, outside CI
 weak-read: tools
