@@ -239,7 +239,9 @@ def diff_figures(data, cycles):
 def trim_figures(data, cycles):
     t = column(data, "time")
     vdd = supply(data)
+    wl = column(data, "v(xmem.wl15)")
     delays = {}
+    after = {}
     figures = {}
     t50 = None
     for k, cycle in read_cycles(cycles):
@@ -248,15 +250,31 @@ def trim_figures(data, cycles):
         sae = sae_rise(data, cycles, k, vdd, start=edge)
         if cycle.trim in delays:
             raise MeasureError(f"code {cycle.trim} is read twice")
+        if cycle.word >> 1 != 15:
+            raise MeasureError(f"the code-{cycle.trim} read must select row 15")
         delays[cycle.trim] = sae - edge
         worst = min(v for _, v in read_differentials(data, cycles, k, vdd))
         figures[f"dv_code{cycle.trim}_mv"] = worst * 1e3
+
+        # Time the word line's end against sae
+        # A code that fires before t50 ends the word line before it reaches half
+        # swing, so its end is taken where the line turns back.
+        window = (t >= edge) & (t < end)
+        if not np.any(window):
+            raise MeasureError(f"no sample in period {k}")
+        peak = int(np.argmax(wl[window]))
+        figures[f"wl_peak_code{cycle.trim}_v"] = float(wl[window][peak])
+        if wl[window][peak] > vdd / 2:
+            wl_rise = first_crossing(t, wl, vdd / 2, True, edge, end, f"wl15 in period {k}")
+            wl_end = first_crossing(t, wl, vdd / 2, False, wl_rise, end,
+                                    f"the fall of wl15 in period {k}")
+        else:
+            wl_end = float(t[window][peak])
+            if not np.any(wl[window][peak:] < wl[window][peak] / 2):
+                raise MeasureError(f"wl15 does not fall in period {k}")
+        after[cycle.trim] = wl_end - sae
         if cycle.trim == 7:
-            if cycle.word >> 1 != 15:
-                raise MeasureError("the code-7 read must select row 15")
-            wl = first_crossing(t, column(data, "v(xmem.wl15)"), vdd / 2, True, edge, end,
-                                f"wl15 in period {k}")
-            t50 = wl - edge
+            t50 = first_crossing(t, wl, vdd / 2, True, edge, end, f"wl15 in period {k}") - edge
     if sorted(delays) != list(range(8)):
         raise MeasureError(f"codes read: {sorted(delays)}, not 0 to 7")
     figures.update({f"t_sae{code}_ns": delays[code] * 1e9 for code in range(8)})
@@ -264,6 +282,9 @@ def trim_figures(data, cycles):
     figures["slow_ratio"] = delays[7] / delays[4]
     figures["t50_ns"] = t50 * 1e9
     figures["fast_margin_ps"] = (t50 - delays[0]) * 1e12
+    figures.update({f"wl_fall_after_sae_code{code}_ns": after[code] * 1e9 for code in range(8)})
+    figures["wl_fall_after_sae_ns"] = max(after.values()) * 1e9
+    figures["wl_fall_after_sae_min_ns"] = min(after.values()) * 1e9
     return figures
 
 

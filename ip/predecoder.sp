@@ -89,21 +89,20 @@ cw_wl_en_b wl_en_b vss 7.5f $ 50 um along the row drivers
 cw_kill kill vss 7.5f $ 50 um along the row drivers
 cw_row_supply row_supply vss 7.5f $ 50 um along the row drivers
 
-* Pull the row drivers' supply low while kill is high
-* Only one row is on at a time, so one supply inverter serves all sixteen
-* drivers. The selected driver's pull-up then helps its kill device empty the
-* word line instead of feeding it the supply's charge.
-xp_row_supply row_supply kill vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds one driver's pull-up at a time
-xn_row_supply row_supply kill vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ empties the selected row through its pull-up
+* Cut the row drivers' supply while kill is high
+* Each row driver is a NOR of its row gate and kill, whose series PMOS is shared by
+* all sixteen since only one row is on at a time. With the supply cut, the kill NMOS
+* empties the selected line without a fight.
+xp_row_supply row_supply kill vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the selected driver's pull-up, as before
 
 * Drive word line 0
 xp_wl0_b_upper wl0_b upper0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, row end not timed
 xp_wl0_b_lower wl0_b lower0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_wl0_b_upper wl0_b upper0 wl0_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ two in series, upper nearest the output
 xn_wl0_b_lower wl0_b_mid lower0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xp_wl0 wl0 wl0_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 access gates and 8 slices of drawn strap, in series with the supply inverter
+xp_wl0 wl0 wl0_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 access gates and 8 slices of drawn strap, in series with the supply's header
 xn_wl0 wl0 wl0_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the row low and ends a write's row
-xn_wl0_kill wl0 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ ends a read's row, far end 0.07 ns after sae at tt
+xn_wl0_kill wl0 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ends a read's row with the supply cut, its fall sets how far codes 4 and 7 differ
 
 * Drive word line 1
 xp_wl1_b_upper wl1_b upper0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -112,7 +111,7 @@ xn_wl1_b_upper wl1_b upper0 wl1_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl1_b_lower wl1_b_mid lower1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl1 wl1 wl1_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl1 wl1 wl1_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl1_kill wl1 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl1_kill wl1 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 2
 xp_wl2_b_upper wl2_b upper0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -121,7 +120,7 @@ xn_wl2_b_upper wl2_b upper0 wl2_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl2_b_lower wl2_b_mid lower2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl2 wl2 wl2_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl2 wl2 wl2_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl2_kill wl2 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl2_kill wl2 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 3
 xp_wl3_b_upper wl3_b upper0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -130,7 +129,7 @@ xn_wl3_b_upper wl3_b upper0 wl3_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl3_b_lower wl3_b_mid lower3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl3 wl3 wl3_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl3 wl3 wl3_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl3_kill wl3 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl3_kill wl3 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 4
 xp_wl4_b_upper wl4_b upper1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -139,7 +138,7 @@ xn_wl4_b_upper wl4_b upper1 wl4_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl4_b_lower wl4_b_mid lower0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl4 wl4 wl4_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl4 wl4 wl4_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl4_kill wl4 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl4_kill wl4 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 5
 xp_wl5_b_upper wl5_b upper1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -148,7 +147,7 @@ xn_wl5_b_upper wl5_b upper1 wl5_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl5_b_lower wl5_b_mid lower1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl5 wl5 wl5_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl5 wl5 wl5_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl5_kill wl5 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl5_kill wl5 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 6
 xp_wl6_b_upper wl6_b upper1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -157,7 +156,7 @@ xn_wl6_b_upper wl6_b upper1 wl6_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl6_b_lower wl6_b_mid lower2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl6 wl6 wl6_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl6 wl6 wl6_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl6_kill wl6 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl6_kill wl6 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 7
 xp_wl7_b_upper wl7_b upper1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -166,7 +165,7 @@ xn_wl7_b_upper wl7_b upper1 wl7_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl7_b_lower wl7_b_mid lower3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl7 wl7 wl7_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl7 wl7 wl7_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl7_kill wl7 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl7_kill wl7 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 8
 xp_wl8_b_upper wl8_b upper2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -175,7 +174,7 @@ xn_wl8_b_upper wl8_b upper2 wl8_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl8_b_lower wl8_b_mid lower0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl8 wl8 wl8_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl8 wl8 wl8_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl8_kill wl8 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl8_kill wl8 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 9
 xp_wl9_b_upper wl9_b upper2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -184,7 +183,7 @@ xn_wl9_b_upper wl9_b upper2 wl9_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 xn_wl9_b_lower wl9_b_mid lower1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl9 wl9 wl9_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl9 wl9 wl9_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl9_kill wl9 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl9_kill wl9 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 10
 xp_wl10_b_upper wl10_b upper2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -193,7 +192,7 @@ xn_wl10_b_upper wl10_b upper2 wl10_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.
 xn_wl10_b_lower wl10_b_mid lower2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl10 wl10 wl10_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl10 wl10 wl10_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl10_kill wl10 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl10_kill wl10 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 11
 xp_wl11_b_upper wl11_b upper2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -202,7 +201,7 @@ xn_wl11_b_upper wl11_b upper2 wl11_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.
 xn_wl11_b_lower wl11_b_mid lower3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl11 wl11 wl11_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl11 wl11 wl11_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl11_kill wl11 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl11_kill wl11 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 12
 xp_wl12_b_upper wl12_b upper3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -211,7 +210,7 @@ xn_wl12_b_upper wl12_b upper3 wl12_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.
 xn_wl12_b_lower wl12_b_mid lower0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl12 wl12 wl12_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl12 wl12 wl12_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl12_kill wl12 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl12_kill wl12 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 13
 xp_wl13_b_upper wl13_b upper3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -220,7 +219,7 @@ xn_wl13_b_upper wl13_b upper3 wl13_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.
 xn_wl13_b_lower wl13_b_mid lower1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl13 wl13 wl13_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl13 wl13 wl13_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl13_kill wl13 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl13_kill wl13 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 14
 xp_wl14_b_upper wl14_b upper3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -229,7 +228,7 @@ xn_wl14_b_upper wl14_b upper3 wl14_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.
 xn_wl14_b_lower wl14_b_mid lower2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl14 wl14 wl14_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl14 wl14 wl14_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl14_kill wl14 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl14_kill wl14 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Drive word line 15
 xp_wl15_b_upper wl15_b upper3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -238,6 +237,6 @@ xn_wl15_b_upper wl15_b upper3 wl15_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.
 xn_wl15_b_lower wl15_b_mid lower3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xp_wl15 wl15 wl15_b row_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_wl15 wl15 wl15_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xn_wl15_kill wl15 kill vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn_wl15_kill wl15 kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends

@@ -86,26 +86,35 @@ xpass2_p mux2_out trim2_b seg2_out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xbypass2_n mux2_out trim2_b mux1_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as pass
 xbypass2_p mux2_out trim2 mux1_out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as pass
 
-* gate with start
-xreset_p_mux sae_b mux2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the driver
-xreset_p_start sae_b start vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the driver
+* Gate with start
+xreset_p_mux sae_b mux2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the kill set and sae chain
+xreset_p_start sae_b start vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the kill set and sae chain
 xreset_n_mux sae_b mux2_out reset_x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3 $ stack of two, late input on top, light on the 4-step segment
 xreset_n_start reset_x start vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58 $ stack of two
 
-* output driver
-xdriver_p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 8 amplifier tails and the sae wire, short base
-xdriver_n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall not timed, light on sae_b
-
-* Raise kill with sae and hold it until precharge starts
+* Raise kill from sae_b and hold it until precharge starts
 * kill ends a read's word line at the row drivers. sae falls with clk before the
-* row gates have turned the drivers off, so kill is set by sae_b and cleared only
-* once pre_b falls, when every row is off. A write never sets it.
+* row gates have turned the drivers off, so kill is cleared only once pre_b falls,
+* when every row is off. A write never sets it.
 xpre_b_n_p pre_b_n pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
 xpre_b_n_n pre_b_n pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
-xkill_set kill sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ supply inverter and 16 kill gates, rises with sae
+xkill_set kill sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 kill gates, the supply's header and the column run, about 55 fF
 xkill_clear kill pre_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears during precharge
 xkill_b_p kill_b kill vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xkill_b_n kill_b kill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xkill_keep_p kill kill_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to set and clear
 xkill_keep_n kill kill_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to set and clear
+
+* Hold sae back by the kill path's delay
+* kill is one gate from sae_b, and the word line's far end falls one device and the
+* line after it. sae waits that long in two inverters ahead of its driver, so the
+* cells stop at sae.
+xlag_p lag sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ sets the word line's end against sae
+xlag_n lag sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset not timed
+xlag_b_p lag_b lag vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset not timed
+xlag_b_n lag_b lag vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the word line's end against sae
+
+* Drive sae
+xdriver_p sae lag_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 8 amplifier tails and the sae wire
+xdriver_n sae lag_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall not timed
 .ends

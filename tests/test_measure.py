@@ -248,7 +248,10 @@ def test_diff_goes_negative_when_the_read_resolves_the_wrong_way(tmp_path):
 
 # trim
 
-def trim_columns(cycles, delays, t50):
+def trim_columns(cycles, delays, t50, after=None):
+    """sae at delays[code] and the word line at t50 from the edge, and the word line
+    falling after[code] past sae (0.01 ns unless given), all at half swing."""
+    after = after or {}
     t, columns = base(cycles)
     sae = np.zeros_like(t)
     wl = np.zeros_like(t)
@@ -258,8 +261,10 @@ def trim_columns(cycles, delays, t50):
         rise, end = measure.period_window(cycles, k)
         edge = rise + 50e-12
         on = (t >= rise) & (t < end)
+        fall = edge + delays[cycle.trim] + after.get(cycle.trim, 0.01e-9)
         sae = np.where(on, ramp(t, edge + delays[cycle.trim] - 50e-12, 0, VDD), sae)
-        wl = np.where(on, ramp(t, edge + t50 - 50e-12, 0, VDD), wl)
+        wl = np.where(on, ramp(t, edge + t50 - 50e-12, 0, VDD)
+                      - ramp(t, fall - 50e-12, 0, VDD), wl)
     columns["v(xmem.sae)"] = sae
     columns["v(xmem.wl15)"] = wl
     # dl and dlb part 0.4 V/ns from the word line's half swing
@@ -270,7 +275,8 @@ def trim_columns(cycles, delays, t50):
 def test_trim_known_line(tmp_path):
     cycles = stimulus.trim_sequence()
     delays = {c: (0.42 + 0.09 * c) * 1e-9 for c in range(8)}
-    write(tmp_path / "trim.dat", trim_columns(cycles, delays, 0.5e-9))
+    after = {c: 0.2e-9 for c in range(8)}
+    write(tmp_path / "trim.dat", trim_columns(cycles, delays, 0.5e-9, after))
     figures = measure.measure("trim", tmp_path)
     assert figures["monotonic"] == 1
     assert figures["slow_ratio"] == pytest.approx(1.05 / 0.78, rel=0.01)
@@ -279,6 +285,75 @@ def test_trim_known_line(tmp_path):
     # code 4 fires 0.28 ns after the half swing, code 0 0.08 ns before it
     assert figures["dv_code4_mv"] == pytest.approx(112, abs=3)
     assert figures["dv_code0_mv"] == pytest.approx(0, abs=1)
+
+
+def test_trim_word_line_fall_by_code(tmp_path):
+    cycles = stimulus.trim_sequence()
+    delays = {c: (0.42 + 0.09 * c) * 1e-9 for c in range(8)}
+    after = {c: (0.005 + 0.002 * c) * 1e-9 for c in range(8)}
+    write(tmp_path / "trim.dat", trim_columns(cycles, delays, 0.3e-9, after))
+    figures = measure.measure("trim", tmp_path)
+    for code in range(8):
+        assert figures[f"wl_fall_after_sae_code{code}_ns"] == pytest.approx(
+            0.005 + 0.002 * code, abs=0.5e-3)
+    assert figures["wl_fall_after_sae_ns"] == pytest.approx(0.019, abs=0.5e-3)
+    assert figures["wl_fall_after_sae_min_ns"] == pytest.approx(0.005, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("late, early", [(7, 0), (0, 7), (4, 3)])
+def test_trim_word_line_fall_takes_the_worst_code_in_either_order(tmp_path, late, early):
+    print(f"trim: word line latest at code {late}, earliest at code {early}")
+    cycles = stimulus.trim_sequence()
+    delays = {c: (0.42 + 0.09 * c) * 1e-9 for c in range(8)}
+    after = {c: 0.01e-9 for c in range(8)}
+    after[late] = 0.06e-9
+    after[early] = -0.03e-9
+    write(tmp_path / "trim.dat", trim_columns(cycles, delays, 0.3e-9, after))
+    figures = measure.measure("trim", tmp_path)
+    assert figures["wl_fall_after_sae_ns"] == pytest.approx(0.06, abs=0.5e-3)
+    assert figures["wl_fall_after_sae_min_ns"] == pytest.approx(-0.03, abs=0.5e-3)
+    assert figures[f"wl_fall_after_sae_code{late}_ns"] == pytest.approx(0.06, abs=0.5e-3)
+
+
+def test_trim_word_line_cut_before_half_swing(tmp_path):
+    cycles = stimulus.trim_sequence()
+    delays = {c: (0.42 + 0.09 * c) * 1e-9 for c in range(8)}
+    columns = trim_columns(cycles, delays, 0.5e-9, {c: 0.2e-9 for c in range(8)})
+    t = columns["time"]
+    # Code 0 fires at 0.42 ns and its word line turns back at 0.3 of vdd, 0.03 ns earlier
+    k = next(k for k, c in enumerate(cycles) if c.kind == "read" and c.trim == 0)
+    rise, end = measure.period_window(cycles, k)
+    edge = rise + 50e-12
+    on = (t >= rise) & (t < end)
+    columns["v(xmem.wl15)"] = np.where(on, ramp(t, edge + 0.24e-9, 0, 0.3 * VDD, 0.15e-9)
+                                       - ramp(t, edge + 0.39e-9, 0, 0.3 * VDD, 0.1e-9),
+                                       columns["v(xmem.wl15)"])
+    write(tmp_path / "trim.dat", columns)
+    figures = measure.measure("trim", tmp_path)
+    assert figures["wl_peak_code0_v"] == pytest.approx(0.3 * VDD, abs=0.01)
+    assert figures["wl_fall_after_sae_code0_ns"] == pytest.approx(-0.03, abs=0.011)
+    assert figures["wl_fall_after_sae_code4_ns"] == pytest.approx(0.2, abs=0.001)
+    assert figures["wl_fall_after_sae_min_ns"] == pytest.approx(-0.03, abs=0.011)
+
+
+def test_trim_fails_when_the_word_line_stays_high(tmp_path):
+    cycles = stimulus.trim_sequence()
+    delays = {c: (0.42 + 0.09 * c) * 1e-9 for c in range(8)}
+    # Code 0 is read last, so its word line is still high when the run ends
+    columns = trim_columns(cycles, delays, 0.3e-9, {0: 20e-9})
+    write(tmp_path / "trim.dat", columns)
+    with pytest.raises(measure.MeasureError, match="fall of wl15"):
+        measure.measure("trim", tmp_path)
+
+
+def test_trim_needs_the_word_line(tmp_path):
+    cycles = stimulus.trim_sequence()
+    delays = {c: (0.42 + 0.09 * c) * 1e-9 for c in range(8)}
+    columns = trim_columns(cycles, delays, 0.3e-9)
+    del columns["v(xmem.wl15)"]
+    write(tmp_path / "trim.dat", columns)
+    with pytest.raises(measure.MeasureError, match="wl15"):
+        measure.measure("trim", tmp_path)
 
 
 def test_trim_catches_swapped_codes(tmp_path):
