@@ -79,8 +79,8 @@ xn_precharge_3 precharge wl_en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xp_precharge_1 precharge wl_en_late precharge_top vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82 $ two in series, not timed
 xp_precharge_2 precharge_top clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
 xp_precharge_3 precharge_top ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
-xp_pre_b pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 72 precharge PMOS, 8 isolation gates and the drawn wire, off before the word line rises
-xn_pre_b pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts precharge, not timed
+xp_pre_b pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 bit-line precharge gates and the rail, about 80 fF, off before the word line rises
+xn_pre_b pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts precharge, not timed
 
 * Drive wen
 xp_wen_b_1 wen_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on clk_i
