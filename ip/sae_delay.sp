@@ -111,10 +111,10 @@ xkill_keep_n kill kill_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 * cells stop at sae.
 xlag_p lag sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ sets the word line's end against sae
 xlag_n lag sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset not timed
-xlag_b_p lag_b lag vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset not timed
-xlag_b_n lag_b lag vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the word line's end against sae
+xlag_b_p lag_b lag vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset not timed
+xlag_b_n lag_b lag vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the word line's end against sae
 
 * Drive sae
-xdriver_p sae lag_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 8 amplifier tails and the sae wire
-xdriver_n sae lag_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall not timed
+xdriver_p sae lag_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 8 slices of tail and precharge gates with their rail and the sae wire, about 75 fF
+xdriver_n sae lag_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fall not timed
 .ends
