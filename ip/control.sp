@@ -1,5 +1,25 @@
 * Access control and input latches
 
+.subckt input_latch d open shut q vdd vss
+
+* Pass d while open
+xpass_n held open d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the pin's source drives it
+xpass_p held shut d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* Keep the level while shut
+* The keeper is long and weak, so the pass gate overrides it without a clocked
+* feedback gate, and only the two pass gates load the latch clock. A keeper of
+* l=1 held a rising input at 0.58 V at ss.
+xheld_b_p held_b held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xheld_b_n held_b held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xkeep_p held held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to the pass gate at ss and fs
+xkeep_n held held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to the pass gate's PMOS at ss and fs
+
+* Drive q
+xq_p q held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ up to 11 fF of gates, settles while clk is low
+xq_n q held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+.ends
+
 .subckt control clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 margin row0 row1 row2 row3 sel0 sel0_b sel1 sel1_b wen din0 din1 din2 din3 din4 din5 din6 din7 pre_b wl_en_b start vdd vss
 
 * Buffer the clock
@@ -9,13 +29,16 @@ xp_clk_i clk_i clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 xn_clk_i clk_i clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five gates on the access edge
 
 * Latch inputs while clk is low
-xlatch_ce ce latch_shut vss vss vdd vdd ce_q sky130_fd_sc_hd__dlxtn_1
-xlatch_we we latch_shut vss vss vdd vdd we_q sky130_fd_sc_hd__dlxtn_1
-xlatch_a0 a0 latch_shut vss vss vdd vdd a0_q sky130_fd_sc_hd__dlxtn_1
-xlatch_a1 a1 latch_shut vss vss vdd vdd row0 sky130_fd_sc_hd__dlxtn_1
-xlatch_a2 a2 latch_shut vss vss vdd vdd row1 sky130_fd_sc_hd__dlxtn_1
-xlatch_a3 a3 latch_shut vss vss vdd vdd row2 sky130_fd_sc_hd__dlxtn_1
-xlatch_a4 a4 latch_shut vss vss vdd vdd row3 sky130_fd_sc_hd__dlxtn_1
+* The address and control latches are own pass-gate latches on both phases of the
+* latch clock. The data latches stay kit cells, since their gate switches only in
+* writes and margin reads.
+xlatch_ce ce latch_open latch_shut ce_q vdd vss input_latch
+xlatch_we we latch_open latch_shut we_q vdd vss input_latch
+xlatch_a0 a0 latch_open latch_shut a0_q vdd vss input_latch
+xlatch_a1 a1 latch_open latch_shut row0 vdd vss input_latch
+xlatch_a2 a2 latch_open latch_shut row1 vdd vss input_latch
+xlatch_a3 a3 latch_open latch_shut row2 vdd vss input_latch
+xlatch_a4 a4 latch_open latch_shut row3 vdd vss input_latch
 xlatch_d0 d0 data_shut vss vss vdd vdd din0 sky130_fd_sc_hd__dlxtn_1
 xlatch_d1 d1 data_shut vss vss vdd vdd din1 sky130_fd_sc_hd__dlxtn_1
 xlatch_d2 d2 data_shut vss vss vdd vdd din2 sky130_fd_sc_hd__dlxtn_1
@@ -31,7 +54,7 @@ xlatch_d7 d7 data_shut vss vss vdd vdd din7 sky130_fd_sc_hd__dlxtn_1
 * driver that is still on.
 xp_latch_open_1 latch_open clk_i latch_open_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ two in series, not timed
 xp_latch_open_2 latch_open_mid pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xn_latch_open_1 latch_open clk_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+xn_latch_open_1 latch_open clk_i vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shuts 7 pass gates at the clock edge
 xn_latch_open_2 latch_open pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_latch_shut latch_shut latch_open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 latch gates
 xn_latch_shut latch_shut latch_open vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7 latch gates
@@ -92,10 +115,12 @@ xn_wen wen wen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * Drive start
 * start is a NOR on the first clock stage, so code 0 can fire before the word
-* line's half swing
+* line's half swing. Its pull-up takes its supply from read, which stays put from
+* read to read, so clk_b carries one PMOS instead of a stack of two.
 xread_b ce_q we_q_b vss vss vdd vdd read_b sky130_fd_sc_hd__nand2_1
-xp_start_1 start_top clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58 $ two in series, short base for code 0
-xp_start_2 start read_b start_top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=0.75 pd=10.58 ps=10.3
+xp_read read read_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ supplies start's pull-up, switches only between reads and writes
+xn_read read read_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+xp_start start clk_b read vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ with the read supply as strong as the old stack of two 5 um devices
 xn_start_1 start clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turn-off not timed
 xn_start_2 start read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

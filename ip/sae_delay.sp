@@ -88,9 +88,9 @@ xbypass2_p mux2_out trim2 mux1_out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 
 * Gate with start
 xreset_p_mux sae_b mux2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the kill set and sae chain
-xreset_p_start sae_b start vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast reset into the kill set and sae chain
+xreset_p_start sae_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ resets the kill set and the lag chain, light on start
 xreset_n_mux sae_b mux2_out reset_x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3 $ stack of two, late input on top, light on the 4-step segment
-xreset_n_start reset_x start vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58 $ stack of two
+xreset_n_start reset_x start vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58 $ stack of two, light on start
 
 * Raise kill from sae_b and hold it until precharge starts
 * kill ends a read's word line at the row drivers. sae falls with clk before the
