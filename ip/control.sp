@@ -125,11 +125,18 @@ xn_start_1 start clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xn_start_2 start read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Drive the column selects
-* The selects change while clk is low and are not timed, so small drivers serve.
-xa0_q_b a0_q vss vss vdd vdd a0_q_b sky130_fd_sc_hd__inv_1
-xsel0 a0_q vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1
-xsel1_b a0_q vss vss vdd vdd sel1_b sky130_fd_sc_hd__inv_1
-xsel0_b a0_q_b vss vss vdd vdd sel0_b sky130_fd_sc_hd__inv_1
-xsel1 a0_q_b vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_1
+* The selects change while clk is low and are not timed. Each sel*_b carries 8 slices
+* of two mux PMOS up to 2.0 um and each sel 8 slices of two 0.64 um NMOS, with the
+* rail, so the drivers are sized to settle within the low phase at ss and no more.
+xp_a0_q_b a0_q_b a0_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two select inverters
+xn_a0_q_b a0_q_b a0_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp_sel0 sel0 a0_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 16 NMOS gates and the rail, about 45 fF
+xn_sel0 sel0 a0_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp_sel1 sel1 a0_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 16 NMOS gates and the rail, about 45 fF
+xn_sel1 sel1 a0_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp_sel0_b sel0_b a0_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 16 PMOS gates up to 2 um and the rail, about 80 fF
+xn_sel0_b sel0_b a0_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp_sel1_b sel1_b a0_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 16 PMOS gates up to 2 um and the rail, about 80 fF
+xn_sel1_b sel1_b a0_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 .ends
