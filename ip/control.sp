@@ -110,8 +110,8 @@ xp_wen_b_1 wen_b clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xp_wen_b_2 wen_b write vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_wen_b_1 wen_b clk_i wen_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ two in series
 xn_wen_b_2 wen_b_mid write vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xp_wen wen wen_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 write drivers and 8 amplifiers
-xn_wen wen wen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 write drivers and 8 amplifiers
+xp_wen wen wen_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 8 write drivers' 16 gates and the rail, about 65 fF
+xn_wen wen wen_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 write drivers, fall not timed
 
 * Drive start
 * start is a NOR on the first clock stage, so code 0 can fire before the word
