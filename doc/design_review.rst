@@ -228,8 +228,8 @@ of the same netlists, named in ``doc/benches.md``.
      - high
      - The slices' share was split by sub-block before the budget was spent, and the
        control's drivers were sized to their loads.
-     - ``benches/energy_split.py`` and ``benches/energy_periphery.py`` on ``energy@tt``
-       (schematic slice), in ``doc/benches.md``. The split showed that the bit
+     - ``benches/energy_split.py`` on ``energy@tt`` (schematic slice), in
+       ``doc/benches.md``. The split showed that the bit
        and data lines take 1.13 pJ, twice their estimate, because both columns'
        falling lines empty before the word line ends. Energy is not met.
    * - R20

@@ -476,28 +476,6 @@ The bit and data lines take 1.13 pJ, twice the capacitance estimate, because bot
 columns of a slice share the word line and the falling line of each still empties
 before the word line ends. The q loads take 0.29 pJ of the q driver's share.
 
-`benches/energy_periphery.py` takes the same run folder and splits the control block,
-the predecoder and the delay line, which the macro split leaves whole. Its deck holds the control,
-predecoder, delay line and 8 amplifiers, with cells on every word line and the
-array's loads on pre_b, the selects and din, and it runs for about 5 minutes of CPU. The
-first column is from the design before the data latches were gated and the select
-drivers reduced, and the second from the design above.
-
-| Group | Before (pJ) | Now (pJ) |
-|---|---|---|
-| Control: input latches | 0.45 | 0.23 |
-| Control: pre_b and its gate | 0.28 | 0.28 |
-| Control: column selects | 0.20 | 0.17 |
-| Control: wl_en | 0.16 | 0.17 |
-| Control: clock buffer | 0.10 | 0.11 |
-| Control: latch gates | 0.09 | 0.06 |
-| Control: start | 0.07 | 0.07 |
-| Control: wl_en delay | 0.04 | 0.04 |
-| Control: access decode | 0.03 | 0.01 |
-| Delay line: sae driver and reset gate | 0.26 | 0.28 |
-| Delay line: stages | 0.15 | 0.15 |
-| Delay line: segment muxes | 0.08 | 0.08 |
-
 ## Energy map of the extracted slice
 
 `benches/energy_map.py` shows where the extracted slice's wiring energy goes, net by
