@@ -277,3 +277,29 @@ before the state machine. A read issued while the failing read is checked is ign
 and the library has no falling-edge flop with a set, so synthesis used a rising-edge set
 flop behind a clock inverter, 1.33 ns from clock to output. It now resets to code 0,
 which maps onto an ordinary falling-edge flop with a reset, and setup holds by 0.045 ns.
+
+## Periphery energy
+
+**A kill at the row gates was too slow.** The first single kill opened a shared foot
+under the sixteen row gates and pulled each gate's output high, so that the selected
+driver ended its own word line. kill_b carried sixteen pull-ups and the foot, the row
+gate's output dragged the foot node up through the open stack, and the far end fell
+0.23 ns after sae at tt. The kill now acts on the word line itself, a kill NMOS a
+row, and the drivers' shared supply is cut by one header PMOS instead of pulled low,
+so the selected driver's pull-up does not fight the kill NMOS.
+
+**The word line's end spread with the code.** At the early codes kill catches the word
+line before it has risen fully, so its far end crosses half swing sooner after kill
+than at code 7. With a 1.0 um kill NMOS the far end fell 25 ps later against sae at
+code 7 than at code 4, more than the 20 ps window at tt. A 1.5 um kill NMOS steepens
+the fall and brings the spread to 17 to 19 ps. A faster word-line rise (3 um drivers
+and a 6 um header) cut it to 9 ps, but it also raised code 4's signal to 600 mV and
+the bit-line energy with it, so it waits for the trim's placement.
+
+**Code 0 never reaches half swing.** Code 0 fires before t50, and kill ends the word
+line before it crosses half swing, so the trim bench takes that code's end where the
+line turns back.
+
+**The own input latch kept a rising input at 0.58 V at ss.** Its keeper, 0.42/1.0 um,
+held the storage node against the 0.42 um pass gate's PMOS at -40 C. The keeper is now
+0.42/3 um and loses to the pass gate at every corner.
