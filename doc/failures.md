@@ -302,4 +302,4 @@ line turns back.
 
 **The own input latch kept a rising input at 0.58 V at ss.** Its keeper, 0.42/1.0 um,
 held the storage node against the 0.42 um pass gate's PMOS at -40 C. The keeper is now
-0.42/3 um and loses to the pass gate at every corner.
+0.42/3 um and loses to the pass gate at tt, ss and fs.
