@@ -4,16 +4,17 @@
 
 * Pass d while open
 xpass_n held open d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the pin's source drives it
-xpass_p held shut d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpass_p held shut d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overrides the keeper at ss, -40 C
 
 * Keep the level while shut
 * The keeper is long and weak, so the pass gate overrides it without a clocked
-* feedback gate, and only the two pass gates load the latch clock. A keeper of
-* l=1 held a rising input at 0.58 V at ss.
+* feedback gate, and only the two pass gates load the latch clock. A minimum pass
+* PMOS left a rising input at 0.58 V against this keeper at ss, and a longer keeper
+* put 17 fF of gate on held_b.
 xheld_b_p held_b held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xheld_b_n held_b held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xkeep_p held held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to the pass gate at ss and fs
-xkeep_n held held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to the pass gate's PMOS at ss and fs
+xkeep_p held held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the pass gate
+xkeep_n held held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the pass gate's PMOS
 
 * Drive q
 xq_p q held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ up to 11 fF of gates, settles while clk is low

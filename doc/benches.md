@@ -22,11 +22,16 @@ control, predecoder and delay line as schematics with their `cw_*` wire estimate
 | offset | - | The extracted slice, the bit-line differential bisected in 10 steps (in `signoff/slice.toml`) | `offset_mv`, one mismatch sample a run |
 | cap | - | The extracted slice, `bl0` stepped by 0.2 V with every other line held (in `signoff/slice.toml`, run by `signoff sim`) | `c_bl_ff`, `c_blbl_ff`, `c_total_ff` |
 | margin | - | The extracted slice, the bisection with `margin` low and high against each bit (in `benches/crossings_slice.toml`) | `offset_low_mv`, `offset_one_mv`, `offset_zero_mv` |
-| trim | 10 ns | Row 15, one read per code from 7 down to 0 | `monotonic`, `slow_ratio`, `fast_margin_ps`, `t_sae<k>_ns`, `dv_code<k>_mv` |
+| trim | 10 ns | Row 15, one read per code from 7 down to 0 | `monotonic`, `slow_ratio`, `fast_margin_ps`, `t_sae<k>_ns`, `dv_code<k>_mv`, `wl_fall_after_sae_code<k>_ns` (the word line's far end falling through half swing less `sae` rising through it, in the read at code k), their largest and smallest as `wl_fall_after_sae_ns` and `wl_fall_after_sae_min_ns`, and `wl_peak_code<k>_v` |
 | energy | 10 ns | Two writes, a warm-up read, then four reads of 0x55 and 0xAA | `e_read_pj`, the mean over the four reads. `bl_swing_selected_v` and `bl_swing_unselected_v`, the largest drop below vdd of a bit line in the column that `a0` selects and in the other column, over the four reads and the 8 slices |
 | model | - | Block decks at the corner, the model's access in Icarus, and the access deck on the macro (below) | `access_error_pct`, the model's parameters |
 | march | - | The same block decks, then March C- on the model in Icarus | `errors` |
 | testmode | 7 ns | The controller's search through d_cosim with the expected word on `d`, then the stripe at `code` with `margin` low and at `fail_code` with `margin` high; the run stops once the harness has shown its last result page | `code`, `fail_code`, the flags, `errors_at_code`, `fail_repeats`, `stripe_errors` |
+
+A code that fires before t50 ends the word line before it reaches half swing, so for
+such a code (code 0, and code 1 at some corners) the trim bench takes the word line's
+end at its peak, where it turns back. `wl_peak_code<k>_v` tells you which reads this
+applies to.
 
 `errors_at_code` is 255 unless the search ended with `done` high, all three flags low
 and `code` equal to `fail_code + 2`, so a search that found no failing code, or lost

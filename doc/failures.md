@@ -302,4 +302,4 @@ line turns back.
 
 **The own input latch kept a rising input at 0.58 V at ss.** Its keeper, 0.42/1.0 um,
 held the storage node against the 0.42 um pass gate's PMOS at -40 C. The keeper is now
-0.42/3 um and loses to the pass gate at tt, ss and fs.
+0.42/1 um against a 0.84 um pass PMOS, which takes the input at tt, ss and fs in a deck of one latch. A 0.42/3 um keeper also worked, but it put 17 fF of gate on held_b, about 0.09 pJ a read when the address toggles.
