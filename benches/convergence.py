@@ -23,8 +23,9 @@ def tolerance(name, reference):
     if name == "fast_margin_ps":
         # A difference of two times is held to 1 % of the later one
         return TIME_SHARE * reference["t50_ns"] * 1e3
-    if name == "wl_fall_after_sae_ns":
-        return TIME_SHARE * reference["t_access_ns"]
+    if name.startswith("wl_fall_after_sae"):
+        # A difference of two times is held to 1 % of the access, or of t50 in trim
+        return TIME_SHARE * reference.get("t_access_ns", reference.get("t50_ns", 0.0))
     if name.endswith("_ns") or name == "slow_ratio":
         return TIME_SHARE * abs(value)
     return 0.0

@@ -263,7 +263,7 @@ def trim_figures(data, cycles):
         if not np.any(window):
             raise MeasureError(f"no sample in period {k}")
         peak = int(np.argmax(wl[window]))
-        figures[f"wl_peak_code{cycle.trim}_v"] = float(wl[window][peak])
+        figures[f"wl_peak_code{cycle.trim}_mv"] = float(wl[window][peak]) * 1e3
         if wl[window][peak] > vdd / 2:
             wl_rise = first_crossing(t, wl, vdd / 2, True, edge, end, f"wl15 in period {k}")
             wl_end = first_crossing(t, wl, vdd / 2, False, wl_rise, end,

@@ -330,7 +330,7 @@ def test_trim_word_line_cut_before_half_swing(tmp_path):
                                        columns["v(xmem.wl15)"])
     write(tmp_path / "trim.dat", columns)
     figures = measure.measure("trim", tmp_path)
-    assert figures["wl_peak_code0_v"] == pytest.approx(0.3 * VDD, abs=0.01)
+    assert figures["wl_peak_code0_mv"] == pytest.approx(300 * VDD, abs=10)
     assert figures["wl_fall_after_sae_code0_ns"] == pytest.approx(-0.03, abs=0.011)
     assert figures["wl_fall_after_sae_code4_ns"] == pytest.approx(0.2, abs=0.001)
     assert figures["wl_fall_after_sae_min_ns"] == pytest.approx(-0.03, abs=0.011)
