@@ -93,7 +93,7 @@ cw_row_supply row_supply vss 7.5f $ 50 um along the row drivers
 * Each row driver is a NOR of its row gate and kill, whose series PMOS is shared by
 * all sixteen since only one row is on at a time. With the supply cut, the kill NMOS
 * empties the selected line without a fight.
-xp_row_supply row_supply kill vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the selected driver's pull-up, as before
+xp_row_supply row_supply kill vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the selected driver's pull-up, wide enough to hold t50
 
 * Drive word line 0
 xp_wl0_b_upper wl0_b upper0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, row end not timed
