@@ -22,7 +22,7 @@ control, predecoder and delay line as schematics with their `cw_*` wire estimate
 | offset | - | The extracted slice, the bit-line differential bisected in 10 steps (in `signoff/slice.toml`) | `offset_mv`, one mismatch sample a run |
 | cap | - | The extracted slice, `bl0` stepped by 0.2 V with every other line held (in `signoff/slice.toml`, run by `signoff sim`) | `c_bl_ff`, `c_blbl_ff`, `c_total_ff` |
 | margin | - | The extracted slice, the bisection with `margin` low and high against each bit (in `benches/crossings_slice.toml`) | `offset_low_mv`, `offset_one_mv`, `offset_zero_mv` |
-| trim | 10 ns | Row 15, one read per code from 7 down to 0 | `monotonic`, `slow_ratio`, `fast_margin_ps`, `t_sae<k>_ns`, `dv_code<k>_mv`, `wl_fall_after_sae_code<k>_ns` (the word line's far end falling through half swing less `sae` rising through it, in the read at code k), their largest and smallest as `wl_fall_after_sae_ns` and `wl_fall_after_sae_min_ns`, and `wl_peak_code<k>_v` |
+| trim | 10 ns | Row 15, one read per code from 7 down to 0 | `monotonic`, `slow_ratio`, `fast_margin_ps`, `t_sae<k>_ns`, `dv_code<k>_mv`, `wl_fall_after_sae_code<k>_ns` (the word line's far end falling through half swing less `sae` rising through it, in the read at code k), their largest and smallest as `wl_fall_after_sae_ns` and `wl_fall_after_sae_min_ns`, and `wl_peak_code<k>_mv` |
 | energy | 10 ns | Two writes, a warm-up read, then four reads of 0x55 and 0xAA | `e_read_pj`, the mean over the four reads. `bl_swing_selected_v` and `bl_swing_unselected_v`, the largest drop below vdd of a bit line in the column that `a0` selects and in the other column, over the four reads and the 8 slices |
 | model | - | Block decks at the corner, the model's access in Icarus, and the access deck on the macro (below) | `access_error_pct`, the model's parameters |
 | march | - | The same block decks, then March C- on the model in Icarus | `errors` |
@@ -30,7 +30,7 @@ control, predecoder and delay line as schematics with their `cw_*` wire estimate
 
 A code that fires before t50 ends the word line before it reaches half swing, so for
 such a code (code 0, and code 1 at some corners) the trim bench takes the word line's
-end at its peak, where it turns back. `wl_peak_code<k>_v` tells you which reads this
+end at its peak, where it turns back. `wl_peak_code<k>_mv` tells you which reads this
 applies to.
 
 `errors_at_code` is 255 unless the search ended with `done` high, all three flags low
@@ -450,7 +450,8 @@ python3 benches/energy_split.py build/signoff/sram32x8.sim.energy/spec/energy/tt
 
 Add `--gear` to integrate with `method=gear`. Sources inside the control block and
 the delay line stall the operating point for minutes, so the script leaves those
-groups out.
+groups out, and the periphery load lists at the end of this file split those blocks
+net by net instead.
 
 The table gives picojoules per 8-bit read at tt, summed over the 8 slices where a row
 is per slice. Both columns were split on the schematic slice, before it was drawn.
@@ -568,10 +569,11 @@ the design of commit 725fdcd.
 
 ### Word-line end and the blocks around the slice
 
-A read's word line ends at the row drivers, not through the control block. The delay
-line raises `kill` from `sae_b`, beside the `sae` driver, so the two rise together.
-`kill` pulls the row drivers' shared supply low, which turns the selected driver's
-pull-up into a second path to ground, and turns on a kill NMOS on every word line.
+A read's word line ends at the row drivers, not through the control block. In the
+design of this section the delay line raised `kill` from `sae_b`, beside the `sae`
+driver, so the two rose together. `kill` pulled the row drivers' shared supply low,
+which turned the selected driver's pull-up into a second path to ground, and turned
+on a kill NMOS on every word line. Kill ahead of sae, below, replaces this end.
 `kill` is held until `pre_b` falls, because `sae` falls with `clk` before the row gates
 have turned the drivers off. A write never raises `kill`, so its word line ends when
 `clk` falls. The control's `wl_en_b` gates the four upper predecoded lines rather than
@@ -686,6 +688,84 @@ their drops run between rows (pre_b's 8.2 um metal 3 drop to the data-line prech
 iso's 8.3 um drop from the sensing row, the latch nodes' runs down to the sensing
 gates). A periphery that stacks those rows beside each other is the open step.
 
+### Kill ahead of sae
+
+The word line's far end now falls at `sae`, by one kill mechanism. Each row driver is
+a NOR of its row gate's output and `kill`. The drivers' pull-ups share one header
+PMOS, since only one row is on at a time, and `kill` turns it off while a 1.5 um kill
+NMOS on each word line empties the selected line, so the kill NMOS never fights a
+pull-up. The delay line raises `kill` from `sae_b` with one PMOS and holds it until
+`pre_b` falls. `sae` follows `sae_b` through two inverters ahead of its driver, which
+hold it back by the kill path's own delay. A write never fires `sae_b`, so its word
+line ends when `clk` falls.
+
+The trim bench prints the word line's end against `sae` at every code. The table
+gives codes 0, 4 and 7 before (commit e557aa7, runs `build/run/trim_tt_base` and
+`build/run/trim_ss_base`) and on the final netlist (runs `build/run/trim_tt_F1` and
+`build/run/trim_ss_F1`, ss at -40 C). Code 0 fires before t50, so its word line turns
+back below half swing (0.26 V at tt and 0.22 V at ss) and its end is taken at the peak.
+
+| `wl_fall_after_sae_code<k>_ns` | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|
+| Code 0, at the peak | -0.004 | -0.065 | +0.004 | -0.105 |
+| Code 4 | +0.064 | +0.005 | +0.093 | -0.008 |
+| Code 7 | +0.074 | +0.024 | +0.104 | +0.013 |
+
+At code 7 the far end falls 4 ps outside the 20 ps window at tt, and at code 4 it
+falls 8 ps ahead of `sae` at ss. The early codes catch the word line before it has
+risen fully, so its fall crosses half swing sooner after `kill` than at code 7, and
+codes 4 and 7 lie 19 ps apart at tt and 21 ps apart at ss. Moving `sae` later would
+bring code 7 inside at tt and push code 4 further ahead at ss, because the inverters'
+delay grows by about 1.6 times at ss while the gap does not. The signal is not cut
+short, since code 4 leaves 333 mV at tt and 263 mV at ss against 316 and 242 mV
+before, with `sae` itself later than it was.
+
+| Figure | Before | Now |
+|---|---|---|
+| `t_sae4_ns` at tt, and at ss | 0.767, 1.209 | 0.790, 1.257 |
+| `fast_margin_ps` at tt, and at ss | 77, 140 | 48, 85 |
+| `slow_ratio` at tt, and at ss | 1.359, 1.353 | 1.349, 1.342 |
+| t50 at ss, -40 C (access bench) | 0.761 | 0.763 |
+| `t_access_ns` at ss, -40 and 85 C | 1.607, 1.525 | 1.666, 1.565 |
+
+The access figures are from run `build/run/access_ss_F1`. The lag stages cost 57 ps of
+access at ss, -40 C, and the trim's base and step were not placed again. func at tt
+read no errors on the final netlist (run `build/run/func_tt_A13`).
+
+Each change below was measured on its own with the energy bench at tt, in this
+order, and each run folder is under `build/run`. The estimates are those of the
+plan's Budgets section.
+
+| Attempt | Change | Estimate (pJ) | `e_read_pj` | Saved (pJ) | Run |
+|---|---|---|---|---|---|
+| | e557aa7 | | 4.852 | | `energy_base` |
+| 7 | `kill` ahead of `sae`, one kill NMOS a row with the supply's header, `kill` 73 to 52 fF | 0.08 + 0.15 | 4.763 | 0.089 | `energy_tt_k4` |
+| 8 | `pre_b` driver for 48 precharge gates, 8 to 4 um | 0.08 | 4.729 | 0.034 | `energy_tt_A8` |
+| 9 | `sae` driver 9 to 6 um and its lag stages | 0.14 | 4.699 | 0.030 | `energy_tt_A9` |
+| 10 | Own pass-gate latches for `ce`, `we` and `a0` to `a4`, and `start` pulled up from a static `read` supply | 0.15 | 4.575 | 0.124 | `energy_tt_A10` |
+| 11 | Select drivers for the 2 um mux PMOS | | 4.571 | 0.004 | `energy_tt_A11` |
+| 12 | `wen` driver for the 8 write drivers | | 4.571 | 0.000 | `energy_tt_A12` |
+| 13 | Input latch keeper of 0.42/1 um against a 0.84 um pass PMOS, found by the load lists | | 4.503 | 0.069 | `energy_tt_A13` |
+
+Attempt 7 saved less than its estimate because `sae` came 47 ps later at code 4, so
+the word line's end moved only 9 ps sooner. The saving of R42 comes once the trim is
+placed again on the new slice. Attempt 8 resized the driver alone, since the drawn
+slice still holds the amplifier's data-line precharge. Attempt 9 found `sae_b` already
+down from 18 to 7 um of PMOS gate after attempt 7. In attempt 10, `start` rose sooner,
+which brought `sae` and `kill` 25 ps earlier at code 4 and accounts for part of the
+saving. `wen` does not switch in a read.
+
+`benches/energy_split.py` on the final run (`build/run/energy_tt_A13`) gives the split
+below, in picojoules per read.
+
+| Block | Budget | e557aa7 | Final |
+|---|---|---|---|
+| Control | 0.80 | 1.22 | 1.06 |
+| Predecoder, drivers and word line | 0.25 | 0.39 | 0.32 |
+| Delay line, `sae` and `kill` | 0.35 | 0.69 | 0.69 |
+| Slices | | 2.55 | 2.44 |
+| Total | | 4.85 | 4.50 |
+
 ## Test-mode logic bench
 
 `benches/logic_tb.sv` runs the test-mode controller around the timed model in Icarus,
@@ -739,3 +819,105 @@ or its counts disagree. `tests/test_logic.py` holds its known-answer tests. The 
 fault `tests/faults/logic_no_guard.patch` drops the guard step and fails 32 checks in
 code5_fails, code3_fails, code0_fails, code4_word7_fails, code0_word6_fails and both
 restart cases.
+
+## Periphery load lists
+
+`benches/load_list.py` lists every net that the control, the predecoder and the delay
+line drive, with its gates, junctions and wire, its swings per read, and the energy
+that each takes. A net is charged to the block whose devices drive it, so `pre_b`
+counts with its 48 precharge gates and the slices' rails under the control, and
+`kill` with the predecoder's 16 kill gates under the delay line. Run the energy bench
+at tt, then `benches/energy_map.py` on its folder, which keeps every node in
+`all.raw`, then the load list:
+
+```
+signoff sim signoff/sram32x8.toml energy --corner tt --out build/run/energy_tt
+python3 benches/energy_map.py build/run/energy_tt
+python3 benches/load_list.py build/run/energy_tt --reuse
+```
+
+Without `--reuse` the script runs the all-node deck itself. Gates and junctions are
+charged at kit values measured at tt over a 0 to 1.8 V swing: 1.51 fF/um of NMOS and
+1.14 fF/um of PMOS gate at 0.15 um (at an inverter's input), 1.02 and 0.59 fF/um2 of
+N and P junction area, and 0.055 and 0.087 fF/um of junction edge. Wire is the `cw_*`
+estimates and the extracted slice's capacitors, and a coupling capacitor is shared
+half to each of its nets. The transitions are the net's travel over a read divided by
+vdd, so a net that rises and falls fully once is 2. Moves under 0.1 V between turning
+points are not counted, because ripple coupled onto a net that its driver holds draws
+nothing from that driver's supply. Each net's energy is its capacitance times vdd
+times half its travel, averaged over the energy bench's four reads. The script stops
+with a non-zero exit if a net has no waveform or a device line cannot be read.
+`tests/test_load_list.py` holds its known-answer tests.
+
+The tables give the final netlist (run `build/run/energy_tt_A13`, 4.503 pJ at the pin),
+in fF and fJ a read. Each block's total is set against its share from
+`benches/energy_split.py` on the same run. The rest of each share is current through
+both networks while a gate switches, and the kit cells' inner nets, which carry no
+junction areas.
+
+### Control
+
+| Net | Gate | Junction | Wire | Transitions | Energy |
+|---|---|---|---|---|---|
+| `pre_b` | 41.2 | 1.9 | 50.5 | 2.03 | 283.7 |
+| `sel0_b` | 11.7 | 0.5 | 29.2 | 1.14 | 77.7 |
+| `sel1` | 15.5 | 0.5 | 29.6 | 1.00 | 70.3 |
+| `wl_en_b` | 11.3 | 1.3 | 7.5 | 2.06 | 67.2 |
+| `sel0` | 15.5 | 0.5 | 25.2 | 1.00 | 63.2 |
+| `sel1_b` | 11.7 | 0.5 | 25.6 | 1.00 | 58.2 |
+| `clk_i` | 11.7 | 1.7 | | 2.08 | 45.1 |
+| `clk_b` | 10.9 | 1.4 | | 2.02 | 40.4 |
+| `latch_open` | 9.3 | 0.9 | | 2.03 | 33.5 |
+| `start` | 7.2 | 2.0 | | 2.12 | 31.6 |
+| `precharge` | 6.1 | 1.5 | | 2.07 | 25.5 |
+| `latch_shut` | 6.7 | 0.6 | | 2.04 | 24.2 |
+| `wl_en_late1` to `wl_en_late4`, `wl_en_late` | 10.3 | 2.0 | | 2.0 to 2.6 | 44.7 |
+| `held_b` and `held` of the five address latches | 42.3 | 6.7 | | 0.75 to 1.00 | 71.2 |
+| `row0` to `row3`, `a0_q`, `a0_q_b` | 20.4 | 3.1 | | 0.75 to 1.00 | 34.9 |
+| `ce_q`, `read_b`, `read` and the `ce` latch | 28.2 | 4.9 | | 0.25 to 0.47 | 14.7 |
+| Other nets, `wen` with 79 fF that does not switch in a read | | | | | 46.5 |
+| Total | 451.1 | 45.3 | 265.2 | | 1,032 |
+| Share from `energy_split.py` | | | | | 1,058 |
+
+### Predecoder, row drivers and word line
+
+| Net | Gate | Junction | Wire | Transitions | Energy |
+|---|---|---|---|---|---|
+| `wl10`, `wl5` (each read in turn) | 20.3 each | 1.7 each | 27.8 each | 0.84 each | 120.8 |
+| `row_supply` | | 13.3 | 7.5 | 1.31 | 44.2 |
+| `upper1`, `upper2` | 7.0 each | 1.0 each | 7.5 each | 1.03 each | 51.7 |
+| `lower1`, `lower2` | 7.0 each | 0.4 each | 7.5 each | 0.75, 1.00 | 42.2 |
+| `wl5_b`, `wl10_b` | 3.2 each | 0.8 each | | 1.01 each | 13.0 |
+| Row address inverses and the predecoders' first gates | 19.9 | 5.1 | | 0.25 to 1.01 | 30.9 |
+| The fourteen unselected word lines, their wire shared with the bit lines | 284 | 23 | 386 | 0.00 | 25.6 |
+| Other nets | | | | | 14.0 |
+| Total | 455.2 | 77.4 | 509.2 | | 342.4 |
+| Share from `energy_split.py` | | | | | 323 |
+
+`row_supply` is the header's node under the sixteen drivers' pull-ups. When `kill`
+opens the header, the selected driver dumps it into its word line, and it is charged
+again at the next access.
+
+### Delay line, sae and kill
+
+| Net | Gate | Junction | Wire | Transitions | Energy |
+|---|---|---|---|---|---|
+| `sae` | 42.0 | 2.6 | 27.3 | 2.03 | 232.2 |
+| `kill` | 41.9 | 2.7 | 7.5 | 2.05 | 173.4 |
+| `sae_b` | 8.3 | 1.9 | | 2.03 | 33.4 |
+| `lag_b` | 8.4 | 1.0 | | 2.03 | 30.6 |
+| `mux0_out`, `mux1_out`, `mux2_out` | 12.8 | 5.9 | | 2.05 to 2.23 | 64.2 |
+| `kill_b` | 5.8 | 0.4 | | 2.21 | 22.1 |
+| `lag` | 3.2 | 0.5 | | 2.04 | 12.3 |
+| The 4-step segment's eight stages | 11.1 | 4.9 | | 2.07 to 2.23 | 55.4 |
+| Bypassed segments, starving nodes and the rest | | | | | 23.2 |
+| Total | 243.6 | 54.6 | 34.8 | | 646.8 |
+| Share from `energy_split.py` | | | | | 685 |
+
+The three lists come within 2.5 %, 6.0 % and 5.6 % of their blocks' shares. What is
+left above the budgets is load that the blocks drive but do not own. `pre_b` and the
+four selects take 0.55 pJ, most of it the slices' gates and rails, and `sae` takes
+0.23 pJ, of which the slices' tails, gates and rail are 0.20 pJ. The kill path takes
+0.17 pJ on `kill` and 0.04 pJ on `row_supply`, and the clock, latch clock and `start`
+0.17 pJ. The predecoder's share is the selected word line (0.12 pJ) and the predecoded
+lines, which all toggle in the energy bench because its two rows differ in every bit.
