@@ -721,9 +721,8 @@ short, since code 4 leaves 333 mV at tt and 263 mV at ss against 316 and 242 mV
 before, with `sae` itself later than it was. The other corners place the end at
 +0.004 ns (code 4) and +0.024 ns (code 7) at ff, and at -0.035 and -0.005 ns at sf,
 where the word line ends ahead of `sae` and code 4 leaves 237 mV against 221 mV before
-(runs `build/run/trim_ff_F2` and `build/run/trim_sf_F2`). The slow NMOS of sf stretch
-the kill NMOS's fall less than the lag stages, so the next placement must take sf's
-end into account.
+(runs `build/run/trim_ff_F2` and `build/run/trim_sf_F2`). The next placement of the
+trim must take sf's end into account.
 
 | Figure | Before | Now |
 |---|---|---|
