@@ -734,7 +734,11 @@ trim must take sf's end into account.
 
 The access figures are from run `build/run/access_ss_F1`. The lag stages cost 57 ps of
 access at ss, -40 C, and the trim's base and step were not placed again. func at tt
-read no errors on the final netlist (run `build/run/func_tt_A13`).
+read no errors on the final netlist (run `build/run/func_tt_A13`), and so did
+func_hold at ss and ff (runs `build/run/func_hold_ss_A13` and
+`build/run/func_hold_ff_A13`), which changes every input 0.5 ns after the rising edge.
+The model bench at tt keeps its access within 0.99 % of the transistors' (run
+`build/run/model_tt_F3`).
 
 Each change below was measured on its own with the energy bench at tt, in this
 order, and each run folder is under `build/run`. The estimates are those of the
