@@ -72,7 +72,7 @@ def deck_text(run):
 
     # Load sae, pre_b, the selects and din as the slices do
     for bit in range(8):
-        lines.append(f"xsenseamp{bit} dl{bit} dlb{bit} pre_b sae wen margin din{bit} q{bit} vdd 0 senseamp")
+        lines.append(f"xsenseamp{bit} dl{bit} dlb{bit} sae margin din{bit} q{bit} vdd 0 senseamp")
         lines += [f"cdl{bit} dl{bit} 0 25f", f"cdlb{bit} dlb{bit} 0 25f", f"cq{bit} q{bit} 0 22f"]
         lines += [SLICE_LOADS.format(b=bit, k=k).strip() for k in range(6)]
         lines += [f"csel{bit}_{name} {name} 0 2f" for name in ("sel0", "sel0_b", "sel1", "sel1_b")]

@@ -30,10 +30,9 @@ GROUPS = {
         ("write", r"xwritedriver$"),
     ],
     "senseamp": [
-        ("line_precharge", r"xpre_"),
-        ("isolation", r"x(nor|iso)_"),
-        ("latch", r"x(latch|tail|margin|dummy)"),
-        ("sensing", r"x(zero|one)_"),
+        ("latch_precharge", r"xpre_"),
+        ("latch", r"x(latch|tail|in|leg|margin|dummy)"),
+        ("sensing", r"x(zero|one|sae)_"),
         ("set_reset", r"x(set|reset)_"),
         ("hold", r"xhold"),
         ("q_driver", r"xdrive_"),

@@ -316,6 +316,8 @@ def discharge_figures(data, vdd, c_line_ff):
 
 # Thresholds by bisection, as benches/margin.sp, with margin low and high
 THRESHOLD_CASES = (("low", 0, 0), ("one", 1, 1), ("zero", 1, 0))
+# Known answers with equal data lines and margin high: (name, din, q expected)
+SIGN_CASES = (("one", 1, 0), ("zero", 0, 1))
 
 
 def threshold_deck():
@@ -356,6 +358,14 @@ def threshold_deck():
                   "  end",
                   f"  echo \"bisection {name} $middle $&q_end $&supply\"",
                   "end"]
+
+    # Read equal data lines against each bit
+    for name, din_on, _ in SIGN_CASES:
+        lines += ["alterparam margin_on = 1", f"alterparam din_on = {din_on}", "alterparam dv = 0",
+                  "reset", f"tran 10p 4.6n 0 {MAX_STEP_PS}p",
+                  "meas tran q_end find v(q) at=4.5n",
+                  "meas tran supply find v(vdd) at=4.5n",
+                  f"echo \"sign {name} $&q_end $&supply\""]
     lines += ["rusage", ".endc"]
     return deck("sram32x8 model: amplifier thresholds by bisection", body + lines)
 
@@ -382,8 +392,36 @@ def bisection_threshold(steps, span=BISECTION_SPAN_V):
     return 1000 * (low + high) / 2
 
 
+def sign_bit(words):
+    """The bit that q holds in a 'sign NAME q supply' line, which must be a clean level."""
+    try:
+        q, supply = (float(word) for word in words[2:])
+    except ValueError:
+        raise MeasureError("unparsed sign line: " + " ".join(words)) from None
+    if not (math.isfinite(q) and supply > 0):
+        raise MeasureError("unparsed sign line: " + " ".join(words))
+    if q > 0.9 * supply:
+        return 1
+    if q < 0.1 * supply:
+        return 0
+    raise MeasureError(f"sign case {words[1]}: q at {q:.3f} V of {supply:.3f} V is no logic level")
+
+
+def check_sign(bits):
+    """Fail unless margin opposes the bit on din in every known-answer case."""
+    for name, din, expected in SIGN_CASES:
+        if name not in bits:
+            raise MeasureError(f"no sign line for case {name}")
+        if bits[name] != expected:
+            raise MeasureError(
+                f"margin helps the bit instead of opposing it: with margin high, din = {din} and "
+                f"equal data lines, q read {bits[name]}, not {expected}. The leg beside the dlb "
+                "input must be on when din is 1, and the leg beside the dl input when din is 0")
+
+
 def threshold_figures(log):
     steps = {name: [] for name, _, _ in THRESHOLD_CASES}
+    bits = {}
     for line in log.splitlines():
         words = line.split()
         if words[:1] == ["bisection"]:
@@ -393,9 +431,23 @@ def threshold_figures(log):
                 steps[words[1]].append(tuple(float(word) for word in words[2:]))
             except ValueError:
                 raise MeasureError(f"unparsed bisection line: {line.strip()}") from None
-    return {"offset_mv": bisection_threshold(steps["low"]),
-            "offset_one_mv": bisection_threshold(steps["one"]),
-            "offset_zero_mv": bisection_threshold(steps["zero"])}
+        elif words[:1] == ["sign"]:
+            names = [name for name, _, _ in SIGN_CASES]
+            if len(words) != 4 or words[1] not in names:
+                raise MeasureError(f"unparsed sign line: {line.strip()}")
+            if words[1] in bits:
+                raise MeasureError(f"sign case {words[1]} printed twice")
+            bits[words[1]] = sign_bit(words)
+    check_sign(bits)
+    figures = {"offset_mv": bisection_threshold(steps["low"]),
+               "offset_one_mv": bisection_threshold(steps["one"]),
+               "offset_zero_mv": bisection_threshold(steps["zero"])}
+
+    # The model opposes the bit on d, so its thresholds must straddle the plain one
+    if not figures["offset_zero_mv"] < figures["offset_mv"] < figures["offset_one_mv"]:
+        raise MeasureError("thresholds out of order for the model: zero {offset_zero_mv:.1f}, "
+                           "low {offset_mv:.1f}, one {offset_one_mv:.1f} mV".format(**figures))
+    return figures
 
 
 # Resolve and output delays: one read per 10 ns period, sae from the delay line

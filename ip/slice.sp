@@ -48,6 +48,6 @@ xprecharge0 bl0 blb0 pre_b vdd precharge
 xprecharge1 bl1 blb1 pre_b vdd precharge
 xcolmux bl0 blb0 bl1 blb1 sel0 sel0_b sel1 sel1_b dl dlb vdd vss colmux
 xwritedriver dl dlb din wen vdd vss writedriver
-xsenseamp dl dlb pre_b sae wen margin din q vdd vss senseamp
+xsenseamp dl dlb sae margin din q vdd vss senseamp
 
 .ends slice

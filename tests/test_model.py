@@ -209,11 +209,19 @@ def test_bisection_at_the_end_of_the_span_fails():
         model.bisection_threshold(bisection_steps(0.5))
 
 
-def test_threshold_lines_are_parsed():
-    lines = []
-    for name, value in (("low", -0.002), ("one", 0.065), ("zero", -0.07)):
+# A margin that opposes the bit: equal lines read 0 against a 1 and 1 against a 0
+SIGN_LINES = [f"sign one 0.0012 {VDD}", f"sign zero {VDD - 0.001} {VDD}"]
+
+
+def threshold_log(values=(("low", -0.002), ("one", 0.065), ("zero", -0.07)), signs=SIGN_LINES):
+    lines = ["noise"]
+    for name, value in values:
         lines += [f"bisection {name} {dv!r} {q!r} {supply!r}" for dv, q, supply in bisection_steps(value)]
-    figures = model.threshold_figures("\n".join(["noise"] + lines))
+    return "\n".join(lines + list(signs))
+
+
+def test_threshold_lines_are_parsed():
+    figures = model.threshold_figures(threshold_log())
     assert figures["offset_mv"] == pytest.approx(-2, abs=0.8)
     assert figures["offset_one_mv"] == pytest.approx(65, abs=0.8)
     assert figures["offset_zero_mv"] == pytest.approx(-70, abs=0.8)
@@ -223,13 +231,63 @@ def test_garbled_threshold_line_fails():
     lines = [f"bisection low {dv!r} {q!r} {s!r}" for dv, q, s in bisection_steps(0.0)]
     lines[2] = "bisection low 0.1 nan-ish 1.8"
     with pytest.raises(MeasureError):
-        model.threshold_figures("\n".join(lines))
+        model.threshold_figures("\n".join(lines + SIGN_LINES))
 
 
 def test_missing_case_fails():
     lines = [f"bisection low {dv!r} {q!r} {s!r}" for dv, q, s in bisection_steps(0.0)]
     with pytest.raises(MeasureError):
-        model.threshold_figures("\n".join(lines))
+        model.threshold_figures("\n".join(lines + SIGN_LINES))
+
+
+# Sign of the margin legs
+
+def test_sign_known_answer_passes():
+    figures = model.threshold_figures(threshold_log())
+    assert figures["offset_one_mv"] > figures["offset_mv"] > figures["offset_zero_mv"]
+
+
+def test_swapped_sign_fails():
+    swapped = [f"sign one {VDD - 0.001} {VDD}", f"sign zero 0.0012 {VDD}"]
+    with pytest.raises(MeasureError, match="opposing"):
+        model.threshold_figures(threshold_log(signs=swapped))
+
+
+def test_one_swapped_case_fails():
+    swapped = [f"sign one {VDD - 0.001} {VDD}", f"sign zero {VDD - 0.001} {VDD}"]
+    with pytest.raises(MeasureError, match="din = 1"):
+        model.threshold_figures(threshold_log(signs=swapped))
+
+
+@pytest.mark.parametrize("signs", [SIGN_LINES[:1], SIGN_LINES[1:], []])
+def test_missing_sign_line_fails(signs):
+    with pytest.raises(MeasureError, match="no sign line"):
+        model.threshold_figures(threshold_log(signs=signs))
+
+
+@pytest.mark.parametrize("line", ["sign one 0.0x12 1.8", "sign one 0.001", "sign both 0.001 1.8",
+                                  "sign one nan 1.8", f"sign one {VDD / 2} {VDD}"])
+def test_garbled_sign_line_fails(line):
+    with pytest.raises(MeasureError):
+        model.threshold_figures(threshold_log(signs=[line, SIGN_LINES[1]]))
+
+
+def test_repeated_sign_line_fails():
+    with pytest.raises(MeasureError, match="twice"):
+        model.threshold_figures(threshold_log(signs=SIGN_LINES + SIGN_LINES[:1]))
+
+
+def test_thresholds_against_the_model_sign_fail():
+    values = (("low", -0.002), ("one", -0.065), ("zero", 0.07))
+    with pytest.raises(MeasureError, match="out of order"):
+        model.threshold_figures(threshold_log(values=values))
+
+
+def test_threshold_deck_reads_both_sign_cases():
+    text = model.threshold_deck()
+    for name, din, _ in model.SIGN_CASES:
+        assert f'echo "sign {name} $&q_end $&supply"' in text
+    assert text.count("alterparam dv = 0") == len(model.SIGN_CASES)
 
 
 # Resolve and output delays
