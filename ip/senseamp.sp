@@ -8,22 +8,22 @@ xpre_fall fall sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xpre_fall_b fall_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, clears the last read from the pair
 
 * regenerate on the input pair's drains
-xlatch_p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regenerates within the sae to q budget at ss
-xlatch_p_b latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regenerates within the sae to q budget at ss
-xlatch_n latch_b latch fall vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, since the pair passes its offset nearly 1:1
-xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, since the pair passes its offset nearly 1:1
+xlatch_p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ regenerates within the sae to q budget at ss
+xlatch_p_b latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ regenerates within the sae to q budget at ss
+xlatch_n latch_b latch fall vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 as=0.64 pd=0.70 ps=3.28 $ 0.6 um2, since the pair passes its offset nearly 1:1; two fingers on a shared drain
+xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 as=0.64 pd=0.70 ps=3.28 $ 0.6 um2, since the pair passes its offset nearly 1:1; two fingers on a shared drain
 
 * sense dl and dlb on the gates
-xin_dl fall dl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.60 as=1.16 pd=4.60 ps=9.16 $ 2 um2 for the offset sigma, two fingers on a shared drain
-xin_dlb fall_b dlb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.60 as=1.16 pd=4.60 ps=9.16 $ 2 um2 for the offset sigma, two fingers on a shared drain
+xin_dl fall dl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.99 as=0.70 pd=3.98 ps=1.40 $ 2 um2 for the offset sigma; four fingers in a common centroid
+xin_dlb fall_b dlb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.70 as=0.70 pd=1.40 ps=1.40 $ 2 um2 for the offset sigma; four fingers in a common centroid
 
 * offset against the expected bit, one leg beside each input
 * A leg adds pull-down on its side, as a higher input there would.
-xleg_one fall_b margin_one tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 60 mV against a 1 at tt
-xleg_zero fall margin_zero tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 60 mV against a 0 at tt
+xleg_one fall_b margin_one tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.155 as=0.095 pd=1.58 ps=0.45 $ about 60 mV against a 1 at tt
+xleg_zero fall margin_zero tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.155 as=0.095 pd=1.58 ps=0.45 $ about 60 mV against a 0 at tt
 
 * fire on sae
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fires the pair within the sae to q budget at ss
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.69 as=0.45 pd=1.80 ps=0.90 $ fires the pair within the sae to q budget at ss; two fingers beside the legs
 
 * invert margin and din
 xmargin_inv_n margin_b margin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two gates
@@ -49,22 +49,22 @@ xsae_inv_p sae_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 
 * sense the falling latch node while sae is high
 * Both latch nodes dip together before they part, so each NOR trips well below mid-rail.
-xzero_p zero_mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.10 $ series pair, trip point below the dip
-xzero_p_sae zero sae_b zero_mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=2.82 $ series pair, trip point below the dip
+xzero_p zero_mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.487 pd=3.66 ps=3.94 $ series pair, trip point below the dip
+xzero_p_sae zero sae_b zero_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=3.66 $ series pair, trip point below the dip
 xzero_n zero latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light on the latch
 xzero_n_sae zero sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xone_p one_mid latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=2.82 ps=3.10 $ series pair, trip point below the dip
-xone_p_sae one sae_b one_mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=2.82 $ series pair, trip point below the dip
+xone_p one_mid latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.487 pd=3.66 ps=3.94 $ series pair, trip point below the dip
+xone_p_sae one sae_b one_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=3.66 $ series pair, trip point below the dip
 xone_n one latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light on the latch
 xone_n_sae one sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * invert one for the pull-up
-xset_n set_b one vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the q pull-up on
+xset_n set_b one vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ turns the q pull-up on
 xset_p set_b one vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, turns the pull-up off after sae falls
 
 * drive q while sae is high
-xdrive_n q zero vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 20 fF and a flop input within the budget at ss
-xdrive_p q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the nmos for equal edges
+xdrive_n q zero vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF and a flop input within the budget at ss
+xdrive_p q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for equal edges
 
 * hold q between reads
 * The feedback inverter is long and weak, so a driver overrides it within a few ps.
