@@ -321,15 +321,18 @@ def close_gaps(cell, layer, gap):
 # Column periphery: bit-line precharge and column mux
 
 BL_LINES = {"bl0": BL_X, "blb0": BLB_X - 0.50, "blb1": mirror(BLB_X - 0.50), "bl1": mirror(BL_X)}
+MUX_P_WIDTH = 1.6
+# Everything from the mux pmos down sits lower by the pmos growth from 0.64 um.
+DROP = MUX_P_WIDTH - 0.64
 Y_PRE_B = -3.24
 Y_SEL0_B = -3.90
 Y_SEL1_B = -4.40
-Y_MUX_P = -5.40
-Y_MUX_N = -6.64
-Y_SEL0 = -7.00
-Y_SEL1 = -7.45
-Y_DL = -8.36
-Y_DLB_RUN = -7.95
+Y_MUX_P = -5.40 - DROP
+Y_MUX_N = -6.64 - DROP
+Y_SEL0 = -7.00 - DROP
+Y_SEL1 = -7.45 - DROP
+Y_DL = -8.36 - DROP
+Y_DLB_RUN = -7.95 - DROP
 DLB_RUN_EXTRA = 1.4
 MUX_END = Y_MUX_N + 0.32
 
@@ -376,10 +379,11 @@ def draw_columns(cell):
     for y, kind, selects, heights in ((Y_MUX_P, "p", ("sel0_b", "sel1_b"), (Y_SEL0_B, Y_SEL1_B)),
                                      (Y_MUX_N, "n", ("sel0", "sel1"), (Y_SEL0, Y_SEL1))):
         up = kind == "p"
-        edge = y + 0.64 + 0.13 if up else y - 0.13
-        strip(cell, BL_LINES["bl0"], y, [0.64], [0.15], ["bl0", "dl"])
-        strip(cell, BL_LINES["blb0"], y, [0.64] * 2, [0.15] * 2, ["blb0", "dlb", "blb1"], [1.01, 1.01])
-        strip(cell, mirror(BL_LINES["bl0"]) - PITCH, y, [0.64], [0.15], ["dl", "bl1"])
+        width = MUX_P_WIDTH if up else 0.64
+        edge = y + width + 0.13 if up else y - 0.13
+        strip(cell, BL_LINES["bl0"], y, [width], [0.15], ["bl0", "dl"])
+        strip(cell, BL_LINES["blb0"], y, [width] * 2, [0.15] * 2, ["blb0", "dlb", "blb1"], [1.01, 1.01])
+        strip(cell, mirror(BL_LINES["bl0"]) - PITCH, y, [width], [0.15], ["dl", "bl1"])
         # Contact each gate out past the bit lines, since no met1 fits between a bit line and
         # its neighbouring terminal.
         for gate, pad, height in ((BL_X + 0.25, 1.45, heights[0]),
@@ -391,10 +395,10 @@ def draw_columns(cell):
         for x in list(BL_LINES.values()) + [BL_X + PITCH, mirror(BL_X) - PITCH, BL_LINES["blb0"] + 1.01]:
             contact(cell, x, y + 0.32, "li", "met1")
         implant = "psdm" if up else "nsdm"
-        box(cell, implant, BL_X - 0.27, y - 0.125, mirror(BL_X) + 0.27, y + 0.765)
+        box(cell, implant, BL_X - 0.27, y - 0.125, mirror(BL_X) + 0.27, y + width + 0.125)
         for net, height in zip(selects, heights):
             rail(cell, net, height)
-    box(cell, "nwell", BL_X - 0.35, Y_MUX_P - 0.18, mirror(BL_X) + 0.35, Y_MUX_P + 1.0)
+    box(cell, "nwell", BL_X - 0.35, Y_MUX_P - 0.18, mirror(BL_X) + 0.35, Y_MUX_P + MUX_P_WIDTH + 0.36)
 
     # data lines out of the mux
     for x in (BL_X + PITCH, mirror(BL_X) - PITCH):
@@ -413,11 +417,12 @@ def draw_columns(cell):
 
 # Write driver
 
-Y_WRITE = -9.99
-Y_WRITE_GATES = -8.83
-Y_WEN = -10.45
-Y_VSS_WRITE = -11.05
-Y_DATA = -11.45
+Y_WRITE = -9.99 - DROP
+Y_WRITE_GATES = -8.83 - DROP
+Y_WEN = -10.45 - DROP
+Y_VSS_WRITE = -11.05 - DROP
+Y_DATA = -11.45 - DROP
+Y_DIN = -10.0 - DROP
 DIN_X = 1.65
 DL_X = 3.88
 DLB_X = mirror(DL_X)
@@ -456,14 +461,14 @@ def draw_write_driver(cell):
 
     # din inverter output to its stack
     contact(cell, 0.38, Y_WRITE + 0.63, "li", "met1")
-    contact(cell, 0.38, Y_AMP_P + 0.21, "li", "met1")
-    wire(cell, "met1", [(0.38, Y_AMP_P + 0.21), (0.38, Y_WRITE_GATES), (DL_X - 0.75, Y_WRITE_GATES)], 0.14)
+    contact(cell, 0.38, Y_VDD_AMP, "li", "met1")
+    wire(cell, "met1", [(0.38, Y_VDD_AMP), (0.38, Y_WRITE_GATES), (DL_X - 0.75, Y_WRITE_GATES)], 0.14)
 
     # din to the inverter and the dlb stack
-    poly_path(cell, [(0.755, Y_AMP_P + 0.42), (0.755, Y_WRITE + 0.42)])
-    poly_path(cell, [(0.755, -10.0), (DIN_X, -10.0)])
-    gate_contact(cell, DIN_X, -10.0, "met2")
-    via2(cell, DIN_X, -10.0)
+    poly_path(cell, [(0.755, Y_AMP_TOP), (0.755, Y_WRITE + 0.42)])
+    poly_path(cell, [(0.755, Y_DIN), (DIN_X, Y_DIN)])
+    gate_contact(cell, DIN_X, Y_DIN, "met2")
+    via2(cell, DIN_X, Y_DIN)
     via2(cell, DIN_X, Y_WRITE_GATES)
     wire(cell, "met2", [(DIN_X, Y_WRITE_GATES), (DLB_X + 0.75, Y_WRITE_GATES)], 0.14)
 
@@ -478,225 +483,231 @@ def draw_write_driver(cell):
     rail(cell, "vss", Y_VSS_WRITE)
 
 
-# Amplifier: isolation, latch pmos and data-line precharge
+# Amplifier: precharge and latch pmos
 
-Y_AMP_P = -12.69
-Y_PRE_BAR = -11.43
-Y_AMP_P_GATES = -13.01
-Y_LATCH = -13.50
-Y_ISO = -14.00
-Y_LATCH_B = -14.50
-Y_VDD_AMP = Y_AMP_P + 0.42
+Y_AMP_TOP = -12.95
+Y_VDD_AMP = Y_AMP_TOP - 0.21
+Y_SAE_BAR = -12.45
+SAE_X = 9.05
+Y_CROSS = -14.15
+CROSS_PAD = 2.80
+Y_LATCH = -13.98
+Y_LATCH_B = -14.36
 
 
 def draw_amplifier_top(cell):
-    strip(cell, 0.38, Y_AMP_P, [0.42, 0.64, 0.84, 0.84], [0.15] * 4,
-          ["write_din_b", "vdd", "dl", "latch", "vdd"], [0.75] * 4)
-    strip(cell, 4.505, Y_AMP_P, [0.42], [0.15], ["dl", "dlb"], [0.75])
-    strip(cell, 6.38, Y_AMP_P, [0.84, 0.84, 0.64], [0.15] * 3, ["vdd", "latch_b", "dlb", "vdd"], [0.75] * 3)
-    box(cell, "psdm", 0.38 - 0.27, Y_AMP_P - 0.125, 8.90, Y_AMP_P + 0.965)
-    box(cell, "nwell", -0.3, Y_AMP_P - 0.18, 9.55, Y_WRITE - 0.35)
+    strip(cell, 0.38, Y_AMP_TOP, [0.42, 0.42, 0.84, 0.42], [0.15] * 4,
+          ["write_din_b", "vdd", "latch_b", "vdd", "fall_b"], [0.75] * 4, top=True)
+    strip(cell, 6.38, Y_AMP_TOP, [0.42, 0.84, 0.42], [0.15] * 3, ["fall", "vdd", "latch", "vdd"], [0.75] * 3,
+          top=True)
+    box(cell, "psdm", 0.38 - 0.27, Y_AMP_TOP - 0.965, 8.90, Y_AMP_TOP + 0.125)
+    box(cell, "nwell", -0.3, Y_AMP_TOP - 1.02, 9.55, Y_WRITE - 0.35)
 
     # well tap
-    box(cell, "tap", 9.055, Y_AMP_P + 0.21, 9.345, Y_AMP_P + 0.63)
-    box(cell, "nsdm", 8.93, Y_AMP_P + 0.085, 9.47, Y_AMP_P + 0.755)
+    box(cell, "tap", 9.055, Y_VDD_AMP - 0.21, 9.345, Y_VDD_AMP + 0.21)
+    box(cell, "nsdm", 8.93, Y_VDD_AMP - 0.335, 9.47, Y_VDD_AMP + 0.335)
     contact(cell, 9.2, Y_VDD_AMP, "diff", "met2")
 
     # supply through the row
-    for x in (1.13, 3.38, 6.38, 8.63):
+    for x in (1.13, 2.63, 7.13, 8.63):
         contact(cell, x, Y_VDD_AMP, "li", "met2")
     rail(cell, "vdd", Y_VDD_AMP)
 
-    # data lines into the row
-    for x, y in ((1.88, Y_AMP_P + 0.50), (4.505, Y_AMP_P + 0.21), (5.255, Y_AMP_P + 0.21), (7.88, Y_AMP_P + 0.50)):
-        contact(cell, x, y, "li", "met1")
-        box(cell, "met1", x - 0.07, y, x + 0.07, Y_DATA)
-    wire(cell, "met1", [(1.88, Y_DATA), (4.505, Y_DATA)], 0.14)
-    wire(cell, "met1", [(5.255, Y_DATA), (7.88, Y_DATA)], 0.14)
+    # precharge gates joined on poly above the row, sae from its rail on met3
+    for x in (1.505, 3.005, 6.755, 8.255):
+        poly_path(cell, [(x, Y_AMP_TOP), (x, Y_SAE_BAR)])
+    poly_path(cell, [(1.505, Y_SAE_BAR), (SAE_X, Y_SAE_BAR)])
+    gate_contact(cell, SAE_X, Y_SAE_BAR, "met2")
+    via2(cell, SAE_X, Y_SAE_BAR)
+    via2(cell, SAE_X, Y_SAE)
+    box(cell, "met3", SAE_X - 0.15, Y_SAE, SAE_X + 0.15, Y_SAE_BAR)
 
-    # precharge gates joined on poly above the row
-    for x in (1.505, 4.88, 8.255):
-        poly_path(cell, [(x, Y_AMP_P + 0.4), (x, Y_PRE_BAR)])
-    poly_path(cell, [(1.505, Y_PRE_BAR), (8.255, Y_PRE_BAR)])
-    gate_contact(cell, CELL_WIDTH, Y_PRE_BAR, "met2")
-    via2(cell, CELL_WIDTH, Y_PRE_BAR)
-    via2(cell, CELL_WIDTH, Y_PRE_B)
-    box(cell, "met3", CELL_WIDTH - 0.15, Y_PRE_BAR, CELL_WIDTH + 0.15, Y_PRE_B)
+    # The latch pmos gates join the latch nmos gates below on poly. Each side's gates take
+    # the far node from a line that is as long as the other side's.
+    for gate, ends, pad in ((2.255, (1.385, CROSS_PAD), CROSS_PAD), (7.505, (mirror(CROSS_PAD), 8.375),
+                                                                      mirror(CROSS_PAD))):
+        poly_path(cell, [(gate, Y_AMP_TOP - 0.84), (gate, Y_CROSS)])
+        poly_path(cell, [(ends[0], Y_CROSS), (ends[1], Y_CROSS)])
+        gate_contact(cell, pad, Y_CROSS, "met1")
+    contact(cell, CROSS_PAD, Y_LATCH, "met1", "met2", along="x")
+    contact(cell, mirror(CROSS_PAD), Y_LATCH_B, "met1", "met2", along="x")
+    wire(cell, "met2", [(CROSS_PAD, Y_LATCH), (LATCH_N_X[1], Y_LATCH)], 0.14)
+    wire(cell, "met2", [(LATCH_N_X[0], Y_LATCH_B), (mirror(CROSS_PAD), Y_LATCH_B)], 0.14)
 
-    # isolation and cross-coupled gates below the row
-    for x in (2.255, 3.005, 6.755, 7.505):
-        poly_path(cell, [(x, Y_AMP_P), (x, Y_AMP_P_GATES)])
-        gate_contact(cell, x, Y_AMP_P_GATES, "met1")
-    for x in (2.255, 7.505):
-        box(cell, "met1", x - 0.07, Y_ISO, x + 0.07, Y_AMP_P_GATES)
-        contact(cell, x, Y_ISO, "met1", "met2")
-    wire(cell, "met2", [(2.255, Y_ISO), (7.505, Y_ISO)], 0.14)
+    # latch nodes down from the pmos row to the nmos drains
+    for x, drain, y in ((1.88, LATCH_N_X[0], Y_LATCH_B), (7.88, LATCH_N_X[1], Y_LATCH)):
+        contact(cell, x, Y_VDD_AMP, "li", "met1")
+        wire(cell, "met1", [(x, Y_VDD_AMP), (x, y), (drain, y)], 0.14)
 
-    # latch nodes from the row
-    for x, y, bottom in ((2.63, Y_LATCH, Y_A1_JOG), (7.13, Y_LATCH_B, Y_LATCH_B)):
-        contact(cell, x, Y_AMP_P + 0.24, "li", "met1")
-        box(cell, "met1", x - 0.07, bottom, x + 0.07, Y_AMP_P + 0.24)
+    # input pair drains down from the pmos row
+    for x, y in ((3.38, Y_FALL_B), (6.38, Y_FALL)):
+        contact(cell, x, Y_VDD_AMP, "li", "met1")
+        box(cell, "met1", x - 0.07, y, x + 0.07, Y_VDD_AMP)
         contact(cell, x, y, "met1", "met2")
-    box(cell, "met1", 6.755 - 0.07, Y_LATCH, 6.755 + 0.07, Y_AMP_P_GATES)
-    box(cell, "met1", 3.005 - 0.07, Y_LATCH_B, 3.005 + 0.07, Y_AMP_P_GATES)
-    contact(cell, 3.005, Y_LATCH_B, "met1", "met2")
 
 
-# Amplifier: latch nmos, common centroid with dummies
+# Amplifier: latch nmos
 
-Y_LATCH_N = -15.80
-Y_LATCH_N_GATES = -14.40
-Y_A_HALF_GATES = -14.48
-Y_A1_JOG = -14.70
-Y_VSS_LATCH = Y_LATCH_N + 0.50
-Y_DUMMY_GATES = Y_LATCH_N - 0.32
-Y_VSS_TAIL = -18.45
+Y_LATCH_N_TOP = -14.50
+Y_LATCH_N_CONTACT = Y_LATCH_N_TOP - 0.50
+Y_FALL = -15.70
+Y_FALL_B = -16.20
+LATCH_N_X = (1.71, 8.05)
 
 
 def draw_latch(cell):
-    pitch = [0.75]
-    strip(cell, 0.195, Y_LATCH_N, [1.0], [0.4], ["vss", "vss"], pitch)
-    strip(cell, 1.505, Y_LATCH_N, [1.0], [0.4], ["tail", "latch"], pitch)
-    strip(cell, 3.755, Y_LATCH_N, [1.0] * 2, [0.4] * 2, ["latch_b", "tail", "latch_b"], pitch * 2)
-    strip(cell, 6.755, Y_LATCH_N, [1.0], [0.4], ["latch", "tail"], pitch)
-    strip(cell, 8.065, Y_LATCH_N, [1.0], [0.4], ["vss", "vss"], pitch)
-    box(cell, "nsdm", 0.195 - 0.27, Y_LATCH_N - 0.125, 8.815 + 0.27, Y_LATCH_N + 1.125)
-
-    # dummies tied to vss
-    for left, outer, drop in ((0.195, 0.195, 0.195), (8.065, 8.815, 9.20)):
-        for x in (left, left + 0.75):
-            box(cell, "li", x - 0.085, Y_DUMMY_GATES, x + 0.085, Y_LATCH_N + 0.2)
-        contact(cell, outer, Y_VSS_LATCH, "li", "met1")
-        wire(cell, "met1", [(outer, Y_VSS_LATCH), (drop, Y_VSS_LATCH), (drop, Y_VSS_TAIL)], 0.14)
-        contact(cell, drop, Y_VSS_TAIL, "met1", "met2")
-        poly_path(cell, [(left + 0.375, Y_LATCH_N), (left + 0.375, Y_DUMMY_GATES)], 0.4)
-        gate_contact(cell, left + 0.375, Y_DUMMY_GATES, "li", 0.4)
-        box(cell, "li", left - 0.085, Y_DUMMY_GATES - 0.085, left + 0.835, Y_DUMMY_GATES + 0.085)
+    strip(cell, 1.06, Y_LATCH_N_TOP, [1.0] * 2, [0.3] * 2, ["fall", "latch_b", "fall"], [0.65] * 2, top=True)
+    strip(cell, 7.40, Y_LATCH_N_TOP, [1.0] * 2, [0.3] * 2, ["fall_b", "latch", "fall_b"], [0.65] * 2, top=True)
+    box(cell, "nsdm", 1.06 - 0.27, Y_LATCH_N_TOP - 1.125, 8.70 + 0.27, Y_LATCH_N_TOP + 0.125)
+    for x in (1.385, 2.035, 7.725, 8.375):
+        poly_path(cell, [(x, Y_LATCH_N_TOP), (x, Y_CROSS)], 0.3)
 
     # drains up to the latch lines
-    top = Y_LATCH_N + 0.86
-    for x, y, half in ((6.755, Y_LATCH, 0.07), (3.755, Y_LATCH_B, 0.13), (5.255, Y_LATCH_B, 0.13)):
-        contact(cell, x, top, "li", "met1")
-        box(cell, "met1", x - half, top, x + half, y)
+    for x, y in zip(LATCH_N_X, (Y_LATCH_B, Y_LATCH)):
+        contact(cell, x, Y_LATCH_N_CONTACT, "li", "met1")
+        box(cell, "met1", x - 0.07, Y_LATCH_N_CONTACT, x + 0.07, y)
+        contact(cell, x, y, "met1", "met2", along="x")
+
+    # Take the sources down to the drain lines of the input pair. The outer ones share
+    # their column and via with the input pair's end terminals.
+    for x, y in ((1.06, Y_FALL), (2.36, Y_FALL), (7.40, Y_FALL_B), (8.70, Y_FALL_B)):
+        contact(cell, x, Y_LATCH_N_CONTACT, "li", "met1")
+        box(cell, "met1", x - 0.07, y, x + 0.07, Y_LATCH_N_CONTACT)
         contact(cell, x, y, "met1", "met2")
-
-    # The left half's drain joins latch under the iso line, which runs between the two
-    # latch lines so that it kicks both nodes alike when it rises.
-    contact(cell, 2.255, top, "li", "met1")
-    wire(cell, "met1", [(2.255, top), (2.255, Y_A1_JOG), (2.63, Y_A1_JOG)], 0.14)
-
-    # gates: the A halves on latch_b, the B halves joined on latch
-    for x in (1.88, 7.13):
-        poly_path(cell, [(x, Y_LATCH_N + 1.0), (x, Y_A_HALF_GATES)], 0.4)
-        gate_contact(cell, x, Y_A_HALF_GATES, "met1", 0.4)
-        contact(cell, x, Y_LATCH_B, "met1", "met2")
-    for x in (4.13, 4.88):
-        poly_path(cell, [(x, Y_LATCH_N + 1.0), (x, Y_LATCH_N_GATES)], 0.4)
-    poly_path(cell, [(4.13, Y_LATCH_N_GATES), (4.88, Y_LATCH_N_GATES)], 0.33)
-    gate_contact(cell, 4.505, Y_LATCH_N_GATES, "met1")
-    box(cell, "met1", 4.505 - 0.07, Y_LATCH, 4.505 + 0.07, Y_LATCH_N_GATES)
-    contact(cell, 4.505, Y_LATCH, "met1", "met2")
-    wire(cell, "met2", [(2.63, Y_LATCH), (6.755, Y_LATCH)], 0.14)
-    wire(cell, "met2", [(1.88, Y_LATCH_B), (7.13, Y_LATCH_B)], 0.14)
+    wire(cell, "met2", [(1.06, Y_FALL), (7.00, Y_FALL)], 0.14)
+    wire(cell, "met2", [(2.76, Y_FALL_B), (8.70, Y_FALL_B)], 0.14)
 
 
-# Amplifier: tail and margin legs
+# Amplifier: input pair, common centroid with dummies
+# The pair is two units, A B B A and B A A B, so that both drains take two ends and one
+# shared terminal and the layout maps dl onto dlb under the mirror.
 
-Y_TAIL = -16.90
-Y_LEG_JOGS = -16.40
-Y_LEGS_TOP = -17.95
-Y_LEG_GATES = Y_LEGS_TOP + 0.45
-Y_MARGIN_GATES = -19.10
-Y_LATCH_STUB = -17.27
-Y_LATCH_STUB_VIA = -17.35
-LATCH_STUB_END = 3.2
+Y_IN_TOP = -16.45
+Y_IN_UP = Y_IN_TOP - 0.35
+Y_IN_DOWN = Y_IN_TOP - 0.80
+Y_BAR_A = -17.75
+Y_BAR_B = -18.30
+Y_TAIL = -18.80
+IN_UNIT = 1.06
+DL_LAND = 4.50
+
+
+def draw_inputs(cell):
+    pitch = [0.85] * 4
+    strip(cell, IN_UNIT, Y_IN_TOP, [1.0] * 4, [0.5] * 4, ["fall", "tail", "fall_b", "tail", "fall"], pitch, top=True)
+    strip(cell, mirror(IN_UNIT) - 3.4, Y_IN_TOP, [1.0] * 4, [0.5] * 4, ["fall_b", "tail", "fall", "tail", "fall_b"],
+          pitch, top=True)
+    box(cell, "nsdm", -0.495 - 0.125, Y_IN_TOP - 1.125, mirror(-0.495) + 0.125, Y_IN_TOP + 0.125)
+
+    # dummies tied to vss
+    for left in (-0.35, mirror(-0.35) - 0.85):
+        strip(cell, left, Y_IN_TOP, [1.0], [0.5], ["vss", "vss"], [0.85], top=True)
+        gate = left + 0.425
+        poly_path(cell, [(gate, Y_IN_TOP - 1.0), (gate, Y_BAR_A)], 0.5)
+        gate_contact(cell, gate, Y_BAR_A, "li", 0.5)
+        box(cell, "li", left - 0.085, Y_BAR_A - 0.085, left + 0.935, Y_BAR_A + 0.085)
+        for x in (left, left + 0.85):
+            box(cell, "li", x - 0.085, Y_BAR_A, x + 0.085, Y_IN_TOP - 0.3)
+        outer = left if left < 0 else left + 0.85
+        contact(cell, outer, Y_BAR_A, "li", "met1")
+        box(cell, "met1", outer - 0.07, Y_VSS_AMP, outer + 0.07, Y_BAR_A)
+        contact(cell, outer, Y_VSS_AMP, "met1", "met2", along="x")
+
+    # gates: A on the upper bar for dl, B on the lower bar for dlb
+    a_gates = (1.485, 4.035, mirror(4.035) + 0.85, mirror(1.485) - 0.85)
+    b_gates = tuple(mirror(x) for x in a_gates)
+    for gates, y in ((a_gates, Y_BAR_A), (b_gates, Y_BAR_B)):
+        for x in gates:
+            box(cell, "poly", x - 0.25, y, x + 0.25, Y_IN_TOP - 1.0)
+            gate_contact(cell, x, y, "li", 0.5)
+        box(cell, "li", 1.485 - 0.085, y - 0.085, mirror(1.485) + 0.085, y + 0.085)
+    box(cell, "npc", -0.10, Y_BAR_B - 0.185, mirror(-0.10), Y_BAR_A + 0.185)
+
+    # drains up to their lines, sources down to the tail line
+    terminals = [IN_UNIT + 0.85 * k for k in range(5)]
+    terminals += [mirror(x) for x in reversed(terminals)]
+    nets = ["fall", "tail", "fall_b", "tail", "fall", "fall_b", "tail", "fall", "tail", "fall_b"]
+    for x, net in zip(terminals, nets):
+        if net == "tail":
+            contact(cell, x, Y_IN_DOWN, "li", "met1")
+            box(cell, "met1", x - 0.07, Y_TAIL, x + 0.07, Y_IN_DOWN)
+            contact(cell, x, Y_TAIL, "met1", "met2")
+        else:
+            y = Y_FALL if net == "fall" else Y_FALL_B
+            contact(cell, x, Y_IN_UP, "li", "met1")
+            box(cell, "met1", x - 0.07, Y_IN_UP, x + 0.07, y)
+            contact(cell, x, y, "met1", "met2")
+    wire(cell, "met2", [(terminals[1], Y_TAIL), (terminals[-2], Y_TAIL)], 0.14)
+
+    # dl and dlb drop on met3 from the write driver to the bars, mirrored
+    for x, land, y in ((DL_X, DL_LAND, Y_BAR_A), (DLB_X, mirror(DL_LAND), Y_BAR_B)):
+        wire(cell, "met1", [(x, Y_DATA), (land, Y_DATA)], 0.14)
+        contact(cell, land, Y_DATA, "met1", "met2")
+        via2(cell, land, Y_DATA)
+        box(cell, "met3", land - 0.15, y, land + 0.15, Y_DATA)
+        via2(cell, land, y)
+        contact(cell, land, y, "li", "met2", along="x")
+
+
+# Amplifier: margin legs and tail
+
+Y_T_TOP = -18.85
+Y_T_CONTACT = Y_T_TOP - 0.21
+Y_VSS_AMP = -19.35
+Y_MARGIN_GATES = -19.55
+Y_SAE = -20.22
+LEG_RISE = 3.185
 MARGIN_ONE_X = 2.01
 MARGIN_ZERO_X = 7.00
-Y_SAE = -19.35
-
-
-def centroid_mirror(x):
-    return 9.01 - x
 
 
 def draw_tail(cell):
-    # Each leg's switch sits straight under the latch node it pulls, the margin_one leg
-    # under a drain of xlatch_n and the margin_zero leg under a gate of xlatch_n, which is
-    # on latch_b, so that neither node needs a line of its own below the latch row.
-    strip(cell, 0.855, Y_LEGS_TOP - 0.6, [0.6] * 2, [0.25, 0.15], ["tail", None, "latch"], [0.65, 0.75])
-    strip(cell, 7.13, Y_LEGS_TOP - 0.6, [0.6] * 2, [0.15, 0.25], ["latch_b", None, "tail"], [0.75, 0.65])
-    strip(cell, 3.755, Y_LEGS_TOP - 1.0, [1.0] * 2, [0.15] * 2, ["vss", "tail", "vss"], [0.75, 0.75])
-    box(cell, "nsdm", 0.855 - 0.27, Y_LEGS_TOP - 1.125, 8.53 + 0.27, Y_LEGS_TOP + 0.125)
+    # legs on the outside, the tail's two fingers around the vss terminal
+    strip(cell, 3.38, Y_T_TOP, [0.42, 1.0, 1.0, 0.42], [0.45, 0.15, 0.15, 0.45],
+          ["fall_b", "tail", "vss", "tail", "fall"], [0.9, 0.6, 0.6, 0.9], top=True)
+    box(cell, "nsdm", 3.38 - 0.27, Y_T_TOP - 1.125, 6.38 + 0.27, Y_T_TOP + 0.125)
 
-    # tails onto one line
-    for x in (1.505, 7.505):
-        box(cell, "met1", x - 0.07, Y_TAIL, x + 0.07, Y_LATCH_N + 0.14)
-        contact(cell, x, Y_LATCH_N + 0.14, "li", "met1")
+    # tail to the tail line, vss to its rail
+    for x in (4.28, 5.48):
+        contact(cell, x, Y_T_CONTACT, "li", "met1")
+        box(cell, "met1", x - 0.13, Y_T_CONTACT - 0.175, x + 0.13, Y_TAIL + 0.175)
         contact(cell, x, Y_TAIL, "met1", "met2")
-    contact(cell, 4.505, Y_LATCH_N + 0.14, "li", "met1")
-    contact(cell, 4.505, Y_LEGS_TOP - 0.14, "li", "met1")
-    box(cell, "met1", 4.505 - 0.07, Y_LEGS_TOP - 0.14, 4.505 + 0.07, Y_LATCH_N + 0.14)
-    contact(cell, 4.505, Y_TAIL, "met1", "met2")
-    for x in (0.855, 8.53):
-        contact(cell, x, Y_LEGS_TOP - 0.30, "li", "met1")
-        box(cell, "met1", x - 0.07, Y_LEGS_TOP - 0.30, x + 0.07, Y_TAIL)
-        contact(cell, x, Y_TAIL, "met1", "met2")
-    wire(cell, "met2", [(0.855, Y_TAIL), (8.53, Y_TAIL)], 0.14)
+    contact(cell, 4.88, Y_VSS_AMP, "li", "met2")
+    rail(cell, "vss", Y_VSS_AMP)
 
-    # leg drains straight down from the latch row
-    for x in (2.255, 7.13):
-        contact(cell, x, Y_LEGS_TOP - 0.30, "li", "met1")
-        box(cell, "met1", x - 0.07, Y_LEGS_TOP - 0.30, x + 0.07, Y_LATCH_N_GATES)
-    contact(cell, 2.255, Y_LATCH_N + 0.14, "li", "met1")
+    # Raise the leg drains over the input pair between its terminals, onto the columns
+    # that precharge the same nodes.
+    for x, rise, y in ((3.38, LEG_RISE, Y_FALL_B), (6.38, mirror(LEG_RISE), Y_FALL)):
+        box(cell, "li", min(x, rise) - 0.085, Y_T_CONTACT - 0.17, max(x, rise) + 0.085, Y_T_CONTACT + 0.17)
+        contact(cell, rise, Y_T_CONTACT, "li", "met1")
+        wire(cell, "met1", [(rise, Y_T_CONTACT), (rise, y), (x, y)], 0.14)
 
-    # leg gates from the other node
-    box(cell, "met1", 1.88 - 0.07, Y_LEG_GATES, 1.88 + 0.07, Y_LATCH_N_GATES)
-    wire(cell, "met1", [(1.88, Y_LEG_GATES), (1.50, Y_LEG_GATES)], 0.14)
-    contact(cell, 6.755, Y_LATCH_N + 0.14, "li", "met1")
-    box(cell, "met1", 6.755 - 0.07, Y_LEG_JOGS, 6.755 + 0.07, Y_LATCH_N + 0.14)
-    for x in (1.88, 3.005, 6.005, 6.755, 7.885):
-        contact(cell, x, Y_LEG_JOGS, "met1", "met2")
-    wire(cell, "met2", [(1.88, Y_LEG_JOGS), (3.005, Y_LEG_JOGS)], 0.14)
-    wire(cell, "met2", [(6.005, Y_LEG_JOGS), (7.885, Y_LEG_JOGS)], 0.14)
-    box(cell, "met1", 7.885 - 0.07, Y_LEG_GATES, 7.885 + 0.07, Y_LEG_JOGS)
-
-    # Run a latch stub along the tail line. latch_b meets tail beside the A halves' tail drops,
-    # and the tail's fall at sae would otherwise pull latch_b down first.
-    contact(cell, 7.885, Y_LATCH_STUB_VIA, "met1", "met2", along="x")
-    wire(cell, "met2", [(7.885, Y_LATCH_STUB_VIA), (7.885, Y_LATCH_STUB), (LATCH_STUB_END, Y_LATCH_STUB)], 0.14)
-    for gate, x in ((1.18, 1.50), (8.205, 7.885)):
-        poly_path(cell, [(gate, Y_LEGS_TOP), (gate, Y_LEG_GATES)], 0.25)
-        box(cell, "poly", min(gate - 0.125, x - 0.135), Y_LEG_GATES - 0.165, max(gate + 0.125, x + 0.135),
-            Y_LEG_GATES + 0.165)
-        gate_contact(cell, x, Y_LEG_GATES, "met1")
-
-    # tail supply and enable
-    for x in (3.755, 5.255):
-        contact(cell, x, Y_VSS_TAIL, "li", "met2")
-    rail(cell, "vss", Y_VSS_TAIL)
-    for x in (4.13, 4.88):
-        poly_path(cell, [(x, Y_LEGS_TOP - 1.0), (x, Y_SAE)])
-    box(cell, "poly", 4.13 - 0.075, Y_SAE - 0.165, 4.88 + 0.075, Y_SAE + 0.165)
-    gate_contact(cell, 4.505, Y_SAE, "met2")
+    # Contact the tail gates on the sae rail at the side, clear of the vss terminal above.
+    for x in (4.58, 5.18):
+        poly_path(cell, [(x, Y_T_TOP - 1.0), (x, Y_SAE)])
+    poly_path(cell, [(4.13, Y_SAE), (5.18, Y_SAE)])
+    gate_contact(cell, 4.13, Y_SAE, "met2")
     rail(cell, "sae", Y_SAE)
 
-    # switch gates below the legs
-    for x, pad in ((1.88, MARGIN_ONE_X), (7.505, MARGIN_ZERO_X)):
-        poly_path(cell, [(x, Y_LEGS_TOP - 0.6), (x, Y_MARGIN_GATES), (pad, Y_MARGIN_GATES)])
-        gate_contact(cell, pad, Y_MARGIN_GATES, "met1")
+    # leg gates from the margin enables
+    for gate, x in ((3.83, MARGIN_ONE_X), (5.93, MARGIN_ZERO_X)):
+        poly_path(cell, [(gate, Y_T_TOP - 0.42), (gate, Y_MARGIN_GATES)], 0.45)
+        gate_contact(cell, gate, Y_MARGIN_GATES, "met1", 0.45)
+        wire(cell, "met1", [(x, Y_MARGIN_GATES), (gate, Y_MARGIN_GATES)], 0.14)
 
 
-# Output sensing gates and the iso_b gate
+# Output sensing gates and the sae inverter
 
-Y_A_TOP = -19.70
-Y_VDD_A = -20.00
-Y_ISO_B = -21.00
-Y_A_GATES = -21.72
-Y_A_N_TOP = -22.05
-Y_VSS_A = -22.26
-Y_A_JOG = -22.85
+Y_A_TOP = -19.70 - DROP
+Y_VDD_A = -20.00 - DROP
+Y_SAE_B = -21.00 - DROP
+Y_A_GATES = -21.72 - DROP
+Y_A_N_TOP = -22.05 - DROP
+Y_VSS_A = -22.26 - DROP
+Y_A_JOG = -22.85 - DROP
+Y_ONE_RUN = -23.09 - DROP
 ISO_X = 9.88
-WEN_X = 8.755
+LATCH_B_X = 2.33
 ZERO_X = 6.55
 
 
@@ -711,65 +722,54 @@ def tap_pair(cell, x, y_vdd, y_vss):
 def draw_sensing(cell):
     strip(cell, 2.63, Y_A_TOP, [1.68] * 2, [0.15] * 2, ["vdd", None, "one"], [0.75] * 2, top=True)
     strip(cell, 4.88, Y_A_TOP, [1.68] * 2, [0.15] * 2, ["zero", None, "vdd"], [0.75] * 2, top=True)
-    strip(cell, 7.63, Y_A_TOP, [0.84] * 3, [0.15] * 3, ["iso_b", None, "vdd", "iso"], [0.75] * 3, top=True)
+    strip(cell, 7.63, Y_A_TOP, [0.42], [0.15], ["sae_b", "vdd"], [0.75], top=True)
     strip(cell, 2.63, Y_A_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "one", "vss"], [0.75] * 2, top=True)
     strip(cell, 4.88, Y_A_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "zero", "vss"], [0.75] * 2, top=True)
-    strip(cell, 7.63, Y_A_N_TOP, [0.84, 0.42, 0.42], [0.15] * 3, ["vss", "iso_b", "vss", "iso"], [0.75] * 3,
-          top=True)
+    strip(cell, 7.63, Y_A_N_TOP, [0.42], [0.15], ["vss", "sae_b"], [0.75], top=True)
     box(cell, "psdm", 2.36, Y_A_TOP - 1.805, ISO_X + 0.27, Y_A_TOP + 0.125)
     box(cell, "nsdm", 2.36, Y_A_N_TOP - 0.965, ISO_X + 0.27, Y_A_N_TOP + 0.125)
-    box(cell, "nwell", 0.6, Y_A_TOP - 1.86, ISO_X + 0.33, -19.40)
+    box(cell, "nwell", 0.6, Y_A_TOP - 1.86, ISO_X + 0.33, Y_A_TOP + 0.30)
     tap_pair(cell, 1.0, Y_VDD_A, Y_VSS_A)
 
     # gates through the gap between the rows
     for x in (3.005, 3.755, 5.255, 6.005):
         poly_path(cell, [(x, Y_A_TOP - 1.68), (x, Y_A_N_TOP)])
-    for x in (8.005, 8.755, 9.505):
-        poly_path(cell, [(x, Y_A_TOP - 0.84), (x, Y_A_N_TOP)])
+    poly_path(cell, [(8.005, Y_A_TOP - 0.42), (8.005, Y_A_N_TOP)])
     box(cell, "poly", 3.755 - 0.075, Y_A_GATES - 0.165, 5.255 + 0.075, Y_A_GATES + 0.165)
-    for x in (3.005, 4.505, 6.005, 9.505):
+    for x in (3.005, 4.505, 6.005):
         gate_contact(cell, x, Y_A_GATES, "met1")
     poly_path(cell, [(8.005, Y_A_TOP), (8.005, Y_SAE)])
     gate_contact(cell, 8.005, Y_SAE, "met2")
-    gate_contact(cell, WEN_X, Y_A_GATES, "met2")
-    via2(cell, WEN_X, Y_A_GATES)
-    via2(cell, WEN_X, Y_WEN)
-    box(cell, "met3", WEN_X - 0.15, Y_A_GATES, WEN_X + 0.15, Y_WEN)
 
-    # latch nodes down to their sensing gates
-    for x in (3.005, 6.005):
-        box(cell, "met1", x - 0.07, Y_A_GATES, x + 0.07, Y_LEG_JOGS)
+    # latch nodes down to their sensing gates on met3, mirrored
+    for x, line, y in ((3.005, LATCH_B_X, Y_LATCH_B), (6.005, mirror(LATCH_B_X), Y_LATCH)):
+        contact(cell, x, Y_A_GATES, "met1", "met2")
+        via2(cell, x, Y_A_GATES)
+        via2(cell, line, y)
+        wire(cell, "met3", [(line, y), (line, Y_A_GATES), (x, Y_A_GATES)], 0.3)
 
     # supplies
-    for x in (2.63, 6.38, 9.13):
+    for x in (2.63, 6.38, 8.38):
         contact(cell, x, Y_VDD_A, "li", "met2")
-    for x in (2.63, 4.13, 4.88, 6.38, 7.63, 9.13):
+    for x in (2.63, 4.13, 4.88, 6.38, 7.63):
         contact(cell, x, Y_VSS_A, "li", "met2")
     rail(cell, "vdd", Y_VDD_A)
     rail(cell, "vss", Y_VSS_A)
 
-    # iso_b to the sensing gates and the iso inverter
-    contact(cell, 7.63, Y_A_TOP - 0.6, "li", "met1")
+    # sae_b to the sensing gates
+    contact(cell, 7.63, Y_A_TOP - 0.21, "li", "met1")
     contact(cell, 8.38, Y_VSS_A, "li", "met1")
-    wire(cell, "met1", [(7.63, Y_A_TOP - 0.6), (7.63, Y_A_GATES), (8.38, Y_A_GATES), (8.38, Y_VSS_A)], 0.14)
-    for x in (4.505, 9.505):
-        box(cell, "met1", x - 0.07, Y_A_GATES, x + 0.07, Y_ISO_B)
-    for x in (4.505, 7.63, 9.505):
-        contact(cell, x, Y_ISO_B, "met1", "met2")
-    wire(cell, "met2", [(4.505, Y_ISO_B), (9.505, Y_ISO_B)], 0.14)
-
-    # iso up to the isolation gates
-    contact(cell, ISO_X, Y_A_TOP - 0.6, "li", "met1")
-    contact(cell, ISO_X, Y_VSS_A, "li", "met1")
-    box(cell, "met1", ISO_X - 0.07, Y_VSS_A, ISO_X + 0.07, Y_ISO)
-    contact(cell, ISO_X, Y_ISO, "met1", "met2")
-    wire(cell, "met2", [(7.505, Y_ISO), (ISO_X, Y_ISO)], 0.14)
+    wire(cell, "met1", [(7.63, Y_A_TOP - 0.21), (7.63, Y_A_GATES), (8.38, Y_A_GATES), (8.38, Y_VSS_A)], 0.14)
+    box(cell, "met1", 4.505 - 0.07, Y_A_GATES, 4.505 + 0.07, Y_SAE_B)
+    for x in (4.505, 7.63):
+        contact(cell, x, Y_SAE_B, "met1", "met2")
+    wire(cell, "met2", [(4.505, Y_SAE_B), (7.63, Y_SAE_B)], 0.14)
 
     # one and zero outputs
     contact(cell, 4.13, Y_A_TOP - 0.66, "li", "met1")
     contact(cell, 3.38, Y_VSS_A, "li", "met1")
-    wire(cell, "met1", [(4.13, Y_A_TOP - 0.66), (4.13, Y_A_GATES), (3.38, Y_A_GATES), (3.38, -23.09),
-                        (5.385, -23.09)], 0.14)
+    wire(cell, "met1", [(4.13, Y_A_TOP - 0.66), (4.13, Y_A_GATES), (3.38, Y_A_GATES), (3.38, Y_ONE_RUN),
+                        (5.385, Y_ONE_RUN)], 0.14)
     contact(cell, 4.88, Y_A_TOP - 0.66, "li", "met1")
     contact(cell, 5.63, Y_VSS_A, "li", "met1")
     wire(cell, "met1", [(4.88, Y_A_TOP - 0.66), (4.88, Y_A_GATES), (5.63, Y_A_GATES), (5.63, Y_A_JOG),
@@ -780,13 +780,13 @@ def draw_sensing(cell):
 
 # Margin enables, din and margin inverters, set inverter
 
-Y_B_TOP = -23.80
-Y_B_ABOVE = -23.48
-Y_VDD_B = -24.01
-Y_B_GATES = -24.96
-Y_B_N_TOP = -25.30
-Y_VSS_B = -25.51
-Y_MARGIN = -26.04
+Y_B_TOP = -23.80 - DROP
+Y_B_ABOVE = -23.48 - DROP
+Y_VDD_B = -24.01 - DROP
+Y_B_GATES = -24.96 - DROP
+Y_B_N_TOP = -25.30 - DROP
+Y_VSS_B = -25.51 - DROP
+Y_MARGIN = -26.04 - DROP
 
 
 def draw_margin_logic(cell):
@@ -800,7 +800,7 @@ def draw_margin_logic(cell):
     strip(cell, 7.00, Y_B_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "margin_zero", "vss"], [0.75] * 2, top=True)
     box(cell, "psdm", 0.24, Y_B_TOP - 0.965, 8.77, Y_B_TOP + 0.125)
     box(cell, "nsdm", 0.24, Y_B_N_TOP - 1.385, 8.77, Y_B_N_TOP + 0.125)
-    box(cell, "nwell", 0.05, Y_B_TOP - 1.02, 9.65, -23.30)
+    box(cell, "nwell", 0.05, Y_B_TOP - 1.02, 9.65, Y_B_TOP + 0.50)
     tap_pair(cell, 9.3, Y_VDD_B, Y_VSS_B)
 
     # gates through the gap
@@ -822,7 +822,7 @@ def draw_margin_logic(cell):
     rail(cell, "margin", Y_MARGIN)
 
     # one down to the set inverter
-    box(cell, "met1", 5.385 - 0.07, Y_B_GATES, 5.385 + 0.07, -23.09)
+    box(cell, "met1", 5.385 - 0.07, Y_B_GATES, 5.385 + 0.07, Y_ONE_RUN)
 
     # supplies
     for x in (0.51, 3.51, 5.01, 8.5):
@@ -854,14 +854,14 @@ def draw_margin_logic(cell):
 
 # q driver and keeper
 
-Y_C_TOP = -27.45
-Y_C_ABOVE = -27.10
-Y_VDD_C = -27.66
-Y_C_GAP = -28.71
-Y_C_N_TOP = -28.97
-Y_VSS_C = -29.18
-Y_C_BELOW = -30.32
-Y_BOTTOM = -30.70
+Y_C_TOP = -27.45 - DROP
+Y_C_ABOVE = -27.10 - DROP
+Y_VDD_C = -27.66 - DROP
+Y_C_GAP = -28.71 - DROP
+Y_C_N_TOP = -28.97 - DROP
+Y_VSS_C = -29.18 - DROP
+Y_C_BELOW = -30.32 - DROP
+Y_BOTTOM = -30.70 - DROP
 Q_X = 4.63
 
 
@@ -872,7 +872,7 @@ def draw_output(cell):
     strip(cell, Q_X, Y_C_N_TOP, [1.0] * 2, [0.15] * 2, ["q", "vss", "q"], [0.75] * 2, top=True)
     box(cell, "psdm", 1.51, Y_C_TOP - 1.125, 7.90, Y_C_TOP + 0.125)
     box(cell, "nsdm", 1.51, Y_C_N_TOP - 1.125, 7.90, Y_C_N_TOP + 0.125)
-    box(cell, "nwell", 1.45, Y_C_TOP - 1.18, 8.95, -26.95)
+    box(cell, "nwell", 1.45, Y_C_TOP - 1.18, 8.95, Y_C_TOP + 0.50)
     tap_pair(cell, 8.5, Y_VDD_C, Y_VSS_C)
 
     # keeper gates shared by both rows
@@ -927,7 +927,7 @@ def draw_output(cell):
 
     # join the supply rails at the edges
     array_vss = [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)] + [ROWS * CELL_HEIGHT + 1.35]
-    for x, net, rails in ((-0.05, "vss", [-1.35, Y_VSS_WRITE, Y_VSS_TAIL, Y_VSS_A, Y_VSS_B, Y_VSS_C]
+    for x, net, rails in ((-0.05, "vss", [-1.35, Y_VSS_WRITE, Y_VSS_AMP, Y_VSS_A, Y_VSS_B, Y_VSS_C]
                            + array_vss),
                           (9.80, "vdd", (-1.85, Y_VDD_AMP, Y_VDD_A, Y_VDD_B, Y_VDD_C))):
         for y in rails:
@@ -946,6 +946,7 @@ def draw_slice():
     draw_write_driver(top)
     draw_amplifier_top(top)
     draw_latch(top)
+    draw_inputs(top)
     draw_tail(top)
     draw_sensing(top)
     draw_margin_logic(top)
