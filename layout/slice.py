@@ -333,7 +333,6 @@ Y_SEL0 = -7.00 - DROP
 Y_SEL1 = -7.45 - DROP
 Y_DL = -8.36 - DROP
 Y_DLB_RUN = -7.95 - DROP
-DLB_RUN_EXTRA = 1.4
 MUX_END = Y_MUX_N + 0.32
 
 
@@ -423,7 +422,7 @@ Y_WEN = -10.45 - DROP
 Y_VSS_WRITE = -11.05 - DROP
 Y_DATA = -11.45 - DROP
 Y_DIN = -10.0 - DROP
-DIN_X = 1.65
+DIN_X = 0.75
 DL_X = 3.88
 DLB_X = mirror(DL_X)
 
@@ -433,11 +432,6 @@ def draw_write_driver(cell):
     contact(cell, DL_X, Y_DL, "met1", "met2", along="x")
     box(cell, "met1", DL_X - 0.07, Y_DATA, DL_X + 0.07, Y_DL)
     wire(cell, "met1", [(CELL_WIDTH, Y_MUX_P + 0.32), (CELL_WIDTH, Y_DLB_RUN), (DLB_X, Y_DLB_RUN), (DLB_X, Y_DATA)], 0.14)
-
-    # Run dlb over the dl join for its full length, so that the two lines carry the same
-    # wire and the amplifier sees no offset from the join.
-    contact(cell, CELL_WIDTH, Y_DLB_RUN, "met1", "met2", along="x")
-    wire(cell, "met2", [(BL_X + PITCH - DLB_RUN_EXTRA, Y_DLB_RUN), (mirror(BL_X) - PITCH + DLB_RUN_EXTRA, Y_DLB_RUN)], 0.14)
 
     # two stacks and the din inverter
     strip(cell, DL_X - 1.0, Y_WRITE, [0.84] * 2, [0.15] * 2, ["vss", None, "dl"])
@@ -488,11 +482,12 @@ def draw_write_driver(cell):
 Y_AMP_TOP = -12.95
 Y_VDD_AMP = Y_AMP_TOP - 0.21
 Y_SAE_BAR = -12.45
-SAE_X = 9.05
+Y_SAE_PAD = -12.65
 Y_CROSS = -14.15
 CROSS_PAD = 2.80
-Y_LATCH = -13.98
-Y_LATCH_B = -14.36
+Y_GATE_TRACK = -13.98
+Y_DRAIN_TRACK = -14.36
+TWIST = (4.50, CELL_WIDTH, 5.26)
 
 
 def draw_amplifier_top(cell):
@@ -513,14 +508,16 @@ def draw_amplifier_top(cell):
         contact(cell, x, Y_VDD_AMP, "li", "met2")
     rail(cell, "vdd", Y_VDD_AMP)
 
-    # precharge gates joined on poly above the row, sae from its rail on met3
+    # Join the precharge gates on poly above the row, and bring sae up from its rail on
+    # met3 down the middle, so that it passes both halves alike.
     for x in (1.505, 3.005, 6.755, 8.255):
         poly_path(cell, [(x, Y_AMP_TOP), (x, Y_SAE_BAR)])
-    poly_path(cell, [(1.505, Y_SAE_BAR), (SAE_X, Y_SAE_BAR)])
-    gate_contact(cell, SAE_X, Y_SAE_BAR, "met2")
-    via2(cell, SAE_X, Y_SAE_BAR)
-    via2(cell, SAE_X, Y_SAE)
-    box(cell, "met3", SAE_X - 0.15, Y_SAE, SAE_X + 0.15, Y_SAE_BAR)
+    poly_path(cell, [(1.505, Y_SAE_BAR), (8.255, Y_SAE_BAR)])
+    poly_path(cell, [(CELL_WIDTH, Y_SAE_BAR), (CELL_WIDTH, Y_SAE_PAD)])
+    gate_contact(cell, CELL_WIDTH, Y_SAE_PAD, "met2")
+    via2(cell, CELL_WIDTH, Y_SAE_PAD)
+    via2(cell, CELL_WIDTH, Y_SAE)
+    box(cell, "met3", CELL_WIDTH - 0.15, Y_SAE, CELL_WIDTH + 0.15, Y_SAE_PAD)
 
     # The latch pmos gates join the latch nmos gates below on poly. Each side's gates take
     # the far node from a line that is as long as the other side's.
@@ -529,13 +526,22 @@ def draw_amplifier_top(cell):
         poly_path(cell, [(gate, Y_AMP_TOP - 0.84), (gate, Y_CROSS)])
         poly_path(cell, [(ends[0], Y_CROSS), (ends[1], Y_CROSS)])
         gate_contact(cell, pad, Y_CROSS, "met1")
-    contact(cell, CROSS_PAD, Y_LATCH, "met1", "met2", along="x")
-    contact(cell, mirror(CROSS_PAD), Y_LATCH_B, "met1", "met2", along="x")
-    wire(cell, "met2", [(CROSS_PAD, Y_LATCH), (LATCH_N_X[1], Y_LATCH)], 0.14)
-    wire(cell, "met2", [(LATCH_N_X[0], Y_LATCH_B), (mirror(CROSS_PAD), Y_LATCH_B)], 0.14)
+    for x in (CROSS_PAD, mirror(CROSS_PAD)):
+        contact(cell, x, Y_GATE_TRACK, "met1", "met2", along="x")
+
+    # Cross the two latch lines at the middle, so that each runs half its length on
+    # either track and both see the same neighbours.
+    left, middle, right = TWIST
+    wire(cell, "met2", [(CROSS_PAD, Y_GATE_TRACK), (middle, Y_GATE_TRACK), (middle, Y_DRAIN_TRACK),
+                        (LATCH_N_X[1], Y_DRAIN_TRACK)], 0.14)
+    wire(cell, "met2", [(LATCH_N_X[0], Y_DRAIN_TRACK), (left, Y_DRAIN_TRACK)], 0.14)
+    wire(cell, "met2", [(right, Y_GATE_TRACK), (mirror(CROSS_PAD), Y_GATE_TRACK)], 0.14)
+    contact(cell, left, Y_DRAIN_TRACK, "met1", "met2", along="x")
+    contact(cell, right, Y_GATE_TRACK, "met1", "met2", along="x")
+    wire(cell, "met1", [(left, Y_DRAIN_TRACK), (left, Y_GATE_TRACK), (right, Y_GATE_TRACK)], 0.14)
 
     # latch nodes down from the pmos row to the nmos drains
-    for x, drain, y in ((1.88, LATCH_N_X[0], Y_LATCH_B), (7.88, LATCH_N_X[1], Y_LATCH)):
+    for x, drain, y in ((1.88, LATCH_N_X[0], Y_DRAIN_TRACK), (7.88, LATCH_N_X[1], Y_DRAIN_TRACK)):
         contact(cell, x, Y_VDD_AMP, "li", "met1")
         wire(cell, "met1", [(x, Y_VDD_AMP), (x, y), (drain, y)], 0.14)
 
@@ -563,7 +569,7 @@ def draw_latch(cell):
         poly_path(cell, [(x, Y_LATCH_N_TOP), (x, Y_CROSS)], 0.3)
 
     # drains up to the latch lines
-    for x, y in zip(LATCH_N_X, (Y_LATCH_B, Y_LATCH)):
+    for x, y in zip(LATCH_N_X, (Y_DRAIN_TRACK, Y_DRAIN_TRACK)):
         contact(cell, x, Y_LATCH_N_CONTACT, "li", "met1")
         box(cell, "met1", x - 0.07, Y_LATCH_N_CONTACT, x + 0.07, y)
         contact(cell, x, y, "met1", "met2", along="x")
@@ -589,7 +595,7 @@ Y_BAR_A = -17.75
 Y_BAR_B = -18.30
 Y_TAIL = -18.80
 IN_UNIT = 1.06
-DL_LAND = 4.50
+DL_LAND = 4.18
 
 
 def draw_inputs(cell):
@@ -641,7 +647,7 @@ def draw_inputs(cell):
 
     # dl and dlb drop on met3 from the write driver to the bars, mirrored
     for x, land, y in ((DL_X, DL_LAND, Y_BAR_A), (DLB_X, mirror(DL_LAND), Y_BAR_B)):
-        wire(cell, "met1", [(x, Y_DATA), (land, Y_DATA)], 0.14)
+        box(cell, "met1", min(x, land) - 0.13, Y_DATA - 0.19, max(x, land) + 0.13, Y_DATA + 0.19)
         contact(cell, land, Y_DATA, "met1", "met2")
         via2(cell, land, Y_DATA)
         box(cell, "met3", land - 0.15, y, land + 0.15, Y_DATA)
@@ -707,7 +713,7 @@ Y_VSS_A = -22.26 - DROP
 Y_A_JOG = -22.85 - DROP
 Y_ONE_RUN = -23.09 - DROP
 ISO_X = 9.88
-LATCH_B_X = 2.33
+LATCH_B_X = 3.30
 ZERO_X = 6.55
 
 
@@ -742,11 +748,12 @@ def draw_sensing(cell):
     gate_contact(cell, 8.005, Y_SAE, "met2")
 
     # latch nodes down to their sensing gates on met3, mirrored
-    for x, line, y in ((3.005, LATCH_B_X, Y_LATCH_B), (6.005, mirror(LATCH_B_X), Y_LATCH)):
+    for x, line, y in ((3.005, LATCH_B_X, Y_DRAIN_TRACK), (6.005, mirror(LATCH_B_X), Y_DRAIN_TRACK)):
         contact(cell, x, Y_A_GATES, "met1", "met2")
         via2(cell, x, Y_A_GATES)
         via2(cell, line, y)
-        wire(cell, "met3", [(line, y), (line, Y_A_GATES), (x, Y_A_GATES)], 0.3)
+        box(cell, "met3", line - 0.15, Y_A_GATES, line + 0.15, y)
+        box(cell, "met3", min(x, line) - 0.19, Y_A_GATES - 0.32, max(x, line) + 0.19, Y_A_GATES + 0.32)
 
     # supplies
     for x in (2.63, 6.38, 8.38):
