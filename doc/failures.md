@@ -146,6 +146,60 @@ spines coupled more into one latch node than into the other, about 16 mV per fF 
 difference. Keeping other spines three pitches from the latch spines brought the
 offset with no mismatch to -2.2 mV at tt, but the two nodes still differ by 0.9 fF.
 
+## Input-gated amplifier
+
+The isolation-type latch was replaced by an input-gated latch: `dl` and `dlb` drive an
+NMOS input pair over a tail fired by `sae`, and the cross-coupled latch sits on the
+pair's drains (`fall`, `fall_b`). These failures were met on the way.
+
+**The latch, not the input pair, set the offset.** With the inputs near vdd and a
+strong tail, the pair's drains fall from vdd to 0.3 V within 50 ps of `sae`, so the pair
+works in triode for most of the decision and hardly amplifies. A 20 mV step in series
+with one input gate moved the threshold by 19.3 mV, and the same step on one
+cross-coupled NMOS gate moved it by 21 mV (35 mV with a 4 um pair). The first cut
+(pair 2 x 0.25 um, latch NMOS 0.84 x 0.15 um) gave a sigma of 21 to 27 mV over 5 to 10
+samples on the schematic, and a weaker tail did not help. The latch NMOS went to
+2 x 0.3 um and the pair to 4 x 0.5 um (2 um2 each), which gave 9.5 mV over 20 samples
+(run `build/run/off_p`, tt, schematic).
+
+**Input devices beside the latch kept both nodes low.** A variant with the input pair
+in parallel with the cross-coupled NMOS, all on the tail, ended a read with both latch
+nodes at 0.16 V, because input gates near vdd never turn off and the latch PMOS cannot
+win against four conducting NMOS. The pair went back under the cross-coupled NMOS.
+
+**One drain with an extra terminal gave 12 mV of systematic offset.** The pair first
+sat as A B B A A B B A on one diffusion, where one drain takes both ends and the middle
+and the other only two shared terminals. The 0.29 um2 of extra junction on `fall`
+moved the mean of 20 samples to +12 mV. The pair is now two units, A B B A and
+B A A B, so that each drain has two ends and one shared terminal, and the layout maps
+`dl` onto `dlb` under the slice's mirror.
+
+**A weak latch PMOS missed sae to q.** With the latch PMOS at 0.84 x 0.3 um and the
+tail at 0.84 x 0.15 um, `sae` to `q` took 0.49 ns at ss, -40 C, with 200 mV at the
+inputs, because both latch nodes sagged to about 0.9 V before they parted. A
+0.84 x 0.15 um latch PMOS, a 2 um tail and the drawn output path took it to 0.37 ns on
+the schematic.
+
+**The pair kicks the data lines.** When `sae` fires, the input gates pull `dl` and
+`dlb` down by about 110 mV, which the data lines recover through the mux. A 1 kohm
+larger source resistance on one bit line moved the threshold by 30 mV, so any
+difference between the two sides' mux resistance reads as offset. The wide mux PMOS
+keeps the recovery short. This is not fixed.
+
+**A leg drain shorted the pair's drains in the first drawing.** The leg beside one
+input rose over the input pair next to the other node's precharge column, and their
+via pads touched (LVS found `fall` and `fall_b` as one net). The precharge devices now
+sit on the side whose leg rises beside them.
+
+**The first extraction had 37 mV of systematic offset.** On the first drawn rows the
+50 samples of the offset bench gave a mean of -36.8 mV (sigma 10.3 mV), and a nominal
+bisection -39 mV. The metal 3 `sae` drop passed beside `latch` only (0.42 fF against
+0.10 fF), `din` ran over the `latch_b` columns (0.93 fF), and the two latch lines ran
+at different heights, so `latch` had 0.88 fF to vdd against 0.50 fF. With no coupling
+on the latch nodes the same bisection gave +2 mV. `sae` now comes down the middle,
+`din` moved to x = 0.75 um, and the two latch lines cross at the centre so that each
+runs half its length on either track. The nominal offset went to +5.6 mV.
+
 ## Read energy
 
 **Read energy was declared out of reach on attempts at one design.** After three
