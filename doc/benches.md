@@ -360,6 +360,84 @@ python3 benches/step_variant.py --step 10 --trtol 1 --minutes 300 --out build/st
 signoff sim build/step/reference/sram32x8.toml func --corner tt
 ```
 
+## Input-gated amplifier
+
+The amplifier in `ip/senseamp.sp` is an input-gated latch. `dl` and `dlb` drive the
+gates of an NMOS input pair (4 x 0.5 um each, drawn as four fingers in two units,
+A B B A and B A A B, with dummies) over a 2 um tail on `sae`. The cross-coupled latch
+(NMOS 2 x 0.3 um, PMOS 0.84 x 0.15 um) sits on the pair's drains `fall` and `fall_b`,
+and four 0.42 um PMOS on `sae` precharge `latch`, `latch_b`, `fall` and `fall_b` while
+`sae` is low. The two margin legs (0.42 x 0.45 um, one width and length per leg) sit
+beside the inputs: `margin_one` (margin and din) turns on the leg beside the `dlb`
+input, `margin_zero` the leg beside the `dl` input. An inverter of `sae` gates the two
+sensing NORs, and the set inverter, the q driver (2 and 4 um) and the weak keeper are
+as drawn before. The data lines carry only gates, so the amplifier has no `pre_b` or
+`wen` port and the data lines precharge through the mux. `pre_b` now drives 48 gates
+across the macro instead of 72. The mux PMOS is 1.6 um wide.
+
+You can run the figures below again with the commands in the run folders' `.cmd`
+files, or with `signoff run signoff/slice.toml` for the slice's checks. Schematic
+figures come from `signoff sim --schematic` or from hand decks of one slice under
+`build/scratch` (not kept), extracted figures from the slice as `layout/slice.py`
+draws it.
+
+| Figure | Value | Corner | Netlist | Run |
+|---|---|---|---|---|
+| Offset sigma, 50 fixed-seed samples | 11.79 mV (mean +5.4 mV), limit 12, aim 8 | tt | extracted slice | `build/signoff/slice` |
+| Offset sigma, 20 fixed-seed samples | 9.47 mV | tt | schematic | `build/run/off_p` |
+| Offset with no mismatch, hand bisection | +5.6 mV | tt | extracted slice | `build/scratch/thr_ext.sp` |
+| `c_sa_ff` (model bench) | 15.99 fF, at most 18 | tt | extracted slice | `build/run/model_tt` |
+| `c_bl_ff`, `c_blbl_ff`, `c_total_ff` | 11.48, 0.75, 12.37 fF | tt | extracted slice | `build/run/model_tt` |
+| Thresholds `offset_mv`, `offset_one_mv`, `offset_zero_mv` | +5.47, +72.66, -58.59 mV | tt | extracted slice | `build/run/model_tt` |
+| Thresholds, same deck by hand | -0.78, +66.41, -66.41 mV | tt | schematic | `build/run/model_sch_tt/spec/model/tt` |
+| Sign cases (equal lines, margin high) | din 1 reads 0, din 0 reads 1 | tt | schematic and extracted | both model runs above |
+| `sae_to_q_ns` (access bench) | 0.529 ns at -40 C, 0.526 ns at 85 C, budget 0.40 | ss | extracted slice | `build/run/access_ss` |
+| `t_access_ns` | 1.752 ns at -40 C, 1.702 ns at 85 C | ss | extracted slice | `build/run/access_ss` |
+| `sae_to_q_ns` (model bench's access) | 0.346 ns | tt | extracted slice | `build/run/model_tt` |
+| `sae` to `q`, one slice, 200 mV at the inputs | 0.370 ns schematic, 0.430 ns extracted | ss | both | `build/scratch/slice_tr2.sp`, `build/scratch/ext_tr2.sp` |
+| `dv_mv` (diff) | 436.0 mV | tt | extracted slice | `build/run/diff_tt` |
+| func errors | 0 (no `q` change in a write) | tt | schematic slice | `build/run/func_sch_tt` |
+| func errors | 0 (no `q` change in a write) | tt | extracted slice | `build/run/func_tt` |
+| `dv_mv` (diff) | 350.5 mV | ss | extracted slice | `build/run/diff_ss` |
+| `e_read_pj` (energy) | 5.04 pJ, bit lines swing 1.01 V selected and 1.59 V unselected | tt | extracted slice | `build/run/energy_tt` |
+| `dl`, `dlb` after a write, at the next rising edge | within 2 uV of vdd and of each other, same or other column next | ss, sf | schematic slice | `build/scratch/pre_ss_0.sp` and the three like it |
+| Latch nodes during that write | lowest 1.611 V of 1.62 V | ss, sf | schematic slice | same |
+| DRC | 0 in KLayout's deck and in Magic's full rules | - | drawn slice | `build/signoff/slice` |
+| LVS | matched; the planted fault fails `lvs` | - | drawn slice | `build/signoff/slice` |
+
+The amplifier's sensitivity to one device comes from a nominal bisection with a 20 mV
+step in series with one gate (schematic, tt, pair 4 x 0.5 um, latch NMOS 2 x 0.5 um,
+tail 0.84 x 0.15 um). The input gate moves the threshold by 17.6 mV, a cross-coupled
+NMOS gate by 34.6 mV and a latch PMOS gate by 1.2 mV. A 1 kohm step in one bit line's
+source resistance moves it by 30.5 mV, through the kick that the input gates give the
+data lines when `sae` fires.
+
+The periphery is 29.66 um tall below the array's taps, against 28.7 um before, since
+the mux PMOS row grew by 0.96 um. The wire of slice 0's nets, summed over every
+extracted capacitor on the net with coupling counted on both nets, against the Layout
+table of the architecture:
+
+| Net | Extracted (fF) | Budget (fF) | Met |
+|---|---|---|---|
+| `dl`, `dlb` | 6.77, 5.49 | 4 each | no |
+| `latch`, `latch_b` | 4.23, 4.28 | 4 each, equal | no, 1.2 % apart |
+| `fall`, `fall_b`, `tail` | 3.51, 3.44, 3.22 | 3 each | no |
+| `zero`, `one`, `sae_b`, `set_b`, `hold_b` | 2.69, 1.74, 2.00, 1.48, 1.42 | 3 each | yes |
+| `margin_b`, `margin_one`, `margin_zero`, `din_b` (amplifier, write driver) | 2.24, 1.81, 1.82, 0.95, 1.21 | 3 each | yes |
+| `pre_b`, `sel0`, `sel0_b`, `sel1`, `sel1_b`, `wen`, `margin` | 2.87, 2.35, 2.90, 2.61, 2.41, 2.53, 2.08 | 3 each | yes |
+| `sae` | 6.00 | 3 | no |
+| `din`, `q` | 7.22, 2.52 | - | - |
+| Slice wiring energy per read (`benches/energy_map.py`) | 182.4 fJ | 80 fJ | no |
+
+`dl` and `dlb` each take 0.6 to 0.7 fF from `sae`, whose metal 3 drop runs between
+their drops down the middle of the rows, 0.84 fF from each other, and 1.55 fF to vss.
+`sae` carries its full-width rail and the 7.6 um drop to the precharge gates. `din`
+runs on metal 3 from the bottom edge to the write driver, past every row.
+
+The energy map of that energy run puts the most wiring energy in `sae` (17.8 fJ a read),
+the four bit lines (5 to 12 fJ each, which still swing about 1.0 V and 1.6 V at code 4), `dl` and `dlb` (8.6 and 7.4 fJ), `pre_b` (8.2 fJ), the latch nodes
+(8.1 and 7.9 fJ) and the pair's drains (7.3 and 7.1 fJ).
+
 ## CPU time
 
 Times are the analysis times that ngspice prints at the end of each run (`rusage`),
