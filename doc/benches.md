@@ -400,8 +400,9 @@ draws it.
 | func errors | 0 (no `q` change in a write) | tt | extracted slice | `build/run/func_tt` |
 | `dv_mv` (diff) | 350.5 mV | ss | extracted slice | `build/run/diff_ss` |
 | `e_read_pj` (energy) | 5.04 pJ, bit lines swing 1.01 V selected and 1.59 V unselected | tt | extracted slice | `build/run/energy_tt` |
-| `dl`, `dlb` after a write, at the next rising edge | within 2 uV of vdd and of each other, same or other column next | ss, sf | schematic slice | `build/scratch/pre_ss_0.sp` and the three like it |
-| Latch nodes during that write | lowest 1.611 V of 1.62 V | ss, sf | schematic slice | same |
+| `dl`, `dlb` after a write, at the next rising edge (3.4 ns of precharge) | within 2 uV of vdd and of each other, same or other column next | ss, sf | schematic slice | `build/scratch/pre_ss_0.sp` and the three like it |
+| The same | within 0.6 mV of vdd and 20 uV of each other | ss, sf | extracted slice | `build/scratch/pext_ss_0.sp` and the three like it |
+| Latch nodes during that write, held by their precharge | lowest 1.611 V schematic, 1.584 V extracted, of 1.62 V | ss, sf | both | same |
 | DRC | 0 in KLayout's deck and in Magic's full rules | - | drawn slice | `build/signoff/slice` |
 | LVS | matched; the planted fault fails `lvs` | - | drawn slice | `build/signoff/slice` |
 
