@@ -663,15 +663,20 @@ Y_VSS_AMP = -19.35
 Y_MARGIN_GATES = -19.55
 Y_SAE = -20.22
 LEG_RISE = 3.185
+# One width and length for both margin legs
+LEG_WIDTH = 0.42
+LEG_LENGTH = 0.45
+LEG_PITCH = LEG_LENGTH + 0.45
 MARGIN_ONE_X = 2.01
 MARGIN_ZERO_X = 7.00
 
 
 def draw_tail(cell):
     # legs on the outside, the tail's two fingers around the vss terminal
-    strip(cell, 3.38, Y_T_TOP, [0.42, 1.0, 1.0, 0.42], [0.45, 0.15, 0.15, 0.45],
-          ["fall_b", "tail", "vss", "tail", "fall"], [0.9, 0.6, 0.6, 0.9], top=True)
-    box(cell, "nsdm", 3.38 - 0.27, Y_T_TOP - 1.125, 6.38 + 0.27, Y_T_TOP + 0.125)
+    leg = 4.28 - LEG_PITCH
+    strip(cell, leg, Y_T_TOP, [LEG_WIDTH, 1.0, 1.0, LEG_WIDTH], [LEG_LENGTH, 0.15, 0.15, LEG_LENGTH],
+          ["fall_b", "tail", "vss", "tail", "fall"], [LEG_PITCH, 0.6, 0.6, LEG_PITCH], top=True)
+    box(cell, "nsdm", leg - 0.27, Y_T_TOP - 1.125, mirror(leg) + 0.27, Y_T_TOP + 0.125)
 
     # tail to the tail line, vss to its rail
     for x in (4.28, 5.48):
@@ -683,10 +688,10 @@ def draw_tail(cell):
 
     # Raise the leg drains over the input pair between its terminals, onto the columns
     # that precharge the same nodes.
-    for x, rise, y in ((3.38, LEG_RISE, Y_FALL_B), (6.38, mirror(LEG_RISE), Y_FALL)):
+    for x, rise, column, y in ((leg, LEG_RISE, 3.38, Y_FALL_B), (mirror(leg), mirror(LEG_RISE), 6.38, Y_FALL)):
         box(cell, "li", min(x, rise) - 0.085, Y_T_CONTACT - 0.17, max(x, rise) + 0.085, Y_T_CONTACT + 0.17)
         contact(cell, rise, Y_T_CONTACT, "li", "met1")
-        wire(cell, "met1", [(rise, Y_T_CONTACT), (rise, y), (x, y)], 0.14)
+        wire(cell, "met1", [(rise, Y_T_CONTACT), (rise, y), (column, y)], 0.14)
 
     # Contact the tail gates on the sae rail at the side, clear of the vss terminal above.
     for x in (4.58, 5.18):
@@ -696,9 +701,9 @@ def draw_tail(cell):
     rail(cell, "sae", Y_SAE)
 
     # leg gates from the margin enables
-    for gate, x in ((3.83, MARGIN_ONE_X), (5.93, MARGIN_ZERO_X)):
-        poly_path(cell, [(gate, Y_T_TOP - 0.42), (gate, Y_MARGIN_GATES)], 0.45)
-        gate_contact(cell, gate, Y_MARGIN_GATES, "met1", 0.45)
+    for gate, x in ((leg + LEG_PITCH / 2, MARGIN_ONE_X), (mirror(leg) - LEG_PITCH / 2, MARGIN_ZERO_X)):
+        poly_path(cell, [(gate, Y_T_TOP - LEG_WIDTH), (gate, Y_MARGIN_GATES)], LEG_LENGTH)
+        gate_contact(cell, gate, Y_MARGIN_GATES, "met1", LEG_LENGTH)
         wire(cell, "met1", [(x, Y_MARGIN_GATES), (gate, Y_MARGIN_GATES)], 0.14)
 
 
