@@ -15,7 +15,7 @@ xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 
 
 * sense dl and dlb on the gates
 xin_dl fall dl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.99 as=0.70 pd=3.98 ps=1.40 $ 2 um2 for the offset sigma; four fingers in a common centroid
-xin_dlb fall_b dlb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.70 as=0.70 pd=1.40 ps=1.40 $ 2 um2 for the offset sigma; four fingers in a common centroid
+xin_dlb fall_b dlb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.99 as=0.70 pd=3.98 ps=1.40 $ 2 um2 for the offset sigma; four fingers in a common centroid
 
 * offset against the expected bit, one leg beside each input
 * A leg adds pull-down on its side, as a higher input there would.
