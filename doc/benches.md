@@ -384,7 +384,7 @@ draws it.
 | Figure | Value | Corner | Netlist | Run |
 |---|---|---|---|---|
 | Offset sigma, 50 fixed-seed samples | 11.79 mV (mean +5.4 mV), limit 12, aim 8 | tt | extracted slice | `build/signoff/slice` |
-| Offset sigma, 20 fixed-seed samples | 9.47 mV | tt | schematic | `build/run/off_p` |
+| Offset sigma, 20 fixed-seed samples | 9.38 mV (mean -2.6 mV) | tt | schematic | `build/run/off_r` |
 | Offset with no mismatch, hand bisection | +5.6 mV | tt | extracted slice | `build/scratch/thr_ext.sp` |
 | `c_sa_ff` (model bench) | 15.99 fF, at most 18 | tt | extracted slice | `build/run/model_tt` |
 | `c_bl_ff`, `c_blbl_ff`, `c_total_ff` | 11.48, 0.75, 12.37 fF | tt | extracted slice | `build/run/model_tt` |

@@ -159,8 +159,8 @@ with one input gate moved the threshold by 19.3 mV, and the same step on one
 cross-coupled NMOS gate moved it by 21 mV (35 mV with a 4 um pair). The first cut
 (pair 2 x 0.25 um, latch NMOS 0.84 x 0.15 um) gave a sigma of 21 to 27 mV over 5 to 10
 samples on the schematic, and a weaker tail did not help. The latch NMOS went to
-2 x 0.3 um and the pair to 4 x 0.5 um (2 um2 each), which gave 9.5 mV over 20 samples
-(run `build/run/off_p`, tt, schematic).
+2 x 0.3 um and the pair to 4 x 0.5 um (2 um2 each), which gave 9.4 mV over 20 samples
+(run `build/run/off_r`, tt, schematic).
 
 **Input devices beside the latch kept both nodes low.** A variant with the input pair
 in parallel with the cross-coupled NMOS, all on the tail, ended a read with both latch
