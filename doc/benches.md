@@ -435,9 +435,18 @@ their drops down the middle of the rows, 0.84 fF from each other, and 1.55 fF to
 `sae` carries its full-width rail and the 7.6 um drop to the precharge gates. `din`
 runs on metal 3 from the bottom edge to the write driver, past every row.
 
-The energy map of that energy run puts the most wiring energy in `sae` (17.8 fJ a read),
-the four bit lines (5 to 12 fJ each, which still swing about 1.0 V and 1.6 V at code 4), `dl` and `dlb` (8.6 and 7.4 fJ), `pre_b` (8.2 fJ), the latch nodes
-(8.1 and 7.9 fJ) and the pair's drains (7.3 and 7.1 fJ).
+The energy map of that energy run puts the most wiring energy in `sae` (17.8 fJ a
+read), the four bit lines (5 to 12 fJ each, which still swing about 1.0 V and 1.6 V at
+code 4), `dl` and `dlb` (8.6 and 7.4 fJ), `pre_b` (8.2 fJ), the latch nodes (8.1 and
+7.9 fJ) and the pair's drains (7.3 and 7.1 fJ).
+
+`sae` to `q` misses its 0.40 ns budget at ss. In the one-slice deck on the extracted
+slice, the falling latch node reaches half swing 0.19 ns after `sae`, through the stack
+of the cross-coupled NMOS, the 0.5 um input device and the tail. The sensing NOR then
+takes 0.16 ns, because the winning node dips to 1.16 V before it recovers and the NOR
+is sized to trip only near 0.3 V, and the set inverter and q driver take 0.08 ns. A
+tail twice as wide saved 46 ps and inputs of 0.35 um length 33 ps in the same deck,
+while a weaker NOR pull-down and the NOR's series order saved nothing.
 
 ## CPU time
 
