@@ -8,10 +8,10 @@ xpre_fall fall sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xpre_fall_b fall_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, clears the last read from the pair
 
 * regenerate on the input pair's drains
-xlatch_p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ regenerates within the sae to q budget at ss
-xlatch_p_b latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ regenerates within the sae to q budget at ss
-xlatch_n latch_b latch fall vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 as=0.64 pd=0.70 ps=3.28 $ 0.6 um2, since the pair passes its offset nearly 1:1; two fingers on a shared drain
-xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 as=0.64 pd=0.70 ps=3.28 $ 0.6 um2, since the pair passes its offset nearly 1:1; two fingers on a shared drain
+xlatch_p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong enough to end the dip at ss, light on the latch
+xlatch_p_b latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong enough to end the dip at ss, light on the latch
+xlatch_n latch_b latch fall vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 as=0.64 pd=0.70 ps=3.28 $ 0.6 um2, since its offset reaches the input nearly 1:1; two fingers on a shared drain
+xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 as=0.64 pd=0.70 ps=3.28 $ 0.6 um2, since its offset reaches the input nearly 1:1; two fingers on a shared drain
 
 * sense dl and dlb on the gates
 xin_dl fall dl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.99 as=0.70 pd=3.98 ps=1.40 $ 2 um2 for the offset sigma; four fingers in a common centroid
@@ -23,7 +23,7 @@ xleg_one fall_b margin_one tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1
 xleg_zero fall margin_zero tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.155 as=0.095 pd=1.58 ps=0.45 $ about 60 mV against a 0 at tt
 
 * fire on sae
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.69 as=0.45 pd=1.80 ps=0.90 $ fires the pair within the sae to q budget at ss; two fingers beside the legs
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.69 as=0.45 pd=1.80 ps=0.90 $ wide for a fast resolve at ss; two fingers beside the legs
 
 * invert margin and din
 xmargin_inv_n margin_b margin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two gates
