@@ -390,7 +390,10 @@ draws it.
 | `c_bl_ff`, `c_blbl_ff`, `c_total_ff` | 11.48, 0.75, 12.37 fF | tt | extracted slice | `build/run/model_tt` |
 | Thresholds `offset_mv`, `offset_one_mv`, `offset_zero_mv` | +5.47, +72.66, -58.59 mV | tt | extracted slice | `build/run/model_tt` |
 | Thresholds, same deck by hand | -0.78, +66.41, -66.41 mV | tt | schematic | `build/run/model_sch_tt/spec/model/tt` |
-| Sign cases (equal lines, margin high) | din 1 reads 0, din 0 reads 1 | tt | schematic and extracted | both model runs above |
+| Thresholds | +3.91, +50.78, -39.84 mV | ss | extracted slice | `build/run/model_ss` |
+| Thresholds | +7.03, +97.66, -77.34 mV | ff | extracted slice | `build/run/model_ff` |
+| `c_sa_ff` | 16.51 fF (ss), 16.21 fF (ff) | ss, ff | extracted slice | the two runs above |
+| Sign cases (equal lines, margin high) | din 1 reads 0, din 0 reads 1 | tt, ss, ff | schematic (tt) and extracted | the model runs above |
 | `sae_to_q_ns` (access bench) | 0.529 ns at -40 C, 0.526 ns at 85 C, budget 0.40 | ss | extracted slice | `build/run/access_ss` |
 | `t_access_ns` | 1.752 ns at -40 C, 1.702 ns at 85 C | ss | extracted slice | `build/run/access_ss` |
 | `sae_to_q_ns` (model bench's access) | 0.346 ns | tt | extracted slice | `build/run/model_tt` |
@@ -439,6 +442,10 @@ The energy map of that energy run puts the most wiring energy in `sae` (17.8 fJ 
 read), the four bit lines (5 to 12 fJ each, which still swing about 1.0 V and 1.6 V at
 code 4), `dl` and `dlb` (8.6 and 7.4 fJ), `pre_b` (8.2 fJ), the latch nodes (8.1 and
 7.9 fJ) and the pair's drains (7.3 and 7.1 fJ).
+
+The built-in offset follows the supply and the corner, since each leg's gate sits at
+vdd while the inputs sit near it: about 45 mV at ss, 67 mV at tt and 87 mV at ff,
+measured from each corner's own threshold with `margin` low.
 
 `sae` to `q` misses its 0.40 ns budget at ss. In the one-slice deck on the extracted
 slice, the falling latch node reaches half swing 0.19 ns after `sae`, through the stack
