@@ -178,7 +178,8 @@ B A A B, so that each drain has two ends and one shared terminal, and the layout
 tail at 0.84 x 0.15 um, `sae` to `q` took 0.49 ns at ss, -40 C, with 200 mV at the
 inputs, because both latch nodes sagged to about 0.9 V before they parted. A
 0.84 x 0.15 um latch PMOS, a 2 um tail and the drawn output path took it to 0.37 ns on
-the schematic.
+the schematic. In the macro on the extracted slice the access bench still gives
+0.53 ns, which is open (Benches, Input-gated amplifier).
 
 **The pair kicks the data lines.** When `sae` fires, the input gates pull `dl` and
 `dlb` down by about 110 mV, which the data lines recover through the mux. A 1 kohm
