@@ -401,6 +401,8 @@ draws it.
 | `dv_mv` (diff) | 436.0 mV | tt | extracted slice | `build/run/diff_tt` |
 | func errors | 0 (no `q` change in a write) | tt | schematic slice | `build/run/func_sch_tt` |
 | func errors | 0 (no `q` change in a write) | tt | extracted slice | `build/run/func_tt` |
+| func errors | 0 (no `q` change in a write) | ss | extracted slice | `build/run/func_ss` |
+| testmode | `code` 3, `fail_code` 1, no flag, `errors_at_code` 0, `fail_repeats` 1 | tt | extracted slice | `build/run/testmode_tt` |
 | `dv_mv` (diff) | 350.5 mV | ss | extracted slice | `build/run/diff_ss` |
 | `e_read_pj` (energy) | 5.04 pJ, bit lines swing 1.01 V selected and 1.59 V unselected | tt | extracted slice | `build/run/energy_tt` |
 | `dl`, `dlb` after a write, at the next rising edge (3.4 ns of precharge) | within 2 uV of vdd and of each other, same or other column next | ss, sf | schematic slice | `build/scratch/pre_ss_0.sp` and the three like it |
