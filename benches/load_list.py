@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
-"""Load list of the control, the predecoder and the delay line."""
+"""Load list of the whole macro, net by net."""
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import energy_map  # noqa: E402
+import energy_split  # noqa: E402
+import measure  # noqa: E402
 import stimulus  # noqa: E402
 from energy_split import join_lines  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -22,6 +25,21 @@ JUNCTION_EDGE = {"n": 0.055, "p": 0.087}  # fF per um
 
 BLOCKS = {"xmem.xctl": "control", "xmem.xdec": "predecoder", "xmem.xsae": "delay"}
 RAILS = ("vdd", "0", "gnd", "vload")
+SLICE = re.compile(r"xmem\.xs(\d+)(\.|$)")
+SLICES = energy_map.SLICES
+
+# Slice nets by group, matched on the slice's own name of the net
+GROUPS = [
+    ("bit lines", r"(bl|blb)[01]$"),
+    ("cells", r"xcell"),
+    ("data lines", r"(dl|dlb)$"),
+    ("write driver", r"xwritedriver[._]"),
+    ("amplifier", r"xsenseamp[._]"),
+    ("q", r"q$"),
+]
+
+# The whole list must come this close to the pin's energy
+TOLERANCE = 0.10
 
 # Ripple coupled onto a net that its driver holds draws nothing from that driver's
 # supply, so moves smaller than this between turning points are not counted
@@ -141,12 +159,19 @@ def loads(devices):
     return table
 
 
+def block_of(owner):
+    """The block of a device named owner, slice K as sliceK, or None."""
+    match = SLICE.match(owner)
+    if match:
+        return f"slice{match.group(1)}"
+    return next((b for p, b in BLOCKS.items() if owner == p or owner.startswith(p + ".")), None)
+
+
 def owners(devices):
-    """{net: block} for every net that a device of one of the three blocks drives."""
+    """{net: block} for every net that a device of a block drives."""
     found = {}
     for owner, _, drain, _, source, *_ in devices:
-        block = next((b for p, b in BLOCKS.items() if owner == p or owner.startswith(p + ".")),
-                     None)
+        block = block_of(owner)
         if block is None:
             continue
         for node in (drain, source):
@@ -183,7 +208,8 @@ def load_list(devices, caps, waves, windows, vdd):
 
 
 def netlist(run):
-    """Subcircuits of the run's deck and cells, and the macro's nodes in the deck."""
+    """Subcircuits of the run's deck and cells, the macro's nodes in the deck, and the
+    deck's own lines outside every subcircuit."""
     lines = []
     for name in ("cells.spice", "run.sp"):
         with open(os.path.join(run, name)) as handle:
@@ -191,47 +217,209 @@ def netlist(run):
     cells = energy_map.subcircuits(lines)
     top = energy_map.top_level(lines)
     nodes = energy_map.instance_nodes(top, energy_map.MACRO_INSTANCE, energy_map.MACRO_CELL)
-    return cells, nodes
+    return cells, nodes, top
+
+
+def outside(cells, top):
+    """(devices, capacitors) of the deck's instances and capacitors beside the macro,
+    which load its pins (the q loads)."""
+    devices, caps = [], []
+    control = False
+    for line in top:
+        tokens = line.lower().split()
+        if not tokens:
+            continue
+
+        # Skip the control block's commands
+        if tokens[0] in (".control", ".endc"):
+            control = tokens[0] == ".control"
+            continue
+        if control:
+            continue
+        if tokens[0].startswith("c"):
+            caps += energy_map.capacitors([line])
+        elif tokens[0].startswith("x") and tokens[0] != energy_map.MACRO_INSTANCE:
+            positional = [t for t in tokens[1:] if "=" not in t]
+            if len(positional) < 2:
+                raise MeasureError(f"unparsed instance: {line.strip()}")
+            found = flatten(cells, positional[-1], tokens[0], positional[:-1])
+            devices += found[0]
+            caps += found[1]
+    return devices, caps
+
+
+def slice_ports(cells, nodes, index):
+    """{node: port name} of the nets that slice index takes through its ports."""
+    macro_ports, body = cells[energy_map.MACRO_CELL]
+    if energy_map.SLICE_CELL not in cells:
+        raise MeasureError(f"no subcircuit {energy_map.SLICE_CELL}")
+    ports = cells[energy_map.SLICE_CELL][0]
+    inside = energy_map.instance_nodes(body, f"xs{index}", energy_map.SLICE_CELL)
+    if len(inside) != len(ports) or len(nodes) != len(macro_ports):
+        raise MeasureError(f"xs{index} has {len(inside)} nodes for {len(ports)} slice ports")
+    pins = dict(zip(macro_ports, nodes))
+    found = {}
+    for port, net in zip(ports, inside):
+        node = pins.get(net, f"{energy_map.MACRO_INSTANCE}.{net}")
+        if node not in RAILS:
+            found.setdefault(node, port)
+    return found
+
+
+def group_of(name):
+    for group, pattern in GROUPS:
+        if re.match(pattern, name):
+            return group
+    return "other"
+
+
+def slice_rows(rows, cells, nodes, count=SLICES):
+    """Rows (group, slice net, gate, junction, wire, transitions, fJ of slice 0, fJ of
+    every slice) of the slices' nets, by the slice's own net names."""
+    local = {}
+    for index in range(count):
+        ports = slice_ports(cells, nodes, index)
+        prefix = f"{energy_map.MACRO_INSTANCE}.xs{index}."
+        for block, net, gate, junction, wire, transitions, energy in rows:
+            if block != f"slice{index}":
+                continue
+            name = net[len(prefix):] if net.startswith(prefix) else ports.get(net)
+            if name is None:
+                raise MeasureError(f"slice {index} drives {net}, which is none of its ports")
+            entry = local.setdefault(name, {"first": None, "total": 0.0})
+            entry["total"] += energy
+            if index == 0:
+                entry["first"] = (gate, junction, wire, transitions, energy)
+    found = []
+    for name, entry in local.items():
+        if entry["first"] is None:
+            raise MeasureError(f"slice 0 does not drive {name}, which another slice does")
+        found.append((group_of(name), name, *entry["first"], entry["total"]))
+    order = [group for group, _ in GROUPS] + ["other"]
+    found.sort(key=lambda row: (order.index(row[0]), -row[7], row[1]))
+    return found
+
+
+def split_shares(run):
+    """{block: pJ a read} from the split deck's results in run."""
+    path = os.path.join(run, "split.dat")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no split.dat in {run}; run benches/energy_split.py {run} first")
+    data = measure.load(path)
+    shares = {}
+    for block in ("control", "predecoder", "delay", "slices"):
+        column = f"v.{energy_map.MACRO_INSTANCE}.v_{block}"
+        if f"i({column})" not in data:
+            raise MeasureError(f"{path} has no column i({column})")
+        shares[block] = energy_split.read_energy_pj(data, column) * 1e3
+    return shares
+
+
+def within(listed, pin, tolerance=TOLERANCE):
+    """True if listed is within tolerance of pin, both positive."""
+    if not pin > 0 or not listed > 0:
+        raise MeasureError(f"cannot compare {listed:g} fJ with {pin:g} fJ at the pin")
+    return abs(listed / pin - 1) <= tolerance
+
+
+def print_block(block, chosen, count):
+    for row in chosen[:count]:
+        print(f"{row[0]:11s} {row[1]:24s} {row[2]:8.2f} {row[3]:8.2f} {row[4]:8.2f} "
+              f"{row[5]:6.2f} {row[6]:7.1f}")
+    rest = chosen[count:]
+    if rest:
+        print(f"{block:11s} {f'{len(rest)} more nets':24s} {sum(r[2] for r in rest):8.2f} "
+              f"{sum(r[3] for r in rest):8.2f} {sum(r[4] for r in rest):8.2f} {'':6s} "
+              f"{sum(r[6] for r in rest):7.1f}")
+    print(f"{block:11s} {'total':24s} {sum(r[2] for r in chosen):8.2f} "
+          f"{sum(r[3] for r in chosen):8.2f} {sum(r[4] for r in chosen):8.2f} {'':6s} "
+          f"{sum(r[6] for r in chosen):7.1f}")
+
+
+def print_slices(rows, count):
+    print(f"\n{'group':13s} {'slice net':30s} {'gate fF':>8s} {'junc fF':>8s} {'wire fF':>8s} "
+          f"{'trans':>6s} {'fJ s0':>7s} {f'fJ x{SLICES}':>7s} {'fJ all':>7s}")
+    groups = [group for group, _ in GROUPS] + ["other"]
+    for group in groups:
+        chosen = [row for row in rows if row[0] == group]
+        if not chosen:
+            continue
+        for row in chosen[:count]:
+            print(f"{row[0]:13s} {row[1]:30s} {row[2]:8.2f} {row[3]:8.2f} {row[4]:8.2f} "
+                  f"{row[5]:6.2f} {row[6]:7.1f} {SLICES * row[6]:7.1f} {row[7]:7.1f}")
+        rest = chosen[count:]
+        if rest:
+            print(f"{group:13s} {f'{len(rest)} more nets':30s} {sum(r[2] for r in rest):8.2f} "
+                  f"{sum(r[3] for r in rest):8.2f} {sum(r[4] for r in rest):8.2f} {'':6s} "
+                  f"{sum(r[6] for r in rest):7.1f} {SLICES * sum(r[6] for r in rest):7.1f} "
+                  f"{sum(r[7] for r in rest):7.1f}")
+        print(f"{group:13s} {'total':30s} {sum(r[2] for r in chosen):8.2f} "
+              f"{sum(r[3] for r in chosen):8.2f} {sum(r[4] for r in chosen):8.2f} {'':6s} "
+              f"{sum(r[6] for r in chosen):7.1f} {SLICES * sum(r[6] for r in chosen):7.1f} "
+              f"{sum(r[7] for r in chosen):7.1f}")
+    print(f"{'slices':13s} {'total':30s} {'':8s} {'':8s} {'':8s} {'':6s} "
+          f"{sum(r[6] for r in rows):7.1f} {SLICES * sum(r[6] for r in rows):7.1f} "
+          f"{sum(r[7] for r in rows):7.1f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of an energy run at tt, holding run.sp and cells.spice")
     parser.add_argument("--reuse", action="store_true", help="read the run's all.raw again")
-    parser.add_argument("--nets", type=int, default=12, help="nets listed a block, the rest summed")
+    parser.add_argument("--nets", type=int, default=12, help="nets listed a block or group, the rest summed")
     args = parser.parse_args(argv)
     try:
         run = energy_map.locate(args.run)
-        cells, nodes = netlist(run)
+        cells, nodes, top = netlist(run)
         devices, caps = flatten(cells, energy_map.MACRO_CELL, energy_map.MACRO_INSTANCE, nodes)
+        load_devices, load_caps = outside(cells, top)
+        shares = split_shares(run)
         if not args.reuse:
             print(f"load_list: simulating {run} with every node kept", flush=True)
             energy_map.simulate(run)
+        print(f"load_list: reading {os.path.join(run, energy_map.RAW)}", flush=True)
         waves = energy_map.read_raw(os.path.join(run, energy_map.RAW))
         cycles = stimulus.SEQUENCES["energy"]()
         windows = energy_map.read_windows(cycles)
         vdd = float(waves["vdd"].mean())
-        rows = load_list(devices, caps, waves, windows, vdd)
+        print(f"load_list: {len(devices)} devices and {len(caps)} capacitors in the macro, "
+              f"{len(load_devices)} devices and {len(load_caps)} capacitors beside it", flush=True)
+        rows = load_list(devices + load_devices, caps + load_caps, waves, windows, vdd)
+        slices = slice_rows(rows, cells, nodes)
+        pin = energy_map.supply_energy(waves, cycles) * 1e15
     except (MeasureError, OSError) as error:
         print(f"load_list: {error}", file=sys.stderr)
         return 1
 
-    # Print each block's nets, largest first
+    # Print the periphery's nets by block, largest first
     print(f"{'block':11s} {'net':24s} {'gate fF':>8s} {'junc fF':>8s} {'wire fF':>8s} "
           f"{'trans':>6s} {'fJ':>7s}")
     for block in sorted(set(BLOCKS.values())):
-        chosen = [row for row in rows if row[0] == block]
-        for row in chosen[:args.nets]:
-            print(f"{row[0]:11s} {row[1]:24s} {row[2]:8.2f} {row[3]:8.2f} {row[4]:8.2f} "
-                  f"{row[5]:6.2f} {row[6]:7.1f}")
-        rest = chosen[args.nets:]
-        if rest:
-            print(f"{block:11s} {f'{len(rest)} more nets':24s} {sum(r[2] for r in rest):8.2f} "
-                  f"{sum(r[3] for r in rest):8.2f} {sum(r[4] for r in rest):8.2f} {'':6s} "
-                  f"{sum(r[6] for r in rest):7.1f}")
-        print(f"{block:11s} {'total':24s} {sum(r[2] for r in chosen):8.2f} "
-              f"{sum(r[3] for r in chosen):8.2f} {sum(r[4] for r in chosen):8.2f} {'':6s} "
-              f"{sum(r[6] for r in chosen):7.1f}")
+        print_block(block, [row for row in rows if row[0] == block], args.nets)
+
+    # Print the slices' nets by group
+    print_slices(slices, args.nets)
+
+    # Set each block's list against its share and the whole list against the pin
+    listed = {block: sum(r[6] for r in rows if r[0] == block) for block in set(BLOCKS.values())}
+    listed["slices"] = sum(r[7] for r in slices)
+    total = sum(listed.values())
+    print(f"\n{'block':11s} {'listed fJ':>10s} {'split fJ':>10s} {'listed/split':>13s}")
+    for block in ("control", "predecoder", "delay", "slices"):
+        print(f"{block:11s} {listed[block]:10.1f} {shares[block]:10.1f} "
+              f"{listed[block] / shares[block]:13.3f}")
+    print(f"{'total':11s} {total:10.1f} {sum(shares.values()):10.1f} "
+          f"{total / sum(shares.values()):13.3f}")
+    print(f"pin energy a read in this run: {pin:.1f} fJ, listed/pin {total / pin:.3f}")
+    try:
+        if not within(total, pin):
+            print(f"load_list: the list's {total:.1f} fJ is more than {TOLERANCE:.0%} from the "
+                  f"pin's {pin:.1f} fJ", file=sys.stderr)
+            return 1
+    except MeasureError as error:
+        print(f"load_list: {error}", file=sys.stderr)
+        return 1
+    print(f"load_list: the list is within {TOLERANCE:.0%} of the pin")
     return 0
 
 

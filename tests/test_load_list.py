@@ -120,3 +120,184 @@ def test_filtered_travel_known_answer():
     assert load_list.filtered_travel([0, 1.8, 0, 1.8, 0]) == pytest.approx(7.2)
     assert load_list.filtered_travel([0, 0.05, 0, 0.05, 0]) == 0
     assert load_list.filtered_travel([1.8, 1.75, 1.8, 0.9, 1.8]) == pytest.approx(1.8)
+
+
+# Two slices under a control inverter on pre_b. Each slice precharges bl0 with a
+# PMOS, holds one cell node on it, and drives q from it. q carries 20 fF and a
+# flop's input outside the macro.
+SLICE_CELLS = {
+    "sram32x8": (["a", "q0", "q1", "vdd", "vss"], [
+        "xctl a pre_b vdd vss inv",
+        "xs0 pre_b q0 bl0_0 vdd vss slice",
+        "xs1 pre_b q1 bl0_1 vdd vss slice",
+    ]),
+    "slice": (["pre_b", "q", "bl0", "vdd", "vss"], [
+        "xpre bl0 pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0 as=0 pd=0 ps=0",
+        "xaccess bl0 pre_b xcell0_0_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0 "
+        "pd=0 ps=0",
+        "xdrive q bl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0 pd=0 ps=0",
+        "cbl bl0 vss 10f",
+    ]),
+    "inv": CELLS["inv"],
+    "flop": (["d", "vgnd", "vpwr"], [
+        "x5 vpwr d inner vpwr sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u",
+        "x21 vgnd d inner vgnd sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
+    ]),
+}
+TOP = [
+    "xmem a q0 q1 vdd 0 sram32x8",
+    "cq0 q0 0 20f",
+    "cq1 q1 0 20f",
+    "xff0 q0 0 vload flop",
+    "xff1 q1 0 vload flop",
+    ".control",
+    "run",
+    "cwd",
+    ".endc",
+]
+NODES = ["a", "q0", "q1", "vdd", "0"]
+WINDOWS = [(0, 10e-9), (10e-9, 20e-9)]
+
+
+def droop(t, depth):
+    """vdd with a drop of depth in the middle of each 10 ns window."""
+    phase = np.mod(t, 10e-9)
+    return VDD - depth * ((phase > 3e-9) & (phase < 6e-9))
+
+
+def slice_waves():
+    """bl0 droops 0.3 V a read in slice 0 and 0.6 V in slice 1. q0 rises in the first
+    read and falls in the second, q1 the other way round."""
+    t = np.linspace(0, 20e-9, 4001)
+    first = np.where((t > 5e-9) & (t < 15e-9), VDD, 0.0)
+    pre_b = np.where(np.mod(t, 10e-9) < 2e-9, 0.0, VDD)
+    return {"time": t, "xmem.pre_b": pre_b, "a": VDD - pre_b,
+            "xmem.bl0_0": droop(t, 0.3), "xmem.bl0_1": droop(t, 0.6),
+            "xmem.xs0.xcell0_0_q": 0.03 * (1 - droop(t, 1.0) / VDD),
+            "xmem.xs1.xcell0_0_q": np.zeros_like(t),
+            "q0": first, "q1": VDD - first, "vdd": np.full_like(t, VDD)}
+
+
+def slice_flat():
+    devices, caps = load_list.flatten(SLICE_CELLS, "sram32x8", "xmem", NODES)
+    more_devices, more_caps = load_list.outside(SLICE_CELLS, TOP)
+    return devices + more_devices, caps + more_caps
+
+
+def slice_table(data=None):
+    devices, caps = slice_flat()
+    rows = load_list.load_list(devices, caps, data or slice_waves(), WINDOWS, VDD)
+    return rows, load_list.slice_rows(rows, SLICE_CELLS, NODES, count=2)
+
+
+def test_slices_are_their_own_blocks():
+    rows, _ = slice_table()
+    blocks = {r[1]: r[0] for r in rows}
+    assert blocks["xmem.pre_b"] == "control"
+    assert blocks["xmem.bl0_0"] == "slice0"
+    assert blocks["xmem.bl0_1"] == "slice1"
+    assert blocks["q1"] == "slice1"
+
+
+def test_bit_line_costs_vdd_times_its_droop():
+    _, table = slice_table()
+    row = next(r for r in table if r[1] == "bl0")
+    assert row[0] == "bit lines"
+    # 10 fF of wire and 2 um of driver PMOS gate
+    assert row[4] == pytest.approx(10.0, rel=1e-6)
+    assert row[2] == pytest.approx(2 * (0.30 + 5.6 * 0.15), rel=1e-6)
+    load = row[2] + row[3] + row[4]
+    assert row[6] == pytest.approx(load * VDD * 0.3, rel=0.01)
+    assert row[6] < load * VDD ** 2 / 5
+
+    # Slice 1 droops twice as far, so the two slices take three times slice 0
+    assert row[7] == pytest.approx(3 * row[6], rel=0.01)
+
+
+def test_q_carries_its_load_and_the_flop_input():
+    _, table = slice_table()
+    row = next(r for r in table if r[1] == "q")
+    assert row[0] == "q"
+    assert row[4] == pytest.approx(20.0, rel=1e-6)
+    assert row[2] == pytest.approx(0.42 * (0.30 + 5.6 * 0.15) + 0.42 * (0.40 + 7.4 * 0.15),
+                                   rel=1e-6)
+    assert row[3] == pytest.approx(0.58 * 0.59, rel=1e-6)
+
+    # One edge a read, charged once a rise
+    assert row[5] == pytest.approx(1.0, abs=0.01)
+    assert row[6] == pytest.approx((row[2] + row[3] + row[4]) * VDD ** 2 / 2, rel=0.01)
+    assert row[7] == pytest.approx(2 * row[6], rel=0.01)
+
+
+def test_cell_ripple_is_not_counted():
+    _, table = slice_table()
+    row = next(r for r in table if r[1] == "xcell0_0_q")
+    assert row[0] == "cells"
+    assert row[5] == 0 and row[6] == 0
+
+
+def test_missing_slice_waveform_fails():
+    data = slice_waves()
+    del data["xmem.bl0_1"]
+    with pytest.raises(MeasureError, match="bl0_1"):
+        slice_table(data)
+
+
+def test_missing_q_load_waveform_fails():
+    data = slice_waves()
+    del data["q0"]
+    with pytest.raises(MeasureError, match="q0"):
+        slice_table(data)
+
+
+@pytest.mark.parametrize("line", [
+    "xpre bl0 pre_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+    "xpre bl0 pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1u l=0.15 ad=wide",
+    "cbl bl0 vss",
+    "cbl bl0 vss ten",
+])
+def test_garbled_slice_line_fails(line):
+    cells = dict(SLICE_CELLS)
+    cells["slice"] = (cells["slice"][0], [line] + cells["slice"][1][1:])
+    with pytest.raises(MeasureError):
+        load_list.flatten(cells, "sram32x8", "xmem", NODES)
+
+
+@pytest.mark.parametrize("line", ["cq0 q0 0", "xff0 q0 0 vload nothing", "xff0 flop"])
+def test_garbled_q_load_fails(line):
+    with pytest.raises(MeasureError):
+        load_list.outside(SLICE_CELLS, TOP + [line])
+
+
+def test_within_ten_percent_both_ways():
+    assert load_list.within(105.0, 100.0)
+    assert load_list.within(95.0, 100.0)
+    assert not load_list.within(111.0, 100.0)
+    assert not load_list.within(89.0, 100.0)
+    assert load_list.within(100.0, 109.0)
+    assert not load_list.within(100.0, 112.0)
+    with pytest.raises(MeasureError):
+        load_list.within(100.0, 0.0)
+
+
+def test_split_shares_known_answer(tmp_path):
+    t = np.linspace(0, 90e-9, 9001)
+    currents = {"control": 1e-5, "predecoder": 2e-5, "delay": 3e-5, "slices": 4e-5}
+    names = ["time", "v(vdd)"] + [f"i(v.xmem.v_{b})" for b in currents]
+    with open(tmp_path / "split.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for x in t:
+            handle.write(" ".join(f"{v:.6e}" for v in [x, VDD, *currents.values()]) + "\n")
+    shares = load_list.split_shares(str(tmp_path))
+    for block, current in currents.items():
+        # One 10 ns period a read, in fJ
+        assert shares[block] == pytest.approx(VDD * current * 10e-9 * 1e15, rel=1e-3)
+
+
+def test_split_shares_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="energy_split"):
+        load_list.split_shares(str(tmp_path))
+    with open(tmp_path / "split.dat", "w") as handle:
+        handle.write("time v(vdd) i(v.xmem.v_control)\n0 1.8 0\n1e-7 1.8 0\n")
+    with pytest.raises(MeasureError, match="predecoder"):
+        load_list.split_shares(str(tmp_path))

@@ -946,11 +946,13 @@ that each takes. A net is charged to the block whose devices drive it, so `pre_b
 counts with its 48 precharge gates and the slices' rails under the control, and
 `kill` with the predecoder's 16 kill gates under the delay line. Run the energy bench
 at tt, then `benches/energy_map.py` on its folder, which keeps every node in
-`all.raw`, then the load list:
+`all.raw`, and `benches/energy_split.py`, whose `split.dat` gives each block's share,
+then the load list:
 
 ```
 signoff sim signoff/sram32x8.toml energy --corner tt --out build/run/energy_tt
 python3 benches/energy_map.py build/run/energy_tt
+python3 benches/energy_split.py build/run/energy_tt/spec/energy/tt
 python3 benches/load_list.py build/run/energy_tt --reuse
 ```
 
@@ -1039,3 +1041,168 @@ four selects take 0.55 pJ, most of it the slices' gates and rails, and `sae` tak
 0.17 pJ on `kill` and 0.04 pJ on `row_supply`, and the clock, latch clock and `start`
 0.17 pJ. The predecoder's share is the selected word line (0.12 pJ) and the predecoded
 lines, which all toggle in the energy bench because its two rows differ in every bit.
+
+## Slice load list
+
+`benches/load_list.py` also lists the nets that the slices drive, so that the whole
+macro's read energy is listed net by net. It uses the conventions of the periphery
+load lists: a net is charged to the slice whose devices drive it, a coupling
+capacitor is shared half to each of its nets, and each net's energy is its
+capacitance times vdd times half its travel. The slice's own nets are taken from the
+extracted slice in the run's `cells.spice` (`xmem.xs0.*` for slice 0), and the bit
+lines (`bl0`, `blb0`, `bl1`, `blb1`) and `q` through the slice's ports. `q` also carries
+the loads that `benches/macro.inc` puts beside the macro, the 20 fF capacitor and the
+flop's `D` input, which the script reads from the deck's own lines.
+
+A bit line is charged as what it is. The cells discharge it while the word line is
+high, and the precharge devices draw the same charge from vdd to restore it,
+so its energy is C·vdd·droop, not C·vdd². A line that droops 0.3 V once a read shows
+0.33 transitions. The cells' own nodes are charged with their own swing in the same
+way. Only the two selected cells of a slice move. Their 0 node rises about 0.13 V, and
+their 1 node dips about 30 mV, inside the 0.1 V band that is not counted. Every other
+cell node moves by under 3 mV.
+
+Every slice is listed from the all-node run. The table gives slice 0's nets and the
+sum over the eight slices, and the script also prints eight times slice 0. The two
+differ by the data only: the measured reads give odd slices the complement of even
+ones, so their `bl` and `blb` trade places. Eight times slice 0 is within 1.5 % of the
+sum for every group, and equal to it for the amplifier and `q`.
+
+Run the energy bench at tt, keep every node, split the supply by block, then run the
+list:
+
+```
+make gds
+signoff sim signoff/sram32x8.toml energy --corner tt --out build/run/energy_tt
+python3 benches/energy_map.py build/run/energy_tt
+python3 benches/energy_split.py build/run/energy_tt/spec/energy/tt
+python3 benches/load_list.py build/run/energy_tt --reuse
+```
+
+The sense timing sets the bit lines' and data lines' droops, so you must rerun these
+commands after the trim is placed again. The script stops with a non-zero exit if a
+net has no waveform, if a device or capacitor line cannot be read, if `split.dat` is
+missing, or if the whole list is more than 10 % from the pin's energy of the all-node
+run. `tests/test_load_list.py` holds its known-answer tests. Gates and junctions are
+the kit averages of the periphery load lists, so the figures are estimates. The
+average overstates the input pair's gates before `sae`, while the tail is off: the
+list holds 25.5 fF on a data line, where the model bench measured `c_sa_ff` at 16 fF
+(Input-gated amplifier).
+
+The figures below are from run `build/run/energy_tt` (commit f01d13a, extracted slice
+with the schematic periphery, tt, 1.8 V, 27 C). The pin gave `e_read_pj` = 4.713 pJ,
+with `bl_swing_selected_v` = 0.949 V and `bl_swing_unselected_v` = 1.406 V. Capacitance
+is in fF and energy in fJ a read. The amplifier's nets carry the prefix `xsenseamp_`
+in the script's output.
+
+| Group | Net | Gate | Junction | Wire | Transitions | Slice 0 | Eight slices |
+|---|---|---|---|---|---|---|---|
+| Bit lines | `blb0` | | 3.41 | 6.46 | 1.28 | 17.2 | 126.6 |
+| | `blb1` | | 3.41 | 6.45 | 1.07 | 14.6 | 119.2 |
+| | `bl1` | | 2.93 | 10.01 | 0.56 | 10.8 | 78.4 |
+| | `bl0` | | 2.93 | 6.97 | 0.38 | 6.0 | 70.3 |
+| | Total | | 12.67 | 29.88 | | 48.6 | 394.4 |
+| Cells | 64 cell nodes | 92.49 | 45.41 | 49.45 | 0 to 0.08 | 3.9 | 31.0 |
+| Data lines | `dlb` | 16.40 | 2.37 | 5.49 | 0.83 | 31.8 | 253.1 |
+| | `dl` | 16.40 | 2.30 | 6.77 | 0.72 | 29.1 | 228.9 |
+| | Total | 32.80 | 4.67 | 12.26 | | 60.8 | 482.0 |
+| Write driver | `din_b`, `mid_dl`, `mid_dlb` | 1.27 | 1.41 | 1.27 | 0.00 | 0.1 | 0.9 |
+| Amplifier | `latch` | 8.75 | 1.02 | 4.23 | 1.35 | 28.9 | 230.9 |
+| | `latch_b` | 8.75 | 1.02 | 4.28 | 1.35 | 28.8 | 230.3 |
+| | `sae_b` | 5.10 | 0.55 | 2.00 | 2.01 | 24.0 | 191.6 |
+| | `fall` | | 2.90 | 3.51 | 2.02 | 16.0 | 128.3 |
+| | `fall_b` | | 2.90 | 3.44 | 2.02 | 16.0 | 128.1 |
+| | `hold_b` | 5.75 | 0.55 | 1.42 | 1.10 | 13.6 | 108.6 |
+| | `set_b` | 4.56 | 1.02 | 1.48 | 1.01 | 11.4 | 91.3 |
+| | `zero` | 3.02 | 1.18 | 2.69 | 1.03 | 11.4 | 91.1 |
+| | `tail` | | 3.16 | 3.22 | 1.25 | 10.9 | 87.0 |
+| | `one` | 2.38 | 1.18 | 1.74 | 1.04 | 8.8 | 70.2 |
+| | `zero_mid`, `one_mid` | | 1.98 | 0.24 | 0.88, 0.89 | 3.2 | 25.1 |
+| | Margin legs' gates, `margin_b`, `din_b` and the enables' inner nets | 7.91 | 3.82 | 6.94 | 0.00 | 1.4 | 11.5 |
+| | Total | 46.22 | 21.26 | 35.18 | | 174.2 | 1,394.1 |
+| q | `q`, with 20 fF of load in its wire and the flop's input in its gate | 2.23 | 3.31 | 22.52 | 1.03 | 46.6 | 372.7 |
+| Slices | Total | | | | | 334.2 | 2,675.2 |
+
+The whole list against each block's share from `benches/energy_split.py` and against
+the pin, in fJ a read:
+
+| Block | Listed | Share | Listed / share |
+|---|---|---|---|
+| Control | 978.7 | 983.6 | 0.995 |
+| Predecoder, row drivers and word line | 345.7 | 323.4 | 1.069 |
+| Delay line, `sae` and `kill` | 741.8 | 810.5 | 0.915 |
+| Slices | 2,675.2 | 2,595.8 | 1.031 |
+| Whole macro | 4,741.4 | 4,713.2 | 1.006 |
+| Pin (`e_read_pj`) | | 4,713.5 | 1.006 |
+
+The whole list comes within 0.6 % of the pin. The blocks' own lists differ from their
+shares by up to 8.5 %, because a coupling capacitor between two blocks' nets is
+charged half to each whichever driver supplies it, because the input pair's gates are
+overstated, and because the list leaves out current through both networks while a
+gate switches. Over the whole macro these largely cancel.
+
+### What sets the floor
+
+A read at tt runs as follows, from the rising clock edge. The selected word line
+reaches half swing at 0.52 ns and falls through it again at 0.83 ns, and `sae` rises
+at 0.86 ns. At `sae` the selected column's falling line has lost 0.69 V, the data
+lines differ by 0.61 V, and the unselected column's falling line has lost 1.36 V. When
+`sae` opens the tail, the input pair's sources and drains fall to ground and their
+channels form, and the gate charge comes from the floating data lines and, through
+the mux, the selected bit lines. Both lines of the selected pair drop again, by 0.46 V
+on the 1 side and 0.24 V on the 0 side, and stay there until precharge.
+
+The bit lines and data lines take 0.88 pJ. About 0.50 pJ is drawn before `sae`, which
+is 0.28 pC from sixteen cells, two a slice, conducting for about 0.3 ns. About
+0.40 pJ is drawn after it, almost all by the input pair. The line capacitances are
+small (10 to 13 fF a bit line, 25 fF a data line with its 16.4 fF input gate), so the
+droops set this energy, not C. The cells' own nodes take 0.03 pJ.
+
+The amplifier takes 1.39 pJ. The latch nodes (0.46 pJ) carry 8.75 fF of gate each, of
+which the 2 x 0.3 um latch NMOS gives 5.2 fF and the sensing NOR 2.6 fF, and together
+they travel 2.7 times vdd a read, since one falls fully and the other dips 0.46 V
+before it recovers. `fall` and `fall_b` (0.26 pJ) both empty in every read, as does
+the tail (0.09 pJ) from the 1.11 V where it floats between reads. `sae_b` (0.19 pJ) is
+each slice's own inverter of `sae`, which rises and falls fully to gate the two sensing
+NORs' 5.1 fF. The output path (0.39 pJ) is `hold_b` with the keeper's 1 um long gates
+(0.11 pJ), `set_b` on the 4 um q PMOS (0.09 pJ), the two NORs' outputs (0.16 pJ) and
+their inner nodes (0.03 pJ).
+
+`q` takes 0.37 pJ, 28 fF at one transition a read, and the 20 fF and the flop's input
+give 0.28 pJ of it.
+
+The specification's own conditions set a floor under these nets. The floor of the
+lines before `sae` is the charge that tt needs for about 200 mV on the data lines, had
+`sae` come then. With one default code for every corner, the code is placed for the
+weakest corner and the mismatch run, so tt gets 0.61 V.
+
+| Nets | Now (pJ) | Floor (pJ) | Set by |
+|---|---|---|---|
+| `q0` to `q7`, their 20 fF and flop inputs | 0.28 | 0.28 | the load, and the energy bench toggling every `q` in every read |
+| `sel0`, `sel0_b`, `sel1`, `sel1_b` | 0.33 | 0.33 | the bench toggling the column address in every read, into 16 mux PMOS of 1.6 um and 16 NMOS of 0.64 um on each pair |
+| Bit lines and data lines before `sae` | 0.50 | about 0.17 | sixteen cells conducting until the word line falls, and 120 mV at `sae` at every corner with the default code |
+| Data lines and selected bit lines after `sae` | 0.40 | 0.40 | the input pair's gate area, which the 12 mV offset limit sets (11.79 mV at 2 um2 a device) |
+| Selected word line and the predecoded lines | 0.22 | 0.22 | one word line of 16 cells rising in every read, and the bench's two rows, which differ in every address bit |
+| Total | 1.73 | 1.40 | |
+
+Everything else, 2.98 pJ, belongs to the design's own nets: the amplifier's inner
+nodes and output path (1.39 pJ), the rest of the control with its clock, latch clock,
+`pre_b`, `wl_en_b`, `start` and address latches (0.65 pJ), `sae` and `kill` (0.50 pJ),
+the rest of the delay line and predecoder (0.36 pJ), and `q`'s own wire, junctions and
+keeper gates (0.09 pJ). To reach 3.0 pJ, the read must lose 1.71 pJ, so the nets above
+the floor (3.31 pJ with the lines' excess) must lose more than half their energy. The
+list supports these changes, each an estimate counted once:
+
+| Change to the design's own nets | Estimated saving (pJ) |
+|---|---|
+| `sae` timed from a replica column, so that tt fires near 200 mV of data-line signal (the input pair then takes more charge from the higher 0 side) | 0.25 |
+| Sensing gates as inverters that trip near 0.3 V, with no per-slice `sae_b` | 0.19 |
+| Latch NMOS of 1 x 0.15 um instead of 2 x 0.3 um, if the offset allows it (11.79 mV of 12 now) | 0.12 |
+| Keeper of minimum length behind a series device | 0.06 |
+| Total | 0.62 |
+
+With all four the read would still take about 4.1 pJ. The input pair's 0.40 pJ goes
+only with an amplifier whose input pair keeps its channel between reads, and the rest
+would need the control, the delay line and the amplifier's remaining nodes to be
+halved together. No change to one net reaches 3.0 pJ at the specification's load,
+bench and offset limit, so the row stays listed with its best figure.
