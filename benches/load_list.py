@@ -405,11 +405,10 @@ def main(argv=None):
     listed["slices"] = sum(r[7] for r in slices)
     total = sum(listed.values())
     print(f"\n{'block':11s} {'listed fJ':>10s} {'split fJ':>10s} {'listed/split':>13s}")
-    for block in ("control", "predecoder", "delay", "slices"):
-        print(f"{block:11s} {listed[block]:10.1f} {shares[block]:10.1f} "
-              f"{listed[block] / shares[block]:13.3f}")
-    print(f"{'total':11s} {total:10.1f} {sum(shares.values()):10.1f} "
-          f"{total / sum(shares.values()):13.3f}")
+    for block, share in list(shares.items()) + [("total", sum(shares.values()))]:
+        mine = total if block == "total" else listed[block]
+        ratio = f"{mine / share:13.3f}" if share > 0 else f"{'-':>13s}"
+        print(f"{block:11s} {mine:10.1f} {share:10.1f} {ratio}")
     print(f"pin energy a read in this run: {pin:.1f} fJ, listed/pin {total / pin:.3f}")
     try:
         if not within(total, pin):

@@ -1,6 +1,7 @@
 """Known-answer tests of the periphery load list."""
 
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -8,8 +9,10 @@ import pytest
 
 HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, HERE)
 
 import load_list  # noqa: E402
+import test_energy_map  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -301,3 +304,93 @@ def test_split_shares_missing_fails(tmp_path):
         handle.write("time v(vdd) i(v.xmem.v_control)\n0 1.8 0\n1e-7 1.8 0\n")
     with pytest.raises(MeasureError, match="predecoder"):
         load_list.split_shares(str(tmp_path))
+
+
+# Whole script on a finished run of eight such slices
+
+def run_deck():
+    lines = [
+        "* run at tt",
+        ".include cells.spice",
+        ".subckt sram32x8 " + " ".join(f"q{k}" for k in range(8)) + " vdd vss",
+    ]
+    lines += [f"xs{k} pre_b q{k} bl0_{k} vdd vss slice" for k in range(8)]
+    lines += [".ends sram32x8", "vdd vdd 0 {vdd}",
+              "xmem " + " ".join(f"q{k}" for k in range(8)) + " vdd 0 sram32x8"]
+    lines += [f"cq{k} q{k} 0 20f" for k in range(8)]
+    lines += [".control", "run", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_cells():
+    body = SLICE_CELLS["slice"]
+    return "\n".join([".subckt slice " + " ".join(body[0])] + body[1] + [".ends"]) + "\n"
+
+
+def run_waves(scale):
+    """Every bl0 droops 0.3 V and every q toggles once a period; the pin draws scale
+    times the energy that the list should find."""
+    cycles, t = test_energy_map.energy_time(step=20e-12)
+    period = cycles.period_ns * 1e-9
+    phase = np.mod(t, period)
+    bl = VDD - 0.3 * np.interp(phase, [0, 1e-9, 1.2e-9, 3e-9, 3.2e-9, period],
+                               [0, 0, 1, 1, 0, 0])
+    index = np.floor((t - 2e-9) / period)
+    q = VDD * np.mod(index, 2)
+    bit_line = (10 + 2 * (0.30 + 5.6 * 0.15)) * VDD * 0.3
+    output = (20 + 0.58 * 0.59) * VDD ** 2 / 2
+    current = scale * 8 * (bit_line + output) * 1e-15 / (VDD * period)
+    columns = {"time": t, "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -current)}
+    for k in range(8):
+        columns[f"v(xmem.bl0_{k})"] = bl
+        columns[f"v(q{k})"] = q
+        columns[f"v(xmem.xs{k}.xcell0_0_q)"] = np.zeros_like(t)
+    return columns, 8 * (bit_line + output)
+
+
+def run_folder(tmp_path, scale, split=True):
+    folder = tmp_path / "spec" / "energy" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(run_deck())
+    (folder / "cells.spice").write_text(run_cells())
+    columns, listed = run_waves(scale)
+    test_energy_map.write_raw(folder / "all.raw", columns)
+    if split:
+        with open(folder / "split.dat", "w") as handle:
+            handle.write("time v(vdd) " + " ".join(
+                f"i(v.xmem.v_{b})" for b in ("control", "predecoder", "delay", "slices")) + "\n")
+            current = listed * 1e-15 / (VDD * 10e-9)
+            for x in np.linspace(0, 90e-9, 901):
+                handle.write(f"{x:.6e} {VDD} 0 0 0 {current:.6e}\n")
+    return listed
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "load_list.py"),
+                           str(folder), "--reuse"], capture_output=True, text=True)
+
+
+def test_script_lists_the_slices_against_the_pin(tmp_path):
+    print("load list: eight slices, the pin drawing what the list finds")
+    listed = run_folder(tmp_path, 1.0)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: line.split() for line in result.stdout.splitlines()
+            if line.split() and line.split()[0] in ("slices", "total", "pin")}
+    assert float(rows["total"][1]) == pytest.approx(listed, rel=0.01)
+    assert float(rows["slices"][2]) == pytest.approx(listed, rel=0.01)
+    assert "within 10%" in result.stdout
+
+
+@pytest.mark.parametrize("scale", [0.85, 1.2])
+def test_script_fails_when_the_pin_differs(tmp_path, scale):
+    print(f"load list: the pin drawing {scale} times the list")
+    run_folder(tmp_path, scale)
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "more than 10%" in result.stderr
+
+
+def test_script_fails_without_the_split(tmp_path):
+    run_folder(tmp_path, 1.0, split=False)
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "energy_split" in result.stderr
