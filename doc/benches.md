@@ -1084,8 +1084,8 @@ commands after the trim is placed again. The script stops with a non-zero exit i
 net has no waveform, if a device or capacitor line cannot be read, if `split.dat` is
 missing, or if the whole list is more than 10 % from the pin's energy of the all-node
 run. `tests/test_load_list.py` holds its known-answer tests. Gates and junctions are
-the kit averages of the periphery load lists, so the figures are estimates. The
-average overstates the input pair's gates before `sae`, while the tail is off: the
+the kit averages of the periphery load lists, so those two columns are estimates,
+while wire and transitions are extracted and simulated. The average overstates the input pair's gates before `sae`, while the tail is off: the
 list holds 25.5 fF on a data line, where the model bench measured `c_sa_ff` at 16 fF
 (Input-gated amplifier).
 
