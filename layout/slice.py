@@ -665,8 +665,8 @@ Y_SAE = -20.22
 LEG_RISE = 3.185
 # One width and length for both margin legs
 LEG_WIDTH = 0.42
-LEG_LENGTH = 0.45
-LEG_PITCH = LEG_LENGTH + 0.45
+LEG_LENGTH = 0.35
+LEG_PITCH = 0.90
 MARGIN_ONE_X = 2.01
 MARGIN_ZERO_X = 7.00
 
