@@ -107,6 +107,35 @@ fired again at once after `resume`. The deck deletes it before setting the secon
 ran the harness alone showed it before any macro run. Pages are now told apart by the
 change that ends them.
 
+## Test-mode band on the new amplifier
+
+**The failing code sat on the built-in offset at tt and fs.** With the input-gated
+amplifier and legs of 0.42 x 0.45 um, the band bench (run `build/band_m1`, extracted
+slice) put code 2's worst read 75 mV above zero at tt and 69 mV at fs, against
+thresholds of +72.7 and -58.6 mV at tt (model bench, run `build/model_m1`). The
+search would then fail at code 1 or 2 depending on each read's history, which is the
+ff miss of `testmode_failing` seen at tt instead. The data lines now move at 2 to
+3 V/ns after the word line rises, so the differential takes a large step between codes
+2 and 3 (75 to 265 mV at tt) and a small one between codes 1 and 2 at the slow corners.
+The legs were shortened to 0.35 um, which sets the thresholds at +105.5 and -89.8 mV at
+tt, +71.1 and -58.6 mV at ss and +144.5 and -122.7 mV at ff (run `build/model_leg35`),
+so that the offset lies between codes 2 and 3 at every corner.
+
+**The input-gated amplifier cost energy instead of saving it.** The plan counted
+0.40 pJ saved by removing the isolation devices. The first full read with the new
+amplifier gave 4.71 pJ at tt against 4.50 pJ with the isolation latch (runs
+`build/run/energy_tt` of the slice load list and `energy_tt_A13`). The slice load list
+shows why: when `sae` opens the tail, the input pair's channels form and take their
+charge from the floating data lines and the selected bit lines, about 0.40 pJ a read,
+and the latch precharges four nodes (`latch`, `latch_b`, `fall`, `fall_b`) every read
+instead of two. The pair's gate area is set by the offset limit, so this charge stays.
+
+**The offset sigma moved by 2.6 mV with the device order alone.** Two drawings of the
+same circuit gave 11.79 and 14.58 mV over the same 50 fixed seeds, because the seeds
+are drawn device by device and a new drawing reorders the extracted devices. A 50-sample
+sigma carries about 10 % of sampling spread, so a figure within 1 mV of the 12 mV limit
+is not a margin.
+
 ## Layout
 
 **Poly contact too close to p diffusion.** Magic's full rules want 0.235 um where the
