@@ -11,7 +11,7 @@ xstarve_n sn on vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.35 ad=0.1275 as=0.246
 * costs it more per step than the tri-state muxes cost the short segments, most
 * at sf. Its stages are starved less, so code 4 stays near four steps.
 .subckt sae_delay_stage_wide in out on on_b vdd vss
-xstarve_p sp on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.35 ad=0.285 as=0.551 pd=4.1 ps=4.38 $ 1.12 times the short stage
+xstarve_p sp on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.3 as=0.58 pd=4.3 ps=4.58 $ 1.18 times the short stage, sets code 4 at sf and fs
 xswitch_p out in sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ rise close to fall
 xswitch_n out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ minimum, light stage input
 xstarve_n sn on vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.35 ad=0.1425 as=0.2755 pd=2.2 ps=2.48 $ 1.12 times the short stage

@@ -1206,3 +1206,46 @@ only with an amplifier whose input pair keeps its channel between reads, and the
 would need the control, the delay line and the amplifier's remaining nodes to be
 halved together. No change to one net reaches 3.0 pJ at the specification's load,
 bench and offset limit, so the row stays listed with its best figure.
+
+## Sense-enable placement
+
+The delay line was placed again for the input-gated amplifier. Code 0 must come at
+least 50 ps before t50 at every corner, code 4 must stay where the data lines' signal
+placed it, and code 7 must be at least 1.36 times code 4. The word line's far end must
+fall within -0.015 to +0.02 ns of `sae` at tt and within -0.03 to +0.05 ns at ss at
+codes 4 and 7. The table gives the trim bench on the final netlist, with times in ns
+from the clock pin's edge. The runs are `build/run/trim_tt`, `trim_ss`, `trim_ff`,
+`trim_sf` and `trim_fs`, with ss at -40 C.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `t50_ns` | 0.487 | 0.763 | 0.374 | 0.712 | 0.395 |
+| `t_sae0_ns` | 0.395 | 0.597 | 0.306 | 0.535 | 0.323 |
+| `t_sae4_ns` | 0.812 | 1.293 | 0.606 | 1.117 | 0.658 |
+| `t_sae7_ns` | 1.126 | 1.788 | 0.840 | 1.525 | 0.914 |
+| `fast_margin_ps` | 92.1 | 165.7 | 68.5 | 176.9 | 72.8 |
+| `slow_ratio` | 1.387 | 1.383 | 1.387 | 1.365 | 1.388 |
+| `wl_fall_after_sae_code4_ns` | -0.005 | -0.016 | -0.009 | -0.041 | 0.000 |
+| `wl_fall_after_sae_code7_ns` | +0.014 | +0.005 | +0.011 | -0.011 | +0.015 |
+| `dv_code0_mv` | 4.6 | 4.4 | 3.6 | 4.1 | 5.4 |
+| `dv_code1_mv` | -4.0 | -4.0 | -2.4 | -3.8 | -4.6 |
+| `dv_code2_mv` | 50.6 | 8.5 | 86.6 | 8.3 | 39.6 |
+| `dv_code3_mv` | 281.7 | 160.1 | 352.0 | 150.8 | 258.8 |
+| `dv_code4_mv` | 487.7 | 419.1 | 516.1 | 390.1 | 472.4 |
+| `dv_code5_mv` | 874.7 | 827.2 | 965.2 | 1095.6 | 816.3 |
+| `dv_code6_mv` | 1118.5 | 1104.4 | 1169.9 | 1268.7 | 1035.3 |
+| `dv_code7_mv` | 1503.2 | 1427.9 | 1583.0 | 1471.8 | 1565.4 |
+
+Before the change (run `build/run/trim_tt_base`) code 0 came at 0.470 ns, 17 ps before
+t50 at tt, and the step was 0.088 ns. The base path now takes 0.395 ns at tt: 72 ps to
+`start`, 40, 45 and 39 ps through the three bypass muxes (54, 60 and 55 ps before),
+41 ps to `sae_b`, and 158 ps through the lag inverters and the `sae` driver (182 ps
+before). The step is 0.104 ns at tt and 0.174 ns
+at ss. Code 3 to code 4 is the longest step at ss and sf (0.20 and 0.18 ns), because the
+4-step segment drives the transmission gate and the reset gate. Its stages' starving
+PMOS is therefore 1.18 times the short stage's, which brings code 4 within 13 ps of its
+earlier time at sf and fs. At sf the word line ends 41 ps ahead of `sae` at code 4.
+
+With the final netlist, access at ss (run `build/run/access_ss`) gives `t_access_ns`
+1.806 ns at -40 C and 1.729 ns at 85 C, and the energy bench at tt (run
+`build/run/energy_tt`) gives `e_read_pj` 4.737 pJ.

@@ -358,3 +358,28 @@ line turns back.
 **The own input latch kept a rising input at 0.58 V at ss.** Its keeper, 0.42/1.0 um,
 held the storage node against the 0.42 um pass gate's PMOS at -40 C. The keeper is now
 0.42/1 um against a 0.84 um pass PMOS, which takes the input at tt, ss and fs in a deck of one latch. A 0.42/3 um keeper also worked, but it put 17 fF of gate on held_b, about 0.09 pJ a read when the address toggles.
+
+**Code 0 came too close to t50 for the input-gated amplifier.** With the new amplifier
+the base had to move about 60 ps earlier at tt, but each of the three segment muxes
+took 54 to 60 ps and the word line's far end already fell 10 to 30 ps ahead of `sae`.
+Every device of a mux carried the same size, although a read passes only one edge
+through it (a fall at mux0, a rise at mux1 and mux2). The timed devices are now
+wider and the others near minimum, since they only return the line to rest while
+`clk` is low, and the lag ahead of the `sae` driver is shorter. Code 0 now comes 92 ps
+before t50 at tt.
+
+**A wider reset gate gained nothing.** Widening the reset gate's NMOS stack from 2.5
+and 1.5 um to 3.5 and 2.5 um loaded `mux2_out` as much as it sped `sae_b`, and code 0
+moved by less than 1 ps at tt. The stack keeps its size.
+
+**The lag could not be cut as far as the base needed.** With the lag's PMOS at 1.2 um
+and an 8 um driver, code 7's word line fell 27 ps after `sae` at tt, outside the 20 ps
+window, because codes 4 and 7 lie 18 ps apart (the word line has not fully risen at
+code 4). A 1.0 um lag PMOS and a 7 um driver put codes 4 and 7 at -4 and +14 ps, and
+the faster muxes make up the base.
+
+**Narrower starving devices lengthened the step less than in proportion.** Starving
+devices 17 % narrower gave a step only 7.6 % longer at tt, because the switch devices
+and the mux loads set part of each stage's delay. Lighter mux inputs then shortened
+the step again, from 0.102 to 0.099 ns, and the starving devices had to lose 15 %
+more width (1.7 and 0.85 um in the short stage) to reach 0.106 ns.
