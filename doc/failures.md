@@ -375,11 +375,18 @@ moved by less than 1 ps at tt. The stack keeps its size.
 **The lag could not be cut as far as the base needed.** With the lag's PMOS at 1.2 um
 and an 8 um driver, code 7's word line fell 27 ps after `sae` at tt, outside the 20 ps
 window, because codes 4 and 7 lie 18 ps apart (the word line has not fully risen at
-code 4). A 1.0 um lag PMOS and a 7 um driver put codes 4 and 7 at -4 and +14 ps, and
+code 4). A 1.0 um lag PMOS and a 7 um driver put codes 4 and 7 at -5 and +14 ps, and
 the faster muxes make up the base.
 
 **Narrower starving devices lengthened the step less than in proportion.** Starving
 devices 17 % narrower gave a step only 7.6 % longer at tt, because the switch devices
 and the mux loads set part of each stage's delay. Lighter mux inputs then shortened
 the step again, from 0.102 to 0.099 ns, and the starving devices had to lose 15 %
-more width (1.7 and 0.85 um in the short stage) to reach 0.106 ns.
+more width (1.7 and 0.85 um in the short stage) to reach 0.104 to 0.106 ns.
+
+**Code 4 came 25 ps late at sf.** With the same 1.12 ratio for both starving devices of
+the 4-step segment, code 4 sat 25 ps after its earlier time at sf and 7 ps before it at
+fs. A wider starving NMOS in that segment (1.1 um instead of 0.95 um) moved sf by only
+5 ps, and a narrower PMOS made it 15 ps later, so at sf the segment is set by its
+PMOS. The segment's starving PMOS is now 2.0 um, which puts code 4 13 ps late at sf and
+12 ps early at fs.
