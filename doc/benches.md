@@ -1248,4 +1248,5 @@ earlier time at sf and fs. At sf the word line ends 41 ps ahead of `sae` at code
 
 With the final netlist, access at ss (run `build/run/access_ss`) gives `t_access_ns`
 1.806 ns at -40 C and 1.729 ns at 85 C, and the energy bench at tt (run
-`build/run/energy_tt`) gives `e_read_pj` 4.737 pJ.
+`build/run/energy_tt`) gives `e_read_pj` 4.737 pJ. func at tt (run `build/run/func_tt`)
+finds no error.
