@@ -10,8 +10,8 @@ xpre_fall_b fall_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 * regenerate on the input pair's drains
 xlatch_p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong enough to end the dip at ss, light on the latch
 xlatch_p_b latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong enough to end the dip at ss, light on the latch
-xlatch_n latch_b latch fall vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 as=0.64 pd=0.70 ps=3.28 $ 0.6 um2, since its offset reaches the input nearly 1:1; two fingers on a shared drain
-xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.35 as=0.64 pd=0.70 ps=3.28 $ 0.6 um2, since its offset reaches the input nearly 1:1; two fingers on a shared drain
+xlatch_n latch_b latch fall vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.46 as=0.83 pd=0.70 ps=3.88 $ 0.78 um2, since its offset reaches the input 1.7:1; two 1.3 um fingers on a shared drain
+xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.46 as=0.83 pd=0.70 ps=3.88 $ 0.78 um2, since its offset reaches the input 1.7:1; two 1.3 um fingers on a shared drain
 
 * sense dl and dlb on the gates
 xin_dl fall dl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.99 as=0.70 pd=3.98 ps=1.40 $ 2 um2 for the offset sigma; four fingers in a common centroid
@@ -49,12 +49,12 @@ xsae_inv_p sae_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 
 * sense the falling latch node while sae is high
 * Both latch nodes dip together before they part, so each NOR trips well below mid-rail.
-xzero_p zero_mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.487 pd=3.66 ps=3.94 $ series pair, trip point below the dip
-xzero_p_sae zero sae_b zero_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=3.66 $ series pair, trip point below the dip
+xzero_p zero_mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.30 as=0.445 pd=0.60 ps=1.89 $ series pair, narrow for read energy, trip point below the dip
+xzero_p_sae zero sae_b zero_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.445 as=0.30 pd=1.89 ps=0.60 $ series pair, narrow for read energy, trip point below the dip
 xzero_n zero latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light on the latch
 xzero_n_sae zero sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xone_p one_mid latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.487 pd=3.66 ps=3.94 $ series pair, trip point below the dip
-xone_p_sae one sae_b one_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=3.66 $ series pair, trip point below the dip
+xone_p one_mid latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.30 as=0.445 pd=0.60 ps=1.89 $ series pair, narrow for read energy, trip point below the dip
+xone_p_sae one sae_b one_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.445 as=0.30 pd=1.89 ps=0.60 $ series pair, narrow for read energy, trip point below the dip
 xone_n one latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light on the latch
 xone_n_sae one sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 

@@ -555,6 +555,7 @@ def draw_amplifier_top(cell):
 # Amplifier: latch nmos
 
 Y_LATCH_N_TOP = -14.50
+LATCH_N_WIDTH = 1.3
 Y_LATCH_N_CONTACT = Y_LATCH_N_TOP - 0.50
 Y_FALL = -15.70
 Y_FALL_B = -16.20
@@ -562,9 +563,11 @@ LATCH_N_X = (1.71, 8.05)
 
 
 def draw_latch(cell):
-    strip(cell, 1.06, Y_LATCH_N_TOP, [1.0] * 2, [0.3] * 2, ["fall", "latch_b", "fall"], [0.65] * 2, top=True)
-    strip(cell, 7.40, Y_LATCH_N_TOP, [1.0] * 2, [0.3] * 2, ["fall_b", "latch", "fall_b"], [0.65] * 2, top=True)
-    box(cell, "nsdm", 1.06 - 0.27, Y_LATCH_N_TOP - 1.125, 8.70 + 0.27, Y_LATCH_N_TOP + 0.125)
+    strip(cell, 1.06, Y_LATCH_N_TOP, [LATCH_N_WIDTH] * 2, [0.3] * 2, ["fall", "latch_b", "fall"], [0.65] * 2,
+          top=True)
+    strip(cell, 7.40, Y_LATCH_N_TOP, [LATCH_N_WIDTH] * 2, [0.3] * 2, ["fall_b", "latch", "fall_b"], [0.65] * 2,
+          top=True)
+    box(cell, "nsdm", 1.06 - 0.27, Y_LATCH_N_TOP - LATCH_N_WIDTH - 0.125, 8.70 + 0.27, Y_LATCH_N_TOP + 0.125)
     for x in (1.385, 2.035, 7.725, 8.375):
         poly_path(cell, [(x, Y_LATCH_N_TOP), (x, Y_CROSS)], 0.3)
 
@@ -603,7 +606,10 @@ def draw_inputs(cell):
     strip(cell, IN_UNIT, Y_IN_TOP, [1.0] * 4, [0.5] * 4, ["fall", "tail", "fall_b", "tail", "fall"], pitch, top=True)
     strip(cell, mirror(IN_UNIT) - 3.4, Y_IN_TOP, [1.0] * 4, [0.5] * 4, ["fall_b", "tail", "fall", "tail", "fall_b"],
           pitch, top=True)
-    box(cell, "nsdm", -0.495 - 0.125, Y_IN_TOP - 1.125, mirror(-0.495) + 0.125, Y_IN_TOP + 0.125)
+
+    # Join the implant to the latch row's, which leaves no gap to space as the latch grows.
+    box(cell, "nsdm", -0.495 - 0.125, Y_IN_TOP - 1.125, mirror(-0.495) + 0.125,
+        Y_LATCH_N_TOP - LATCH_N_WIDTH - 0.125)
 
     # dummies tied to vss
     for left in (-0.35, mirror(-0.35) - 0.85):
@@ -720,6 +726,7 @@ Y_ONE_RUN = -23.09 - DROP
 ISO_X = 9.88
 LATCH_B_X = 3.30
 ZERO_X = 6.55
+SENSE_P_WIDTH = 1.0
 
 
 def tap_pair(cell, x, y_vdd, y_vss):
@@ -731,8 +738,8 @@ def tap_pair(cell, x, y_vdd, y_vss):
 
 
 def draw_sensing(cell):
-    strip(cell, 2.63, Y_A_TOP, [1.68] * 2, [0.15] * 2, ["vdd", None, "one"], [0.75] * 2, top=True)
-    strip(cell, 4.88, Y_A_TOP, [1.68] * 2, [0.15] * 2, ["zero", None, "vdd"], [0.75] * 2, top=True)
+    strip(cell, 2.63, Y_A_TOP, [SENSE_P_WIDTH] * 2, [0.15] * 2, ["vdd", None, "one"], [0.75] * 2, top=True)
+    strip(cell, 4.88, Y_A_TOP, [SENSE_P_WIDTH] * 2, [0.15] * 2, ["zero", None, "vdd"], [0.75] * 2, top=True)
     strip(cell, 7.63, Y_A_TOP, [0.42], [0.15], ["sae_b", "vdd"], [0.75], top=True)
     strip(cell, 2.63, Y_A_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "one", "vss"], [0.75] * 2, top=True)
     strip(cell, 4.88, Y_A_N_TOP, [0.42] * 2, [0.15] * 2, ["vss", "zero", "vss"], [0.75] * 2, top=True)
@@ -744,7 +751,7 @@ def draw_sensing(cell):
 
     # gates through the gap between the rows
     for x in (3.005, 3.755, 5.255, 6.005):
-        poly_path(cell, [(x, Y_A_TOP - 1.68), (x, Y_A_N_TOP)])
+        poly_path(cell, [(x, Y_A_TOP - SENSE_P_WIDTH), (x, Y_A_N_TOP)])
     poly_path(cell, [(8.005, Y_A_TOP - 0.42), (8.005, Y_A_N_TOP)])
     box(cell, "poly", 3.755 - 0.075, Y_A_GATES - 0.165, 5.255 + 0.075, Y_A_GATES + 0.165)
     for x in (3.005, 4.505, 6.005):

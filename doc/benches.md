@@ -383,14 +383,15 @@ signoff sim build/step/reference/sram32x8.toml func --corner tt
 The amplifier in `ip/senseamp.sp` is an input-gated latch. `dl` and `dlb` drive the
 gates of an NMOS input pair (4 x 0.5 um each, drawn as four fingers in two units,
 A B B A and B A A B, with dummies) over a 2 um tail on `sae`. The cross-coupled latch
-(NMOS 2 x 0.3 um, PMOS 0.84 x 0.15 um) sits on the pair's drains `fall` and `fall_b`,
-and four 0.42 um PMOS on `sae` precharge `latch`, `latch_b`, `fall` and `fall_b` while
-`sae` is low. The two margin legs (0.42 x 0.45 um, one width and length per leg) sit
+(NMOS 2.6 x 0.3 um in two 1.3 um fingers, PMOS 0.84 x 0.15 um) sits on the pair's
+drains `fall` and `fall_b`, and four 0.42 um PMOS on `sae` precharge `latch`, `latch_b`,
+`fall` and `fall_b` while `sae` is low. The two margin legs (0.42 x 0.35 um, one width and length per leg) sit
 beside the inputs: `margin_one` (margin and din) turns on the leg beside the `dlb`
 input, `margin_zero` the leg beside the `dl` input. An inverter of `sae` gates the two
-sensing NORs, and the set inverter, the q driver (2 and 4 um) and the weak keeper are
-as drawn before. The data lines carry only gates, so the amplifier has no `pre_b` or
-`wen` port and the data lines precharge through the mux. `pre_b` now drives 48 gates
+sensing NORs, whose series PMOS are 1.0 um wide, and the set inverter, the q driver
+(2 and 4 um) and the weak keeper are as drawn before. The data lines carry only
+gates, so the amplifier has no `pre_b` or `wen` port and the data lines precharge
+through the mux. `pre_b` now drives 48 gates
 across the macro instead of 72. The mux PMOS is 1.6 um wide.
 
 You can run the figures below again with the commands in the run folders' `.cmd`
@@ -401,12 +402,12 @@ draws it.
 
 | Figure | Value | Corner | Netlist | Run |
 |---|---|---|---|---|
-| Offset sigma, 50 fixed-seed samples | 11.79 mV (mean +5.4 mV), limit 12, aim 8 | tt | extracted slice | `build/signoff/slice` |
+| Offset sigma, 50 fixed-seed samples | 11.68 mV (mean +3.3 mV), limit 12, aim 8 | tt | extracted slice | `build/signoff_latch_wide` |
 | Offset sigma, 20 fixed-seed samples | 9.38 mV (mean -2.6 mV) | tt | schematic | `build/run/off_r` |
 | Offset with no mismatch, hand bisection | +5.6 mV | tt | extracted slice | `build/scratch/thr_ext.sp` |
-| `c_sa_ff` (model bench) | 15.99 fF, at most 18 | tt | extracted slice | `build/run/model_tt` |
+| `c_sa_ff` (model bench) | 15.98 fF, at most 18 | tt | extracted slice | `build/run/macro_latch_wide` |
 | `c_bl_ff`, `c_blbl_ff`, `c_total_ff` | 11.48, 0.75, 12.37 fF | tt | extracted slice | `build/run/model_tt` |
-| Thresholds `offset_mv`, `offset_one_mv`, `offset_zero_mv` | +5.47, +72.66, -58.59 mV | tt | extracted slice | `build/run/model_tt` |
+| Thresholds `offset_mv`, `offset_one_mv`, `offset_zero_mv` | +3.91, +102.34, -89.84 mV | tt | extracted slice | `build/run/macro_latch_wide` |
 | Thresholds, same deck by hand | -0.78, +66.41, -66.41 mV | tt | schematic | `build/run/model_sch_tt/spec/model/tt` |
 | Thresholds | +3.91, +50.78, -39.84 mV | ss | extracted slice | `build/run/model_ss` |
 | Thresholds | +7.03, +97.66, -77.34 mV | ff | extracted slice | `build/run/model_ff` |
@@ -414,7 +415,7 @@ draws it.
 | Sign cases (equal lines, margin high) | din 1 reads 0, din 0 reads 1 | tt, ss, ff | schematic (tt) and extracted | the model runs above |
 | `sae_to_q_ns` (access bench) | 0.529 ns at -40 C, 0.526 ns at 85 C, budget 0.40 | ss | extracted slice | `build/run/access_ss` |
 | `t_access_ns` | 1.752 ns at -40 C, 1.702 ns at 85 C | ss | extracted slice | `build/run/access_ss` |
-| `sae_to_q_ns` (model bench's access) | 0.346 ns | tt | extracted slice | `build/run/model_tt` |
+| `sae_to_q_ns` (model bench's access) | 0.389 ns, against 0.358 ns before | tt | extracted slice | `build/run/macro_latch_wide` |
 | `sae` to `q`, one slice, 200 mV at the inputs | 0.370 ns schematic, 0.430 ns extracted | ss | both | `build/scratch/slice_tr2.sp`, `build/scratch/ext_tr2.sp` |
 | `dv_mv` (diff) | 436.0 mV | tt | extracted slice | `build/run/diff_tt` |
 | func errors | 0 (no `q` change in a write) | tt | schematic slice | `build/run/func_sch_tt` |
@@ -422,7 +423,7 @@ draws it.
 | func errors | 0 (no `q` change in a write) | ss | extracted slice | `build/run/func_ss` |
 | testmode | `code` 3, `fail_code` 1, no flag, `errors_at_code` 0, `fail_repeats` 1 | tt | extracted slice | `build/run/testmode_tt` |
 | `dv_mv` (diff) | 350.5 mV | ss | extracted slice | `build/run/diff_ss` |
-| `e_read_pj` (energy) | 5.04 pJ, bit lines swing 1.01 V selected and 1.59 V unselected | tt | extracted slice | `build/run/energy_tt` |
+| `e_read_pj` (energy) | 4.710 pJ, against 4.721 pJ before, bit lines swing 0.95 V selected and 1.40 V unselected | tt | extracted slice | `build/run/macro_latch_wide` |
 | `dl`, `dlb` after a write, at the next rising edge (3.4 ns of precharge) | within 2 uV of vdd and of each other, same or other column next | ss, sf | schematic slice | `build/scratch/pre_ss_0.sp` and the three like it |
 | The same | within 0.6 mV of vdd and 20 uV of each other | ss, sf | extracted slice | `build/scratch/pext_ss_0.sp` and the three like it |
 | Latch nodes during that write, held by their precharge | lowest 1.611 V schematic, 1.584 V extracted, of 1.62 V | ss, sf | both | same |
