@@ -10,8 +10,8 @@ xpre_fall_b fall_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 * regenerate on the input pair's drains
 xlatch_p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong enough to end the dip at ss, light on the latch
 xlatch_p_b latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong enough to end the dip at ss, light on the latch
-xlatch_n latch_b latch fall vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.46 as=0.83 pd=0.70 ps=3.88 $ 0.78 um2, since its offset reaches the input 1.7:1; two 1.3 um fingers on a shared drain
-xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.46 as=0.83 pd=0.70 ps=3.88 $ 0.78 um2, since its offset reaches the input 1.7:1; two 1.3 um fingers on a shared drain
+xlatch_n latch_b latch fall vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.3 ad=0.51 as=0.93 pd=0.70 ps=4.18 $ 0.87 um2, since its offset reaches the input 1.7:1; two 1.45 um fingers on a shared drain
+xlatch_n_b latch latch_b fall_b vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.3 ad=0.51 as=0.93 pd=0.70 ps=4.18 $ 0.87 um2, since its offset reaches the input 1.7:1; two 1.45 um fingers on a shared drain
 
 * sense dl and dlb on the gates
 xin_dl fall dl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.99 as=0.70 pd=3.98 ps=1.40 $ 2 um2 for the offset sigma; four fingers in a common centroid

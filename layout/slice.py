@@ -555,7 +555,7 @@ def draw_amplifier_top(cell):
 # Amplifier: latch nmos
 
 Y_LATCH_N_TOP = -14.50
-LATCH_N_WIDTH = 1.3
+LATCH_N_WIDTH = 1.45
 Y_LATCH_N_CONTACT = Y_LATCH_N_TOP - 0.50
 Y_FALL = -15.70
 Y_FALL_B = -16.20
