@@ -9,7 +9,9 @@ read as netlists and waveforms (R13 to R18), and the revised plan had one fresh
 reviewer (R19 to R23). The test-mode controller's sampled read check, which closed
 its setup time in the routed flow, had one fresh reviewer too (R24 to R28). The
 macro with the first drawn slice was read as netlists, layout and waveforms (R29 to
-R35), and the revised budgets had one fresh reviewer (R36 to R40).
+R35), and the revised budgets had one fresh reviewer (R36 to R40). The hand-drawn
+slice was read as netlists, layout and waveforms (R41 to R48), and the plan for the
+input-gated amplifier had one fresh reviewer (R49 to R53).
 
 The last column names the run that covers each finding and says whether it passed.
 Unless a row says otherwise, the figures come from the macro with the drawn slice
@@ -412,6 +414,123 @@ of the same netlists, named in ``doc/benches.md``.
        200 CPU minutes in all.
      - The ``.ci/run`` of commit 5eae92a: 2,093 s (34.9 minutes) of wall time and 188 CPU minutes, of which the spec rows took 1,590 s and the faults 376 s. The trim and diff benches run their
        tight step control only in the reads, which halved their points. The CPU time meets its aim, the wall time meets 35 minutes but not the 30-minute aim, and the fault phase misses 4 minutes, so ``ci-time`` stays listed.
+   * - R41
+     - ``testmode_failing``, met at every corner before, read 0 at ff, because code 2
+       left about 100 mV on the data lines at ff, within a few mV of the built-in
+       offset there. The row was moved into ``signoff/pending``.
+     - high
+     - The band bench reads every code in both data values and both columns, and
+       ``scripts/band_table.py`` sets each corner's worst reads against the model
+       bench's thresholds. The margin legs were shortened from 0.45 to 0.35 um, which
+       puts the built-in offset between the differentials of codes 2 and 3 at every
+       corner, and the row left ``signoff/pending``.
+     - ``testmode`` at every corner (``build/v_testmode``): code 4, ``fail_code`` 2,
+       ``fail_repeats`` 1 and no error at the reported code at tt, ss, ff, sf and fs.
+       ``band`` and ``model`` at every corner (``make band``, runs ``build/v_band1``,
+       ``build/v_band2``, ``build/v_model``, ``build/model_l29``): the failing code's
+       worst read lies 52.4 to 86.9 mV below its threshold and code 3's worst read 31.1
+       to 154.0 mV above it, table in ``doc/benches.md``. Passed.
+   * - R42
+     - The word line's far end fell 0.065 ns after ``sae`` at tt and 0.09 to 0.10 ns at
+       ss, because ``kill`` rose beside the ``sae`` driver.
+     - high
+     - ``kill`` is set from ``sae_b`` and ``sae`` waits in two inverters for the kill
+       path. One kill NMOS a row, with the drivers' header cut, is the one mechanism
+       (``kill`` 73 to 52 fF).
+     - ``trim`` at every corner (``build/run/trim_*`` of the delay line's placement):
+       ``wl_fall_after_sae`` at codes 4 and 7 is -0.005 and +0.014 ns at tt, -0.016 and
+       +0.005 ns at ss. Code 0 fires 68 to 177 ps before t50, so its word line turns back
+       below half swing and the bench prints its peak instead. Passed at codes 4 and 7;
+       code 0 has no half-swing end by construction.
+   * - R43
+     - At ``sae`` the data line lagged its bit line by 0.40 V across the 0.64 um mux
+       into 23 fF, mostly the latch nodes held on the data line by the isolation
+       devices.
+     - high
+     - The input-gated amplifier, whose data lines carry only gates, a 1.6 um mux PMOS,
+       and the sense timing placed again.
+     - ``model`` at every corner: ``c_sa_ff`` 15.8 to 16.4 fF (at most 18). ``energy@tt``
+       (``build/run/energy_final``): bit lines swing 0.91 V selected and 1.36 V
+       unselected, against 1.04 and 1.68 V. ``band`` at every corner: code 4's worst
+       stripe read is 380.6 mV (sf) to 490.9 mV (ff). Passed.
+   * - R44
+     - The isolation devices, their NOR and inverter and the ``iso`` wiring cost about
+       0.4 pJ a read.
+     - medium
+     - Removed with the input-gated amplifier. A write leaves the latch and ``q``
+       alone, because ``sae`` stays low and the data lines reach only gates.
+     - ``func@tt`` with no change of ``q`` in a write; ``energy@tt``. The isolation
+       devices are gone, but the input pair's channel charge at ``sae`` costs about as
+       much (``doc/failures.md``). Passed for function, not for energy.
+   * - R45
+     - ``benches/energy_periphery.py`` stopped on the final netlist.
+     - medium
+     - Removed with its table. ``benches/load_list.py`` lists every net of every
+       block from the energy run's own waveforms instead, and fails on a missing
+       waveform or an unread device line.
+     - ``benches/load_list.py`` on ``energy@tt``, within 1 % of the pin's figure
+       (``doc/benches.md``). Passed.
+   * - R46
+     - The runs outside CI (mismatch, crossings, hold, step-control pairs) were not
+       made on the final netlist.
+     - medium
+     - Each is run once on the final netlist and recorded.
+     - ``make mismatch`` on the final netlist (``build/mismatch``): worst sample 222.2 mV.
+       ``make crossings``, ``make hold`` and the step-control pairs were not run on it.
+       Open.
+   * - R47
+     - CI took 32.7 minutes against the 30-minute aim, and the fault phase 6.1 minutes
+       against 4.
+     - medium
+     - The spec rows at or below 160 CPU minutes and the fault phase at or below 4
+       minutes stand.
+     - Not yet measured on the final netlist. ``ci-time`` stays listed. Open.
+   * - R48
+     - ``make mismatch`` gave 81.3 mV on its worst sample, a cell whose access device
+       drew a threshold about 0.25 V above its neighbours'.
+     - high
+     - Code 4 is placed so that the worst read of the mismatch run keeps at least
+       120 mV, and ``make weak-read`` names the device that weakens the worst read.
+     - ``make mismatch`` (``build/mismatch``, sf, 10 fixed-seed samples): 222.2 to
+       324.5 mV against 367.1 mV nominal, worst sample 9. Passed.
+   * - R49
+     - In an input-gated latch a leg beside an input acts as a higher input on its
+       side, so the polarity of the old legs would help the bit on ``d``.
+     - high
+     - The leg beside the ``dlb`` input is on when ``din`` is 1 and the leg beside the
+       ``dl`` input when ``din`` is 0. The threshold deck checks the sign with equal
+       data lines.
+     - The threshold deck's sign case at every corner (``model`` runs above): with
+       equal data lines and ``margin`` high, ``din`` 1 reads 0 and ``din`` 0 reads 1.
+       ``testmode`` at every corner finds a failing code. Passed.
+   * - R50
+     - The first revision's five energy changes did not reach 3.0 pJ.
+     - high
+     - Each named change measured alone as an attempt, and the final netlist's load
+       list, net by net, as the analysis.
+     - Attempts 7 to 16 in ``signoff/pending``, each measured alone at tt, and the load
+       lists of every block in ``doc/benches.md``. ``energy_read`` is 4.77 pJ against 3.0.
+       Not met, listed with its analysis.
+   * - R51
+     - A mux wide enough for 30 ps into 15 fF would add about 2 fF a um to the data
+       line and 40 to 120 fF to ``sel_b``.
+     - medium
+     - One mux PMOS width, 1.6 um, with its junctions in Csa and C and its gates in
+       the control's load list.
+     - ``model`` at every corner: ``c_sa_ff`` 15.8 to 16.4 fF with the 1.6 um mux PMOS;
+       the selects in the control's load list. Passed.
+   * - R52
+     - The trim bench reads one polarity per code, which can hide a code that sits
+       inside the band on the other polarity.
+     - medium
+     - The band bench reads each code in both data values and both columns, and each
+       code's differential is the worst of the four reads.
+     - ``band`` at every corner, with the table in ``doc/benches.md``. Passed.
+   * - R53
+     - The CPU plan counted too few points per cycle for func.
+     - low
+     - Each bench's CPU aim is set from the point count of its convergence run.
+     - Not yet measured on the final netlist. Open.
 
 Departures from the plan
 ------------------------

@@ -383,7 +383,7 @@ signoff sim build/step/reference/sram32x8.toml func --corner tt
 The amplifier in `ip/senseamp.sp` is an input-gated latch. `dl` and `dlb` drive the
 gates of an NMOS input pair (4 x 0.5 um each, drawn as four fingers in two units,
 A B B A and B A A B, with dummies) over a 2 um tail on `sae`. The cross-coupled latch
-(NMOS 2.6 x 0.3 um in two 1.3 um fingers, PMOS 0.84 x 0.15 um) sits on the pair's
+(NMOS 2.9 x 0.3 um in two 1.45 um fingers, PMOS 0.84 x 0.15 um) sits on the pair's
 drains `fall` and `fall_b`, and four 0.42 um PMOS on `sae` precharge `latch`, `latch_b`,
 `fall` and `fall_b` while `sae` is low. The two margin legs (0.42 x 0.35 um, one width and length per leg) sit
 beside the inputs: `margin_one` (margin and din) turns on the leg beside the `dlb`
@@ -402,12 +402,12 @@ draws it.
 
 | Figure | Value | Corner | Netlist | Run |
 |---|---|---|---|---|
-| Offset sigma, 50 fixed-seed samples | 11.68 mV (mean +3.3 mV), limit 12, aim 8 | tt | extracted slice | `build/signoff_latch_wide` |
+| Offset sigma, 50 fixed-seed samples | 9.94 mV, limit 12, aim 8 | tt | extracted slice | `build/signoff_l29` |
 | Offset sigma, 20 fixed-seed samples | 9.38 mV (mean -2.6 mV) | tt | schematic | `build/run/off_r` |
 | Offset with no mismatch, hand bisection | +5.6 mV | tt | extracted slice | `build/scratch/thr_ext.sp` |
-| `c_sa_ff` (model bench) | 15.98 fF, at most 18 | tt | extracted slice | `build/run/macro_latch_wide` |
+| `c_sa_ff` (model bench) | 15.99 fF, at most 18 | tt | extracted slice | `build/model_l29` |
 | `c_bl_ff`, `c_blbl_ff`, `c_total_ff` | 11.48, 0.75, 12.37 fF | tt | extracted slice | `build/run/model_tt` |
-| Thresholds `offset_mv`, `offset_one_mv`, `offset_zero_mv` | +3.91, +102.34, -89.84 mV | tt | extracted slice | `build/run/macro_latch_wide` |
+| Thresholds `offset_mv`, `offset_one_mv`, `offset_zero_mv` | +3.91, +102.34, -89.84 mV | tt | extracted slice | `build/model_l29` |
 | Thresholds, same deck by hand | -0.78, +66.41, -66.41 mV | tt | schematic | `build/run/model_sch_tt/spec/model/tt` |
 | Thresholds | +3.91, +50.78, -39.84 mV | ss | extracted slice | `build/run/model_ss` |
 | Thresholds | +7.03, +97.66, -77.34 mV | ff | extracted slice | `build/run/model_ff` |
@@ -415,7 +415,7 @@ draws it.
 | Sign cases (equal lines, margin high) | din 1 reads 0, din 0 reads 1 | tt, ss, ff | schematic (tt) and extracted | the model runs above |
 | `sae_to_q_ns` (access bench) | 0.529 ns at -40 C, 0.526 ns at 85 C, budget 0.40 | ss | extracted slice | `build/run/access_ss` |
 | `t_access_ns` | 1.752 ns at -40 C, 1.702 ns at 85 C | ss | extracted slice | `build/run/access_ss` |
-| `sae_to_q_ns` (model bench's access) | 0.389 ns, against 0.358 ns before | tt | extracted slice | `build/run/macro_latch_wide` |
+| `sae_to_q_ns` (model bench's access) | 0.386 ns, against 0.358 ns before the latch was widened | tt | extracted slice | `build/model_l29` |
 | `sae` to `q`, one slice, 200 mV at the inputs | 0.370 ns schematic, 0.430 ns extracted | ss | both | `build/scratch/slice_tr2.sp`, `build/scratch/ext_tr2.sp` |
 | `dv_mv` (diff) | 436.0 mV | tt | extracted slice | `build/run/diff_tt` |
 | func errors | 0 (no `q` change in a write) | tt | schematic slice | `build/run/func_sch_tt` |
@@ -423,7 +423,7 @@ draws it.
 | func errors | 0 (no `q` change in a write) | ss | extracted slice | `build/run/func_ss` |
 | testmode | `code` 3, `fail_code` 1, no flag, `errors_at_code` 0, `fail_repeats` 1 | tt | extracted slice | `build/run/testmode_tt` |
 | `dv_mv` (diff) | 350.5 mV | ss | extracted slice | `build/run/diff_ss` |
-| `e_read_pj` (energy) | 4.710 pJ, against 4.721 pJ before, bit lines swing 0.95 V selected and 1.40 V unselected | tt | extracted slice | `build/run/macro_latch_wide` |
+| `e_read_pj` (energy) | 4.771 pJ, bit lines swing 0.91 V selected and 1.36 V unselected, with the delay line placed again | tt | extracted slice | `build/run/energy_final` |
 | `dl`, `dlb` after a write, at the next rising edge (3.4 ns of precharge) | within 2 uV of vdd and of each other, same or other column next | ss, sf | schematic slice | `build/scratch/pre_ss_0.sp` and the three like it |
 | The same | within 0.6 mV of vdd and 20 uV of each other | ss, sf | extracted slice | `build/scratch/pext_ss_0.sp` and the three like it |
 | Latch nodes during that write, held by their precharge | lowest 1.611 V schematic, 1.584 V extracted, of 1.62 V | ss, sf | both | same |
@@ -1251,3 +1251,46 @@ With the final netlist, access at ss (run `build/run/access_ss`) gives `t_access
 1.806 ns at -40 C and 1.729 ns at 85 C, and the energy bench at tt (run
 `build/run/energy_tt`) gives `e_read_pj` 4.737 pJ. func at tt (run `build/run/func_tt`)
 finds no error.
+
+## Test-mode band and mismatch on the final netlist
+
+The band bench (`make band`) reads the stripe at every code in both data values and
+both columns, and `scripts/band_table.py` sets each corner's worst reads against the
+model bench's thresholds at the same corner. The table below comes from the band runs
+`build/v_band1` (tt, sf, ff) and `build/v_band2` (ss, fs) and the model runs
+`build/model_l29` (tt) and `build/v_model` (ss, ff, sf, fs), all on the extracted slice
+with the 0.35 um margin legs, the 2.9 um latch NMOS and the delay line of the
+"Sense-enable placement" section. Every corner fails at code 2 and reports code 4,
+and both margins exceed 20 mV, so the search's result repeats.
+
+| Corner | Amplifier offset (mV) | Threshold for 1s (mV) | Threshold for 0s (mV) | Failing code | Reported code | Margin below (mV) | Margin above (mV) | Both at least 20 mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.9 | 102.3 | 89.8 | 2 | 4 | 59.3 (1s) | 131.6 (0s) | yes |
+| ss | -2.3 | 63.3 | 63.3 | 2 | 4 | 64.0 (1s) | 57.9 (0s) | yes |
+| ff | 5.5 | 139.8 | 124.2 | 2 | 4 | 52.4 (1s) | 154.0 (0s) | yes |
+| sf | -0.8 | 86.7 | 82.0 | 2 | 4 | 86.9 (1s) | 31.1 (0s) | yes |
+| fs | 2.3 | 94.5 | 83.6 | 2 | 4 | 65.9 (1s) | 119.3 (0s) | yes |
+
+`testmode` at every corner on the same netlist (run `build/v_testmode`) reported code 4
+and `fail_code` 2 with no flag, `fail_repeats` 1 and no error at the reported code.
+
+Code 4's worst stripe read is 462.3 mV at tt, 402.6 mV at ss, 490.9 mV at ff, 380.6 mV
+at sf and 445.6 mV at fs. `make mismatch` (diff at sf, 10 fixed-seed samples, run
+`build/mismatch`) gave 222.2 to 324.5 mV against 367.1 mV with no mismatch, so every
+sample keeps the specification's 120 mV. `make weak-read` on that run names the weakest
+read: sample 9, word 30 (row 15, column 0, 0s), slice 2 at 222.2 mV against 370.0 mV in
+slice 5, where the access device of `xcell0_15` on `bl0` drew a threshold 134 mV above
+its neighbour's and the cell's line lost 0.29 V by `sae` against 0.56 V.
+
+| Figure (model bench, extracted slice) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `access_error_pct` | 1.76 | 1.45 | 1.07 | 0.33 | 2.00 |
+| `c_sa_ff` | 15.99 | 16.37 | 15.79 | 16.36 | 16.13 |
+| `offset_one_mv` | 102.3 | 63.3 | 139.8 | 86.7 | 94.5 |
+| `offset_zero_mv` | -89.8 | -63.3 | -124.2 | -82.0 | -83.6 |
+| `sae_to_q_ns` | 0.386 | 0.605 | 0.285 | 0.531 | 0.306 |
+
+Access at ss (run `build/v_access`) is 1.871 ns at -40 C and 1.778 ns at 85 C, with
+`sae` to `q` 0.605 and 0.585 ns against the 0.40 ns budget, which stays missed. Read
+energy at tt (run `build/run/energy_final`) is 4.771 pJ, with the bit lines swinging
+0.91 V (selected) and 1.36 V (unselected).

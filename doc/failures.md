@@ -233,31 +233,28 @@ runs half its length on either track. The nominal offset went to +5.6 mV.
 **The latch NMOS still set the offset of the drawn slice.** The extracted slice gave
 11.98 mV over the 50 samples, against the limit of 12 mV, because a cross-coupled NMOS
 gate reaches the input at about 1.7:1 and an input gate at about 0.9:1. The latch NMOS
-fingers now grow from 1.0 to 1.3 um (2.6 x 0.3 um, 0.78 um2) into the room above the
-input pair, whose implant now joins the latch row's. The wider fingers load the latch nodes
-and cost read energy, so the sensing NORs' series PMOS went from 1.68 to 1.0 um to win
-it back. The slice gives 11.68 mV (run `build/signoff_latch_wide`), which is inside the
-spread of a 50-sample figure and short of the aim of 8 mV.
+fingers now grow from 1.0 to 1.45 um (2.9 x 0.3 um, 0.87 um2) into the room above the
+input pair, whose implant now joins the latch row's. The wider fingers load the latch
+nodes and cost read energy, so the sensing NORs' series PMOS went from 1.68 to 1.0 um
+to win most of it back. The slice gives 9.94 mV (run `build/signoff_l29`), short of the
+aim of 8 mV, and the read costs 0.02 pJ more.
 
-Every square micron of latch gate adds read energy, and a narrower NOR slows `sae` to
-`q`, so no try met 10 mV within the read energy of the old slice and a `sae` to `q`
-within 10 % of it. The tries, all on the extracted slice at tt, with the model and energy
-benches of the macro (hand runs under `build/try`, not kept):
+The tries, all on the extracted slice at tt, with the model and energy benches of the
+macro (hand runs under `build/try`, not kept, and the final `build/signoff_l29`):
 
 | Change | Offset sigma (samples) | `e_read_pj` | `sae_to_q_ns` |
 |---|---|---|---|
 | None | 11.98 mV (50) | 4.721 | 0.358 |
+| Latch NMOS 2.6 x 0.3 um, NOR PMOS 1.0 um | 11.68 mV (50) | 4.710 | 0.389 |
 | Latch NMOS 2.9 x 0.3 um | 9.62 mV (50) | 4.813 | 0.362 |
-| Latch NMOS 2.9 x 0.3 um, NOR PMOS 1.0 um | 9.94 mV (50) | 4.743 | 0.391 |
+| Latch NMOS 2.9 x 0.3 um, NOR PMOS 1.0 um (kept) | 9.94 mV (50) | 4.743 | 0.386 |
 | Latch NMOS 2.9 x 0.3 um, NOR PMOS 0.64 um | 9.76 mV (50) | 4.713 | 0.436 |
 | Latch NMOS 2.9 x 0.35 um | 12.4 mV (29) | - | - |
 | Latch NMOS 2.9 x 0.25 um | 12.0 mV (43) | - | - |
 | Input pair 5.8 x 0.35 um, same gate area | 16.2 mV (20) | - | - |
-| Latch NMOS 2.6 x 0.3 um, NOR PMOS 1.0 um (kept) | 11.68 mV (50) | 4.710 | 0.389 |
 
 The shorter, wider input pair did worse than the old one, so more gm at the same gate
-area is not the way out here. A lower offset needs the energy found elsewhere in the
-read, or gain ahead of the latch.
+area is not the way out here. A lower offset needs gain ahead of the latch.
 
 ## Read energy
 
