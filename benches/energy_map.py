@@ -209,16 +209,18 @@ def read_windows(cycles):
     return [measure.period_window(cycles, k) for k, _ in reads]
 
 
-def travel(t, v, windows):
-    """Sum of |dv| over the windows, the ends interpolated."""
-    total = 0.0
+def windowed(t, v, windows):
+    """v inside each window, the ends interpolated."""
     for start, stop in windows:
         if start < t[0] or stop > t[-1]:
             raise MeasureError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the run")
         inside = (t > start) & (t < stop)
-        values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
-        total += float(np.sum(np.abs(np.diff(values))))
-    return total
+        yield np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+
+
+def travel(t, v, windows):
+    """Sum of |dv| over the windows, the ends interpolated."""
+    return sum(float(np.sum(np.abs(np.diff(values)))) for values in windowed(t, v, windows))
 
 
 def wave(waves, node):

@@ -74,14 +74,7 @@ def filtered_travel(v, band=DEADBAND):
 
 def travel(t, v, windows):
     """filtered_travel of v summed over the windows, the ends interpolated."""
-    total = 0.0
-    for start, stop in windows:
-        if start < t[0] or stop > t[-1]:
-            raise MeasureError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the run")
-        inside = (t > start) & (t < stop)
-        values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
-        total += filtered_travel(values.tolist())
-    return total
+    return sum(filtered_travel(values.tolist()) for values in energy_map.windowed(t, v, windows))
 
 
 def device_kind(model):

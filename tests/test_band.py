@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import measure  # noqa: E402
 import stimulus  # noqa: E402
+from test_measure import write  # noqa: E402
 
 VDD = 1.8
 STEP = 10e-12
@@ -55,14 +56,6 @@ def waves(cycles, rates=None, silent=()):
     return {"time": t, "v(clk)": clk, "v(vdd)": np.full_like(t, VDD), "v(xmem.sae)": sae,
             **lines}
 
-
-def write(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[n] for n in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in table:
-            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
 
 
 def period_of(cycles, code, word):

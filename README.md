@@ -102,7 +102,7 @@ the user guide.
 | a[4:0] | in | Word address. a[4:1] selects the row and a[0] the column of each pair |
 | d[7:0] | in | Write data. In a read with `margin` high, the bit that each amplifier is stressed against |
 | trim[2:0] | in | Sense-enable code, 0 fastest, 7 slowest, 4 default |
-| margin | in | Sense-margin test. When high in a read, each amplifier reads against a built-in offset that opposes the bit on its `d` pin, 70 to 76 mV at tt, 48 to 101 mV over the corners (threshold decks of the `model` bench) |
+| margin | in | Sense-margin test. When high in a read, each amplifier reads against a built-in offset that opposes the bit on its `d` pin, 90 to 102 mV at tt, 63 to 140 mV over the corners (threshold decks of the `model` bench) |
 | q[7:0] | out | Read data, changed only by a read's sense enable and held until the next read |
 | vdd, vss | supply | 1.62 to 1.98 V |
 

@@ -3,7 +3,7 @@
 sram32x8 is a synchronous single-port SRAM of 32 words by 8 bits for sky130
 microcontrollers. It is built from the project's own 6T cells in 16 rows by 16
 columns, with a 2:1 column mux that gives the 8-bit word. It runs from 1.62 to 1.98 V
-over -40 to 85 C. A read returns data at `q` within 1.7 ns of the rising clock edge
+over -40 to 85 C. A read returns data at `q` within 1.9 ns of the rising clock edge
 at the slowest corner. A 3-bit trim on pins sets the sense-enable time, and a
 test-mode controller finds the right code on each die under worst-case bit-line
 coupling.
@@ -13,11 +13,11 @@ coupling.
 | Organisation | 32 words x 8 bits, 16 rows x 16 columns, 2:1 column mux |
 | Supply | 1.62 to 1.98 V, one supply `vdd` |
 | Temperature | -40 to 85 C |
-| Read access, clock edge to `q` | 0.72 ns (ff, -40 C) to 1.61 ns (ss, -40 C) |
+| Read access, clock edge to `q` | 1.78 ns (ss, 85 C) and 1.87 ns (ss, -40 C), run `build/v_access`; the other corners are not yet rerun on the input-gated amplifier |
 | Clock period | 7 ns tested for writes, reads and the test mode, 10 ns for access and energy |
-| Read energy at tt | 4.85 pJ per 8-bit read (the specification's limit of 3.0 pJ is not met) |
+| Read energy at tt | 4.77 pJ per 8-bit read, run `build/run/energy_final` (the specification's limit of 3.0 pJ is not met) |
 | Sense-enable trim | 8 codes, 0 fastest, 4 default, 7 slowest |
-| Drawn core | one output bit's slice, 11.81 um x 54.94 um (array and sense periphery), 20.3 um2 a bit |
+| Drawn core | one output bit's slice, 11.81 um x 55.90 um (array and sense periphery), 20.6 um2 a bit |
 
 Every figure in this datasheet is from transistor-level simulation of the whole macro
 in ngspice, with the drawn slice extracted from its layout (capacitance only) and the
@@ -173,8 +173,10 @@ sense margin of the die:
 | guard_lost | out | Code 6 failed, so no guard step could be added to code 7 |
 | all_failed | out | Code 7 failed, and code 7 is reported |
 
-The built-in offset is 48 to 101 mV against the bit on `d`, depending on the corner
-(threshold decks of the `model` bench, runs `model_tt` and `model_all`). The
+The built-in offset is 63 to 140 mV against the bit on `d`, depending on the corner
+and the bit (threshold decks of the `model` bench, runs `build/model_l29` and
+`build/v_model`). It lies between the stripe differentials of codes 2 and 3 at every
+corner, at least 31 mV from each (`doc/benches.md`, Test-mode band). The
 controller runs every register on the falling edge of `clk`. It samples `q` at the
 falling edge after each read and judges it at the next one, so one more read has
 already been issued when a failure is seen, and that read is ignored. A search that
@@ -184,10 +186,9 @@ falling edge, since the controller has no reset synchronizer. Store `code` in yo
 non-volatile trim and drive `trim_in` with it in normal mode.
 
 The testmode bench runs the controller through d_cosim with the transistor macro at
-every corner. With no mismatch it reports code 4 and fails at code 2, and the stripe
-then reads with no error at code 4 with `margin` low (the `.ci/run` of commit 5eae92a).
-At ff the repeat read at code 2 passed, because code 2 leaves about as much signal as
-the built-in offset there, so `fail_repeats` was 0 (listed in `signoff/pending`).
+every corner. With no mismatch it reports code 4 and fails at code 2 at every corner,
+the failing code fails again with `margin` high, and the stripe then reads with no
+error at code 4 with `margin` low (run `build/v_testmode`).
 
 The controller is routed on sky130hd by the kit's stock OpenROAD flow at a 7 ns clock.
 At the slow and fast library corners with a 5 % derate its worst setup slack is
