@@ -484,7 +484,9 @@ of the same netlists, named in ``doc/benches.md``.
      - medium
      - The spec rows at or below 160 CPU minutes and the fault phase at or below 4
        minutes stand.
-     - Not yet measured on the final netlist. ``ci-time`` stays listed. Open.
+     - The ``.ci/run`` of commit fb82d65 on a clean clone: 1,931 s (32.2 minutes) of
+       wall time and 194 CPU minutes, of which the spec rows took 1,411 s and the faults
+       393 s. ``ci-time`` stays listed. Open.
    * - R48
      - ``make mismatch`` gave 81.3 mV on its worst sample, a cell whose access device
        drew a threshold about 0.25 V above its neighbours'.

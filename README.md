@@ -30,63 +30,67 @@ bit-line coupling through a 3-bit trim.
 The rows are run by `signoff run signoff/sram32x8.toml` and `signoff run
 signoff/slice.toml` in CI at the corners tt (1.80 V, 27 C), ss (1.62 V, -40 C, and
 85 C for access), ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs (1.98 V, -40 C). Every
-figure below is from the `.ci/run` of commit 5eae92a on a clean clone, unless it says
-otherwise. That run ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro:
-the model and March C- benches stopped at ff on a harmless operating-point warning,
-which is now accepted once ngspice finds the operating point by its next method
-(`model` and `march` at ff then gave the figures below, run `build/run/modelmarch_ff`),
-and `testmode` at ff did not repeat its failing code, which is listed. Transistor
+figure below is from the `.ci/run` of commit fb82d65 on a clean clone, unless it says
+otherwise. That run ended SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro,
+whose one open row is read energy, with all four planted faults caught. Transistor
 figures are from the whole macro with the drawn slice extracted from `layout/slice.py`
 (capacitance only) and the control, predecoder and delay line as schematics with
 estimated `cw_*` wire loads.
 
-The slice is drawn by hand in pitch-matched rows, 11.81 x 54.94 um (20.3 um2 a bit,
-against 33 um2 before), with a 28.7 um periphery under its 22 um array. It has zero DRC
+The sense amplifier is an input-gated latch: `dl` and `dlb` drive the gates of an NMOS
+input pair (4 x 0.5 um each, a common centroid with dummies) over a tail fired by
+`sae`, and the cross-coupled latch sits on the pair's drains, so a write never reaches
+the latch. The data lines precharge through the 1.6 um mux, and the two margin legs sit
+beside the inputs. The slice is drawn by hand in pitch-matched rows, 11.81 x 55.90 um
+(20.6 um2 a bit), with a 29.66 um periphery under its 22 um array. It has zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches
 (`doc/slice_layout.png`). Antenna and density rules are not run on it. A read's word
-line now ends at the row drivers as `sae` fires, 0.09 ns after it at ss.
+line ends at the row drivers at `sae`: `kill` is set from the delay line two stages
+ahead of the `sae` driver.
 
 | Row | Limit | Worst | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | Write and read, checkerboard and inverse, 32 words | 0 bit errors | 0 at every corner | - | transistors | met |
-| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.609 ns | ss, -40 C | transistors | met, stretch met |
-| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 203.7 mV | sf | transistors | met, stretch met |
-| Sense-amplifier offset sigma, 50 fixed-seed samples | at most 12 mV | 9.53 mV | tt | transistors, extracted slice alone | met |
+| Read access, 1.62 V slow, -40 and 85 C | at most 4.0 ns (stretch 2.5) | 1.871 ns | ss, -40 C | transistors | met, stretch met |
+| Usable differential at sense enable, stripe, default code | at least 120 mV (stretch 180) | 367.1 mV | ss | transistors | met, stretch met |
+| Sense-amplifier offset sigma, 50 fixed-seed samples | at most 12 mV | 9.94 mV | tt | transistors, extracted slice alone | met |
 | Trim monotonic | every code later than the one below | yes at every corner | - | transistors | met |
-| Slowest code against the default code | at least 1.3 | 1.340 | sf | transistors | met |
-| Word line at half swing less sense enable at code 0 | at least 0 ps | 61.3 ps | fs | transistors | met |
-| Energy per 8-bit read | at most 3.0 pJ | 4.85 pJ | tt | transistors | not met, listed |
+| Slowest code against the default code | at least 1.3 | 1.365 | sf | transistors | met |
+| Word line at half swing less sense enable at code 0 | at least 0 ps | 68.5 ps | ff | transistors | met |
+| Energy per 8-bit read | at most 3.0 pJ | 4.77 pJ | tt | transistors | not met, listed |
 | Test mode: errors at the reported code | 0 bits | 0 at every corner | - | transistors and controller RTL | met |
-| Test mode: the failing code fails again | 1 (yes) | 0 at ff, 1 elsewhere | ff | transistors and controller RTL | not met at ff, listed |
-| Model against transistors on access | within 10 % | 1.20 % | fs | model and transistors | met (ff from the rerun) |
-| March C- on the model | 0 bits | 0 at every corner | - | model | met (ff from the rerun) |
+| Test mode: the failing code fails again | 1 (yes) | 1 at every corner | - | transistors and controller RTL | met |
+| Model against transistors on access | within 10 % | 2.00 % | fs | model and transistors | met |
+| March C- on the model | 0 bits | 0 at every corner | - | model | met |
 | Test-mode logic bench around the model | 0 failures | 0 | - | controller RTL and model | met |
 | Reset test of the controller in Icarus | 0 unknown outputs | 0 | - | controller RTL | met |
 | Routed controller, slow and fast, 5 % derate | slack at least 0 ns, 0 violations | setup 0.045 ns, hold 0.184 ns, 0 violations | slow, fast | routed controller | met |
 
-The planted faults: trim bits 1 and 2 swapped fails `trim_monotonic`, the controller's
-guard step dropped fails `logic_bench`, and a missing contact on one latch device fails
-`lvs`. The 4-step segment tied to bypass could not be judged in that run, because
-`model_march` had stopped at ff without it. On the mended bench, `march` at tt on a
-patched copy reads 1,280 wrong bits with it (0 without), so it is caught again.
+The planted faults: trim bits 1 and 2 swapped fails `trim_monotonic`, the 4-step
+segment tied to bypass fails `model_march`, the controller's guard step dropped fails
+`logic_bench`, and a missing contact on one latch device fails `lvs`.
 
-Read energy is 4.85 pJ at tt against 3.0 pJ, from 6.80 pJ. By block (pJ, with the
-drawn wiring inside each): control 1.22, predecoder and word line 0.39, delay line with
-`sae` and `kill` 0.69, slices 2.55. The slice's wiring takes 173 fJ a slice a read,
-against 397 fJ before. The bit lines still swing 1.04 V (selected) and 1.68 V
-(unselected) at code 4. The row stays in `signoff/pending` with six recorded attempts,
-and `doc/benches.md` has the energy map before and after and the block split.
+The test mode reports code 4 and fails at code 2 at every corner, and the failing code
+fails again. The margin legs put the built-in offset between the stripe differentials
+of codes 2 and 3 at every corner, at least 31 mV from each (`make band`, table in
+`doc/benches.md`). Code 4 comes 68 to 177 ps after code 0 at every corner (trim
+bench), and its worst stripe read is 380.6 mV (sf) to 490.9 mV (ff). `make mismatch`
+(diff at sf, 10 fixed-seed samples, run `build/mismatch`) gave 222.2 to 324.5 mV, and
+`make weak-read` names its weakest read: an access device whose threshold lies
+134 mV above its neighbour's. Access at ss is 1.871 ns at -40 C and 1.778 ns at 85 C, with `sae` to `q`
+0.61 ns against its 0.40 ns budget.
 
-The trim places code 4 where a row-15 read leaves 221 mV (sf) to 356 mV (ff) on the data
-lines. Access at ss is 1.609 ns at -40 C and 1.526 ns at 85 C, with `sae` to `q` 0.42 ns.
-The test mode reports code 4 and fails at code 2 at every corner. On the final netlist,
-the step-control pair of testmode at tt (10 ps maximum step against CI's `trtol=4`)
-gave the same code 4 and fail_code 2 (run `build/run/testmode_ref10`), and the S1 case
-with `tests/cases/s1_weak_zero_slice3.patch` at tt reported code 7 with `guard_lost`
-and read the stripe with no error. Every row at every corner is in
-`doc/datasheet_results.md` and the bench settings and CPU times in `doc/benches.md`.
-Not rerun on the final netlist: `make mismatch`, `make crossings` and `make hold`, so
-`doc/crossings.md` still gives the figures of the first drawn slice.
+Read energy is 4.77 pJ at tt against 3.0 pJ (best figure 4.50 pJ, before the
+input-gated amplifier). The load lists in `doc/benches.md` give every net of every
+block within 1 % of the pin's figure: control 0.98, predecoder and word line 0.35,
+delay line with `sae` and `kill` 0.74, slices 2.68 pJ on the run of the load list. The
+input pair's channel charge at `sae`, which the offset limit's gate area sets, draws
+about 0.40 pJ from the data and bit lines. The row stays in `signoff/pending` with its
+16 recorded attempts and that analysis. Every row at every corner is in
+`doc/datasheet_results.md` and the bench settings and CPU times in
+`doc/benches.md`. Not rerun on the final netlist: `make crossings`, `make hold` and
+the step-control pairs, so `doc/crossings.md` still gives the figures of the first
+drawn slice.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`,
 which CI prints. The release check was not run. The datasheet, `doc/datasheet.md`, is
@@ -136,6 +140,8 @@ macro simulation, so `make test` caps signoff's parallel runs at 8 (`JOBS`).
 | `make gds` | Draws the slice into `build/gds/slice.gds` from `layout/slice.py` |
 | `make crossings` | Runs access and diff, and the slice's margin and capacitance benches, at the crossings of the ranges (outside CI) |
 | `make mismatch` | Runs diff with 10 fixed-seed mismatch samples at sf (outside CI) |
+| `make weak-read` | Reruns the worst sample of `make mismatch` with its own seed and names the device that weakens its read (outside CI) |
+| `make band` | Reads every trim code in both data values and both columns at every corner, and tabulates the test mode's margins against the built-in offset (outside CI) |
 | `make hold` | Runs func at ss, ff and fs with every input changed 0.5 ns after the rising edge (outside CI) |
 | `make step-reference CORNER=tt` | Runs trim, diff and access at a 10 ps maximum step beside the committed settings and compares them by the convergence rule (outside CI) |
 | `make datasheet-runs` | Runs access at tt, ff, sf and fs at -40 and 85 C for the datasheet (outside CI) |

@@ -23,8 +23,9 @@ Every figure in this datasheet is from transistor-level simulation of the whole 
 in ngspice, with the drawn slice extracted from its layout (capacitance only) and the
 control block, predecoder and delay line as schematics with estimated wire loads,
 unless it says it comes from the model or from the controller's logic. The run that
-made each figure is named with it. The `.ci/run` of commit 5eae92a is the CI run of the sign-off configuration
-on a clean clone, and `make datasheet-runs` runs the access bench at the corners that
+made each figure is named with it. The `.ci/run` of commit fb82d65 is the latest CI run of the sign-off
+configuration on a clean clone, and the results table comes from it. Figures that
+name commit 5eae92a are from the CI run before the input-gated amplifier, and `make datasheet-runs` runs the access bench at the corners that
 CI leaves out.
 
 ## Pins
