@@ -19,8 +19,8 @@ xin_dlb fall_b dlb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=0.99 as=0.70 
 
 * offset against the expected bit, one leg beside each input
 * A leg adds pull-down on its side, as a higher input there would.
-xleg_one fall_b margin_one tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.176 as=0.105 pd=1.68 ps=0.50 $ about 90 mV against a 1 at tt, between codes 2 and 3
-xleg_zero fall margin_zero tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.176 as=0.105 pd=1.68 ps=0.50 $ about 75 mV against a 0 at tt, between codes 2 and 3
+xleg_one fall_b margin_one tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.176 as=0.105 pd=1.68 ps=0.50 $ about 100 mV against a 1 at tt, between codes 2 and 3
+xleg_zero fall margin_zero tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.176 as=0.105 pd=1.68 ps=0.50 $ about 90 mV against a 0 at tt, between codes 2 and 3
 
 * fire on sae
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.69 as=0.45 pd=1.80 ps=0.90 $ wide for a fast resolve at ss; two fingers beside the legs
