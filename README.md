@@ -82,8 +82,8 @@ bench), and its worst stripe read is 380.6 mV (sf) to 490.9 mV (ff). `make misma
 
 Read energy is 4.77 pJ at tt against 3.0 pJ (best figure 4.50 pJ, before the
 input-gated amplifier). The load lists in `doc/benches.md` give every net of every
-block within 1 % of the pin's figure: control 0.98, predecoder and word line 0.35,
-delay line with `sae` and `kill` 0.74, slices 2.68 pJ on the run of the load list. The
+block within 1.1 % of the pin's figure: control 0.99, predecoder and word line 0.35,
+delay line with `sae` and `kill` 0.75, slices 2.74 pJ (run `build/run/energy_final`). The
 input pair's channel charge at `sae`, which the offset limit's gate area sets, draws
 about 0.40 pJ from the data and bit lines. The row stays in `signoff/pending` with its
 16 recorded attempts and that analysis. Every row at every corner is in

@@ -1252,6 +1252,22 @@ With the final netlist, access at ss (run `build/run/access_ss`) gives `t_access
 `build/run/energy_tt`) gives `e_read_pj` 4.737 pJ. func at tt (run `build/run/func_tt`)
 finds no error.
 
+### Load list of the final netlist
+
+The same commands on the final energy run (`build/run/energy_final`, 4.771 pJ at the
+pin, with the delay line placed again, the 0.35 um legs and the 2.9 um latch NMOS) give
+the block totals below, in fJ a read. The tables above come from the earlier run of
+commit f01d13a, and the amplifier's latch nodes now carry the wider latch NMOS (about
+276 fJ each across the eight slices).
+
+| Block | Listed | Share from `energy_split.py` |
+|---|---|---|
+| Control | 985.2 | 984.8 |
+| Predecoder | 350.9 | 324.0 |
+| Delay line | 747.0 | 819.1 |
+| Slices | 2,741.6 | 2,642.6 |
+| Total | 4,824.7 | 4,770.6 (pin 4,770.7) |
+
 ## Test-mode band and mismatch on the final netlist
 
 The band bench (`make band`) reads the stripe at every code in both data values and
