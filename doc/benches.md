@@ -1208,6 +1208,22 @@ would need the control, the delay line and the amplifier's remaining nodes to be
 halved together. No change to one net reaches 3.0 pJ at the specification's load,
 bench and offset limit, so the row stays listed with its best figure.
 
+### Load list of the final netlist
+
+The same commands on the final energy run (`build/run/energy_final`, 4.771 pJ at the
+pin, with the delay line placed again, the 0.35 um legs and the 2.9 um latch NMOS) give
+the block totals below, in fJ a read. The tables above come from the earlier run of
+commit f01d13a, and the amplifier's latch nodes now carry the wider latch NMOS (about
+276 fJ each across the eight slices).
+
+| Block | Listed | Share from `energy_split.py` |
+|---|---|---|
+| Control | 985.2 | 984.8 |
+| Predecoder | 350.9 | 324.0 |
+| Delay line | 747.0 | 819.1 |
+| Slices | 2,741.6 | 2,642.6 |
+| Total | 4,824.7 | 4,770.6 (pin 4,770.7) |
+
 ## Sense-enable placement
 
 The delay line was placed again for the input-gated amplifier. Code 0 must come at
@@ -1251,22 +1267,6 @@ With the final netlist, access at ss (run `build/run/access_ss`) gives `t_access
 1.806 ns at -40 C and 1.729 ns at 85 C, and the energy bench at tt (run
 `build/run/energy_tt`) gives `e_read_pj` 4.737 pJ. func at tt (run `build/run/func_tt`)
 finds no error.
-
-### Load list of the final netlist
-
-The same commands on the final energy run (`build/run/energy_final`, 4.771 pJ at the
-pin, with the delay line placed again, the 0.35 um legs and the 2.9 um latch NMOS) give
-the block totals below, in fJ a read. The tables above come from the earlier run of
-commit f01d13a, and the amplifier's latch nodes now carry the wider latch NMOS (about
-276 fJ each across the eight slices).
-
-| Block | Listed | Share from `energy_split.py` |
-|---|---|---|
-| Control | 985.2 | 984.8 |
-| Predecoder | 350.9 | 324.0 |
-| Delay line | 747.0 | 819.1 |
-| Slices | 2,741.6 | 2,642.6 |
-| Total | 4,824.7 | 4,770.6 (pin 4,770.7) |
 
 ## Test-mode band and mismatch on the final netlist
 
