@@ -73,8 +73,9 @@ segment tied to bypass fails `model_march`, the controller's guard step dropped 
 The test mode reports code 4 and fails at code 2 at every corner, and the failing code
 fails again. The margin legs put the built-in offset between the stripe differentials
 of codes 2 and 3 at every corner, at least 31 mV from each (`make band`, table in
-`doc/benches.md`). Code 4 comes 68 to 177 ps after code 0 at every corner (trim
-bench), and its worst stripe read is 380.6 mV (sf) to 490.9 mV (ff). `make mismatch`
+`doc/benches.md`). Code 0 fires 68 to 177 ps before the word line's half swing at
+every corner (trim bench), and code 4's worst stripe read in the band runs
+(`build/v_band1` and `build/v_band2`) is 380.6 mV (sf) to 490.9 mV (ff). `make mismatch`
 (diff at sf, 10 fixed-seed samples, run `build/mismatch`) gave 222.2 to 324.5 mV, and
 `make weak-read` names its weakest read: an access device whose threshold lies
 134 mV above its neighbour's. Access at ss is 1.871 ns at -40 C and 1.778 ns at 85 C, with `sae` to `q`

@@ -111,49 +111,57 @@ signoff sim signoff/sram32x8.toml march --corner tt --out build/run/march_tt
 `tests/test_model.py` holds the known-answer tests of the script's measurements and a
 short run of the model with typed-in parameters.
 
-The table gives the figures of `signoff sim` runs of `model` and `march` at each
-corner, on the extracted slice, at commit 461efb9 (runs `model_tt`, `model_all` and
-`march_all`). The ss corner runs at -40 C alone.
+The table gives the figures of the `signoff sim` run of `model` at each corner's own
+temperature (tt 27 C, ss, sf and fs -40 C, ff 85 C) at commit a226fbf, on the
+extracted slice (run `build/doc/macro`). Its `access_error_pct` is the `model_access`
+row of the `.ci/run` of commit fb82d65 at every corner, and the March C- errors are
+that CI run's `model_march` row.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `access_error_pct` | 0.002 | 0.251 | 0.044 | 0.040 | 0.077 |
-| `model_access_ns` | 1.193 | 1.876 | 0.888 | 1.642 | 0.971 |
-| `transistor_access_ns` | 1.193 | 1.881 | 0.888 | 1.641 | 0.970 |
-| `errors` (March C-) | 0 | 0 | 0 | 0 | 0 |
-| `r_cell_kohm` (discharge) | 30.13 | 50.06 | 21.73 | 40.69 | 26.65 |
+| `access_error_pct` | 1.76 | 1.45 | 1.07 | 0.33 | 2.00 |
+| `model_access_ns` | 1.204 | 1.898 | 0.893 | 1.641 | 0.969 |
+| `transistor_access_ns` | 1.183 | 1.871 | 0.884 | 1.636 | 0.950 |
+| `sae_to_q_ns` | 0.386 | 0.605 | 0.285 | 0.531 | 0.306 |
+| `errors` (March C-, CI run of fb82d65) | 0 | 0 | 0 | 0 | 0 |
+| `r_cell_kohm` (discharge) | 40.19 | 72.30 | 25.50 | 46.74 | 36.82 |
 | `r_cell_static_kohm` | 13.36 | 18.13 | 10.46 | 11.49 | 12.13 |
-| `c_bl_ff` | 12.73 | 13.06 | 12.40 | 12.51 | 12.93 |
-| `c_blbl_ff` | 0.865 | 0.865 | 0.865 | 0.877 | 0.865 |
-| `c_total_ff` | 13.86 | 14.19 | 13.54 | 13.65 | 14.06 |
-| `c_sa_ff` | 35.01 | 35.00 | 34.69 | 34.08 | 34.73 |
-| `t50_ns` | 0.487 | 0.734 | 0.381 | 0.667 | 0.396 |
-| `wl_rise_ns` | 0.251 | 0.365 | 0.211 | 0.375 | 0.202 |
-| `t_sae0_ns` | 0.422 | 0.634 | 0.324 | 0.559 | 0.345 |
-| `t_sae4_ns` | 0.747 | 1.167 | 0.559 | 0.997 | 0.614 |
-| `t_sae7_ns` | 1.009 | 1.585 | 0.752 | 1.330 | 0.831 |
-| `offset_mv` | -2.3 | 3.9 | -2.3 | 0.8 | -3.9 |
-| `offset_one_mv` | 69.5 | 52.3 | 94.5 | 64.8 | 61.7 |
-| `offset_zero_mv` | -75.8 | -47.7 | -100.8 | -66.4 | -71.1 |
-| `tau_resolve_ns` | 0.049 | 0.058 | 0.039 | 0.049 | 0.037 |
-| `t_out_ns` | 0.389 | 0.641 | 0.282 | 0.587 | 0.312 |
-| `vmax` | 0.00655 | 0.00650 | 0.00664 | 0.00679 | 0.00656 |
-| `dv_usable_mv` at code 4 | 286 | 256 | 303 | 247 | 299 |
-| Trim bench, `dv_code4_mv` (CI run of c41baa1) | 248 | 218 | 256 | 216 | 255 |
+| `c_bl_ff` | 11.48 | 11.61 | 11.16 | 10.80 | 11.31 |
+| `c_blbl_ff` | 0.751 | 0.742 | 0.750 | 0.733 | 0.733 |
+| `c_total_ff` | 12.37 | 12.49 | 12.06 | 11.67 | 12.17 |
+| `c_sa_ff` | 15.99 | 16.37 | 15.79 | 16.36 | 16.13 |
+| `t50_ns` | 0.488 | 0.768 | 0.374 | 0.715 | 0.397 |
+| `wl_rise_ns` | 0.372 | 0.566 | 0.303 | 0.587 | 0.298 |
+| `t_sae0_ns` | 0.404 | 0.601 | 0.314 | 0.540 | 0.328 |
+| `t_sae4_ns` | 0.819 | 1.296 | 0.613 | 1.120 | 0.663 |
+| `t_sae7_ns` | 1.134 | 1.790 | 0.847 | 1.529 | 0.917 |
+| `offset_mv` | 3.9 | -2.3 | 5.5 | -0.8 | 2.3 |
+| `offset_one_mv` | 102.3 | 63.3 | 139.8 | 86.7 | 94.5 |
+| `offset_zero_mv` | -89.8 | -63.3 | -124.2 | -82.0 | -83.6 |
+| `tau_resolve_ns` | 0.021 | 0.029 | 0.018 | 0.025 | 0.016 |
+| `t_out_ns` | 0.370 | 0.578 | 0.270 | 0.505 | 0.293 |
+| `vmax` | 0.00979 | 0.00951 | 0.00996 | 0.00967 | 0.00958 |
+| `dv_usable_mv` at code 4 | 449 | 357 | 561 | 427 | 439 |
+| Trim bench, `dv_code4_mv` (run `build/doc/macro`) | 487 | 419 | 515 | 390 | 473 |
 
-The front-end deck agrees with the trim bench on the macro at tt: `t_sae4_ns` 0.747
-against 0.739 and `t50_ns` 0.487 against 0.486. The model's usable differential at
-code 4 is 14 to 18 % above the trim bench's data-line differential at every corner.
+The front-end deck agrees with the trim bench on the macro: `t_sae4_ns` 0.819 against
+0.812 at tt and 1.296 against 1.293 at ss, and `t50_ns` 0.488 against 0.487 at tt.
+The model's usable differential at code 4 lies from 15 % below the trim bench's
+data-line differential (ss) to 10 % above it (sf). The model starts the bit-line
+signal at the word line's half swing at every code, while the macro's word line ends
+at `sae`, so below the default code its differential is above the macro's: the
+model's equations with these sets give 90 mV (sf) to 245 mV (ff) at code 2, where the
+trim bench gives 8 to 87 mV. The model is for timing at the default code, and the
+transistor benches are for the sense margin and the test mode.
 `R_CELL_KOHM` is the resistance of the RC discharge that brings the data lines to
 vdd/8 in the time the drawn slice takes from the word line's half swing, with the
-word line rising as slowly as the front end's. It is 2.2 to 3.5 times the cell's
+word line rising as slowly as the front end's. It is 2.4 to 4.1 times the cell's
 static resistance (`r_cell_static_kohm`, V(bl0) over the current with the word line
 fully on), because the cell conducts little until the word line is well past half
 swing, and the data line follows the bit line through the mux. With the static value
-the model's differential was more than twice the transistors' (591 against 248 mV at
-tt) and its access 3 % fast (doc/failures.md). The slice's 35 fF of `C_SA_FF` is the
-data line and the drawn amplifier's wiring, far above the 8 fF budget,
-which makes t2/t1 close to 1 and `vmax` small.
+the model's differential was more than twice the transistors' on an earlier netlist
+(doc/failures.md). `C_SA_FF`, 15.8 to 16.4 fF, is the data line's wire, the junctions
+on it with the 1.6 um mux PMOS, and one input gate of the amplifier.
 
 The planted fault `tests/faults/model_segment4_bypassed.patch` ties the 4-step
 segment's mux to bypass, so code 4 fires as code 0, before the word line's half

@@ -3,9 +3,11 @@
 The corner runs hold process, supply and temperature together in five fixed sets.
 You can also meet combinations that those sets leave out, so each block's shortest
 bench is run once more at the crossings that the ranges allow. Every figure below is
-from the macro with the drawn slice extracted, run by `make crossings` (configurations
-`benches/crossings.toml` and `benches/crossings_slice.toml`) on the netlists that CI
-signs off. These runs are outside CI.
+from the macro with the first drawn slice extracted, run by `make crossings`
+(configurations `benches/crossings.toml` and `benches/crossings_slice.toml`). They
+were not rerun on the current netlist, with the hand-drawn slice and the input-gated
+amplifier, so the crossings are not characterised on this netlist. These runs are
+outside CI.
 
 | Crossing | Process | vdd (V) | Temperature (C) | res, cap |
 |---|---|---|---|---|

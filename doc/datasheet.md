@@ -13,9 +13,9 @@ coupling.
 | Organisation | 32 words x 8 bits, 16 rows x 16 columns, 2:1 column mux |
 | Supply | 1.62 to 1.98 V, one supply `vdd` |
 | Temperature | -40 to 85 C |
-| Read access, clock edge to `q` | 1.78 ns (ss, 85 C) and 1.87 ns (ss, -40 C), run `build/v_access`; the other corners are not yet rerun on the input-gated amplifier |
+| Read access, clock edge to `q` | at most 1.87 ns (ss, -40 C), at least 0.83 ns (ff, -40 C); every corner and temperature in Timing |
 | Clock period | 7 ns tested for writes, reads and the test mode, 10 ns for access and energy |
-| Read energy at tt | 4.77 pJ per 8-bit read, run `build/run/energy_final` (the specification's limit of 3.0 pJ is not met) |
+| Read energy at tt | 4.77 pJ per 8-bit read, the `.ci/run` of commit fb82d65 (the specification's limit of 3.0 pJ is not met) |
 | Sense-enable trim | 8 codes, 0 fastest, 4 default, 7 slowest |
 | Drawn core | one output bit's slice, 11.81 um x 55.90 um (array and sense periphery), 20.6 um2 a bit |
 
@@ -24,9 +24,13 @@ in ngspice, with the drawn slice extracted from its layout (capacitance only) an
 control block, predecoder and delay line as schematics with estimated wire loads,
 unless it says it comes from the model or from the controller's logic. The run that
 made each figure is named with it. The `.ci/run` of commit fb82d65 is the latest CI run of the sign-off
-configuration on a clean clone, and the results table comes from it. Figures that
-name commit 5eae92a are from the CI run before the input-gated amplifier, and `make datasheet-runs` runs the access bench at the corners that
-CI leaves out.
+configuration on a clean clone, and the results table comes from it. The access,
+trim, model and offset figures and the plots come from `signoff sim` runs of the same
+netlist at commit a226fbf, whose circuits, benches and measurements are fb82d65's
+(they differ in two comments): the access bench at every corner and both temperatures (run
+`build/doc/access`), the trim, diff and model benches at every corner (run
+`build/doc/macro`) and the offset bench's 50 samples (run `build/doc/slice`). Each
+figure that the CI run also judged is the same in both runs.
 
 ## Pins
 
@@ -81,10 +85,11 @@ q (read)     ============================================X======================
 
 Set each access's `a`, `d`, `ce` and `we` by the falling edge before its rising edge,
 and hold them at least 0.5 ns after the rising edge. Every CI bench changes them at the
-falling edge, half a period ahead of the capture edge, and `make hold` runs the write
-and read bench with every input changed 0.5 ns after the rising edge instead. It read
-no error at ss, ff and fs (runs in `build/hold`, at commit a32e03a). Shorter setup
-or hold times are not characterised. `trim` and `margin` are not latched and act
+falling edge, half a period ahead of the capture edge. `make hold` runs the write and
+read bench with every input changed 0.5 ns after the rising edge instead, and read no
+error at ss, ff and fs on an earlier netlist (commit a32e03a, before the input-gated
+amplifier). The 0.5 ns hold time is not characterised on this netlist, and shorter
+setup or hold times are not characterised. `trim` and `margin` are not latched and act
 during the access, so change them only at falling edges or while `ce` is low. The
 test-mode controller passes `a_in`, `d_in`, `we_in`, `ce_in` and `trim_in` straight
 through in normal mode, so the same rules apply at its inputs.
@@ -97,54 +102,58 @@ input of a `sky130_fd_sc_hd__dfxtp_1`.
 
 Access is the time from the rising edge of `clk` at 50 % to the last `q` at 50 %,
 the worst of 16 edges over reads of row 15 that toggle every `q` both ways, at the
-default code and a 10 ns period. The ss figures come from the `.ci/run` of commit 5eae92a, the others from
-`make datasheet-runs` on the same netlists.
+default code and a 10 ns period. The table comes from the access bench at every
+corner and both temperatures (`signoff sim signoff/sram32x8.toml access --corner
+tt,ss,ff,sf,fs --at temp=-40,85`, run `build/doc/access`). Its ss figures are the
+access rows of the `.ci/run` of commit fb82d65.
 
 | Corner | Process | vdd (V) | Access at -40 C (ns) | Access at 85 C (ns) |
 |---|---|---|---|---|
-| tt | tt | 1.80 | 1.011 | 1.032 |
-| ss | ss | 1.62 | 1.609 | 1.526 |
-| ff | ff | 1.98 | 0.717 | 0.758 |
-| sf | sf | 1.62 | 1.393 | 1.252 |
-| fs | fs | 1.98 | 0.831 | 0.903 |
+| tt | tt | 1.80 | 1.168 | 1.201 |
+| ss | ss | 1.62 | 1.871 | 1.778 |
+| ff | ff | 1.98 | 0.826 | 0.884 |
+| sf | sf | 1.62 | 1.636 | 1.472 |
+| fs | fs | 1.98 | 0.950 | 1.046 |
 
 The clock's high phase must hold the read at code 7 and the amplifier's resolve, and
-its low phase the precharge. At ss, -40 C, `sae` at code 7 comes 1.57 ns after the
-clock edge (trim bench in the `.ci/run` of commit 5eae92a). The write and read bench (`func`) runs at a 7 ns
-period, 3.5 ns a phase, with no error at every corner, and no shorter period is
-tested.
+its low phase the precharge. At ss, -40 C, `sae` at code 7 comes 1.788 ns after the
+clock edge (trim bench, run `build/doc/macro`). The trim bench at ss, 85 C is not
+characterised on this netlist. The write and read bench (`func`) runs at a 7 ns
+period, 3.5 ns a phase, with no error at every corner in the `.ci/run` of commit
+fb82d65, and no shorter period is tested.
 
 Read energy is the mean energy drawn from `vdd` over a clock period in four reads
 whose data alternate between 0x55 and 0xAA, so every `q` toggles, at tt and a 10 ns
-period (energy bench in the `.ci/run` of commit 5eae92a).
+period (energy bench in the `.ci/run` of commit fb82d65).
 
-![Read access at each corner and both temperatures (ss from the `.ci/run` of commit 5eae92a, the others from make datasheet-runs; extracted slice)](datasheet_access.png)
+![Read access at each corner and both temperatures (access bench, run `build/doc/access` at commit a226fbf; extracted slice)](datasheet_access.png)
 
-![One read of 0xFF after 0x00 at ss, -40 C (access bench in the `.ci/run` of commit 5eae92a; extracted slice)](datasheet_read.png)
+![One read of 0xFF after 0x00 at ss, -40 C (access bench, run `build/doc/access` at commit a226fbf; extracted slice)](datasheet_read.png)
 
 ## Sense-enable trim
 
 `trim` sets the time from the clock edge to `sae` as base + code x step, monotonic by
-construction. Code 4 is placed so that a read leaves about 200 to 300 mV on the data
-lines at every corner, and so that a read of the worst data pattern (a column stripe,
-in which each sensed pair has a falling neighbour line) keeps at least 204 mV.
-Codes 0 to 2 leave too little signal for a reliable read, and codes 5 to 7 cost access
-time and energy. Use code 4 unless the test mode reports another.
+construction. Code 0 fires 68 ps (ff) to 177 ps (sf) before the selected word line's
+half swing (t50). At code 4 a row-15 read leaves 390 mV (sf) to 515 mV (ff) on the data
+lines, and a read of the worst data pattern (a column stripe in rows 12 to 15, in which
+each sensed pair has a falling neighbour line) keeps 367 mV (ss and sf) to 460 mV
+(ff) (diff bench, run `build/doc/macro`). Codes 0 and 1 leave less than 6 mV, since
+the word line ends at `sae`, code 2 leaves 8 mV (ss and sf) to 87 mV (ff), and codes 5
+to 7 cost access time and energy. Use code 4 unless the test mode reports another.
 
-The table gives the time from the clock edge to `sae` at each code, and the selected
-word line's half swing (t50), from the trim bench in the `.ci/run` of commit 5eae92a.
+The table gives the time in ns from the clock edge to `sae` at each code, and the
+selected word line's half swing (t50), from the trim bench at each corner's own
+temperature (tt 27 C, ss, sf and fs -40 C, ff 85 C; run `build/doc/macro`).
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | t50 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.410 | 0.505 | 0.594 | 0.686 | 0.768 | 0.861 | 0.950 | 1.042 | 0.487 |
-| ss | 0.621 | 0.775 | 0.901 | 1.049 | 1.209 | 1.363 | 1.489 | 1.636 | 0.761 |
-| ff | 0.312 | 0.380 | 0.450 | 0.519 | 0.571 | 0.639 | 0.709 | 0.776 | 0.375 |
-| sf | 0.542 | 0.669 | 0.764 | 0.889 | 1.024 | 1.150 | 1.252 | 1.372 | 0.710 |
-| fs | 0.334 | 0.411 | 0.487 | 0.562 | 0.629 | 0.704 | 0.779 | 0.854 | 0.396 |
+| tt | 0.395 | 0.498 | 0.606 | 0.711 | 0.812 | 0.916 | 1.024 | 1.126 | 0.487 |
+| ss | 0.597 | 0.765 | 0.922 | 1.091 | 1.293 | 1.465 | 1.624 | 1.788 | 0.763 |
+| ff | 0.306 | 0.382 | 0.465 | 0.541 | 0.606 | 0.683 | 0.765 | 0.841 | 0.374 |
+| sf | 0.536 | 0.682 | 0.795 | 0.941 | 1.118 | 1.267 | 1.385 | 1.525 | 0.712 |
+| fs | 0.323 | 0.405 | 0.496 | 0.578 | 0.658 | 0.741 | 0.832 | 0.914 | 0.395 |
 
-Code 4 leaves 221 mV (sf) to 356 mV (ff) on the data lines in a row-15 read.
-
-![Sense-enable time and data-line differential of a row-15 read against code (trim bench in the `.ci/run` of commit 5eae92a; extracted slice)](datasheet_trim.png)
+![Sense-enable time and data-line differential of a row-15 read against code (trim bench, run `build/doc/macro` at commit a226fbf; extracted slice)](datasheet_trim.png)
 
 ## Test mode
 
@@ -193,7 +202,8 @@ error at code 4 with `margin` low (run `build/v_testmode`).
 
 The controller is routed on sky130hd by the kit's stock OpenROAD flow at a 7 ns clock.
 At the slow and fast library corners with a 5 % derate its worst setup slack is
-0.045 ns and its worst hold slack 0.184 ns, with no routing violation (the `.ci/run` of commit 5eae92a). The
+0.045 ns and its worst hold slack 0.184 ns, with no routing violation (the `.ci/run`
+of commit fb82d65). The
 constraints take the macro's `q` as valid 2.5 ns after the rising edge, your inputs as
 launched 0.5 to 1.4 ns after the rising edge, and the controller's outputs as due at
 the macro 1.0 ns before the rising edge (doc/flow.md).
@@ -222,41 +232,50 @@ gives an unknown `q`.
 The parameters are module parameters. Their defaults are a round example, not a
 corner. The `model` bench derives a full set at each corner from block simulations of
 the extracted slice, the control block, the predecoder and the delay line, and checks
-the model's access against the transistor macro's. The sets below come from the runs
-`model_tt` and `model_all` at commit 461efb9 (doc/benches.md).
+the model's access against the transistor macro's. The sets below are the ones that
+the `model` bench derived at each corner's own temperature in run `build/doc/macro`
+(commit a226fbf), whose `access_error_pct` at every corner is the `model_access` row
+of the `.ci/run` of commit fb82d65.
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | VDD_V | 1.80 | 1.62 | 1.98 | 1.62 | 1.98 |
-| R_CELL_KOHM | 30.13 | 50.06 | 21.73 | 40.69 | 26.65 |
-| C_BL_FF | 12.73 | 13.06 | 12.40 | 12.51 | 12.93 |
-| C_BLBL_FF | 0.865 | 0.865 | 0.865 | 0.877 | 0.865 |
-| C_SA_FF | 35.01 | 35.00 | 34.69 | 34.08 | 34.73 |
-| T50_NS | 0.487 | 0.734 | 0.381 | 0.667 | 0.396 |
-| T_SAE0_NS | 0.422 | 0.634 | 0.324 | 0.559 | 0.345 |
-| T_SAE1_NS | 0.504 | 0.770 | 0.383 | 0.675 | 0.412 |
-| T_SAE2_NS | 0.608 | 0.926 | 0.462 | 0.788 | 0.500 |
-| T_SAE3_NS | 0.691 | 1.064 | 0.520 | 0.906 | 0.566 |
-| T_SAE4_NS | 0.747 | 1.167 | 0.559 | 0.997 | 0.614 |
-| T_SAE5_NS | 0.829 | 1.305 | 0.618 | 1.115 | 0.681 |
-| T_SAE6_NS | 0.928 | 1.447 | 0.694 | 1.213 | 0.765 |
-| T_SAE7_NS | 1.009 | 1.585 | 0.752 | 1.330 | 0.831 |
-| OFFSET_MV | -2.3 | 3.9 | -2.3 | 0.8 | -3.9 |
-| OFFSET_ONE_MV | 69.5 | 52.3 | 94.5 | 64.8 | 61.7 |
-| OFFSET_ZERO_MV | -75.8 | -47.7 | -100.8 | -66.4 | -71.1 |
-| TAU_RESOLVE_NS | 0.049 | 0.058 | 0.039 | 0.049 | 0.037 |
-| T_OUT_NS | 0.389 | 0.641 | 0.282 | 0.587 | 0.312 |
+| R_CELL_KOHM | 40.19 | 72.30 | 25.50 | 46.74 | 36.82 |
+| C_BL_FF | 11.48 | 11.61 | 11.16 | 10.80 | 11.31 |
+| C_BLBL_FF | 0.751 | 0.742 | 0.750 | 0.733 | 0.733 |
+| C_SA_FF | 15.99 | 16.37 | 15.79 | 16.36 | 16.13 |
+| T50_NS | 0.488 | 0.768 | 0.374 | 0.715 | 0.397 |
+| T_SAE0_NS | 0.404 | 0.601 | 0.314 | 0.540 | 0.328 |
+| T_SAE1_NS | 0.508 | 0.769 | 0.390 | 0.686 | 0.410 |
+| T_SAE2_NS | 0.616 | 0.927 | 0.473 | 0.800 | 0.501 |
+| T_SAE3_NS | 0.718 | 1.093 | 0.549 | 0.943 | 0.583 |
+| T_SAE4_NS | 0.819 | 1.296 | 0.613 | 1.120 | 0.663 |
+| T_SAE5_NS | 0.923 | 1.465 | 0.689 | 1.267 | 0.745 |
+| T_SAE6_NS | 1.031 | 1.623 | 0.772 | 1.387 | 0.836 |
+| T_SAE7_NS | 1.134 | 1.790 | 0.847 | 1.529 | 0.917 |
+| OFFSET_MV | 3.9 | -2.3 | 5.5 | -0.8 | 2.3 |
+| OFFSET_ONE_MV | 102.3 | 63.3 | 139.8 | 86.7 | 94.5 |
+| OFFSET_ZERO_MV | -89.8 | -63.3 | -124.2 | -82.0 | -83.6 |
+| TAU_RESOLVE_NS | 0.021 | 0.029 | 0.018 | 0.025 | 0.016 |
+| T_OUT_NS | 0.370 | 0.578 | 0.270 | 0.505 | 0.293 |
 
-With these sets the model's access is within 0.25 % of the transistors' at every
-corner (ss at -40 C), and its usable differential at code 4 is 14 to 18 % above the
-data-line differential that the trim bench measures. Use the model for timing and for
-the trend of the sense margin across codes, and the transistor benches for margins near
-a limit.
+With these sets the model's access at code 4 differs from the transistors' by 0.33 %
+(sf) to 2.00 % (fs) (tt at 27 C, ss, sf and fs at -40 C, ff at 85 C).
+Its usable differential at code 4 is 449, 357, 561, 427 and 439 mV at tt, ss, ff, sf
+and fs, against 487, 419, 515, 390 and 473 mV on the data lines of the trim bench's
+row-15 read, so from 15 % below it (ss) to 10 % above it (sf).
+
+The model starts the bit-line signal at the word line's half swing at every code,
+while the macro's word line ends at `sae`, so below the default code its differential
+is above the macro's. Evaluated with the sets above, its equations give 90 mV (sf) to 245 mV (ff)
+at code 2, above the built-in offsets at every corner, where the trim bench's row-15
+read gives 8 to 87 mV. Use the model for timing at the default code. Use the
+transistor benches for the sense margin and the test mode.
 
 ## Results
 
-Every row of the specification is judged by `signoff run` in the `.ci/run` of commit 5eae92a at the five
-corners below. `doc/datasheet_results.md` gives each row's figure at every corner
+Every row of the specification is judged by `signoff run` in the `.ci/run` of commit
+fb82d65 at the five corners below. `doc/datasheet_results.md` gives each row's figure at every corner
 with its source, and is generated by `scripts/datasheet_table.py` from that run's
 values (`make results`). Offset sigma is judged at tt alone, over 50 fixed-seed
 mismatch samples of the extracted slice, and the access rows at ss alone, at -40 and
@@ -270,21 +289,19 @@ mismatch samples of the extracted slice, and the access rows at ss alone, at -40
 | sf | sf | 1.62 | -40 | typical |
 | fs | fs | 1.98 | -40 | typical |
 
-Every binding row is met except two, both listed in `signoff/pending`. Read energy
-is 4.85 pJ at tt against the specification's 3.0 pJ. The test mode's failing code
-did not fail again at ff, where code 2 leaves about as much signal as the built-in
-offset. In that run the model and March C- benches stopped at ff on an operating-point
-warning that is now accepted once ngspice finds the point by its next method, and a
-rerun at ff gave their figures (run `build/run/modelmarch_ff`).
+Every binding row is met except read energy, 4.77 pJ at tt against the
+specification's 3.0 pJ, which is listed in `signoff/pending` with its 16 recorded
+attempts and the load-list analysis of the final netlist.
 
-![Amplifier offset over 50 fixed-seed mismatch samples at tt (offset bench of the extracted slice in the `.ci/run` of commit 5eae92a)](datasheet_offset.png)
+![Amplifier offset over 50 fixed-seed mismatch samples at tt, sigma 9.94 mV (offset bench of the extracted slice, run `build/doc/slice` at commit a226fbf)](datasheet_offset.png)
 
-![The drawn slice](slice_layout.png)
+![The drawn slice, from `layout/slice.py` at commit a226fbf](slice_layout.png)
 
 ## What is not characterised
 
-- Setup times shorter than half a period, hold times shorter than 0.5 ns, and clock
-  periods below 7 ns.
+- Setup times shorter than half a period, and clock periods below 7 ns. The 0.5 ns
+  hold time is not characterised on this netlist (`make hold` was last run at commit
+  a32e03a), nor are shorter hold times.
 - Input pin capacitance, the drive of `q` beyond 20 fF and a flop input, and the
   least time from the clock edge to a change of `q`.
 - Write energy, read energy other than at tt, and standby leakage.
@@ -295,5 +312,8 @@ rerun at ff gave their figures (run `build/run/modelmarch_ff`).
 - The whole macro's layout. Only the slice is drawn. The control block, the predecoder
   and the delay line are schematics with estimated wire loads.
 - Mismatch beyond the amplifier's offset row (tt) and a 10-sample run of the stripe
-  read at sf (`make mismatch`, worst usable differential 137.7 mV).
-- The model's access at ss, 85 C.
+  read at sf (`make mismatch`, run `build/mismatch`, usable differential 222.2 to
+  324.5 mV against 367.1 mV with no mismatch).
+- The model's access at ss, 85 C, and the trim times at ss, 85 C.
+- The crossings of the ranges that `make crossings` runs (`doc/crossings.md` gives
+  them for the first drawn slice).
