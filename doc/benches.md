@@ -146,13 +146,9 @@ that CI run's `model_march` row.
 
 The front-end deck agrees with the trim bench on the macro: `t_sae4_ns` 0.819 against
 0.812 at tt and 1.296 against 1.293 at ss, and `t50_ns` 0.488 against 0.487 at tt.
-The model's usable differential at code 4 lies from 15 % below the trim bench's
-data-line differential (ss) to 10 % above it (sf). The model starts the bit-line
-signal at the word line's half swing at every code, while the macro's word line ends
-at `sae`, so below the default code its differential is above the macro's: the
-model's equations with these sets give 90 mV (sf) to 245 mV (ff) at code 2, where the
-trim bench gives 8 to 87 mV. The model is for timing at the default code, and the
-transistor benches are for the sense margin and the test mode.
+The last two rows compare the model's differential at code 4 with the macro's, and
+the datasheet's Model section says where the model follows the macro and where it
+does not.
 `R_CELL_KOHM` is the resistance of the RC discharge that brings the data lines to
 vdd/8 in the time the drawn slice takes from the word line's half swing, with the
 word line rising as slowly as the front end's. It is 2.4 to 4.1 times the cell's
@@ -161,7 +157,8 @@ fully on), because the cell conducts little until the word line is well past hal
 swing, and the data line follows the bit line through the mux. With the static value
 the model's differential was more than twice the transistors' on an earlier netlist
 (doc/failures.md). `C_SA_FF`, 15.8 to 16.4 fF, is the data line's wire, the junctions
-on it with the 1.6 um mux PMOS, and one input gate of the amplifier.
+of the two columns' mux devices (1.6 um PMOS, 0.64 um NMOS) and of the write driver
+on it, and one input gate of the amplifier.
 
 The planted fault `tests/faults/model_segment4_bypassed.patch` ties the 4-step
 segment's mux to bypass, so code 4 fires as code 0, before the word line's half

@@ -26,8 +26,8 @@ unless it says it comes from the model or from the controller's logic. The run t
 made each figure is named with it. The `.ci/run` of commit fb82d65 is the latest CI run of the sign-off
 configuration on a clean clone, and the results table comes from it. The access,
 trim, model and offset figures and the plots come from `signoff sim` runs of the same
-netlist at commit a226fbf, whose circuits, benches and measurements are fb82d65's
-(they differ in two comments): the access bench at every corner and both temperatures (run
+netlist at commit a226fbf, whose circuits and benches are fb82d65's (the netlists
+differ in two comments): the access bench at every corner and both temperatures (run
 `build/doc/access`), the trim, diff and model benches at every corner (run
 `build/doc/macro`) and the offset bench's 50 samples (run `build/doc/slice`). Each
 figure that the CI run also judged is the same in both runs.
@@ -88,8 +88,8 @@ and hold them at least 0.5 ns after the rising edge. Every CI bench changes them
 falling edge, half a period ahead of the capture edge. `make hold` runs the write and
 read bench with every input changed 0.5 ns after the rising edge instead, and read no
 error at ss, ff and fs on an earlier netlist (commit a32e03a, before the input-gated
-amplifier). The 0.5 ns hold time is not characterised on this netlist, and shorter
-setup or hold times are not characterised. `trim` and `margin` are not latched and act
+amplifier). Neither that hold time nor a shorter setup or hold time is characterised
+on this netlist. `trim` and `margin` are not latched and act
 during the access, so change them only at falling edges or while `ce` is low. The
 test-mode controller passes `a_in`, `d_in`, `we_in`, `ce_in` and `trim_in` straight
 through in normal mode, so the same rules apply at its inputs.
@@ -267,9 +267,9 @@ row-15 read, so from 15 % below it (ss) to 10 % above it (sf).
 
 The model starts the bit-line signal at the word line's half swing at every code,
 while the macro's word line ends at `sae`, so below the default code its differential
-is above the macro's. Evaluated with the sets above, its equations give 90 mV (sf) to 245 mV (ff)
-at code 2, above the built-in offsets at every corner, where the trim bench's row-15
-read gives 8 to 87 mV. Use the model for timing at the default code. Use the
+is above the macro's. Evaluated with the sets above, its equations give 90 mV (sf) to
+245 mV (ff) at code 2, above the built-in offsets at every corner, where the trim
+bench's row-15 read gives 8 to 87 mV. Use the model for timing at the default code. Use the
 transistor benches for the sense margin and the test mode.
 
 ## Results
